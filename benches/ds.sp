@@ -1,0 +1,33 @@
+alolin IIP3 gain of the auxiliary
+
+.include spice/alolin_lna.spice
+.include spice/trim.spice
+.param vdd = 1.8 trim_corner = 0
+.include benches/fixture.spice
+
+* two -30 dBm tones, 20 mV EMF peak each
+vtone1 emf mid dc 0 sin(0 20m 2.43e9)
+vtone2 mid 0 dc 0 sin(0 20m 2.45e9)
+rsrc emf rfin 50
+xdut rfin rfout vdd 0 iref b0 b1 b2 b3 alolin_lna
+cload rfout 0 150f
+
+* tight tolerances: the default reltol moves IM3 by over 1 dB
+.options reltol=1e-5 abstol=1e-14 vntol=1e-9
+
+.control
+save v(rfout)
+tran 4p 120n 0 4p
+write ds_code.raw v(rfout)
+
+* auxiliary off: code 0
+alterparam code = 0
+reset
+op
+let m3_code0_ua = @m.xdut.xwiring.xaux.xm3.msky130_fd_pr__nfet_01v8[id] * 1e6
+print m3_code0_ua
+save v(rfout)
+tran 4p 120n 0 4p
+write ds_code0.raw v(rfout)
+.endc
+.end

@@ -1,0 +1,24 @@
+* alolin top level
+
+* coil with Q of 8 at 2.44 GHz
+.subckt alolin_coil a b l=1n
+L1 a m {l}
+R1 m b {2*3.14159265*2.44e9*l/8}
+.ends alolin_coil
+
+* cells, coils and both sides of each bias feed
+.subckt alolin_wiring rfin rfout vdd vss iref b0 b1 b2 b3 vbm_o vbm vba_o vba
+xlg rfin g_ext alolin_coil l=11n
+xls s vss alolin_coil l=0.8n
+xld vdd d alolin_coil l=2.4n
+xcore g_ext g x s d vbm vdd vss alolin_core
+xaux g x s vba vss alolin_aux
+xbias iref vbm_o vbn vrep ilad vdd vss alolin_bias
+xladder vrep ilad vba_o b0 b1 b2 b3 vdd vss alolin_ladder
+xbuffer d rfout vbn vdd vss alolin_buffer
+.ends alolin_wiring
+
+* product: bias feeds joined
+.subckt alolin_lna rfin rfout vdd vss iref b0 b1 b2 b3
+xwiring rfin rfout vdd vss iref b0 b1 b2 b3 vbm vbm vba vba alolin_wiring
+.ends alolin_lna

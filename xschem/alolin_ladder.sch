@@ -1,0 +1,237 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {alolin_ladder: auxiliary bias code} -40 -420 0 0 0.6 0.6 {}
+C {devices/iopin.sym} -500 -300 0 0 {name=p1 lab=vrep}
+C {devices/iopin.sym} -500 -270 0 0 {name=p2 lab=ilad}
+C {devices/iopin.sym} -500 -240 0 0 {name=p3 lab=vba_o}
+C {devices/iopin.sym} -500 -210 0 0 {name=p4 lab=b0}
+C {devices/iopin.sym} -500 -180 0 0 {name=p5 lab=b1}
+C {devices/iopin.sym} -500 -150 0 0 {name=p6 lab=b2}
+C {devices/iopin.sym} -500 -120 0 0 {name=p7 lab=b3}
+C {devices/iopin.sym} -500 -90 0 0 {name=p8 lab=vdd}
+C {devices/iopin.sym} -500 -60 0 0 {name=p9 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 0 -300 0 0 {name=R0 W=2 L=21.6 model=res_high_po spiceprefix=X mult=1}
+N -20 -300 -40 -300 {lab=vss}
+C {devices/lab_pin.sym} -40 -300 0 1 {name=l10 sig_type=std_logic lab=vss}
+N 0 -330 0 -350 {lab=vrep}
+C {devices/lab_pin.sym} 0 -350 0 0 {name=l11 sig_type=std_logic lab=vrep}
+N 0 -270 0 -250 {lab=n3}
+C {devices/lab_pin.sym} 0 -250 0 0 {name=l12 sig_type=std_logic lab=n3}
+T {R0: 3.7 kOhm, the drop at code 15} 60 -320 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=R1 W=2 L=2.52 model=res_high_po spiceprefix=X mult=1}
+N -20 300 -40 300 {lab=vss}
+C {devices/lab_pin.sym} -40 300 0 1 {name=l13 sig_type=std_logic lab=vss}
+N 0 270 0 250 {lab=n0}
+C {devices/lab_pin.sym} 0 250 0 0 {name=l14 sig_type=std_logic lab=n0}
+N 0 330 0 350 {lab=ilad}
+C {devices/lab_pin.sym} 0 350 0 0 {name=l15 sig_type=std_logic lab=ilad}
+T {R1: one step, 600 Ohm (6 mV at 10 uA)} 60 280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 350 300 0 0 {name=Ms0 L=0.15 W=10 nf=2 mult=1 ad=1.45 pd=10.58 as=2.9 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 370 270 370 250 {lab=n0}
+C {devices/lab_pin.sym} 370 250 0 0 {name=l16 sig_type=std_logic lab=n0}
+N 370 330 370 350 {lab=ilad}
+C {devices/lab_pin.sym} 370 350 0 0 {name=l17 sig_type=std_logic lab=ilad}
+N 330 300 310 300 {lab=b0}
+C {devices/lab_pin.sym} 310 300 0 1 {name=l18 sig_type=std_logic lab=b0}
+N 370 300 390 300 {lab=vss}
+C {devices/lab_pin.sym} 390 300 0 0 {name=l19 sig_type=std_logic lab=vss}
+T {Ms0: shorts R1, 10 um keeps the on drop under 1 mV} 410 280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 0 150 0 0 {name=R2 W=2 L=6.2 model=res_high_po spiceprefix=X mult=1}
+N -20 150 -40 150 {lab=vss}
+C {devices/lab_pin.sym} -40 150 0 1 {name=l20 sig_type=std_logic lab=vss}
+N 0 120 0 100 {lab=n1}
+C {devices/lab_pin.sym} 0 100 0 0 {name=l21 sig_type=std_logic lab=n1}
+N 0 180 0 200 {lab=n0}
+C {devices/lab_pin.sym} 0 200 0 0 {name=l22 sig_type=std_logic lab=n0}
+T {R2: two steps} 60 130 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 350 150 0 0 {name=Ms1 L=0.15 W=10 nf=2 mult=1 ad=1.45 pd=10.58 as=2.9 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 370 120 370 100 {lab=n1}
+C {devices/lab_pin.sym} 370 100 0 0 {name=l23 sig_type=std_logic lab=n1}
+N 370 180 370 200 {lab=n0}
+C {devices/lab_pin.sym} 370 200 0 0 {name=l24 sig_type=std_logic lab=n0}
+N 330 150 310 150 {lab=b1}
+C {devices/lab_pin.sym} 310 150 0 1 {name=l25 sig_type=std_logic lab=b1}
+N 370 150 390 150 {lab=vss}
+C {devices/lab_pin.sym} 390 150 0 0 {name=l26 sig_type=std_logic lab=vss}
+T {Ms1: shorts R2, 10 um keeps the on drop under 1 mV} 410 130 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R4 W=2 L=13.6 model=res_high_po spiceprefix=X mult=1}
+N -20 0 -40 0 {lab=vss}
+C {devices/lab_pin.sym} -40 0 0 1 {name=l27 sig_type=std_logic lab=vss}
+N 0 -30 0 -50 {lab=n2}
+C {devices/lab_pin.sym} 0 -50 0 0 {name=l28 sig_type=std_logic lab=n2}
+N 0 30 0 50 {lab=n1}
+C {devices/lab_pin.sym} 0 50 0 0 {name=l29 sig_type=std_logic lab=n1}
+T {R4: four steps} 60 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 350 0 0 0 {name=Ms2 L=0.15 W=10 nf=2 mult=1 ad=1.45 pd=10.58 as=2.9 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 370 -30 370 -50 {lab=n2}
+C {devices/lab_pin.sym} 370 -50 0 0 {name=l30 sig_type=std_logic lab=n2}
+N 370 30 370 50 {lab=n1}
+C {devices/lab_pin.sym} 370 50 0 0 {name=l31 sig_type=std_logic lab=n1}
+N 330 0 310 0 {lab=b2}
+C {devices/lab_pin.sym} 310 0 0 1 {name=l32 sig_type=std_logic lab=b2}
+N 370 0 390 0 {lab=vss}
+C {devices/lab_pin.sym} 390 0 0 0 {name=l33 sig_type=std_logic lab=vss}
+T {Ms2: shorts R4, 10 um keeps the on drop under 1 mV} 410 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 0 -150 0 0 {name=R8 W=2 L=28.4 model=res_high_po spiceprefix=X mult=1}
+N -20 -150 -40 -150 {lab=vss}
+C {devices/lab_pin.sym} -40 -150 0 1 {name=l34 sig_type=std_logic lab=vss}
+N 0 -180 0 -200 {lab=n3}
+C {devices/lab_pin.sym} 0 -200 0 0 {name=l35 sig_type=std_logic lab=n3}
+N 0 -120 0 -100 {lab=n2}
+C {devices/lab_pin.sym} 0 -100 0 0 {name=l36 sig_type=std_logic lab=n2}
+T {R8: eight steps} 60 -170 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 350 -150 0 0 {name=Ms3 L=0.15 W=10 nf=2 mult=1 ad=1.45 pd=10.58 as=2.9 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 370 -180 370 -200 {lab=n3}
+C {devices/lab_pin.sym} 370 -200 0 0 {name=l37 sig_type=std_logic lab=n3}
+N 370 -120 370 -100 {lab=n2}
+C {devices/lab_pin.sym} 370 -100 0 0 {name=l38 sig_type=std_logic lab=n2}
+N 330 -150 310 -150 {lab=b3}
+C {devices/lab_pin.sym} 310 -150 0 1 {name=l39 sig_type=std_logic lab=b3}
+N 370 -150 390 -150 {lab=vss}
+C {devices/lab_pin.sym} 390 -150 0 0 {name=l40 sig_type=std_logic lab=vss}
+T {Ms3: shorts R8, 10 um keeps the on drop under 1 mV} 410 -170 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=Mnp0 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 820 -270 820 -250 {lab=t0}
+C {devices/lab_pin.sym} 820 -250 0 0 {name=l41 sig_type=std_logic lab=t0}
+N 820 -330 820 -350 {lab=vdd}
+C {devices/lab_pin.sym} 820 -350 0 0 {name=l42 sig_type=std_logic lab=vdd}
+N 780 -300 760 -300 {lab=b0}
+C {devices/lab_pin.sym} 760 -300 0 1 {name=l43 sig_type=std_logic lab=b0}
+N 820 -300 840 -300 {lab=vdd}
+C {devices/lab_pin.sym} 840 -300 0 0 {name=l44 sig_type=std_logic lab=vdd}
+T {NOR pull-up, series} 860 -320 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 250 0 0 {name=Mnn0 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1120 220 1120 200 {lab=z}
+C {devices/lab_pin.sym} 1120 200 0 0 {name=l45 sig_type=std_logic lab=z}
+N 1120 280 1120 300 {lab=vss}
+C {devices/lab_pin.sym} 1120 300 0 0 {name=l46 sig_type=std_logic lab=vss}
+N 1080 250 1060 250 {lab=b0}
+C {devices/lab_pin.sym} 1060 250 0 1 {name=l47 sig_type=std_logic lab=b0}
+N 1120 250 1140 250 {lab=vss}
+C {devices/lab_pin.sym} 1140 250 0 0 {name=l48 sig_type=std_logic lab=vss}
+T {NOR pull-down} 1160 230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -180 0 0 {name=Mnp1 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 820 -150 820 -130 {lab=t1}
+C {devices/lab_pin.sym} 820 -130 0 0 {name=l49 sig_type=std_logic lab=t1}
+N 820 -210 820 -230 {lab=t0}
+C {devices/lab_pin.sym} 820 -230 0 0 {name=l50 sig_type=std_logic lab=t0}
+N 780 -180 760 -180 {lab=b1}
+C {devices/lab_pin.sym} 760 -180 0 1 {name=l51 sig_type=std_logic lab=b1}
+N 820 -180 840 -180 {lab=vdd}
+C {devices/lab_pin.sym} 840 -180 0 0 {name=l52 sig_type=std_logic lab=vdd}
+T {} 860 -200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 250 0 0 {name=Mnn1 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1320 220 1320 200 {lab=z}
+C {devices/lab_pin.sym} 1320 200 0 0 {name=l53 sig_type=std_logic lab=z}
+N 1320 280 1320 300 {lab=vss}
+C {devices/lab_pin.sym} 1320 300 0 0 {name=l54 sig_type=std_logic lab=vss}
+N 1280 250 1260 250 {lab=b1}
+C {devices/lab_pin.sym} 1260 250 0 1 {name=l55 sig_type=std_logic lab=b1}
+N 1320 250 1340 250 {lab=vss}
+C {devices/lab_pin.sym} 1340 250 0 0 {name=l56 sig_type=std_logic lab=vss}
+T {} 1360 230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -60 0 0 {name=Mnp2 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 820 -30 820 -10 {lab=t2}
+C {devices/lab_pin.sym} 820 -10 0 0 {name=l57 sig_type=std_logic lab=t2}
+N 820 -90 820 -110 {lab=t1}
+C {devices/lab_pin.sym} 820 -110 0 0 {name=l58 sig_type=std_logic lab=t1}
+N 780 -60 760 -60 {lab=b2}
+C {devices/lab_pin.sym} 760 -60 0 1 {name=l59 sig_type=std_logic lab=b2}
+N 820 -60 840 -60 {lab=vdd}
+C {devices/lab_pin.sym} 840 -60 0 0 {name=l60 sig_type=std_logic lab=vdd}
+T {} 860 -80 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 250 0 0 {name=Mnn2 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1520 220 1520 200 {lab=z}
+C {devices/lab_pin.sym} 1520 200 0 0 {name=l61 sig_type=std_logic lab=z}
+N 1520 280 1520 300 {lab=vss}
+C {devices/lab_pin.sym} 1520 300 0 0 {name=l62 sig_type=std_logic lab=vss}
+N 1480 250 1460 250 {lab=b2}
+C {devices/lab_pin.sym} 1460 250 0 1 {name=l63 sig_type=std_logic lab=b2}
+N 1520 250 1540 250 {lab=vss}
+C {devices/lab_pin.sym} 1540 250 0 0 {name=l64 sig_type=std_logic lab=vss}
+T {} 1560 230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 60 0 0 {name=Mnp3 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 820 90 820 110 {lab=z}
+C {devices/lab_pin.sym} 820 110 0 0 {name=l65 sig_type=std_logic lab=z}
+N 820 30 820 10 {lab=t2}
+C {devices/lab_pin.sym} 820 10 0 0 {name=l66 sig_type=std_logic lab=t2}
+N 780 60 760 60 {lab=b3}
+C {devices/lab_pin.sym} 760 60 0 1 {name=l67 sig_type=std_logic lab=b3}
+N 820 60 840 60 {lab=vdd}
+C {devices/lab_pin.sym} 840 60 0 0 {name=l68 sig_type=std_logic lab=vdd}
+T {} 860 40 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 250 0 0 {name=Mnn3 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1720 220 1720 200 {lab=z}
+C {devices/lab_pin.sym} 1720 200 0 0 {name=l69 sig_type=std_logic lab=z}
+N 1720 280 1720 300 {lab=vss}
+C {devices/lab_pin.sym} 1720 300 0 0 {name=l70 sig_type=std_logic lab=vss}
+N 1680 250 1660 250 {lab=b3}
+C {devices/lab_pin.sym} 1660 250 0 1 {name=l71 sig_type=std_logic lab=b3}
+N 1720 250 1740 250 {lab=vss}
+C {devices/lab_pin.sym} 1740 250 0 0 {name=l72 sig_type=std_logic lab=vss}
+T {} 1760 230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -100 0 0 {name=Minvp L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 1120 -70 1120 -50 {lab=zb}
+C {devices/lab_pin.sym} 1120 -50 0 0 {name=l73 sig_type=std_logic lab=zb}
+N 1120 -130 1120 -150 {lab=vdd}
+C {devices/lab_pin.sym} 1120 -150 0 0 {name=l74 sig_type=std_logic lab=vdd}
+N 1080 -100 1060 -100 {lab=z}
+C {devices/lab_pin.sym} 1060 -100 0 1 {name=l75 sig_type=std_logic lab=z}
+N 1120 -100 1140 -100 {lab=vdd}
+C {devices/lab_pin.sym} 1140 -100 0 0 {name=l76 sig_type=std_logic lab=vdd}
+T {inverter for the pass switch} 1160 -120 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 50 0 0 {name=Minvn L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1120 20 1120 0 {lab=zb}
+C {devices/lab_pin.sym} 1120 0 0 0 {name=l77 sig_type=std_logic lab=zb}
+N 1120 80 1120 100 {lab=vss}
+C {devices/lab_pin.sym} 1120 100 0 0 {name=l78 sig_type=std_logic lab=vss}
+N 1080 50 1060 50 {lab=z}
+C {devices/lab_pin.sym} 1060 50 0 1 {name=l79 sig_type=std_logic lab=z}
+N 1120 50 1140 50 {lab=vss}
+C {devices/lab_pin.sym} 1140 50 0 0 {name=l80 sig_type=std_logic lab=vss}
+T {} 1160 30 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -250 0 0 {name=Mpass L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1520 -280 1520 -300 {lab=ilad}
+C {devices/lab_pin.sym} 1520 -300 0 0 {name=l81 sig_type=std_logic lab=ilad}
+N 1520 -220 1520 -200 {lab=vba_o}
+C {devices/lab_pin.sym} 1520 -200 0 0 {name=l82 sig_type=std_logic lab=vba_o}
+N 1480 -250 1460 -250 {lab=zb}
+C {devices/lab_pin.sym} 1460 -250 0 1 {name=l83 sig_type=std_logic lab=zb}
+N 1520 -250 1540 -250 {lab=vss}
+C {devices/lab_pin.sym} 1540 -250 0 0 {name=l84 sig_type=std_logic lab=vss}
+T {Mpass: carries no DC, so no offset on vba} 1560 -270 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -50 0 0 {name=Mpd L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1520 -80 1520 -100 {lab=vba_o}
+C {devices/lab_pin.sym} 1520 -100 0 0 {name=l85 sig_type=std_logic lab=vba_o}
+N 1520 -20 1520 0 {lab=vss}
+C {devices/lab_pin.sym} 1520 0 0 0 {name=l86 sig_type=std_logic lab=vss}
+N 1480 -50 1460 -50 {lab=z}
+C {devices/lab_pin.sym} 1460 -50 0 1 {name=l87 sig_type=std_logic lab=z}
+N 1520 -50 1540 -50 {lab=vss}
+C {devices/lab_pin.sym} 1540 -50 0 0 {name=l88 sig_type=std_logic lab=vss}
+T {Mpd: code 0 pulls vba to vss, M3 off} 1560 -70 0 0 0.25 0.25 {}
+C {devices/parax_cap.sym} -500 500 0 0 {name=Cw0 gnd=vss value=2f m=1}
+N -500 490 -500 470 {lab=n0}
+C {devices/lab_pin.sym} -500 470 0 0 {name=l89 sig_type=std_logic lab=n0}
+C {devices/parax_cap.sym} -430 500 0 0 {name=Cw1 gnd=vss value=2f m=1}
+N -430 490 -430 470 {lab=n1}
+C {devices/lab_pin.sym} -430 470 0 0 {name=l90 sig_type=std_logic lab=n1}
+C {devices/parax_cap.sym} -360 500 0 0 {name=Cw2 gnd=vss value=2f m=1}
+N -360 490 -360 470 {lab=n2}
+C {devices/lab_pin.sym} -360 470 0 0 {name=l91 sig_type=std_logic lab=n2}
+C {devices/parax_cap.sym} -290 500 0 0 {name=Cw3 gnd=vss value=2f m=1}
+N -290 490 -290 470 {lab=n3}
+C {devices/lab_pin.sym} -290 470 0 0 {name=l92 sig_type=std_logic lab=n3}
+C {devices/parax_cap.sym} -220 500 0 0 {name=Cw4 gnd=vss value=2f m=1}
+N -220 490 -220 470 {lab=vba_o}
+C {devices/lab_pin.sym} -220 470 0 0 {name=l93 sig_type=std_logic lab=vba_o}
+C {devices/parax_cap.sym} -150 500 0 0 {name=Cw5 gnd=vss value=2f m=1}
+N -150 490 -150 470 {lab=z}
+C {devices/lab_pin.sym} -150 470 0 0 {name=l94 sig_type=std_logic lab=z}
+C {devices/parax_cap.sym} -80 500 0 0 {name=Cw6 gnd=vss value=2f m=1}
+N -80 490 -80 470 {lab=zb}
+C {devices/lab_pin.sym} -80 470 0 0 {name=l95 sig_type=std_logic lab=zb}

@@ -1,0 +1,58 @@
+# Measurement posts
+
+The `meas` package turns the raw files written by the ngspice testbenches into sign-off figures. Each bench has a post that reads its raw files from the folder named by `SIGNOFF_DIR`, computes the figures and prints one `name = number` line per figure on stdout. You run a post from the project root:
+
+```
+SIGNOFF_DIR=build/signoff python -m meas.post iip3
+```
+
+A post prints either all of its figures or none of them. When a file is missing, truncated or garbled, a vector is absent, a value is NaN, or a measurement cannot be decided, the post writes one line starting with `meas BENCH: error:` on stderr and exits with status 1.
+
+## Posts
+
+| Post | Files read | Vectors | Figures |
+| --- | --- | --- | --- |
+| `iip3` | `iip3.raw` (transient) | `time`, `v(rfout)` | `iip3_dbm`, `iip3_low_dbm`, `iip3_high_dbm`, `floor_db` |
+| `ds` | `ds_code.raw`, `ds_code0.raw` (transient) | `time`, `v(rfout)` | `iip3_code_dbm`, `iip3_code0_dbm`, `improvement_db` |
+| `sp` | `sp1.raw`, `sp2.raw` (AC) | `frequency`, `v(p1)`, `v(p2)`, `i(vm1)`, `i(vm2)` | `s11_db`, `s22_db`, `s21_db`, `k_min`, `delta_max` |
+| `noise` | `noise.raw` (noise spectral density) | `frequency`, `inoise_spectrum` | `nf_db`, `nf_center_db` |
+| `cubic` | `dc.raw` (DC sweep) | first vector of the plot, `--vector NAME` | `g1`, `g2`, `g3` |
+
+| Option | Posts | Default |
+| --- | --- | --- |
+| `--p-in DBM` | `iip3`, `ds` | -30 (available power of each tone) |
+| `--f1 HZ`, `--f2 HZ` | `iip3`, `ds` | 2.43e9, 2.45e9 |
+| `--z0 OHM` | `sp` | 50 |
+| `--rs OHM` | `noise` | 50 |
+| `--vector NAME` | `cubic` | required |
+| `--swing V` | `cubic` | 0.07 |
+
+Every raw file must hold exactly one plot of the kind the post reads with the vectors it needs. A file that collects two such runs (for example through `set appendwrite` on a file left from an earlier run) is refused, because the post cannot tell which run is current. You should delete the raw files before a bench runs.
+
+## Two-tone intercept
+
+The post takes the last 100 ns of `v(rfout)`, so the record must cover at least that. The waveform is resampled onto 8192 uniform points by a cubic spline and transformed with a rectangular window, which places the tones on bins 243 and 245 and the IM3 products on bins 241 and 247. The intercept on each side is computed against the fundamental on the same side, and `iip3_dbm` is the lower of the two. The empty bin 244 gives `floor_db` relative to the weaker fundamental.
+
+The post refuses the measurement in these cases:
+
+* either IM3 product is less than 10 dB above the floor bin,
+* the largest time step in the window is longer than one eighth of the period of 2f2-f1 (about 50 ps), because the spline can no longer follow the products,
+* a tone is not on a bin of the window, or the tone spacing is not an even number of bins.
+
+Set the transient maximum step (for example `tran 5p 110n 0 5p`) and tight tolerances in the bench deck. With the default `reltol` an ideal cubic in ngspice reads about 0.05 dB off.
+
+## S-parameters
+
+Run A drives port 1 with port 2 terminated in 50 ohm, and run B drives port 2. The sense sources `vm1` and `vm2` are 0 V sources placed so that `i(vm1)` and `i(vm2)` are the currents into the device. The post forms the incident and reflected waves of both runs and solves S = B A^-1 at every frequency. `s11_db` and `s22_db` are the worst values from 2.40 GHz to 2.48 GHz with the band edges taken by linear interpolation, and `s21_db` is read at 2.44 GHz. `k_min` (Rollett K) and `delta_max` cover the whole sweep. The sweep must cover the band and have at least one point inside it.
+
+## Noise figure
+
+The bench must make the 50 ohm source resistor noiseless (`noisy=0`), so that `inoise_spectrum` holds only the amplifier noise referred to the source EMF. The post uses F = 1 + inoise^2 / (4 k T0 Rs) with T0 = 290 K whatever the circuit temperature is. `nf_db` is the worst value over the band and `nf_center_db` the value at 2.44 GHz.
+
+## Cubic fit
+
+The `cubic` post fits y = a0 + g1 x + g2 x^2 + g3 x^3 by least squares over |x| <= swing, where x is the sweep vector (gate offset in V) and y the chosen current. These are fitted coefficients, not the derivatives at zero. For a two-tone test of amplitude A per tone, set the swing to 2A. The sweep must reach both ends of the swing and hold at least 9 points within it. `cubic.im3_amplitude(g3, A)` returns the 2f1-f2 amplitude 3/4 g3 A^3, and `cubic.iip3_amplitude(g1, g3)` returns the intercept amplitude.
+
+## Tests
+
+Run the tests from the project root with `pytest tests/`. They need ngspice on the PATH. The decks in `tests/cases/` are simulated during the tests, except that `raw_probe_bin.raw` and `raw_probe_ascii.raw` are kept as written by `raw_probe.sp` so that the reader is also checked against stored output.
