@@ -9,9 +9,9 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists venv signoff test pytest clean
+.PHONY: all netlists venv signoff results test pytest clean
 
-all: netlists venv signoff
+all: netlists venv signoff results
 
 netlists: $(NETLISTS)
 
@@ -29,15 +29,21 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
 
-# sign-off run and its table
+# sign-off run and the README's results table
 signoff: netlists venv
 	signoff run signoff/alolin.toml
+
+results:
+	python3 doc/results_table.py
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
+# every configuration, as CI runs them
 test: netlists venv pytest
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+-include review/review.mk
 
 clean:
 	rm -rf build

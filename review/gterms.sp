@@ -1,29 +1,36 @@
-alolin g-term sweeps
+alolin device terms at the corner's code
 
 .include spice/alolin_lna.spice
 .include spice/trim.spice
 .param vdd = 1.8 trim_corner = 0
 .include benches/fixture.spice
 
-rsrc rfin 0 50
-xdut rfin rfout vdd 0 iref b0 b1 b2 b3 vbm_o vbm vba_o vba alolin_wiring
+* source and load as in the sign-off benches
+vsrc emf 0 dc 0 ac 1
+rsrc emf rfin 50
 cload rfout 0 150f
-vm1 vbm vbm_o 0
-vm3 vba vba_o 0
+
+* bias feeds opened by an offset source each
+xdut rfin rfout vdd 0 iref b0 b1 b2 b3 vbm_o vbm vba_o vba alolin_wiring
+voff1 vbm vbm_o 0
+voff3 vba vba_o 0
 
 .control
-save @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xaux.xm3.msky130_fd_pr__nfet_01v8[id] v(vbm) v(vba) v(b0) v(b3)
-op
-print @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xaux.xm3.msky130_fd_pr__nfet_01v8[id] v(vbm) v(vba)
-let c = 0
-while c < 3
-  alterparam code = $&c
-  reset
-  op
-  print v(b0) v(b1) v(vba) @m.xdut.xaux.xm3.msky130_fd_pr__nfet_01v8[id]
-  dc vm1 -0.09 0.09 2m
-  write m1_{$&c}.raw @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id]
-  let c = c + 1
-end
+* M1 and M3 drain currents as device [id], because the cascode and the
+* degeneration coil carry both devices' currents and x has no sense branch
+save @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xaux.xm3.msky130_fd_pr__nfet_01v8[id]
+
+* sweep each gate offset alone
+dc voff1 -0.09 0.09 2m
+let m1_id = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id]
+write m1.raw m1_id
+dc voff3 -0.09 0.09 2m
+let m3_id = @m.xdut.xaux.xm3.msky130_fd_pr__nfet_01v8[id]
+write m3.raw m3_id
+
+* Cc divider from M1's gate to M3's gate
+save v(xdut.g) v(xdut.xaux.ga)
+ac lin 1 2.44e9 2.44e9
+write divider.raw v(xdut.g) v(xdut.xaux.ga)
 .endc
 .end

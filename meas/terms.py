@@ -1,0 +1,210 @@
+"""Device terms and stage intercepts"""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+from meas import MeasError, cubic, raw, twotone
+
+M1_ID = "i(m1_id)"
+M3_ID = "i(m3_id)"
+M1_GATE = "v(xdut.g)"
+M3_GATE = "v(xdut.xaux.ga)"
+F_CENTER = 2.44e9
+STAGE_NODES = {"rfout": "v(rfout)", "d": "v(xdut.xwiring.d)", "x": "v(xdut.xwiring.x)"}
+
+
+def folder():
+    path = os.environ.get("SIGNOFF_DIR")
+    if not path:
+        raise MeasError("SIGNOFF_DIR is not set")
+    if not os.path.isdir(path):
+        raise MeasError(f"SIGNOFF_DIR {path} is not a folder")
+    return path
+
+
+def load(name, kind, vectors):
+    path = os.path.join(folder(), name)
+    if not os.path.isfile(path):
+        raise MeasError(f"{path} does not exist")
+    return raw.find_plot(raw.read(path), kind, vectors, path)
+
+
+def terms(name, vector, swing=cubic.SWING):
+    """Bias current and fitted g1, g2, g3 of one device's DC sweep."""
+    plot = load(name, "DC transfer", [vector])
+    try:
+        a0, g1, g2, g3 = cubic.fit(plot.first(), plot.vector(vector), swing)
+    except MeasError as error:
+        raise MeasError(f"{name}: {error}") from None
+    return {"id_ma": a0 * 1e3, "g1": g1, "g2": g2, "g3": g3}
+
+
+def divider(name, frequency=F_CENTER):
+    """Gate voltage ratio |v(M3 gate) / v(M1 gate)| at one frequency."""
+    plot = load(name, "AC Analysis", ["frequency", M1_GATE, M3_GATE])
+    grid = np.real(plot.vector("frequency"))
+    ratio = np.abs(plot.vector(M3_GATE) / plot.vector(M1_GATE))
+    if grid.size == 1:
+        if not math.isclose(grid[0], frequency, rel_tol=1e-6):
+            raise MeasError(f"{name}: one point at {grid[0]:g} Hz, needs {frequency:g} Hz")
+        return float(ratio[0])
+    if not grid.min() <= frequency <= grid.max():
+        raise MeasError(f"{name}: sweep {grid.min():g} to {grid.max():g} Hz misses {frequency:g} Hz")
+    return float(np.interp(frequency, grid, ratio))
+
+
+def balance(m1_g3, m3_g3, k):
+    """M3's third-order term at M1's gate over M1's own, both as magnitudes."""
+    if m1_g3 == 0:
+        raise MeasError("M1's g3 is zero")
+    return abs(m3_g3) * k**3 / abs(m1_g3)
+
+
+def crossing(codes, values, level=1.0):
+    """Fractional code where the values first cross the level, by linear interpolation."""
+    codes = np.asarray(codes, dtype=float)
+    values = np.asarray(values, dtype=float) - level
+    if codes.size < 2 or codes.shape != values.shape:
+        raise MeasError("needs at least two codes with one value each")
+    for index in range(codes.size - 1):
+        low, high = values[index], values[index + 1]
+        if low == 0:
+            return float(codes[index])
+        if low * high < 0:
+            return float(codes[index] + (codes[index + 1] - codes[index]) * low / (low - high))
+    if values[-1] == 0:
+        return float(codes[-1])
+    raise MeasError(f"values {values.min() + level:.4g} to {values.max() + level:.4g} "
+                    f"never cross {level:g} over codes {codes[0]:g} to {codes[-1]:g}")
+
+
+def code_list(text):
+    """Codes from a list such as 0,6-11."""
+    codes = []
+    for part in text.split(","):
+        first, dash, last = part.strip().partition("-")
+        try:
+            first = int(first)
+            last = int(last) if dash else first
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"'{text}' is not a code list such as 0,6-11") from None
+        if not 0 <= first <= last <= 15:
+            raise argparse.ArgumentTypeError(f"'{part}' is outside codes 0 to 15")
+        codes.extend(range(first, last + 1))
+    if len(set(codes)) != len(codes) or codes != sorted(codes):
+        raise argparse.ArgumentTypeError(f"'{text}' must list each code once, in rising order")
+    return codes
+
+
+def intercept(name, vector, options):
+    plot = load(name, "Transient Analysis", ["time", vector])
+    if plot.complex:
+        raise MeasError(f"{name}: transient plot is complex")
+    try:
+        return twotone.measure(plot.vector("time"), plot.vector(vector), options.p_in,
+                               options.f1, options.f2).iip3_dbm
+    except MeasError as error:
+        raise MeasError(f"{name}: {vector}: {error}") from None
+
+
+def post_gterms(options):
+    m1 = terms("m1.raw", M1_ID, options.swing)
+    m3 = terms("m3.raw", M3_ID, options.swing)
+    k = divider("divider.raw")
+    figures = {f"m1_{name}": value for name, value in m1.items()}
+    figures.update({f"m3_{name}": value for name, value in m3.items()})
+    figures["k"] = k
+    figures["balance"] = balance(m1["g3"], m3["g3"], k)
+    return figures
+
+
+def post_codes(options):
+    figures = {}
+    ratios = []
+    for code in options.codes:
+        m1 = terms(f"m1_c{code}.raw", M1_ID, options.swing)
+        m3 = terms(f"m3_c{code}.raw", M3_ID, options.swing)
+        k = divider(f"divider_c{code}.raw")
+        ratio = balance(m1["g3"], m3["g3"], k)
+        ratios.append(ratio)
+        figures[f"m1_g3_c{code}"] = m1["g3"]
+        figures[f"m3_g3_c{code}"] = m3["g3"]
+        figures[f"k_c{code}"] = k
+        figures[f"balance_c{code}"] = ratio
+    figures["cancel_code"] = crossing(options.codes, ratios)
+    figures["closest_code"] = options.codes[int(np.argmin(np.abs(np.asarray(ratios) - 1.0)))]
+    return figures
+
+
+def post_twotone(options):
+    figures = {}
+    for code in options.codes:
+        figures[f"iip3_c{code}"] = intercept(f"iip3_c{code}.raw", "v(rfout)", options)
+    best = max(options.codes, key=lambda code: figures[f"iip3_c{code}"])
+    figures["best_code"] = best
+    figures["best_iip3_dbm"] = figures[f"iip3_c{best}"]
+    return figures
+
+
+def post_stages(options):
+    figures = {f"iip3_{stage}_dbm": intercept("stages.raw", vector, options)
+               for stage, vector in STAGE_NODES.items()}
+    figures["follower_share_db"] = figures["iip3_d_dbm"] - figures["iip3_rfout_dbm"]
+    return figures
+
+
+POSTS = {"gterms": post_gterms, "codes": post_codes, "twotone": post_twotone, "stages": post_stages}
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="python -m meas.terms",
+                                  description="Device terms and stage intercepts from raw files in $SIGNOFF_DIR.")
+    posts = top.add_subparsers(dest="post", required=True)
+
+    post = posts.add_parser("gterms", help="M1 and M3 terms from m1.raw and m3.raw, k from divider.raw")
+    post.add_argument("--swing", type=float, default=cubic.SWING, help="fit range in V (default %(default)g)")
+
+    post = posts.add_parser("codes", help="g3 balance over the codes from m1_cN.raw, m3_cN.raw, divider_cN.raw")
+    post.add_argument("--swing", type=float, default=cubic.SWING, help="fit range in V (default %(default)g)")
+    post.add_argument("--codes", type=code_list, default=list(range(16)), help="codes (default 0-15)")
+
+    for name, text in (("twotone", "two-tone IIP3 per code from iip3_cN.raw"),
+                       ("stages", "two-tone IIP3 at rfout, d and x from stages.raw")):
+        post = posts.add_parser(name, help=text)
+        post.add_argument("--p-in", type=float, default=twotone.P_IN_DBM, metavar="DBM",
+                          help="available power of each tone (default %(default)g)")
+        post.add_argument("--f1", type=float, default=twotone.F1, help="lower tone in Hz (default %(default)g)")
+        post.add_argument("--f2", type=float, default=twotone.F2, help="upper tone in Hz (default %(default)g)")
+        if name == "twotone":
+            post.add_argument("--codes", type=code_list, default=[0, *range(6, 12)],
+                              help="codes (default 0,6-11)")
+    return top
+
+
+def main(argv=None):
+    options = parser().parse_args(argv)
+    try:
+        figures = POSTS[options.post](options)
+        # print nothing unless every figure is a finite number
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise MeasError(f"{name} is not finite ({value})")
+    except MeasError as error:
+        print(f"meas {options.post}: error: {' '.join(str(error).split())}", file=sys.stderr)
+        return 1
+    except Exception as error:
+        print(f"meas {options.post}: failed: {type(error).__name__}: {' '.join(str(error).split())}",
+              file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

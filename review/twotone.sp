@@ -1,0 +1,28 @@
+alolin two-tone IIP3 over the auxiliary code
+
+.include spice/alolin_lna.spice
+.include spice/trim.spice
+.param vdd = 1.8 trim_corner = 0
+.include benches/fixture.spice
+
+* two -30 dBm tones, 20 mV EMF peak each
+vtone1 emf mid dc 0 sin(0 20m 2.43e9)
+vtone2 mid 0 dc 0 sin(0 20m 2.45e9)
+rsrc emf rfin 50
+xdut rfin rfout vdd 0 iref b0 b1 b2 b3 alolin_lna
+cload rfout 0 150f
+
+* tight tolerances: the default reltol moves IM3 by over 1 dB
+.options reltol=1e-5 abstol=1e-14 vntol=1e-9
+
+.control
+* auxiliary off, then the codes around the optimum
+foreach code 0 6 7 8 9 10 11
+  alterparam code = $code
+  reset
+  save v(rfout)
+  tran 4p 120n 0 4p
+  write iip3_c{$code}.raw v(rfout)
+end
+.endc
+.end

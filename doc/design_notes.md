@@ -1,0 +1,69 @@
+# Design notes
+
+Each entry is a design failure met while the first cut was built, with its cause and
+the fix. Figures are from `signoff sim` runs on the schematic netlists unless an entry
+says otherwise.
+
+## PMOS mirror devices failed to simulate
+
+A PMOS mirror drawn as `W=6 nf=6` (and `W=6 nf=3`) stopped ngspice with "u0 at current
+temperature is not positive", and `W=4 nf=4` carried a fifteenth of the current per
+micron of `W=2 nf=2`. The kit's pfet_01v8 bins break for some total widths when `nf` is
+above 1. Every PMOS in alolin_bias is therefore a single finger (`nf=1`, widths 8 to
+24 um at L = 1 um), whose current per micron varies by under 5% across those widths.
+
+## Narrow M1 bias diode
+
+With the M1 bias diode at W = 0.5 um, M1 carried 2.1 mA instead of 1.6 mA, because the
+narrow device has a higher threshold than M1's 5 um fingers. The diode is now 1 um wide,
+and its feed current (Mp1) was trimmed in simulation until M1 carried 1.59 mA at tt.
+
+## Two-tone IIP3 read 1.6 dB low with the default tolerances
+
+At ngspice's default reltol (1e-3) the same circuit read -1.63 dBm, at 1e-4 -0.05 dBm and
+at 1e-5 +0.04 dBm, with the floor 8 dB lower each step. The iip3 and ds benches set
+`reltol=1e-5 abstol=1e-14 vntol=1e-9`, which costs about 4 s a run.
+
+## Hand runs disagreed with the sign-off
+
+Plain ngspice runs gave 1.58 mA in M1 and a 6.3 dB gain from the auxiliary, while the
+same netlist under `signoff sim` gave 1.46 mA and 4.9 dB. The sign-off runs ngspice with
+`ngbehavior=hsa`, under which the kit's models are binned by finger width; plain runs bin
+multi-finger devices by their total width. Every figure of this project is now taken
+under the sign-off's settings, and the mirrors were retrimmed there.
+
+## The auxiliary's cancellation saturated
+
+With Raux at 20 ohm the ds bench gave 4.7 dB over code 0 at tt, and the IIP3 moved by
+under 0.3 dB between codes 4 and 14. The IM3 phasors showed that the auxiliary's
+contribution stopped growing with its current: I*Raux of 3 to 4 mV and the shared
+degeneration move M3 past the peak of its degenerated third-order term. Raux went to
+5 ohm and then to 2.5 ohm (I*Raux near 0.7 mV at code 8).
+
+## The follower and the cascode node limited the cancelled core
+
+With Raux at 5 ohm the best IIP3 at the tank node was 1.4 dB above that at rfout, and
+the node x carried IM3 through its capacitance. The 150 fF load draws about a third of
+the follower's bias current at -30 dBm per tone. From a best IIP3 of +0.25 dBm at tt
+(4.9 dB over code 0), each change alone gave: Raux 2.5 ohm +0.3 dB, M2 at 150 um (three
+times M1, for a lower overdrive) +0.4 dB, the follower at 1.6 mA instead of 1.4 mA
++0.7 dB. All three together gave +1.9 dBm and 6.6 dB over code 0. The supply power is
+6.5 mW, inside the 10 mW limit, although the follower is above the 1.0 to 1.2 mA of the
+original budget.
+
+## Noise figure over 5 dB at ss_hot
+
+The first cut read 5.8 dB at ss_hot. The tank peaked below the band at the slow corner
+(its MIM capacitance is high there), so the gain at 2.44 GHz fell by 2 dB and the
+follower and its sink made 30% of the noise. The tank is now centred slightly higher
+(Ct 27 um square instead of 29), loaded by 680 ohm instead of 400 ohm, the sink is 1 um
+long for a lower gm, and the input network uses an 11 nH gate coil with a smaller Cex for
+a higher input Q. The noise figure at ss_hot is now 4.7 dB. The higher input Q costs
+linearity: the best IIP3 at tt fell to -0.2 dBm and the gain over code 0 to 5.7 dB, and
+the gain at ff_cold rose to 19.3 dB.
+
+## The replica does not sit in weak inversion
+
+The replica M3r runs at 3.7 uA/um, in moderate inversion, so a ladder drop of 78 mV gave
+M3 232 uA where the weak-inversion law predicted 77 uA. The ladder's fixed resistor R0 was
+set by simulation so that code 8 is the optimum at tt.
