@@ -43,7 +43,7 @@ pytest: venv
 test: netlists venv pytest
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
--include review/review.mk
+include review/review.mk
 
 clean:
 	rm -rf build

@@ -1,29 +1,12 @@
 """Testbench posts"""
 
 import argparse
-import math
-import os
 import sys
 
 import numpy as np
 
-from meas import MeasError, cubic, noise, raw, sparams, twotone
-
-
-def signoff_dir():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasError("SIGNOFF_DIR is not set")
-    if not os.path.isdir(folder):
-        raise MeasError(f"SIGNOFF_DIR {folder} is not a folder")
-    return folder
-
-
-def load_plot(name, kind, vectors):
-    path = os.path.join(signoff_dir(), name)
-    if not os.path.isfile(path):
-        raise MeasError(f"{path} does not exist")
-    return raw.find_plot(raw.read(path), kind, vectors, path)
+from meas import MeasError, cubic, noise, sparams, twotone
+from meas.runner import add_tone_options, load_plot, report
 
 
 def load(name, kind, vectors):
@@ -92,10 +75,7 @@ def parser():
     for name, text in (("iip3", "two-tone IIP3 from iip3.raw"),
                        ("ds", "IIP3 with and without the auxiliary device, ds_code.raw and ds_code0.raw")):
         bench = benches.add_parser(name, help=text)
-        bench.add_argument("--p-in", type=float, default=twotone.P_IN_DBM, metavar="DBM",
-                           help="available power of each tone (default %(default)g)")
-        bench.add_argument("--f1", type=float, default=twotone.F1, help="lower tone in Hz (default %(default)g)")
-        bench.add_argument("--f2", type=float, default=twotone.F2, help="upper tone in Hz (default %(default)g)")
+        add_tone_options(bench, twotone.F1, twotone.F2, twotone.P_IN_DBM)
 
     bench = benches.add_parser("sp", help="S-parameters and stability from sp1.raw and sp2.raw")
     bench.add_argument("--z0", type=float, default=sparams.Z0, help="reference impedance (default %(default)g)")
@@ -109,31 +89,12 @@ def parser():
     return top
 
 
-def one_line(error):
-    return " ".join(str(error).split())
-
-
 POSTS = {"iip3": post_iip3, "ds": post_ds, "sp": post_sp, "noise": post_noise, "cubic": post_cubic}
 
 
 def main(argv=None):
     options = parser().parse_args(argv)
-    try:
-        figures = POSTS[options.bench](options)
-        # print nothing unless every figure is a finite number
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasError(f"{name} is not finite ({value})")
-    except MeasError as error:
-        print(f"meas {options.bench}: error: {one_line(error)}", file=sys.stderr)
-        return 1
-    except Exception as error:
-        print(f"meas {options.bench}: failed: {type(error).__name__}: {one_line(error)}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(options.bench, lambda: POSTS[options.bench](options))
 
 
 if __name__ == "__main__":

@@ -2,12 +2,12 @@
 
 import argparse
 import math
-import os
 import sys
 
 import numpy as np
 
-from meas import MeasError, cubic, raw, twotone
+from meas import MeasError, cubic, twotone
+from meas.runner import add_tone_options, load_plot as load, report
 
 M1_ID = "i(m1_id)"
 M3_ID = "i(m3_id)"
@@ -15,22 +15,6 @@ M1_GATE = "v(xdut.g)"
 M3_GATE = "v(xdut.xaux.ga)"
 F_CENTER = 2.44e9
 STAGE_NODES = {"rfout": "v(rfout)", "d": "v(xdut.xwiring.d)", "x": "v(xdut.xwiring.x)"}
-
-
-def folder():
-    path = os.environ.get("SIGNOFF_DIR")
-    if not path:
-        raise MeasError("SIGNOFF_DIR is not set")
-    if not os.path.isdir(path):
-        raise MeasError(f"SIGNOFF_DIR {path} is not a folder")
-    return path
-
-
-def load(name, kind, vectors):
-    path = os.path.join(folder(), name)
-    if not os.path.isfile(path):
-        raise MeasError(f"{path} does not exist")
-    return raw.find_plot(raw.read(path), kind, vectors, path)
 
 
 def terms(name, vector, swing=cubic.SWING):
@@ -175,10 +159,7 @@ def parser():
     for name, text in (("twotone", "two-tone IIP3 per code from iip3_cN.raw"),
                        ("stages", "two-tone IIP3 at rfout, d and x from stages.raw")):
         post = posts.add_parser(name, help=text)
-        post.add_argument("--p-in", type=float, default=twotone.P_IN_DBM, metavar="DBM",
-                          help="available power of each tone (default %(default)g)")
-        post.add_argument("--f1", type=float, default=twotone.F1, help="lower tone in Hz (default %(default)g)")
-        post.add_argument("--f2", type=float, default=twotone.F2, help="upper tone in Hz (default %(default)g)")
+        add_tone_options(post, twotone.F1, twotone.F2, twotone.P_IN_DBM)
         if name == "twotone":
             post.add_argument("--codes", type=code_list, default=[0, *range(6, 12)],
                               help="codes (default 0,6-11)")
@@ -187,23 +168,7 @@ def parser():
 
 def main(argv=None):
     options = parser().parse_args(argv)
-    try:
-        figures = POSTS[options.post](options)
-        # print nothing unless every figure is a finite number
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasError(f"{name} is not finite ({value})")
-    except MeasError as error:
-        print(f"meas {options.post}: error: {' '.join(str(error).split())}", file=sys.stderr)
-        return 1
-    except Exception as error:
-        print(f"meas {options.post}: failed: {type(error).__name__}: {' '.join(str(error).split())}",
-              file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(options.post, lambda: POSTS[options.post](options))
 
 
 if __name__ == "__main__":

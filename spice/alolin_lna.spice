@@ -8,7 +8,7 @@ R1 m b {2*3.14159265*2.44e9*l/8}
 
 * cells, coils and both sides of each bias feed
 .subckt alolin_wiring rfin rfout vdd vss iref b0 b1 b2 b3 vbm_o vbm vba_o vba
-xlg rfin g_ext alolin_coil l=11n
+xlg rfin g_ext alolin_coil l=12.5n
 xls s vss alolin_coil l=0.8n
 xld vdd d alolin_coil l=2.4n
 xcore g_ext g x s d vbm vdd vss alolin_core

@@ -42,13 +42,13 @@ def probes(tmp_path_factory):
 def post():
     """Run one bench post through the command line and return the finished process."""
 
-    def run(bench, folder, *options):
+    def run(bench, folder, *options, module="meas.post"):
         environment = dict(os.environ)
         if folder is None:
             environment.pop("SIGNOFF_DIR", None)
         else:
             environment["SIGNOFF_DIR"] = str(folder)
-        command = [sys.executable, "-m", "meas.post", bench, *options]
+        command = [sys.executable, "-m", module, bench, *options]
         print("running", " ".join(command), "in", folder)
         result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True,
                                 text=True, timeout=120)

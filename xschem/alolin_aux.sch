@@ -26,20 +26,20 @@ C {devices/lab_pin.sym} 20 100 0 0 {name=l10 sig_type=std_logic lab=sa}
 N 20 180 20 200 {lab=s}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l11 sig_type=std_logic lab=s}
 T {Raux: 2.5 Ohm, I*Raux near 0.5 mV keeps the g3 term growing with code} 80 130 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -250 -150 0 0 {name=Cc model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -250 -150 0 0 {name=Cc model=cap_mim_m3_1 W=48 L=48 MF=1 spiceprefix=X}
 N -250 -180 -250 -200 {lab=g}
 C {devices/lab_pin.sym} -250 -200 0 0 {name=l12 sig_type=std_logic lab=g}
 N -250 -120 -250 -100 {lab=ga}
 C {devices/lab_pin.sym} -250 -100 0 0 {name=l13 sig_type=std_logic lab=ga}
-T {Cc: 2.6 pF, 22 times M3's 0.12 pF gate capacitance, so M3 sees 0.96 of the gate swing} -190 -170 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} -250 150 0 0 {name=Rba W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+T {Cc: 4.6 pF, so M3 sees 0.95 of the M1 gate swing at 2.44 GHz} -190 -170 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} -250 150 0 0 {name=Rba W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
 N -270 150 -290 150 {lab=vss}
 C {devices/lab_pin.sym} -290 150 0 1 {name=l14 sig_type=std_logic lab=vss}
 N -250 120 -250 100 {lab=vba}
 C {devices/lab_pin.sym} -250 100 0 0 {name=l15 sig_type=std_logic lab=vba}
 N -250 180 -250 200 {lab=ga}
 C {devices/lab_pin.sym} -250 200 0 0 {name=l16 sig_type=std_logic lab=ga}
-T {Rba auxiliary gate bias: 21 kOhm, isolates the ladder at RF} -190 130 0 0 0.25 0.25 {}
+T {Rba auxiliary gate bias: 43 kOhm, keeps its noise and the ladder off the gate at RF} -190 130 0 0 0.25 0.25 {}
 C {devices/parax_cap.sym} -400 350 0 0 {name=Cw0 gnd=vss value=5f m=1}
 N -400 340 -400 320 {lab=ga}
 C {devices/lab_pin.sym} -400 320 0 0 {name=l17 sig_type=std_logic lab=ga}

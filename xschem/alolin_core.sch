@@ -39,12 +39,12 @@ C {devices/lab_pin.sym} -250 150 0 0 {name=l17 sig_type=std_logic lab=g_ext}
 N -250 230 -250 250 {lab=g}
 C {devices/lab_pin.sym} -250 250 0 0 {name=l18 sig_type=std_logic lab=g}
 T {Cdc input block: 3.6 pF, under 10% of the match's reactance} -190 180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 250 200 0 0 {name=Cex model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 250 200 0 0 {name=Cex model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 N 250 170 250 150 {lab=g}
 C {devices/lab_pin.sym} 250 150 0 0 {name=l19 sig_type=std_logic lab=g}
 N 250 230 250 250 {lab=s}
 C {devices/lab_pin.sym} 250 250 0 0 {name=l20 sig_type=std_logic lab=s}
-T {Cex: sets Ct so that Lg of 11 nH resonates it; a smaller Ct raises the input Q and lowers NF} 310 180 0 0 0.25 0.25 {}
+T {Cex: sets Ct so that Lg of 12.5 nH resonates it; a smaller Ct raises the input Q and lowers NF} 310 180 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 250 -250 0 0 {name=Ct model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 N 250 -280 250 -300 {lab=d}
 C {devices/lab_pin.sym} 250 -300 0 0 {name=l21 sig_type=std_logic lab=d}
@@ -59,14 +59,14 @@ C {devices/lab_pin.sym} 550 -300 0 0 {name=l24 sig_type=std_logic lab=vdd}
 N 550 -220 550 -200 {lab=d}
 C {devices/lab_pin.sym} 550 -200 0 0 {name=l25 sig_type=std_logic lab=d}
 T {Rsh: 680 Ohm loads the tank to Q near 5 so that corners keep the band} 610 -270 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} -250 -100 0 0 {name=Rb W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -250 -100 0 0 {name=Rb W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
 N -270 -100 -290 -100 {lab=vss}
 C {devices/lab_pin.sym} -290 -100 0 1 {name=l26 sig_type=std_logic lab=vss}
 N -250 -130 -250 -150 {lab=vbm}
 C {devices/lab_pin.sym} -250 -150 0 0 {name=l27 sig_type=std_logic lab=vbm}
 N -250 -70 -250 -50 {lab=g}
 C {devices/lab_pin.sym} -250 -50 0 0 {name=l28 sig_type=std_logic lab=g}
-T {Rb main gate bias: 11 kOhm, far above the 50 Ohm match} -190 -120 0 0 0.25 0.25 {}
+T {Rb main gate bias: 22 kOhm, its noise at the gate under 1% of the total} -190 -120 0 0 0.25 0.25 {}
 C {devices/parax_cap.sym} -400 450 0 0 {name=Cw0 gnd=vss value=10f m=1}
 N -400 440 -400 420 {lab=g_ext}
 C {devices/lab_pin.sym} -400 420 0 0 {name=l29 sig_type=std_logic lab=g_ext}

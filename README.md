@@ -38,18 +38,18 @@ Figures from `signoff run signoff/alolin.toml`, simulated on the schematic netli
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|---|
-| gain | >= 11 | dB | 18.44 | 18.31 | 17.84 | 19.33 | 17.84 | met |
-| nf | <= 5 | dB | 3.583 | 3.538 | 4.696 | 2.633 | 3.765 | met |
-| s11 | <= -7 | dB | -16.55 | -13.55 | -13.21 | -18.64 | -22.27 | met |
-| iip3 | >= -8 | dBm | -0.162 | -1.862 | -3.02 | -2.457 | -2.146 | met |
-| k | >= 1 |  | 319 | 553.1 | 633.5 | 156.3 | 167.2 | met |
-| delta | <= 1 |  | 0.3861 | 0.3835 | 0.4235 | 0.329 | 0.4049 | met |
-| iip3_over_code0 | >= 5 | dB | 5.68 |  |  |  |  | met |
-| power | <= 10 | mW | 6.525 |  |  |  |  | met |
+| gain | >= 11 | dB | 18.82 | 18.86 | 18.36 | 19.82 | 18.28 | met |
+| nf | <= 5 | dB | 3.533 | 3.405 | 4.528 | 2.609 | 3.702 | met |
+| s11 | <= -7 | dB | -13.45 | -12.19 | -11.88 | -16.75 | -15.08 | met |
+| iip3 | >= -8 | dBm | 0.5256 | -1.533 | -2.86 | -2.787 | -2.228 | met |
+| k | >= 1 |  | 272.1 | 457.5 | 526.3 | 136.3 | 146.6 | met |
+| delta | <= 1 |  | 0.3877 | 0.3851 | 0.4253 | 0.3302 | 0.4063 | met |
+| iip3_over_code0 | >= 5 | dB | 7.131 |  |  |  |  | met |
+| power | <= 10 | mW | 6.455 |  |  |  |  | met |
 | yield | >= 0.95 |  |  |  |  |  |  | not measured yet |
 | model_iip3 | <= 1.5 | dB |  |  |  |  |  | not measured yet |
-| iip3_stretch | >= -3 | dBm | -0.162 |  |  |  |  | met (stretch) |
-| nf_stretch | <= 3.5 | dB | **3.583** |  |  |  |  | missed (stretch) |
+| iip3_stretch | >= -3 | dBm | 0.5256 |  |  |  |  | met (stretch) |
+| nf_stretch | <= 3.5 | dB | **3.533** |  |  |  |  | missed (stretch) |
 <!-- end of results table -->
 
 The rows are those of the specification. Rows that are not built or not met are

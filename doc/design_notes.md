@@ -67,3 +67,12 @@ the gain at ff_cold rose to 19.3 dB.
 The replica M3r runs at 3.7 uA/um, in moderate inversion, so a ladder drop of 78 mV gave
 M3 232 uA where the weak-inversion law predicted 77 uA. The ladder's fixed resistor R0 was
 set by simulation so that code 8 is the optimum at tt.
+
+## M1's current does not track across process (open)
+
+`review-r8` shows M1 at 1.59 mA at tt but 2.06 mA at ff and 27 C, and 2.44 mA at ff and
+-20 C, all at 1.8 V. The bias diode Mb1 is 1 um wide while M1's fingers are 5 um wide,
+and the narrow-width shift of the threshold differs between the process corners, so the
+1:100 mirror is not a true ratio. Every row still holds at the corners, but the core's
+current, and with it the code range, moves more than it should. The fix planned with the
+corner and mismatch work is a bias diode built from the same finger width as M1.

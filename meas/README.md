@@ -53,6 +53,17 @@ The bench must make the 50 ohm source resistor noiseless (`noisy=0`), so that `i
 
 The `cubic` post fits y = a0 + g1 x + g2 x^2 + g3 x^3 by least squares over |x| <= swing, where x is the sweep vector (gate offset in V) and y the chosen current. These are fitted coefficients, not the derivatives at zero. For a two-tone test of amplitude A per tone, set the swing to 2A. The sweep must reach both ends of the swing and hold at least 9 points within it. `cubic.im3_amplitude(g3, A)` returns the 2f1-f2 amplitude 3/4 g3 A^3, and `cubic.iip3_amplitude(g1, g3)` returns the intercept amplitude.
 
+## Device terms and stage intercepts
+
+`python -m meas.terms` holds the posts of the design-review runs in `review/`. They use the same runner, so they print all of their figures or none.
+
+| Post | Files read | Figures |
+| --- | --- | --- |
+| `gterms` | `m1.raw`, `m3.raw` (DC sweeps), `divider.raw` (AC) | bias current, g1, g2 and g3 of M1 and M3, the Cc divider k and the balance \|g3 M3\| k^3 / \|g3 M1\| |
+| `codes` | `m1_cN.raw`, `m3_cN.raw`, `divider_cN.raw` for each code N | the same terms for every code and the code where the balance crosses 1 |
+| `twotone` | `iip3_cN.raw` for each code N | two-tone IIP3 per code and the best code |
+| `stages` | `stages.raw` (transient) | input-referred IIP3 at x, d and rfout |
+
 ## Tests
 
-Run the tests from the project root with `pytest tests/`. They need ngspice on the PATH. The decks in `tests/cases/` are simulated during the tests, except that `raw_probe_bin.raw` and `raw_probe_ascii.raw` are kept as written by `raw_probe.sp` so that the reader is also checked against stored output.
+Run the tests from the project root with `pytest tests/`. They need ngspice on the PATH, because the decks in `tests/cases/` are simulated during the tests, among them `raw_probe.sp`, whose binary and ASCII raw files feed the reader tests.
