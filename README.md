@@ -52,9 +52,11 @@ Figures from `signoff run signoff/alolin.toml`, simulated on the schematic netli
 | nf_stretch | <= 3.5 | dB | **3.533** |  |  |  |  | missed (stretch) |
 <!-- end of results table -->
 
-The rows are those of the specification. Rows that are not built or not met are
-listed with their reason in `signoff/pending`, which CI prints. Stretch rows gate
-nothing.
+The rows are those of the specification, taken on the schematic netlists with the trim
+codes of `spice/trim.spice` (7 at tt, 8 at ss, 13 at ff). The core is not drawn yet,
+and the Verilog-A model, the yield and model benches and the mismatch run are not built
+yet. These and every other open item are listed with their reason in `signoff/pending`,
+which CI prints. Stretch rows gate nothing.
 
 ## Build and test
 

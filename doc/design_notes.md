@@ -58,9 +58,21 @@ The first cut read 5.8 dB at ss_hot. The tank peaked below the band at the slow 
 follower and its sink made 30% of the noise. The tank is now centred slightly higher
 (Ct 27 um square instead of 29), loaded by 680 ohm instead of 400 ohm, the sink is 1 um
 long for a lower gm, and the input network uses an 11 nH gate coil with a smaller Cex for
-a higher input Q. The noise figure at ss_hot is now 4.7 dB. The higher input Q costs
-linearity: the best IIP3 at tt fell to -0.2 dBm and the gain over code 0 to 5.7 dB, and
-the gain at ff_cold rose to 19.3 dB.
+a higher input Q. The noise figure at ss_hot became 4.7 dB. The higher input Q costs
+linearity: the best IIP3 at tt fell to -0.2 dBm and the gain over code 0 to 5.7 dB.
+
+A larger Cc (below) then raised the noise figure at ss_hot to 4.8 dB. The gate coil went
+to 12.5 nH with Cex 6 um square, and the two gate-bias resistors were doubled (Rb 22 kohm,
+Rba 43 kohm). The noise figure at ss_hot is now 4.5 dB and at tt 3.53 dB (the stretch row
+of 3.5 dB is missed by 0.03 dB), and the gain at ff_cold is 19.8 dB.
+
+## The Cc divider was below the plan's 0.95
+
+Cc was first 1.9 pF, about 16 times M3's 0.12 pF gate capacitance, and at 2.6 pF the AC
+run still gave a divider of 0.91 at 2.44 GHz, because M3's input admittance there is
+larger than its DC gate capacitance. Cc is now 4.6 pF (48 um square) and the divider is
+0.95 (`review-gterms`). The best IIP3 at tt went from -0.16 dBm (1.9 pF) to +0.47 dBm
+(2.6 pF) and +1.22 dBm (4.6 pF), before the noise changes above took 0.7 dB back.
 
 ## The replica does not sit in weak inversion
 
@@ -76,3 +88,16 @@ and the narrow-width shift of the threshold differs between the process corners,
 1:100 mirror is not a true ratio. Every row still holds at the corners, but the core's
 current, and with it the code range, moves more than it should. The fix planned with the
 corner and mismatch work is a bias diode built from the same finger width as M1.
+
+## Trim codes
+
+The codes in `spice/trim.spice` were picked as the highest two-tone IIP3 at 27 C and
+1.8 V for each process (the iip3 bench with `--at temp=27 --at vdd=1.8`), on the
+present netlists. The optimum is flat, so neighbouring codes differ by hundredths of
+a dB.
+
+| Process | Codes run | Best code | IIP3 at the best code | Code 0 |
+|---|---|---|---|---|
+| tt | 0, 5 to 12 | 7 | +0.53 dBm | -6.6 dBm |
+| ss | 5 to 10 | 8 | +0.82 dBm | not run |
+| ff | 9 to 15 | 13 | -2.20 dBm | not run |
