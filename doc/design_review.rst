@@ -108,7 +108,9 @@ described in ``review/README.md``.
      - serious
      - Raux is 2.5 ohm, so y is about 0.02 at code 7 and the factor lies between 0.87
        and 0.90 from -20 to 85 C.
-     - ``review-r6`` (term rises with code up to code 12) and ``review-r8`` (ratio
+     - The project's own row ``aux_degeneration`` holds gm*Raux of M3 at or below 0.05
+       at every corner (factor 0.70 or more); it reads 0.007 to 0.024. Also
+       ``review-r6`` (term rises with code up to code 12) and ``review-r8`` (ratio
        within 2.5% to 10.6% over temperature), as above.
    * - S2
      - Nothing checks that the codes in the trim table are those that the 27 C, 1.8 V

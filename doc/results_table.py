@@ -13,8 +13,9 @@ NETLIST = {"schematic": "schematic", "extracted": "extracted layout", "model": "
 
 def load_rows():
     limits = tomllib.loads((ROOT / "signoff/alolin.limits.toml").read_text())
+    own = tomllib.loads((ROOT / "signoff/alolin.toml").read_text())
     corners = [corner["name"] for corner in limits["corner"]]
-    return limits["spec"], corners
+    return limits["spec"] + own.get("spec", []), corners
 
 
 def load_values(path):

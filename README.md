@@ -50,6 +50,7 @@ Figures from `signoff run signoff/alolin.toml`, simulated on the schematic netli
 | model_iip3 | <= 1.5 | dB |  |  |  |  |  | not measured yet |
 | iip3_stretch | >= -3 | dBm | 0.5256 |  |  |  |  | met (stretch) |
 | nf_stretch | <= 3.5 | dB | **3.533** |  |  |  |  | missed (stretch) |
+| aux_degeneration | <= 0.05 |  | 0.0116 | 0.007391 | 0.01204 | 0.01418 | 0.02395 | met |
 <!-- end of results table -->
 
 The rows are those of the specification, taken on the schematic netlists with the trim
@@ -82,6 +83,14 @@ To run the tests as CI does (pytest, then `signoff run` on each configuration in
 
 While designing, one bench at one corner runs with
 `signoff sim signoff/alolin.toml BENCH --corner tt`.
+
+## Continuous integration
+
+`.ci/run` checks that the tools and the PDK are there, prints the open items, runs
+`make test` and prints the open items again. On a clean clone with an empty HOME it
+took 68 s on an 8-core machine: about 20 s to build the Python environment, 23 s of
+pytest and 20 s of sign-off, of which the planted fault took 2 s. The design-review runs
+(`make review`, about 80 s) are not part of CI.
 
 ## Layout of the repository
 
