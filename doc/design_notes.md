@@ -38,7 +38,10 @@ With Raux at 20 ohm the ds bench gave 4.7 dB over code 0 at tt, and the IIP3 mov
 under 0.3 dB between codes 4 and 14. The IM3 phasors showed that the auxiliary's
 contribution stopped growing with its current: I*Raux of 3 to 4 mV and the shared
 degeneration move M3 past the peak of its degenerated third-order term. Raux went to
-5 ohm and then to 2.5 ohm (I*Raux near 0.7 mV at code 8).
+5 ohm and then to 2.5 ohm (I*Raux near 0.6 mV at code 7). The two-tone optimum at tt
+now puts 0.24 mA in M3, twice the 0.12 mA first planned, and the bias generator draws
+85 uA with the reference, so the auxiliary and the bias take 0.33 mA where the
+specification names about 0.2 mA. The supply power stays at 6.5 mW.
 
 ## The follower and the cascode node limited the cancelled core
 
