@@ -103,7 +103,7 @@ N 780 -300 760 -300 {lab=b0}
 C {devices/lab_pin.sym} 760 -300 0 1 {name=l43 sig_type=std_logic lab=b0}
 N 820 -300 840 -300 {lab=vdd}
 C {devices/lab_pin.sym} 840 -300 0 0 {name=l44 sig_type=std_logic lab=vdd}
-T {NOR pull-up, series} 860 -320 0 0 0.25 0.25 {}
+T {NOR pull-up in series, 1 um: static, so speed does not matter} 860 -320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 250 0 0 {name=Mnn0 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1120 220 1120 200 {lab=z}
 C {devices/lab_pin.sym} 1120 200 0 0 {name=l45 sig_type=std_logic lab=z}
@@ -113,7 +113,7 @@ N 1080 250 1060 250 {lab=b0}
 C {devices/lab_pin.sym} 1060 250 0 1 {name=l47 sig_type=std_logic lab=b0}
 N 1120 250 1140 250 {lab=vss}
 C {devices/lab_pin.sym} 1140 250 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {NOR pull-down} 1160 230 0 0 0.25 0.25 {}
+T {NOR pull-down, minimum width} 1160 230 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -180 0 0 {name=Mnp1 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 820 -150 820 -130 {lab=t1}
 C {devices/lab_pin.sym} 820 -130 0 0 {name=l49 sig_type=std_logic lab=t1}
@@ -123,7 +123,7 @@ N 780 -180 760 -180 {lab=b1}
 C {devices/lab_pin.sym} 760 -180 0 1 {name=l51 sig_type=std_logic lab=b1}
 N 820 -180 840 -180 {lab=vdd}
 C {devices/lab_pin.sym} 840 -180 0 0 {name=l52 sig_type=std_logic lab=vdd}
-T {} 860 -200 0 0 0.25 0.25 {}
+T {NOR pull-up in series, 1 um: static, so speed does not matter} 860 -200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 250 0 0 {name=Mnn1 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1320 220 1320 200 {lab=z}
 C {devices/lab_pin.sym} 1320 200 0 0 {name=l53 sig_type=std_logic lab=z}
@@ -133,7 +133,7 @@ N 1280 250 1260 250 {lab=b1}
 C {devices/lab_pin.sym} 1260 250 0 1 {name=l55 sig_type=std_logic lab=b1}
 N 1320 250 1340 250 {lab=vss}
 C {devices/lab_pin.sym} 1340 250 0 0 {name=l56 sig_type=std_logic lab=vss}
-T {} 1360 230 0 0 0.25 0.25 {}
+T {NOR pull-down, minimum width} 1360 230 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -60 0 0 {name=Mnp2 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 820 -30 820 -10 {lab=t2}
 C {devices/lab_pin.sym} 820 -10 0 0 {name=l57 sig_type=std_logic lab=t2}
@@ -143,7 +143,7 @@ N 780 -60 760 -60 {lab=b2}
 C {devices/lab_pin.sym} 760 -60 0 1 {name=l59 sig_type=std_logic lab=b2}
 N 820 -60 840 -60 {lab=vdd}
 C {devices/lab_pin.sym} 840 -60 0 0 {name=l60 sig_type=std_logic lab=vdd}
-T {} 860 -80 0 0 0.25 0.25 {}
+T {NOR pull-up in series, 1 um: static, so speed does not matter} 860 -80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 250 0 0 {name=Mnn2 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1520 220 1520 200 {lab=z}
 C {devices/lab_pin.sym} 1520 200 0 0 {name=l61 sig_type=std_logic lab=z}
@@ -153,7 +153,7 @@ N 1480 250 1460 250 {lab=b2}
 C {devices/lab_pin.sym} 1460 250 0 1 {name=l63 sig_type=std_logic lab=b2}
 N 1520 250 1540 250 {lab=vss}
 C {devices/lab_pin.sym} 1540 250 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {} 1560 230 0 0 0.25 0.25 {}
+T {NOR pull-down, minimum width} 1560 230 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 60 0 0 {name=Mnp3 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 820 90 820 110 {lab=z}
 C {devices/lab_pin.sym} 820 110 0 0 {name=l65 sig_type=std_logic lab=z}
@@ -163,7 +163,7 @@ N 780 60 760 60 {lab=b3}
 C {devices/lab_pin.sym} 760 60 0 1 {name=l67 sig_type=std_logic lab=b3}
 N 820 60 840 60 {lab=vdd}
 C {devices/lab_pin.sym} 840 60 0 0 {name=l68 sig_type=std_logic lab=vdd}
-T {} 860 40 0 0 0.25 0.25 {}
+T {NOR pull-up in series, 1 um: static, so speed does not matter} 860 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 250 0 0 {name=Mnn3 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1720 220 1720 200 {lab=z}
 C {devices/lab_pin.sym} 1720 200 0 0 {name=l69 sig_type=std_logic lab=z}
@@ -173,7 +173,7 @@ N 1680 250 1660 250 {lab=b3}
 C {devices/lab_pin.sym} 1660 250 0 1 {name=l71 sig_type=std_logic lab=b3}
 N 1720 250 1740 250 {lab=vss}
 C {devices/lab_pin.sym} 1740 250 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {} 1760 230 0 0 0.25 0.25 {}
+T {NOR pull-down, minimum width} 1760 230 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -100 0 0 {name=Minvp L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 1120 -70 1120 -50 {lab=zb}
 C {devices/lab_pin.sym} 1120 -50 0 0 {name=l73 sig_type=std_logic lab=zb}
@@ -183,7 +183,7 @@ N 1080 -100 1060 -100 {lab=z}
 C {devices/lab_pin.sym} 1060 -100 0 1 {name=l75 sig_type=std_logic lab=z}
 N 1120 -100 1140 -100 {lab=vdd}
 C {devices/lab_pin.sym} 1140 -100 0 0 {name=l76 sig_type=std_logic lab=vdd}
-T {inverter for the pass switch} 1160 -120 0 0 0.25 0.25 {}
+T {inverter for the pass switch, minimum size} 1160 -120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 50 0 0 {name=Minvn L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1120 20 1120 0 {lab=zb}
 C {devices/lab_pin.sym} 1120 0 0 0 {name=l77 sig_type=std_logic lab=zb}
@@ -193,7 +193,7 @@ N 1080 50 1060 50 {lab=z}
 C {devices/lab_pin.sym} 1060 50 0 1 {name=l79 sig_type=std_logic lab=z}
 N 1120 50 1140 50 {lab=vss}
 C {devices/lab_pin.sym} 1140 50 0 0 {name=l80 sig_type=std_logic lab=vss}
-T {} 1160 30 0 0 0.25 0.25 {}
+T {inverter pull-down, minimum size} 1160 30 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -250 0 0 {name=Mpass L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1520 -280 1520 -300 {lab=ilad}
 C {devices/lab_pin.sym} 1520 -300 0 0 {name=l81 sig_type=std_logic lab=ilad}
