@@ -88,8 +88,9 @@ While designing, one bench at one corner runs with
 
 `.ci/run` checks that the tools and the PDK are there, prints the open items, runs
 `make test` and prints the open items again. On a clean clone with an empty HOME it
-took 68 s on an 8-core machine: about 20 s to build the Python environment, 23 s of
-pytest and 20 s of sign-off, of which the planted fault took 2 s. The design-review runs
+took 68 s and 77 s in two runs on an 8-core machine: about 20 s to build the Python
+environment, 23 to 25 s of pytest and about 20 s of sign-off, of which the planted fault
+took 2 s. The design-review runs
 (`make review`, about 80 s) are not part of CI.
 
 ## Layout of the repository
