@@ -104,3 +104,14 @@ a dB.
 | tt | 0, 5 to 12 | 7 | +0.53 dBm | -6.6 dBm |
 | ss | 5 to 10 | 8 | +0.82 dBm | not run |
 | ff | 9 to 15 | 13 | -2.20 dBm | not run |
+
+## Operating points
+
+The operating points were read from ngspice `op` runs of `alolin_lna` under the
+sign-off's settings, at tt (1.8 V, code 7) and at the ss process with 1.62 V (code 8),
+the corner with the least headroom. Every device that carries signal or bias current is
+saturated there: the follower sink Msk has 0.59 V across it against a saturation voltage
+of 0.38 V, the cascode M2 0.89 V against 0.10 V, M1 0.71 V against 0.14 V, M3 0.71 V
+against 0.05 V, and the PMOS mirror outputs at least 0.50 V against 0.17 V. M3 sits at
+gm/Id 19 at tt, near weak inversion, and M1 at 9.5. The ladder switches carry the ladder
+current in triode, and the pass switch carries no DC current, as intended.
