@@ -2,7 +2,7 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := alolin_core alolin_aux alolin_bias alolin_ladder alolin_buffer
+CELLS := alolin_rfcore alolin_network alolin_bias alolin_ladder alolin_buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 VENV := build/venv
 PYTHON := $(VENV)/bin/python

@@ -5,20 +5,20 @@ alolin auxiliary degeneration
 .param vdd = 1.8 trim_corner = 0
 .include benches/fixture.spice
 
+* bias feeds joined through an offset source on vba
 rsrc rfin 0 50
-xdut rfin rfout vdd 0 iref b0 b1 b2 b3 alolin_lna
+xdut rfin rfout vdd 0 iref b0 b1 b2 b3 vbm vbm vba_o vba alolin_wiring
+voff3 vba vba_o dc 0 ac 1
 cload rfout 0 150f
 
 .control
 op
+let raux_mv = (v(xdut.sa) - v(xdut.s)) * 1000
+print raux_mv
 
-* local loop gain of M3 and Raux at the corner's code
-let aux_a = @m.xdut.xwiring.xaux.xm3.msky130_fd_pr__nfet_01v8[id]
-let aux_gm = @m.xdut.xwiring.xaux.xm3.msky130_fd_pr__nfet_01v8[gm]
-let raux_v = v(xdut.xwiring.xaux.sa) - v(xdut.xwiring.s)
-let aux_ua = aux_a * 1e6
-let raux_mv = raux_v * 1000
-let loop_gain = aux_gm * raux_v / aux_a
-print aux_ua raux_mv loop_gain
+* local loop gain of M3 and Raux: drop across Raux over M3's gate-source swing
+ac lin 1 1e3 1e3
+let loop_gain = mag(v(xdut.sa) - v(xdut.s)) / mag(v(xdut.ga) - v(xdut.sa))
+print loop_gain
 .endc
 .end

@@ -24,8 +24,8 @@ write ds_code.raw v(rfout)
 alterparam code = 0
 reset
 op
-let m3_code0_ua = @m.xdut.xwiring.xaux.xm3.msky130_fd_pr__nfet_01v8[id] * 1e6
-print m3_code0_ua
+let raux_code0_uv = (v(xdut.xwiring.sa) - v(xdut.xwiring.s)) * 1e6
+print raux_code0_uv
 save v(rfout)
 tran 4p 120n 0 4p
 write ds_code0.raw v(rfout)

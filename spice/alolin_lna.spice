@@ -11,8 +11,8 @@ R1 m b {2*3.14159265*2.44e9*l/8}
 xlg rfin g_ext alolin_coil l=12.5n
 xls s vss alolin_coil l=0.8n
 xld vdd d alolin_coil l=2.4n
-xcore g_ext g x s d vbm vdd vss alolin_core
-xaux g x s vba vss alolin_aux
+xrfcore g ga x s sa d vbm_o vrep vdd vss alolin_rfcore
+xnetwork g_ext g ga s d vbm vba vdd vss alolin_network
 xbias iref vbm_o vbn vrep ilad vdd vss alolin_bias
 xladder vrep ilad vba_o b0 b1 b2 b3 vdd vss alolin_ladder
 xbuffer d rfout vbn vdd vss alolin_buffer

@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} -240 -200 0 1 {name=l22 sig_type=std_logic lab=pd0}
 N -180 -200 -160 -200 {lab=vdd}
 C {devices/lab_pin.sym} -160 -200 0 0 {name=l23 sig_type=std_logic lab=vdd}
 T {Mp0: PMOS diode, 10 uA; single fingers, as the PMOS bins break with nf} -140 -220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -200 0 0 {name=Mp1 L=1 W=18.7 nf=1 mult=1 ad=5.423 pd=37.98 as=5.423 ps=37.98 nrd=0.01551 nrs=0.01551 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -200 0 0 {name=Mp1 L=1 W=28 nf=1 mult=1 ad=8.12 pd=56.58 as=8.12 ps=56.58 nrd=0.01036 nrs=0.01036 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 120 -170 120 -150 {lab=vbm_o}
 C {devices/lab_pin.sym} 120 -150 0 0 {name=l24 sig_type=std_logic lab=vbm_o}
 N 120 -230 120 -250 {lab=vdd}
@@ -61,7 +61,7 @@ N 80 -200 60 -200 {lab=pd0}
 C {devices/lab_pin.sym} 60 -200 0 1 {name=l26 sig_type=std_logic lab=pd0}
 N 120 -200 140 -200 {lab=vdd}
 C {devices/lab_pin.sym} 140 -200 0 0 {name=l27 sig_type=std_logic lab=vdd}
-T {Mp1: 22 uA to the M1 bias diode, trimmed for 1.6 mA in M1} 160 -220 0 0 0.25 0.25 {}
+T {Mp1: 32 uA to the M1 bias diode, 1:50 of M1} 160 -220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=Mp2 L=1 W=12.5 nf=1 mult=1 ad=3.625 pd=25.58 as=3.625 ps=25.58 nrd=0.0232 nrs=0.0232 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 420 -170 420 -150 {lab=vbn}
 C {devices/lab_pin.sym} 420 -150 0 0 {name=l28 sig_type=std_logic lab=vbn}
@@ -82,16 +82,6 @@ C {devices/lab_pin.sym} 660 -200 0 1 {name=l34 sig_type=std_logic lab=pd0}
 N 720 -200 740 -200 {lab=vdd}
 C {devices/lab_pin.sym} 740 -200 0 0 {name=l35 sig_type=std_logic lab=vdd}
 T {Mp3: about 28 uA, the replica's 18 uA plus the ladder's 10 uA} 760 -220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=Mb1 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 120 -30 120 -50 {lab=vbm_o}
-C {devices/lab_pin.sym} 120 -50 0 0 {name=l36 sig_type=std_logic lab=vbm_o}
-N 120 30 120 50 {lab=vss}
-C {devices/lab_pin.sym} 120 50 0 0 {name=l37 sig_type=std_logic lab=vss}
-N 80 0 60 0 {lab=vbm_o}
-C {devices/lab_pin.sym} 60 0 0 1 {name=l38 sig_type=std_logic lab=vbm_o}
-N 120 0 140 0 {lab=vss}
-C {devices/lab_pin.sym} 140 0 0 0 {name=l39 sig_type=std_logic lab=vss}
-T {Mb1: M1 bias diode, 1 um wide to limit narrow-width offset} 160 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=Mbn L=1 W=0.6 nf=1 mult=1 ad=0.174 pd=1.78 as=0.174 ps=1.78 nrd=0.4833 nrs=0.4833 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 420 -30 420 -50 {lab=vbn}
 C {devices/lab_pin.sym} 420 -50 0 0 {name=l40 sig_type=std_logic lab=vbn}
@@ -102,16 +92,6 @@ C {devices/lab_pin.sym} 360 0 0 1 {name=l42 sig_type=std_logic lab=vbn}
 N 420 0 440 0 {lab=vss}
 C {devices/lab_pin.sym} 440 0 0 0 {name=l43 sig_type=std_logic lab=vss}
 T {Mbn: follower-sink diode, 1:100 of the sink} 460 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=M3r L=0.15 W=5 nf=1 mult=1 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 720 -30 720 -50 {lab=vrep}
-C {devices/lab_pin.sym} 720 -50 0 0 {name=l44 sig_type=std_logic lab=vrep}
-N 720 30 720 50 {lab=vss}
-C {devices/lab_pin.sym} 720 50 0 0 {name=l45 sig_type=std_logic lab=vss}
-N 680 0 660 0 {lab=vrep}
-C {devices/lab_pin.sym} 660 0 0 1 {name=l46 sig_type=std_logic lab=vrep}
-N 720 0 740 0 {lab=vss}
-C {devices/lab_pin.sym} 740 0 0 0 {name=l47 sig_type=std_logic lab=vss}
-T {M3r: replica of M3, one 5 um unit, 1:40} 760 -20 0 0 0.25 0.25 {}
 C {devices/parax_cap.sym} -500 400 0 0 {name=Cw0 gnd=vss value=2f m=1}
 N -500 390 -500 370 {lab=iref}
 C {devices/lab_pin.sym} -500 370 0 0 {name=l48 sig_type=std_logic lab=iref}
