@@ -9,9 +9,9 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists venv signoff results test pytest clean
+.PHONY: all netlists layout picture venv signoff results test pytest clean
 
-all: netlists venv signoff results
+all: netlists layout venv signoff results
 
 netlists: $(NETLISTS)
 
@@ -22,6 +22,20 @@ build/netlist/%.spice: xschem/%.sch
 	  -o $(abspath $(@D)) -N $(@F) $(abspath $<) >/dev/null
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 
+layout: build/layout/alolin_rfcore.gds
+
+# draw the core with the kit's device generators, giving Magic a writable HOME
+build/layout/alolin_rfcore.gds: layout/alolin_rfcore.tcl
+	@rm -rf $(@D) && mkdir -p $(@D)/home
+	HOME=$(abspath $(@D)/home) magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  $< </dev/null >$(@D)/magic.log 2>&1 || { tail -20 $(@D)/magic.log; exit 1; }
+	@grep -q '^alolin_rfcore: ' $(@D)/magic.log && test -s $@ || { tail -20 $(@D)/magic.log; echo "layout of alolin_rfcore not written"; exit 1; }
+	@grep '^alolin_rfcore: ' $(@D)/magic.log
+
+# layout picture for the documents, with KLayout's Python module
+picture: build/layout/alolin_rfcore.gds
+	$(PYTHON_EXE) layout/picture.py $< doc/alolin_rfcore.png --width 1000
+
 venv: $(VENV)/.done
 
 $(VENV)/.done: requirements.txt
@@ -30,7 +44,7 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # sign-off run and the README's results table
-signoff: netlists venv
+signoff: netlists layout venv
 	signoff run signoff/alolin.toml
 
 results:
@@ -40,7 +54,7 @@ pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, as CI runs them
-test: netlists venv pytest
+test: netlists layout venv pytest
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 include review/review.mk

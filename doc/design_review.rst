@@ -4,9 +4,11 @@ Design review
 The plan of alolin was reviewed before design, by reading and hand calculation. The
 table below keeps each finding with its failing case, its severity, the fix, and the
 test or run that covers it, with that run's result. Cases S1 and S2 come from a
-second reading of the plan. Figures are from the schematic netlists at tt (1.8 V,
-27 C, code 7) unless a row says otherwise; the ``review-*`` runs are make targets
-described in ``review/README.md``.
+second reading of the plan. Figures in rows R1 to R9, R11 and S1 are from the first
+revision's schematic netlists at tt (1.8 V, 27 C, code 7); the findings R13 to R15
+and A1 to A6, and the rows R10, R12 and S2, carry figures of the second revision,
+taken with alolin_rfcore extracted from its layout. The ``review-*`` runs are make
+targets described in ``review/README.md``.
 
 .. list-table::
    :header-rows: 1
@@ -88,7 +90,9 @@ described in ``review/README.md``.
      - Grouping the cells for the drawing hides vbm.
      - moderate
      - alolin_rfcore keeps vbm_o and vbm on separate labelled pins.
-     - Not built yet: the core is not drawn. Listed as an open item.
+     - ``signoff run signoff/alolin_rfcore.toml``: LVS matches all ten ports as separate
+       nets; Mb1 sits on vbm_o and M1's gate on g, with 6 aF between them in the
+       extraction.
    * - R11
      - A resistor's instance temperature does not set its noise temperature, so a
        5.0 dB noise figure reads 4.4 dB at 85 C.
@@ -99,8 +103,11 @@ described in ``review/README.md``.
    * - R12
      - A 15-code two-tone trim at every corner is most of CI's time.
      - moderate
-     - Codes are picked outside CI; the full sweep is a make target.
-     - CI's wall time is recorded in the README.
+     - The trim bench runs every code in one ngspice run per process (tt, ss_cold,
+       ff_cold), one run a corner beside the others.
+     - On the extracted core a code takes about 70 s, because the extraction holds
+       every finger as a device, so the trim bench is CI's longest serial path (about
+       19 minutes). CI's wall time is recorded in the README.
    * - S1
      - Raux is set where the auxiliary's term no longer follows its current: with
        y = I*Raux/(n kT/q), the term goes as (1-2y)/(1+y)^5, so at 0.12 mA and 50 ohm
@@ -121,5 +128,162 @@ described in ``review/README.md``.
        current netlist and stop with an error if the choice differs from the trim
        table. Because of R2 it must select by two-tone IIP3 (or by the model once it
        holds the feedback through Ls), not by DC terms alone.
-     - Not built yet: the trim bench is an open item. The present codes (7, 8 and 13)
-       were picked by two-tone sweeps at 27 C and 1.8 V, recorded in the design notes.
+     - The ``trim`` bench and its row ``trim_deficit`` (0.2 dB) at tt, ss_cold and
+       ff_cold. On the extracted core it picked code 10 at every process; with the
+       earlier table (9, 10, 8) it read deficits of 0.10, 0 and 0.20 dB, and the ff
+       deficit failed the row until the table was updated.
+
+Review of the first revision and of the revised plan
+----------------------------------------------------
+
+The first revision was reviewed by simulation, and the revised plan was reviewed
+against it. Each finding below was fixed in the second revision. Unless a row says
+otherwise, its figures come from the sign-off benches or the ``review-*`` runs on the
+second revision, with alolin_rfcore extracted from its layout and the trim table at
+code 10 for every process.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 37
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - R13
+     - The code hardly trims: IIP3 at tt moved by about 1 dB over codes 1 to 15,
+       with M3 past the peak of its term and its IM3 10 to 13 degrees off antiphase.
+     - serious
+     - M3 is six units of 50 um at L = 0.18 um in weak inversion (50 to 170 uA at
+       code 10 and 27 C), a 750 ohm ladder step, and R0 set for an optimum near
+       mid-range. L = 0.18 um took the auxiliary's angle at ff from 17 to 6 degrees
+       on the schematic (design notes).
+     - ``trim`` bench (table below): best code 10 at tt, ss and ff. Four codes either
+       side IIP3 falls by 2.65 and 2.51 dB at tt, 2.81 and 1.76 dB at ss, 0.75 and
+       0.40 dB at ff. The 2 dB aim is met at tt only. ``review-r6``: M3's g3 rises
+       from 44 mA/V^3 at code 1 to 220 at code 15.
+   * - R14
+     - The locked corners miss the worst IIP3 case.
+     - moderate
+     - The worst crossing found outside CI is a corner of the project's own
+       configuration.
+     - ``review-crossed`` (table below): the worst crossing for IIP3 is ff with high
+       resistors and capacitors at -20 C and 1.98 V, -4.86 dBm. It is the corner
+       ``ff_rchigh_cold`` of ``signoff/alolin.toml``, so every row holds there in CI.
+   * - R15
+     - Currents leave their budget at the corners.
+     - moderate
+     - M1 with 1 um fingers and Mb1 one such finger (1:70); the own row
+       ``power_corners`` holds 10 mW at every corner.
+     - ``review-r8``: at 1.8 V M1 stays within -7% to +9% of tt from ss to ff and -20
+       to 85 C. ``review-currents``: the supply moves it through M2's gate at vdd, to
+       -17.3% at ss_cold and +19.7% at ff_hot, so the 15% aim is missed (open, design
+       notes). M3 at code 10 and 27 C: 123 uA at tt, 96 uA at ss and 167 uA at ff, so
+       the 0.15 mA aim is missed at ff. ``power_corners``: 7.6 mW at most.
+   * - A1
+     - Tying the follower's body to its source raises its IM3.
+     - serious
+     - Body on vss, no deep n-well, 1.6 mA, and the follower widened to 120 um.
+     - ``review-phasors`` (stage split below): at tt the tank node reads +9.85 dBm at
+       code 9 and rfout +2.99 dBm at code 10, so the follower limits the cancelled
+       core. At code 0 the two differ by 0.5 dB.
+   * - A2
+     - A weak-inversion M3 sized by current density loads M1's gate.
+     - serious
+     - M3 at 300 um (a 400 um trial put the noise figure at ss_hot at 6.0 dB); the
+       input network was re-derived with the Cc branch in place (Lg 8 nH, Cex
+       removed).
+     - ``s11``, ``nf`` and ``gain`` rows at every corner and the own corner (README).
+   * - A3
+     - The ladder drop follows the resistor corner, so a fast die with high
+       resistors is held at the fast code far from its optimum.
+     - moderate
+     - The worst crossing is a corner of the own configuration.
+     - ``review-crossed``: ff with high resistors and capacitors is the worst IIP3
+       crossing, as predicted, and holds -4.86 dBm.
+   * - A4
+     - Extraction loses the auxiliary's probes.
+     - moderate
+     - ``sa`` and ``x`` are labelled ports; the ``aux`` bench reads v(sa) - v(s) and
+       an AC run through an offset source on vba; the DC terms are read from the
+       core current through Ls.
+     - The ``aux`` row runs on the extracted core (0.0035 to 0.0070). ``review-gterms``
+       reads M1's and M3's currents within 0.01% of the schematic's device currents.
+   * - A5
+     - Giving Mb1 M1's finger width breaks the bias budget.
+     - moderate
+     - M1's finger width is 1 um, so Mb1 draws 23 uA for 1.6 mA.
+     - ``power`` at every corner; ``review-gterms``: M1's g3 -29.4 mA/V^3 at tt.
+   * - A6
+     - The trim rule fails on a flat top.
+     - moderate
+     - The trim bench passes when the table code is within 0.2 dB of the best.
+     - ``trim_deficit`` at tt, ss_cold and ff_cold. At ff codes 9 to 11 lie within
+       0.07 dB of each other.
+
+IIP3 against code
+~~~~~~~~~~~~~~~~~
+
+Two-tone IIP3 at rfout in dBm, 27 C and 1.8 V, from the ``trim`` bench on the extracted
+core (``signoff sim`` of the sign-off configuration at tt, ss_cold and ff_cold).
+
+======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+Corner  0      1      2      3      4      5      6      7      8      9      10     11     12     13     14     15
+======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+tt      -4.19  -2.38  -1.99  -1.59  -0.98  -0.42  0.34   1.09   2.28   2.88   2.99   2.54   1.66   1.05   0.48   0.11
+ss      -4.77  -3.62  -3.32  -3.01  -2.53  -2.08  -1.48  -0.87  0.16   0.83   1.33   1.31   0.72   0.15   -0.43  -0.82
+ff      -4.65  -2.56  -2.28  -2.01  -1.66  -1.38  -1.07  -0.81  -0.52  -0.38  -0.31  -0.32  -0.42  -0.54  -0.72  -0.88
+======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+
+The design aims were a best code from 3 to 12 (met: 10 at every process), a fall of
+2 dB four codes either side (met at tt only) and +3 dBm at tt (missed by 0.01 dB).
+The attempts are in the design notes. At ff the auxiliary's vector stays 13 degrees
+off antiphase even at the tank node, which flattens the top.
+
+IM3 phasors and stage split
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From the raw files of ``review-phasors`` (27 C, 1.8 V, extracted core). The auxiliary's
+vector is the 2f1-f2 product at the code less the product at code 0, given as its size
+over the code-0 product and its angle from exact antiphase (negative where it lags).
+The target itself stopped with an error, because at tt and code 9 the product at the
+tank node lay 8.4 dB above the empty bin, under the 10 dB that the measurement needs,
+so the figures below were read from its raw files with the same FFT and no floor rule.
+
+======  ======  ============  ============  ===========  ============  ===========
+Corner  Node    Code 0 IIP3   Code 10 IIP3  Best (code)  Vector size   Angle (deg)
+======  ======  ============  ============  ===========  ============  ===========
+tt      d       -3.71         5.75          9.85 (9)     1.09          -2.3
+tt      rfout   -4.19         2.99          2.99 (10)    0.96          -11.3
+ss      d       -3.97         4.52          5.96 (9)     1.09          -5.3
+ss      rfout   -4.77         1.33          1.33 (10)    0.89          -13.2
+ff      d       -4.19         1.96          1.96 (10)    0.90          -13.3
+ff      rfout   -4.65         -0.31         -0.31 (10)   0.80          -20.9
+======  ======  ============  ============  ===========  ============  ===========
+
+The tank node cancels to within 2 to 5 degrees at tt and ss. The follower adds its own
+IM3 about 9 degrees away, so at rfout the residual sets IIP3 near +3 dBm at tt.
+
+Crossed corners
+~~~~~~~~~~~~~~~
+
+``review-crossed`` on the extracted core, each crossing at its process's table code;
+the worst of each row over the crossings. The table of every crossing is in
+``review/crossed.md``.
+
+==============  =======  =======  ==============
+Row             Limit    Worst    Crossing
+==============  =======  =======  ==============
+gain (dB)       >= 11    14.09    ss_rclow_hot
+nf (dB)         <= 5     4.87     ss_rclow_hot
+s11 (dB)        <= -7    -11.34   ss_rclow_hot
+iip3 (dBm)      >= -8    -4.86    ff_rchigh_cold
+K               >= 1     36.8     ff_rchigh_cold
+delta           <= 1     0.413    fs_hot
+power (mW)      <= 10    7.64     ss_rclow_cold
+aux loop gain   <= 0.05  0.0072   ss_rclow_cold
+==============  =======  =======  ==============
+
+No row is missed at any crossing. The noise figure at ss with low resistors and
+capacitors at 85 C and 1.62 V comes within 0.13 dB of its limit.

@@ -14,15 +14,25 @@ NETLIST = {"schematic": "schematic", "extracted": "extracted layout", "model": "
 def load_rows():
     limits = tomllib.loads((ROOT / "signoff/alolin.limits.toml").read_text())
     own = tomllib.loads((ROOT / "signoff/alolin.toml").read_text())
-    corners = [corner["name"] for corner in limits["corner"]]
+    corners = [corner["name"] for corner in limits["corner"] + own.get("corner", [])]
     return limits["spec"] + own.get("spec", []), corners
 
 
-def load_values(path):
+def load_values(path, rows):
+    """Value of each row at each corner; a sampled row keeps its worst sample."""
+    lower_is_worse = {row["name"]: "min" in row for row in rows}
     values = {}
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
-            values[(record["row"], record["where"])] = (float(record["value"]), record["netlist"])
+            name = record["row"]
+            corner = record["where"].split()[0].rstrip(",")
+            value = float(record["value"])
+            known = values.get((name, corner))
+            if known is not None:
+                worse = value < known[0] if lower_is_worse.get(name, True) else value > known[0]
+                if not worse:
+                    continue
+            values[(name, corner)] = (value, record["netlist"])
     return values
 
 
@@ -73,7 +83,7 @@ def main():
     if not run.exists():
         sys.exit(f"results_table: {run} is missing; run the sign-off first")
     rows, corners = load_rows()
-    values = load_values(run)
+    values = load_values(run, rows)
     if not values:
         sys.exit("results_table: the sign-off run left no values")
     lines, sources = table(rows, corners, values)
@@ -85,8 +95,11 @@ def main():
         sys.exit("results_table: README.md has no results markers")
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
-    note = (f"Figures from `signoff run signoff/alolin.toml`, simulated on the "
-            f"{' and '.join(sorted(sources))} netlists; bold marks a miss.")
+    note = ("Figures from `signoff run signoff/alolin.toml`, with alolin_rfcore simulated from "
+            "its extracted layout (capacitance only) and the other cells from their schematics. "
+            f"signoff's own table labels them {' and '.join(sorted(sources))}, while the netlist "
+            "of every run holds the extraction of alolin_rfcore. A sampled row shows its worst "
+            "sample or its statistic; bold marks a miss.")
     block = "\n".join([BEGIN, note, "", *lines, END])
     readme.write_text(head + block + tail)
     print(f"results_table: {len(rows)} rows written to README.md")

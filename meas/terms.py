@@ -2,29 +2,62 @@
 
 import argparse
 import math
+import os
+import re
 import sys
 
 import numpy as np
 
-from meas import MeasError, cubic, twotone
-from meas.runner import add_tone_options, load_plot as load, report
+from meas import MeasError, cubic, phasors, twotone
+from meas.runner import add_tone_options, load_plot as load, report, signoff_dir
 
-M1_ID = "i(m1_id)"
-M3_ID = "i(m3_id)"
+CORE = "i(core)"
+RAUX_TOP = "v(xdut.sa)"
+RAUX_FOOT = "v(xdut.s)"
 M1_GATE = "v(xdut.g)"
-M3_GATE = "v(xdut.xaux.ga)"
+M3_GATE = "v(xdut.ga)"
 F_CENTER = 2.44e9
 STAGE_NODES = {"rfout": "v(rfout)", "d": "v(xdut.xwiring.d)", "x": "v(xdut.xwiring.x)"}
+PHASOR_NODES = {"d": "v(xdut.xwiring.d)", "rfout": "v(rfout)"}
+PHASOR_FILE = re.compile(r"^phasors_c(\d+)\.raw$")
+AUX_ALONE_MIN = 1e-6
 
 
-def terms(name, vector, swing=cubic.SWING):
-    """Bias current and fitted g1, g2, g3 of one device's DC sweep."""
+def terms(name, vector=CORE, swing=cubic.SWING):
+    """Fitted g1, g2, g3 of the core current against one gate offset."""
     plot = load(name, "DC transfer", [vector])
     try:
-        a0, g1, g2, g3 = cubic.fit(plot.first(), plot.vector(vector), swing)
+        _, g1, g2, g3 = cubic.fit(plot.first(), plot.vector(vector), swing)
     except MeasError as error:
         raise MeasError(f"{name}: {error}") from None
-    return {"id_ma": a0 * 1e3, "g1": g1, "g2": g2, "g3": g3}
+    return {"g1": g1, "g2": g2, "g3": g3}
+
+
+def operating_point(name):
+    plot = load(name, "Operating Point", [CORE, RAUX_TOP, RAUX_FOOT])
+    if len(plot) != 1:
+        raise MeasError(f"{name}: operating point holds {len(plot)} points")
+    current = float(np.real(plot.vector(CORE)[0]))
+    drop = float(np.real(plot.vector(RAUX_TOP)[0] - plot.vector(RAUX_FOOT)[0]))
+    return current, drop
+
+
+def bias(name="bias.raw", alone="alone.raw"):
+    """M1's and M3's currents from Ls's current and Raux's drop.
+
+    Raux is read from the second operating point, where M1 is off and Ls carries M3's
+    current alone.
+    """
+    core, drop = operating_point(name)
+    aux_alone, drop_alone = operating_point(alone)
+    if not aux_alone >= AUX_ALONE_MIN:
+        raise MeasError(f"{alone}: M3 alone carries {aux_alone * 1e6:.4g} uA, "
+                        f"needs {AUX_ALONE_MIN * 1e6:g} uA to read Raux")
+    raux = drop_alone / aux_alone
+    if not raux > 0:
+        raise MeasError(f"{alone}: Raux reads {raux:.4g} ohm")
+    aux = drop / raux
+    return {"core_ma": core * 1e3, "m1_ma": (core - aux) * 1e3, "m3_ma": aux * 1e3, "raux_ohm": raux}
 
 
 def divider(name, frequency=F_CENTER):
@@ -96,10 +129,11 @@ def intercept(name, vector, options):
 
 
 def post_gterms(options):
-    m1 = terms("m1.raw", M1_ID, options.swing)
-    m3 = terms("m3.raw", M3_ID, options.swing)
+    m1 = terms("m1.raw", CORE, options.swing)
+    m3 = terms("m3.raw", CORE, options.swing)
     k = divider("divider.raw")
-    figures = {f"m1_{name}": value for name, value in m1.items()}
+    figures = bias()
+    figures.update({f"m1_{name}": value for name, value in m1.items()})
     figures.update({f"m3_{name}": value for name, value in m3.items()})
     figures["k"] = k
     figures["balance"] = balance(m1["g3"], m3["g3"], k)
@@ -110,8 +144,8 @@ def post_codes(options):
     figures = {}
     ratios = []
     for code in options.codes:
-        m1 = terms(f"m1_c{code}.raw", M1_ID, options.swing)
-        m3 = terms(f"m3_c{code}.raw", M3_ID, options.swing)
+        m1 = terms(f"m1_c{code}.raw", CORE, options.swing)
+        m3 = terms(f"m3_c{code}.raw", CORE, options.swing)
         k = divider(f"divider_c{code}.raw")
         ratio = balance(m1["g3"], m3["g3"], k)
         ratios.append(ratio)
@@ -124,24 +158,49 @@ def post_codes(options):
     return figures
 
 
-def post_twotone(options):
-    figures = {}
-    for code in options.codes:
-        figures[f"iip3_c{code}"] = intercept(f"iip3_c{code}.raw", "v(rfout)", options)
-    best = max(options.codes, key=lambda code: figures[f"iip3_c{code}"])
-    figures["best_code"] = best
-    figures["best_iip3_dbm"] = figures[f"iip3_c{best}"]
-    return figures
-
-
 def post_stages(options):
-    figures = {f"iip3_{stage}_dbm": intercept("stages.raw", vector, options)
-               for stage, vector in STAGE_NODES.items()}
-    figures["follower_share_db"] = figures["iip3_d_dbm"] - figures["iip3_rfout_dbm"]
+    figures = {}
+    for name, suffix in (("stages.raw", ""), ("stages_c0.raw", "_c0")):
+        for stage, vector in STAGE_NODES.items():
+            figures[f"iip3_{stage}_dbm{suffix}"] = intercept(name, vector, options)
+        figures[f"follower_share_db{suffix}"] = figures[f"iip3_d_dbm{suffix}"] - figures[f"iip3_rfout_dbm{suffix}"]
     return figures
 
 
-POSTS = {"gterms": post_gterms, "codes": post_codes, "twotone": post_twotone, "stages": post_stages}
+def phasor_codes(folder):
+    """Codes of the phasors_cN.raw files in a run folder."""
+    codes = sorted(int(match.group(1)) for name in os.listdir(folder) if (match := PHASOR_FILE.match(name)))
+    if not codes:
+        raise MeasError(f"{folder} holds no phasors_cN.raw file")
+    if codes[-1] > 15:
+        raise MeasError(f"{folder}: code {codes[-1]} is outside 0 to 15")
+    return codes
+
+
+def post_phasors(options):
+    figures = {}
+    for code in phasor_codes(signoff_dir()):
+        name = f"phasors_c{code}.raw"
+        plot = load(name, "Transient Analysis", ["time", *PHASOR_NODES.values()])
+        if plot.complex:
+            raise MeasError(f"{name}: transient plot is complex")
+        for node, vector in PHASOR_NODES.items():
+            try:
+                # the two-tone post's checks (floor, step, window) come first
+                iip3 = twotone.measure(plot.vector("time"), plot.vector(vector), options.p_in,
+                                       options.f1, options.f2).iip3_dbm
+                products = phasors.measure(plot.vector("time"), plot.vector(vector), options.f1, options.f2)
+            except MeasError as error:
+                raise MeasError(f"{name}: {vector}: {error}") from None
+            figures[f"iip3_{node}_c{code}"] = iip3
+            for side in ("low", "high"):
+                value = getattr(products, side)
+                figures[f"im3_{side}_{node}_re_c{code}"] = value.real
+                figures[f"im3_{side}_{node}_im_c{code}"] = value.imag
+    return figures
+
+
+POSTS = {"gterms": post_gterms, "codes": post_codes, "stages": post_stages, "phasors": post_phasors}
 
 
 def parser():
@@ -149,20 +208,18 @@ def parser():
                                   description="Device terms and stage intercepts from raw files in $SIGNOFF_DIR.")
     posts = top.add_subparsers(dest="post", required=True)
 
-    post = posts.add_parser("gterms", help="M1 and M3 terms from m1.raw and m3.raw, k from divider.raw")
+    post = posts.add_parser("gterms", help="bias from bias.raw and alone.raw, terms from m1.raw and m3.raw, "
+                                          "k from divider.raw")
     post.add_argument("--swing", type=float, default=cubic.SWING, help="fit range in V (default %(default)g)")
 
     post = posts.add_parser("codes", help="g3 balance over the codes from m1_cN.raw, m3_cN.raw, divider_cN.raw")
     post.add_argument("--swing", type=float, default=cubic.SWING, help="fit range in V (default %(default)g)")
     post.add_argument("--codes", type=code_list, default=list(range(16)), help="codes (default 0-15)")
 
-    for name, text in (("twotone", "two-tone IIP3 per code from iip3_cN.raw"),
-                       ("stages", "two-tone IIP3 at rfout, d and x from stages.raw")):
+    for name, text in (("stages", "two-tone IIP3 at rfout, d and x from stages.raw and stages_c0.raw"),
+                       ("phasors", "IM3 phasors at d and rfout from every phasors_cN.raw")):
         post = posts.add_parser(name, help=text)
         add_tone_options(post, twotone.F1, twotone.F2, twotone.P_IN_DBM)
-        if name == "twotone":
-            post.add_argument("--codes", type=code_list, default=[0, *range(6, 12)],
-                              help="codes (default 0,6-11)")
     return top
 
 

@@ -6,11 +6,14 @@ L1 a m {l}
 R1 m b {2*3.14159265*2.44e9*l/8}
 .ends alolin_coil
 
+* coil values
+.param lgate = 8n lsource = 0.8n ldrain = 3n
+
 * cells, coils and both sides of each bias feed
 .subckt alolin_wiring rfin rfout vdd vss iref b0 b1 b2 b3 vbm_o vbm vba_o vba
-xlg rfin g_ext alolin_coil l=12.5n
-xls s vss alolin_coil l=0.8n
-xld vdd d alolin_coil l=2.4n
+xlg rfin g_ext alolin_coil l={lgate}
+xls s vss alolin_coil l={lsource}
+xld vdd d alolin_coil l={ldrain}
 xrfcore g ga x s sa d vbm_o vrep vdd vss alolin_rfcore
 xnetwork g_ext g ga s d vbm vba vdd vss alolin_network
 xbias iref vbm_o vbn vrep ilad vdd vss alolin_bias

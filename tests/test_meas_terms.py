@@ -27,6 +27,18 @@ def sweep(folder, name, vector, g1, g3, a0=1e-3, g2=2e-2):
     raw.write(folder / name, [plot])
 
 
+def operating_point(folder, name, core, top, foot):
+    plot = raw.Plot("* op", "Operating Point", False,
+                    {terms.CORE: np.array([core]), terms.RAUX_TOP: np.array([top]),
+                     terms.RAUX_FOOT: np.array([foot])})
+    raw.write(folder / name, [plot])
+
+
+def bias_files(folder, core=1.75e-3, aux=0.15e-3, raux=2.4, aux_alone=0.17e-3):
+    operating_point(folder, "bias.raw", core, 2e-3 + aux * raux, 2e-3)
+    operating_point(folder, "alone.raw", aux_alone, 1e-3 + aux_alone * raux, 1e-3)
+
+
 def divider(folder, name, k, frequency=(2.44e9,)):
     frequency = np.asarray(frequency, dtype=float)
     gate = np.full(frequency.size, 0.3 + 0.4j)
@@ -50,19 +62,42 @@ def intercept_dbm(g1, g3):
 
 def test_terms_recover_cubic(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    sweep(tmp_path, "m1.raw", terms.M1_ID, 1.4e-2, -5e-2)
-    values = terms.terms("m1.raw", terms.M1_ID)
+    sweep(tmp_path, "m1.raw", terms.CORE, 1.4e-2, -5e-2)
+    values = terms.terms("m1.raw")
     print("terms", values)
-    assert values == pytest.approx({"id_ma": 1.0, "g1": 1.4e-2, "g2": 2e-2, "g3": -5e-2}, rel=1e-6)
+    assert values == pytest.approx({"g1": 1.4e-2, "g2": 2e-2, "g3": -5e-2}, rel=1e-6)
+
+
+def test_bias_splits_core_current(tmp_path, monkeypatch):
+    # M3 carries 0.15 mA of the 1.75 mA core current, Raux is 2.4 ohm
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    bias_files(tmp_path)
+    values = terms.bias()
+    print("bias", values)
+    assert values == pytest.approx({"core_ma": 1.75, "m1_ma": 1.6, "m3_ma": 0.15, "raux_ohm": 2.4}, rel=1e-9)
+
+
+def test_bias_needs_the_auxiliary_on(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    bias_files(tmp_path, aux=0.0, aux_alone=5e-12)
+    with pytest.raises(MeasError, match="M3 alone"):
+        terms.bias()
+
+
+def test_bias_missing_point(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    operating_point(tmp_path, "bias.raw", 1.75e-3, 2.36e-3, 2e-3)
+    with pytest.raises(MeasError, match="alone.raw does not exist"):
+        terms.bias()
 
 
 def test_short_sweep_is_refused(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     x = np.linspace(-0.05, 0.05, 51)
     raw.write(tmp_path / "m1.raw", [raw.Plot("* dc", "DC transfer characteristic", False,
-                                             {"v(v-sweep)": x, terms.M1_ID: x})])
+                                             {"v(v-sweep)": x, terms.CORE: x})])
     with pytest.raises(MeasError, match="does not cover"):
-        terms.terms("m1.raw", terms.M1_ID)
+        terms.terms("m1.raw")
 
 
 def test_divider_one_point_and_sweep(tmp_path, monkeypatch):
@@ -105,13 +140,16 @@ def test_code_list():
 
 
 def test_gterms_post(run_terms, figures, tmp_path):
-    sweep(tmp_path, "m1.raw", terms.M1_ID, 1.4e-2, -5e-2, a0=1.6e-3)
-    sweep(tmp_path, "m3.raw", terms.M3_ID, 5e-3, 1.5e-1, a0=0.3e-3)
+    sweep(tmp_path, "m1.raw", terms.CORE, 1.4e-2, -5e-2, a0=1.75e-3)
+    sweep(tmp_path, "m3.raw", terms.CORE, 5e-3, 1.5e-1, a0=1.75e-3)
     divider(tmp_path, "divider.raw", 0.9)
+    bias_files(tmp_path)
     result = run_terms("gterms", tmp_path)
     assert result.returncode == 0
     values = figures(result.stdout)
-    assert values["m1_id_ma"] == pytest.approx(1.6, rel=1e-5)
+    assert values["m1_ma"] == pytest.approx(1.6, rel=1e-5)
+    assert values["m3_ma"] == pytest.approx(0.15, rel=1e-5)
+    assert values["m1_g3"] == pytest.approx(-0.05, rel=1e-5)
     assert values["m3_g3"] == pytest.approx(0.15, rel=1e-5)
     assert values["k"] == pytest.approx(0.9, rel=1e-5)
     assert values["balance"] == pytest.approx(0.15 * 0.9**3 / 0.05, rel=1e-5)
@@ -119,8 +157,8 @@ def test_gterms_post(run_terms, figures, tmp_path):
 
 def test_codes_post(run_terms, figures, tmp_path):
     for code in range(4):
-        sweep(tmp_path, f"m1_c{code}.raw", terms.M1_ID, 1.4e-2, -5e-2)
-        sweep(tmp_path, f"m3_c{code}.raw", terms.M3_ID, 5e-3, 0.05 * code)
+        sweep(tmp_path, f"m1_c{code}.raw", terms.CORE, 1.4e-2, -5e-2)
+        sweep(tmp_path, f"m3_c{code}.raw", terms.CORE, 5e-3, 0.05 * code)
         divider(tmp_path, f"divider_c{code}.raw", 1.0)
     result = run_terms("codes", tmp_path, "--codes", "0-3")
     assert result.returncode == 0
@@ -131,37 +169,75 @@ def test_codes_post(run_terms, figures, tmp_path):
 
 
 def test_codes_post_missing_code(run_terms, tmp_path):
-    sweep(tmp_path, "m1_c0.raw", terms.M1_ID, 1.4e-2, -5e-2)
+    sweep(tmp_path, "m1_c0.raw", terms.CORE, 1.4e-2, -5e-2)
     result = run_terms("codes", tmp_path, "--codes", "0-1")
     assert result.returncode == 1
     assert result.stdout == ""
     assert result.stderr.startswith("meas codes: error:")
 
 
-def test_twotone_post(run_terms, figures, tmp_path):
-    for code, g3 in ((0, -400.0), (6, -100.0), (7, -50.0), (8, -200.0)):
-        tones(tmp_path, f"iip3_c{code}.raw", {"v(rfout)": g3})
-    result = run_terms("twotone", tmp_path, "--codes", "0,6-8")
-    assert result.returncode == 0
-    values = figures(result.stdout)
-    assert values["best_code"] == 7
-    assert values["iip3_c7"] == pytest.approx(intercept_dbm(10, -50), abs=0.2)
-    assert values["best_iip3_dbm"] == values["iip3_c7"]
-
-
 def test_stages_post(run_terms, figures, tmp_path):
     tones(tmp_path, "stages.raw", {"v(rfout)": -400.0, "v(xdut.xwiring.d)": -100.0,
                                    "v(xdut.xwiring.x)": -200.0})
+    tones(tmp_path, "stages_c0.raw", {"v(rfout)": -1600.0, "v(xdut.xwiring.d)": -800.0,
+                                      "v(xdut.xwiring.x)": -900.0})
     result = run_terms("stages", tmp_path)
     assert result.returncode == 0
     values = figures(result.stdout)
     expected = intercept_dbm(10, -100) - intercept_dbm(10, -400)
-    print(f"follower share {values['follower_share_db']:.3f} dB, expected {expected:.3f} dB")
+    expected_c0 = intercept_dbm(10, -800) - intercept_dbm(10, -1600)
+    print(f"follower share {values['follower_share_db']:.3f} dB, expected {expected:.3f} dB; "
+          f"at code 0 {values['follower_share_db_c0']:.3f} dB, expected {expected_c0:.3f} dB")
     assert values["follower_share_db"] == pytest.approx(expected, abs=0.1)
+    assert values["follower_share_db_c0"] == pytest.approx(expected_c0, abs=0.1)
+    assert values["iip3_x_dbm_c0"] == pytest.approx(intercept_dbm(10, -900), abs=0.2)
 
 
 def test_stages_post_missing_node(run_terms, tmp_path):
     tones(tmp_path, "stages.raw", {"v(rfout)": -400.0})
     result = run_terms("stages", tmp_path)
     assert result.returncode == 1
+    assert "v(xdut.xwiring.d)" in result.stderr
+
+
+def test_stages_post_missing_code0(run_terms, tmp_path):
+    tones(tmp_path, "stages.raw", {"v(rfout)": -400.0, "v(xdut.xwiring.d)": -100.0,
+                                   "v(xdut.xwiring.x)": -200.0})
+    result = run_terms("stages", tmp_path)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "stages_c0.raw does not exist" in result.stderr
+
+
+def test_phasors_post(run_terms, figures, tmp_path):
+    # code 0 compresses at both nodes, code 5 expands at d
+    tones(tmp_path, "phasors_c0.raw", {"v(rfout)": -400.0, "v(xdut.xwiring.d)": -100.0})
+    tones(tmp_path, "phasors_c5.raw", {"v(rfout)": -200.0, "v(xdut.xwiring.d)": 50.0})
+    result = run_terms("phasors", tmp_path)
+    assert result.returncode == 0
+    values = figures(result.stdout)
+    assert len(values) == 2 * 2 * 5
+    amplitude = 0.01
+    for code, node, g3 in ((0, "rfout", -400.0), (0, "d", -100.0), (5, "rfout", -200.0), (5, "d", 50.0)):
+        expected = 0.75 * g3 / 10.0 * amplitude**2
+        for side in ("low", "high"):
+            real = values[f"im3_{side}_{node}_re_c{code}"]
+            imag = values[f"im3_{side}_{node}_im_c{code}"]
+            print(f"code {code} {node} {side}: {real:.5g} {imag:+.5g}j, expected {expected:.5g}")
+            assert real == pytest.approx(expected, rel=0.01)
+            assert abs(imag) < 0.01 * abs(expected)
+        assert values[f"iip3_{node}_c{code}"] == pytest.approx(intercept_dbm(10, g3), abs=0.2)
+
+
+def test_phasors_post_without_files(run_terms, tmp_path):
+    result = run_terms("phasors", tmp_path)
+    assert result.returncode == 1
+    assert "no phasors_cN.raw" in result.stderr
+
+
+def test_phasors_post_missing_node(run_terms, tmp_path):
+    tones(tmp_path, "phasors_c0.raw", {"v(rfout)": -400.0})
+    result = run_terms("phasors", tmp_path)
+    assert result.returncode == 1
+    assert result.stdout == ""
     assert "v(xdut.xwiring.d)" in result.stderr

@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} -240 -200 0 1 {name=l22 sig_type=std_logic lab=pd0}
 N -180 -200 -160 -200 {lab=vdd}
 C {devices/lab_pin.sym} -160 -200 0 0 {name=l23 sig_type=std_logic lab=vdd}
 T {Mp0: PMOS diode, 10 uA; single fingers, as the PMOS bins break with nf} -140 -220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -200 0 0 {name=Mp1 L=1 W=28 nf=1 mult=1 ad=8.12 pd=56.58 as=8.12 ps=56.58 nrd=0.01036 nrs=0.01036 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -200 0 0 {name=Mp1 L=1 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 120 -170 120 -150 {lab=vbm_o}
 C {devices/lab_pin.sym} 120 -150 0 0 {name=l24 sig_type=std_logic lab=vbm_o}
 N 120 -230 120 -250 {lab=vdd}
@@ -61,7 +61,7 @@ N 80 -200 60 -200 {lab=pd0}
 C {devices/lab_pin.sym} 60 -200 0 1 {name=l26 sig_type=std_logic lab=pd0}
 N 120 -200 140 -200 {lab=vdd}
 C {devices/lab_pin.sym} 140 -200 0 0 {name=l27 sig_type=std_logic lab=vdd}
-T {Mp1: 32 uA to the M1 bias diode, 1:50 of M1} 160 -220 0 0 0.25 0.25 {}
+T {Mp1: 23 uA to the M1 bias diode, 1:70 of M1 for 1.6 mA} 160 -220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=Mp2 L=1 W=12.5 nf=1 mult=1 ad=3.625 pd=25.58 as=3.625 ps=25.58 nrd=0.0232 nrs=0.0232 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 420 -170 420 -150 {lab=vbn}
 C {devices/lab_pin.sym} 420 -150 0 0 {name=l28 sig_type=std_logic lab=vbn}

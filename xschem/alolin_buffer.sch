@@ -10,7 +10,7 @@ C {devices/iopin.sym} -400 -270 0 0 {name=p2 lab=out}
 C {devices/iopin.sym} -400 -240 0 0 {name=p3 lab=vbn}
 C {devices/iopin.sym} -400 -210 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -400 -180 0 0 {name=p5 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=Msf L=0.15 W=40 nf=8 mult=1 ad=5.8 pd=42.32 as=7.25 ps=52.9 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=Msf L=0.15 W=120 nf=24 mult=1 ad=17.4 pd=126.96 as=18.85 ps=137.54 nrd=0.00241667 nrs=0.00241667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 20 -130 20 -150 {lab=vdd}
 C {devices/lab_pin.sym} 20 -150 0 0 {name=l6 sig_type=std_logic lab=vdd}
 N 20 -70 20 -50 {lab=out}
@@ -19,7 +19,7 @@ N -20 -100 -40 -100 {lab=in}
 C {devices/lab_pin.sym} -40 -100 0 1 {name=l8 sig_type=std_logic lab=in}
 N 20 -100 40 -100 {lab=vss}
 C {devices/lab_pin.sym} 40 -100 0 0 {name=l9 sig_type=std_logic lab=vss}
-T {Msf follower: 1.6 mA, since the 150 fF load draws a third of its bias at -30 dBm} 60 -120 0 0 0.25 0.25 {}
+T {Msf follower: 1.6 mA, since the 150 fF load draws a third of its bias at -30 dBm; 120 um keeps its gate-source swing, and so its IM3, low} 60 -120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=Msk L=1 W=60 nf=20 mult=1 ad=8.7 pd=65.8 as=9.57 ps=72.38 nrd=0.004833 nrs=0.004833 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 20 120 20 100 {lab=out}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l10 sig_type=std_logic lab=out}

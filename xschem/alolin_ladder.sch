@@ -14,22 +14,22 @@ C {devices/iopin.sym} -500 -150 0 0 {name=p6 lab=b2}
 C {devices/iopin.sym} -500 -120 0 0 {name=p7 lab=b3}
 C {devices/iopin.sym} -500 -90 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -500 -60 0 0 {name=p9 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 -300 0 0 {name=R0 W=2 L=21.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -300 0 0 {name=R0 W=2 L=16.88 model=res_high_po spiceprefix=X mult=1}
 N -20 -300 -40 -300 {lab=vss}
 C {devices/lab_pin.sym} -40 -300 0 1 {name=l10 sig_type=std_logic lab=vss}
 N 0 -330 0 -350 {lab=vrep}
 C {devices/lab_pin.sym} 0 -350 0 0 {name=l11 sig_type=std_logic lab=vrep}
 N 0 -270 0 -250 {lab=n3}
 C {devices/lab_pin.sym} 0 -250 0 0 {name=l12 sig_type=std_logic lab=n3}
-T {R0: 3.7 kOhm, the drop at code 15} 60 -320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=R1 W=2 L=2.52 model=res_high_po spiceprefix=X mult=1}
+T {R0: 2.5 kOhm, 25 mV at code 15, so the optimum sits near code 9} 60 -320 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=R1 W=2 L=4.25 model=res_high_po spiceprefix=X mult=1}
 N -20 300 -40 300 {lab=vss}
 C {devices/lab_pin.sym} -40 300 0 1 {name=l13 sig_type=std_logic lab=vss}
 N 0 270 0 250 {lab=n0}
 C {devices/lab_pin.sym} 0 250 0 0 {name=l14 sig_type=std_logic lab=n0}
 N 0 330 0 350 {lab=ilad}
 C {devices/lab_pin.sym} 0 350 0 0 {name=l15 sig_type=std_logic lab=ilad}
-T {R1: one step, 600 Ohm (6 mV at 10 uA)} 60 280 0 0 0.25 0.25 {}
+T {R1: one step, 750 Ohm (7.5 mV at 10 uA, M3 current x1.25 a code)} 60 280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 350 300 0 0 {name=Ms0 L=0.15 W=10 nf=2 mult=1 ad=1.45 pd=10.58 as=2.9 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 370 270 370 250 {lab=n0}
 C {devices/lab_pin.sym} 370 250 0 0 {name=l16 sig_type=std_logic lab=n0}
@@ -40,7 +40,7 @@ C {devices/lab_pin.sym} 310 300 0 1 {name=l18 sig_type=std_logic lab=b0}
 N 370 300 390 300 {lab=vss}
 C {devices/lab_pin.sym} 390 300 0 0 {name=l19 sig_type=std_logic lab=vss}
 T {Ms0: shorts R1, 10 um keeps the on drop under 1 mV} 410 280 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 0 150 0 0 {name=R2 W=2 L=6.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 150 0 0 {name=R2 W=2 L=9.66 model=res_high_po spiceprefix=X mult=1}
 N -20 150 -40 150 {lab=vss}
 C {devices/lab_pin.sym} -40 150 0 1 {name=l20 sig_type=std_logic lab=vss}
 N 0 120 0 100 {lab=n1}
@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} 310 150 0 1 {name=l25 sig_type=std_logic lab=b1}
 N 370 150 390 150 {lab=vss}
 C {devices/lab_pin.sym} 390 150 0 0 {name=l26 sig_type=std_logic lab=vss}
 T {Ms1: shorts R2, 10 um keeps the on drop under 1 mV} 410 130 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R4 W=2 L=13.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R4 W=2 L=20.49 model=res_high_po spiceprefix=X mult=1}
 N -20 0 -40 0 {lab=vss}
 C {devices/lab_pin.sym} -40 0 0 1 {name=l27 sig_type=std_logic lab=vss}
 N 0 -30 0 -50 {lab=n2}
@@ -76,7 +76,7 @@ C {devices/lab_pin.sym} 310 0 0 1 {name=l32 sig_type=std_logic lab=b2}
 N 370 0 390 0 {lab=vss}
 C {devices/lab_pin.sym} 390 0 0 0 {name=l33 sig_type=std_logic lab=vss}
 T {Ms2: shorts R4, 10 um keeps the on drop under 1 mV} 410 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -150 0 0 {name=R8 W=2 L=28.4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -150 0 0 {name=R8 W=2 L=42.13 model=res_high_po spiceprefix=X mult=1}
 N -20 -150 -40 -150 {lab=vss}
 C {devices/lab_pin.sym} -40 -150 0 1 {name=l34 sig_type=std_logic lab=vss}
 N 0 -180 0 -200 {lab=n3}

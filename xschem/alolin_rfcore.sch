@@ -15,7 +15,7 @@ C {devices/iopin.sym} -500 -120 0 0 {name=p7 lab=vbm_o}
 C {devices/iopin.sym} -500 -90 0 0 {name=p8 lab=vrep}
 C {devices/iopin.sym} -500 -60 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} -500 -30 0 0 {name=p10 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=50 nf=50 mult=1 ad=7.25 pd=64.5 as=7.54 ps=67.08 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=70 nf=70 mult=1 ad=10.15 pd=90.3 as=10.44 ps=92.88 nrd=0.00414286 nrs=0.00414286 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 20 -30 20 -50 {lab=x}
 C {devices/lab_pin.sym} 20 -50 0 0 {name=l11 sig_type=std_logic lab=x}
 N 20 30 20 50 {lab=s}
@@ -24,7 +24,7 @@ N -20 0 -40 0 {lab=g}
 C {devices/lab_pin.sym} -40 0 0 1 {name=l13 sig_type=std_logic lab=g}
 N 20 0 40 0 {lab=vss}
 C {devices/lab_pin.sym} 40 0 0 0 {name=l14 sig_type=std_logic lab=vss}
-T {M1 main: 1 um fingers, so that one finger of Mb1 mirrors it 1:50 at every process} 60 -20 0 0 0.25 0.25 {}
+T {M1 main: 70 fingers of 1 um at 1.6 mA (gm/Id near 9); one finger of Mb1 mirrors it 1:70 at every process, and the width sets the noise at ss_hot} 60 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M2 L=0.15 W=150 nf=30 mult=1 ad=21.75 pd=158.7 as=23.2 ps=169.28 nrd=0.00193333 nrs=0.00193333 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 20 -230 20 -250 {lab=d}
 C {devices/lab_pin.sym} 20 -250 0 0 {name=l15 sig_type=std_logic lab=d}
@@ -34,7 +34,7 @@ N -20 -200 -40 -200 {lab=vdd}
 C {devices/lab_pin.sym} -40 -200 0 1 {name=l17 sig_type=std_logic lab=vdd}
 N 20 -200 40 -200 {lab=vss}
 C {devices/lab_pin.sym} 40 -200 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {M2 cascode: three times M1, low overdrive keeps the IM3 of x small} 60 -220 0 0 0.25 0.25 {}
+T {M2 cascode: twice M1, low overdrive keeps the IM3 of x small} 60 -220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=Mb1 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 20 170 20 150 {lab=vbm_o}
 C {devices/lab_pin.sym} 20 150 0 0 {name=l19 sig_type=std_logic lab=vbm_o}
@@ -44,8 +44,8 @@ N -20 200 -40 200 {lab=vbm_o}
 C {devices/lab_pin.sym} -40 200 0 1 {name=l21 sig_type=std_logic lab=vbm_o}
 N 20 200 40 200 {lab=vss}
 C {devices/lab_pin.sym} 40 200 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {Mb1: M1 bias diode, one finger of M1's width, 32 uA for 1.6 mA} 60 180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -200 0 0 {name=M3a L=0.15 W=50 nf=5 mult=1 ad=8.7 pd=61.74 as=8.7 ps=61.74 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {Mb1: M1 bias diode, one finger of M1's width, 23 uA for 1.6 mA} 60 180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -200 0 0 {name=M3a L=0.18 W=50 nf=5 mult=1 ad=8.7 pd=61.74 as=8.7 ps=61.74 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 720 -230 720 -250 {lab=x}
 C {devices/lab_pin.sym} 720 -250 0 0 {name=l23 sig_type=std_logic lab=x}
 N 720 -170 720 -150 {lab=sa}
@@ -54,8 +54,8 @@ N 680 -200 660 -200 {lab=ga}
 C {devices/lab_pin.sym} 660 -200 0 1 {name=l25 sig_type=std_logic lab=ga}
 N 720 -200 740 -200 {lab=vss}
 C {devices/lab_pin.sym} 740 -200 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {M3 auxiliary unit: 8 units of 5 fingers of 10 um, weak inversion at the lower codes} 760 -220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -50 0 0 {name=M3b L=0.15 W=50 nf=5 mult=1 ad=8.7 pd=61.74 as=8.7 ps=61.74 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {M3 auxiliary unit: 6 units of 5 fingers of 10 um (300 um), weak inversion at the trimmed codes; L 0.18 keeps x from modulating its current, which at L 0.15 turned its IM3 15 degrees off antiphase at ff} 760 -220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -50 0 0 {name=M3b L=0.18 W=50 nf=5 mult=1 ad=8.7 pd=61.74 as=8.7 ps=61.74 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 720 -80 720 -100 {lab=x}
 C {devices/lab_pin.sym} 720 -100 0 0 {name=l27 sig_type=std_logic lab=x}
 N 720 -20 720 0 {lab=sa}
@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 660 -50 0 1 {name=l29 sig_type=std_logic lab=ga}
 N 720 -50 740 -50 {lab=vss}
 C {devices/lab_pin.sym} 740 -50 0 0 {name=l30 sig_type=std_logic lab=vss}
 T {M3 auxiliary unit, as M3a} 760 -70 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=M3c L=0.15 W=50 nf=5 mult=1 ad=8.7 pd=61.74 as=8.7 ps=61.74 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=M3c L=0.18 W=50 nf=5 mult=1 ad=8.7 pd=61.74 as=8.7 ps=61.74 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 720 70 720 50 {lab=x}
 C {devices/lab_pin.sym} 720 50 0 0 {name=l31 sig_type=std_logic lab=x}
 N 720 130 720 150 {lab=sa}
@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} 660 100 0 1 {name=l33 sig_type=std_logic lab=ga}
 N 720 100 740 100 {lab=vss}
 C {devices/lab_pin.sym} 740 100 0 0 {name=l34 sig_type=std_logic lab=vss}
 T {M3 auxiliary unit, as M3a} 760 80 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 250 0 0 {name=M3d L=0.15 W=50 nf=5 mult=1 ad=8.7 pd=61.74 as=8.7 ps=61.74 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 250 0 0 {name=M3d L=0.18 W=50 nf=5 mult=1 ad=8.7 pd=61.74 as=8.7 ps=61.74 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 720 220 720 200 {lab=x}
 C {devices/lab_pin.sym} 720 200 0 0 {name=l35 sig_type=std_logic lab=x}
 N 720 280 720 300 {lab=sa}
@@ -85,7 +85,7 @@ C {devices/lab_pin.sym} 660 250 0 1 {name=l37 sig_type=std_logic lab=ga}
 N 720 250 740 250 {lab=vss}
 C {devices/lab_pin.sym} 740 250 0 0 {name=l38 sig_type=std_logic lab=vss}
 T {M3 auxiliary unit, as M3a} 760 230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 400 0 0 {name=M3e L=0.15 W=50 nf=5 mult=1 ad=8.7 pd=61.74 as=8.7 ps=61.74 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 400 0 0 {name=M3e L=0.18 W=50 nf=5 mult=1 ad=8.7 pd=61.74 as=8.7 ps=61.74 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 720 370 720 350 {lab=x}
 C {devices/lab_pin.sym} 720 350 0 0 {name=l39 sig_type=std_logic lab=x}
 N 720 430 720 450 {lab=sa}
@@ -95,7 +95,7 @@ C {devices/lab_pin.sym} 660 400 0 1 {name=l41 sig_type=std_logic lab=ga}
 N 720 400 740 400 {lab=vss}
 C {devices/lab_pin.sym} 740 400 0 0 {name=l42 sig_type=std_logic lab=vss}
 T {M3 auxiliary unit, as M3a} 760 380 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 550 0 0 {name=M3f L=0.15 W=50 nf=5 mult=1 ad=8.7 pd=61.74 as=8.7 ps=61.74 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 550 0 0 {name=M3f L=0.18 W=50 nf=5 mult=1 ad=8.7 pd=61.74 as=8.7 ps=61.74 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 720 520 720 500 {lab=x}
 C {devices/lab_pin.sym} 720 500 0 0 {name=l43 sig_type=std_logic lab=x}
 N 720 580 720 600 {lab=sa}
@@ -105,39 +105,19 @@ C {devices/lab_pin.sym} 660 550 0 1 {name=l45 sig_type=std_logic lab=ga}
 N 720 550 740 550 {lab=vss}
 C {devices/lab_pin.sym} 740 550 0 0 {name=l46 sig_type=std_logic lab=vss}
 T {M3 auxiliary unit, as M3a} 760 530 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 700 0 0 {name=M3g L=0.15 W=50 nf=5 mult=1 ad=8.7 pd=61.74 as=8.7 ps=61.74 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 720 670 720 650 {lab=x}
-C {devices/lab_pin.sym} 720 650 0 0 {name=l47 sig_type=std_logic lab=x}
-N 720 730 720 750 {lab=sa}
-C {devices/lab_pin.sym} 720 750 0 0 {name=l48 sig_type=std_logic lab=sa}
-N 680 700 660 700 {lab=ga}
-C {devices/lab_pin.sym} 660 700 0 1 {name=l49 sig_type=std_logic lab=ga}
-N 720 700 740 700 {lab=vss}
-C {devices/lab_pin.sym} 740 700 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {M3 auxiliary unit, as M3a} 760 680 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 850 0 0 {name=M3h L=0.15 W=50 nf=5 mult=1 ad=8.7 pd=61.74 as=8.7 ps=61.74 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 720 820 720 800 {lab=x}
-C {devices/lab_pin.sym} 720 800 0 0 {name=l51 sig_type=std_logic lab=x}
-N 720 880 720 900 {lab=sa}
-C {devices/lab_pin.sym} 720 900 0 0 {name=l52 sig_type=std_logic lab=sa}
-N 680 850 660 850 {lab=ga}
-C {devices/lab_pin.sym} 660 850 0 1 {name=l53 sig_type=std_logic lab=ga}
-N 720 850 740 850 {lab=vss}
-C {devices/lab_pin.sym} 740 850 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {M3 auxiliary unit, as M3a} 760 830 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M3r L=0.15 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M3r L=0.18 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 20 370 20 350 {lab=vrep}
-C {devices/lab_pin.sym} 20 350 0 0 {name=l55 sig_type=std_logic lab=vrep}
+C {devices/lab_pin.sym} 20 350 0 0 {name=l47 sig_type=std_logic lab=vrep}
 N 20 430 20 450 {lab=vss}
-C {devices/lab_pin.sym} 20 450 0 0 {name=l56 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 450 0 0 {name=l48 sig_type=std_logic lab=vss}
 N -20 400 -40 400 {lab=vrep}
-C {devices/lab_pin.sym} -40 400 0 1 {name=l57 sig_type=std_logic lab=vrep}
+C {devices/lab_pin.sym} -40 400 0 1 {name=l49 sig_type=std_logic lab=vrep}
 N 20 400 40 400 {lab=vss}
-C {devices/lab_pin.sym} 40 400 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {M3r: replica of M3, one finger of the unit's width (1:40)} 60 380 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 40 400 0 0 {name=l50 sig_type=std_logic lab=vss}
+T {M3r: replica of M3, one finger of the unit's width and length (1:30)} 60 380 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_generic_po.sym} 0 600 0 0 {name=Raux W=20 L=1 model=res_generic_po mult=1 spiceprefix=X}
 N 0 570 0 550 {lab=sa}
-C {devices/lab_pin.sym} 0 550 0 0 {name=l59 sig_type=std_logic lab=sa}
+C {devices/lab_pin.sym} 0 550 0 0 {name=l51 sig_type=std_logic lab=sa}
 N 0 630 0 650 {lab=s}
-C {devices/lab_pin.sym} 0 650 0 0 {name=l60 sig_type=std_logic lab=s}
-T {Raux: 2.5 Ohm, I*Raux near 0.5 mV keeps the g3 term growing with code} 60 580 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 0 650 0 0 {name=l52 sig_type=std_logic lab=s}
+T {Raux: 2.5 Ohm, I*Raux under 0.5 mV keeps the g3 term growing with code} 60 580 0 0 0.25 0.25 {}

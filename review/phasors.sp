@@ -1,8 +1,11 @@
-alolin two-tone IIP3 over the auxiliary code
+alolin IM3 phasors over the auxiliary code
 
 .include spice/alolin_lna.spice
 .include spice/trim.spice
-.param vdd = 1.8 trim_corner = 0
+.param vdd = 1.8 trim_corner = 0 part = 0 parts = 1
+.csparam table_code = code
+.csparam part = part
+.csparam parts = parts
 .include benches/fixture.spice
 
 * two -30 dBm tones, 20 mV EMF peak each
@@ -16,13 +19,17 @@ cload rfout 0 150f
 .options reltol=1e-5 abstol=1e-14 vntol=1e-9
 
 .control
-* auxiliary off, then the codes around the optimum
-foreach code 0 6 7 8 9 10 11
-  alterparam code = $code
+print table_code
+
+* every parts-th code from part, so that parallel runs share the codes
+save v(rfout) v(xdut.xwiring.d)
+let code = part
+while code < 16
+  alterparam code = $&code
   reset
-  save v(rfout)
   tran 4p 120n 0 4p
-  write iip3_c{$code}.raw v(rfout)
+  write phasors_c{$&code}.raw v(rfout) v(xdut.xwiring.d)
+  let code = code + parts
 end
 .endc
 .end

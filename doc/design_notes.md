@@ -1,10 +1,13 @@
 # Design notes
 
-Each entry is a design failure met while the first cut was built, with its cause and
-the fix. Figures are from `signoff sim` runs on the schematic netlists unless an entry
-says otherwise.
+Each entry is a design failure met while alolin was built, with its cause and the fix.
+Figures are from `signoff sim` runs on the schematic netlists unless an entry says
+otherwise. A trial netlist is a copy of the netlists with the changes that an entry
+names, run through `signoff sim` with the sign-off's settings.
 
-## PMOS mirror devices failed to simulate
+## First revision
+
+### PMOS mirror devices failed to simulate
 
 A PMOS mirror drawn as `W=6 nf=6` (and `W=6 nf=3`) stopped ngspice with "u0 at current
 temperature is not positive", and `W=4 nf=4` carried a fifteenth of the current per
@@ -12,19 +15,19 @@ micron of `W=2 nf=2`. The kit's pfet_01v8 bins break for some total widths when 
 above 1. Every PMOS in alolin_bias is therefore a single finger (`nf=1`, widths 8 to
 24 um at L = 1 um), whose current per micron varies by under 5% across those widths.
 
-## Narrow M1 bias diode
+### Narrow M1 bias diode
 
 With the M1 bias diode at W = 0.5 um, M1 carried 2.1 mA instead of 1.6 mA, because the
 narrow device has a higher threshold than M1's 5 um fingers. The diode is now 1 um wide,
 and its feed current (Mp1) was trimmed in simulation until M1 carried 1.59 mA at tt.
 
-## Two-tone IIP3 read 1.6 dB low with the default tolerances
+### Two-tone IIP3 read 1.6 dB low with the default tolerances
 
 At ngspice's default reltol (1e-3) the same circuit read -1.63 dBm, at 1e-4 -0.05 dBm and
 at 1e-5 +0.04 dBm, with the floor 8 dB lower each step. The iip3 and ds benches set
 `reltol=1e-5 abstol=1e-14 vntol=1e-9`, which costs about 4 s a run.
 
-## Hand runs disagreed with the sign-off
+### Hand runs disagreed with the sign-off
 
 Plain ngspice runs gave 1.58 mA in M1 and a 6.3 dB gain from the auxiliary, while the
 same netlist under `signoff sim` gave 1.46 mA and 4.9 dB. The sign-off runs ngspice with
@@ -32,7 +35,7 @@ same netlist under `signoff sim` gave 1.46 mA and 4.9 dB. The sign-off runs ngsp
 multi-finger devices by their total width. Every figure of this project is now taken
 under the sign-off's settings, and the mirrors were retrimmed there.
 
-## The auxiliary's cancellation saturated
+### The auxiliary's cancellation saturated
 
 With Raux at 20 ohm the ds bench gave 4.7 dB over code 0 at tt, and the IIP3 moved by
 under 0.3 dB between codes 4 and 14. The IM3 phasors showed that the auxiliary's
@@ -43,7 +46,7 @@ now puts 0.24 mA in M3, twice the 0.12 mA first planned, and the bias generator 
 85 uA with the reference, so the auxiliary and the bias take 0.33 mA where the
 specification names about 0.2 mA. The supply power stays at 6.5 mW.
 
-## The follower and the cascode node limited the cancelled core
+### The follower and the cascode node limited the cancelled core
 
 With Raux at 5 ohm the best IIP3 at the tank node was 1.4 dB above that at rfout, and
 the node x carried IM3 through its capacitance. The 150 fF load draws about a third of
@@ -54,7 +57,7 @@ times M1, for a lower overdrive) +0.4 dB, the follower at 1.6 mA instead of 1.4 
 6.5 mW, inside the 10 mW limit, although the follower is above the 1.0 to 1.2 mA of the
 original budget.
 
-## Noise figure over 5 dB at ss_hot
+### Noise figure over 5 dB at ss_hot
 
 The first cut read 5.8 dB at ss_hot. The tank peaked below the band at the slow corner
 (its MIM capacitance is high there), so the gain at 2.44 GHz fell by 2 dB and the
@@ -69,7 +72,7 @@ to 12.5 nH with Cex 6 um square, and the two gate-bias resistors were doubled (R
 Rba 43 kohm). The noise figure at ss_hot is now 4.5 dB and at tt 3.53 dB (the stretch row
 of 3.5 dB is missed by 0.03 dB), and the gain at ff_cold is 19.8 dB.
 
-## The Cc divider was below the plan's 0.95
+### The Cc divider was below the plan's 0.95
 
 Cc was first 1.9 pF, about 16 times M3's 0.12 pF gate capacitance, and at 2.6 pF the AC
 run still gave a divider of 0.91 at 2.44 GHz, because M3's input admittance there is
@@ -77,20 +80,130 @@ larger than its DC gate capacitance. Cc is now 4.6 pF (48 um square) and the div
 0.95 (`review-gterms`). The best IIP3 at tt went from -0.16 dBm (1.9 pF) to +0.47 dBm
 (2.6 pF) and +1.22 dBm (4.6 pF), before the noise changes above took 0.7 dB back.
 
-## The replica does not sit in weak inversion
+### The replica does not sit in weak inversion
 
 The replica M3r runs at 3.7 uA/um, in moderate inversion, so a ladder drop of 78 mV gave
 M3 232 uA where the weak-inversion law predicted 77 uA. The ladder's fixed resistor R0 was
 set by simulation so that code 8 is the optimum at tt.
 
-## M1's current does not track across process (open)
+### M1's current did not track across process
 
 `review-r8` shows M1 at 1.59 mA at tt but 2.06 mA at ff and 27 C, and 2.44 mA at ff and
 -20 C, all at 1.8 V. The bias diode Mb1 is 1 um wide while M1's fingers are 5 um wide,
 and the narrow-width shift of the threshold differs between the process corners, so the
-1:100 mirror is not a true ratio. Every row still holds at the corners, but the core's
-current, and with it the code range, moves more than it should. The fix planned with the
-corner and mismatch work is a bias diode built from the same finger width as M1.
+1:100 mirror is not a true ratio. M1 now has 1 um fingers and its bias diode Mb1 is one
+such finger, so the ratio is a finger count (see the second revision below).
+
+## Second revision
+
+The entries below come from the revision that made the code trim, closed the corners
+and drew the core.
+
+### The code hardly trimmed
+
+In the first cut, IIP3 at tt moved by about 1 dB over codes 1 to 15, so the ladder
+acted as an on/off switch. M3 ran at 127 to 534 uA, past the peak of its third-order
+term, and its IM3 vector sat 10 to 13 degrees off antiphase. M3 was redrawn at 400 um
+in eight units with a 10 um replica finger, and the ladder step was raised from 510 to
+750 ohm (7.5 mV, about 1.25 times M3's current a code) with R0 set so that the
+optimum sits mid-range. On trial netlists (schematic, 27 C, 1.8 V) IIP3 then fell by
+4 dB or more four codes either side of the best code at tt and ss, but only by 0.8 dB
+at ff, where the top was flat.
+
+### The auxiliary's IM3 was 15 degrees off antiphase at ff
+
+IM3 phasors on trial netlists (schematic, 27 C, 1.8 V, codes 7 and 9) put the
+auxiliary's vector 6 degrees off antiphase at the tank node at tt but 13 to 15 degrees
+off at ff, and another 4 degrees at rfout. The residual cannot be trimmed away, so the
+ff curve was flat. Four changes were run against it:
+
+| Attempt | Angle at rfout, ff (degrees) | Result |
+|---|---|---|
+| 20 and 60 ohm in series with Cc | -18 to -24 at tt | wrong direction, the series resistance delays M3's drive |
+| Raux 10, 20 and 40 ohm | -17 to -13 | 1 to 3 degrees, at the cost of M3's term growing with code |
+| Cex 4 and 8 um | -17 to -18 | no effect on the angle |
+| M2 at 80 and 250 um | -16 to -17 | no useful effect |
+| M3 and M3r at L = 0.18 um | -6 | fixed |
+
+At L = 0.15 um the cascode node x modulates M3's current through drain-induced
+barrier lowering, which adds a term in quadrature. M3 and its replica now use
+L = 0.18 um. The longer device needs about 1.5 times the current for the same term.
+
+### The wide auxiliary broke the input match and the noise figure
+
+The 400 um M3 at L = 0.18 um adds about 0.3 pF to the gate through Cc, 60% of the
+input capacitance. With the old 12.5 nH gate coil S11 rose to -3.5 dB and the noise
+figure to 7.2 dB at tt. With the gate coil re-derived (7.5 nH) S11 was back at -12 dB,
+but the noise figure was 4.7 dB at tt and 6.0 dB at ss_hot, because the larger input
+capacitance lowers the input stage's effective transit frequency. Raising the gain
+ahead of the follower (drain coil 3.5 nH) brought the noise figure down but cost IIP3
+one to one, because the follower then limits (+0.4 dBm at tt at 21 dB of gain). The
+fix took four changes together: M3 at 300 um in six units, M1 at 70 fingers of 1 um
+for a higher gm/Id at the same 1.6 mA, a 3 nH drain coil with the tank peaked just
+above the band so that about 17 dB of gain reaches the follower, and the follower at
+120 um. The noise figure at ss_hot became 4.66 dB on the schematic.
+
+### IIP3 at tt stops near +3 dBm
+
+With the noise figure at ss_hot held under 5 dB, the gain ahead of the follower stays
+near 17 dB, and the follower's own IM3, about 9 degrees from the core's, sets the
+residual at rfout. On trial netlists (schematic, tt, 27 C, 1.8 V) three changes were
+run against it:
+
+| Attempt | Best IIP3 at tt | Cost |
+|---|---|---|
+| Follower 80 and 120 um instead of 40 um | +1.36 and +1.67 dBm against +1.08 | none, kept (120 um) |
+| Follower at 2.4 mA | +3.19 dBm against +1.08 | 10.7 mW at ff_cold, over the limit |
+| Tank peaked just above the band (Ct 22 instead of 23 um with the 3 nH coil, 1.3 dB less gain) | +2.43 dBm, against +1.0 to +1.6 dBm with the tank centred (M1 at 90 fingers) | about 0.1 dB of noise figure, kept |
+
+The extracted core reads +2.99 dBm at code 10, 0.01 dB short of the +3 dBm aim.
+
+### The extraction raised the noise figure at ss_hot over 5 dB
+
+With alolin_rfcore extracted, the noise figure at ss_hot read 5.38 dB and S11 at tt
+-11.3 dB: the drawn core adds about 19 fF at g, 50 fF at ga and 170 fF at x, the
+latter mostly the coupling between M3's drain and source stripes. Cex (g to s) was
+removed, because the auxiliary's branch already supplies more than the gate
+capacitance that the match needs, and the gate coil went to 8 nH. The noise figure at
+ss_hot is now 4.68 dB on the extracted core.
+
+### M1's current follows the supply (open)
+
+Mb1 is one finger of M1's 1 um finger, so the mirror holds across process: at 1.8 V
+M1 stays within -7% to +9% of its tt current from ss to ff and -20 to 85 C
+(`review-r8`). The supply still moves it. M2's gate is tied to vdd, so M1's drain
+follows the supply while Mb1's drain sits at its gate voltage, and at L = 0.15 um M1's
+current follows its drain voltage. On the extracted core `review-currents` reads M1
+at -17.3% of tt at ss_cold (1.62 V) and +17.7% to +19.7% at ff_cold and ff_hot
+(1.98 V), past the plan's 15%, while ss at 1.98 V reads +2%. Every row holds at those
+corners. A fixed gate bias for M2 (a diode stack fed from the bias generator) would
+hold M1's drain still; it needs a new port on the drawn core and a retrim, so it is
+left for the next revision and listed in the open items.
+
+### The planted tank fault no longer failed the gain row
+
+With the low-Q tank of this revision, a tank capacitor drawn 27 um square (tank near
+2 GHz) still gave 12.1 dB at ss_hot, above the 11 dB limit. The planted fault is now
+Ct drawn with two units (MF=2, as Cdc is drawn), which puts the tank near 1.8 GHz and
+the gain at tt at 10.0 dB.
+
+### High-IIP3 samples were refused by the intercept measurement
+
+At tt one mismatch sample of an earlier trial netlist read about +10.5 dBm, and its
+2f1-f2 product lay only 8 dB above the empty bin, so the measurement refused it and
+the row failed. The refusal is kept, because a product under the floor cannot be
+measured. The mismatch rows run at the slow corners, where IIP3 is lower, and tt is
+not sampled in CI.
+
+### Layout
+
+The first Magic run reported 1048 via1 enclosure errors, because the generator's
+source and drain stripes are 0.23 um wide and a via1 needs more metal around it. The
+script widens the metal1 around every via1 on a stripe. The single-finger diodes'
+unused bottom gate contact failed the metal1 minimum area, so both gate contacts are
+joined to the drain. The generator silently clamps res_generic_po to 1.65 um, so the
+script lowers its minimum length to draw Raux at 1 um. A Raux wider than the M3 row
+reached under M1 and shorted s to sa, so Raux never extends left of the row.
 
 ## Trim codes
 

@@ -59,10 +59,32 @@ The `cubic` post fits y = a0 + g1 x + g2 x^2 + g3 x^3 by least squares over |x| 
 
 | Post | Files read | Figures |
 | --- | --- | --- |
-| `gterms` | `m1.raw`, `m3.raw` (DC sweeps), `divider.raw` (AC) | bias current, g1, g2 and g3 of M1 and M3, the Cc divider k and the balance \|g3 M3\| k^3 / \|g3 M1\| |
+| `gterms` | `bias.raw`, `alone.raw` (operating points), `m1.raw`, `m3.raw` (DC sweeps), `divider.raw` (AC) | core, M1 and M3 currents and Raux, read from Ls's current and Raux's drop; g1, g2 and g3 of the core current for each device's sweep; the Cc divider k and the balance \|g3 M3\| k^3 / \|g3 M1\| |
 | `codes` | `m1_cN.raw`, `m3_cN.raw`, `divider_cN.raw` for each code N | the same terms for every code and the code where the balance crosses 1 |
-| `twotone` | `iip3_cN.raw` for each code N | two-tone IIP3 per code and the best code |
-| `stages` | `stages.raw` (transient) | input-referred IIP3 at x, d and rfout |
+| `stages` | `stages.raw`, `stages_c0.raw` (transient) | input-referred IIP3 at x, d and rfout at the table code and at code 0 |
+| `phasors` | `phasors_cN.raw` for each code N (transient) | IIP3 at d and rfout and the IM3 products, referred to their fundamentals, as real and imaginary parts on both sides |
+
+## Trim sweep
+
+The trim bench finds the best auxiliary code of each process and compares it with the trim table. It is a command bench, `python -m meas.trim`, listed in `signoff/alolin.toml` with the five leaf cells. At a sign-off corner it writes `trim.sp` into `$SIGNOFF_DIR` from the template `benches/trim.sp`. The deck includes the corner's header (process, resistor and capacitor models) and then sets `.temp 27` and `vdd = 1.8` in place of the corner's own temperature and supply, because every code is chosen at 27 C and 1.8 V and then held. The netlist under test (`$SIGNOFF_NETLIST`, so the extracted core once it is drawn), the top level, the trim table and the fixture follow. One ngspice run then repeats the two-tone test of the iip3 bench (sources, load, tolerances and 4 ps maximum step) for codes 0 to 15 in turn, through `alterparam code` and `reset`, so that a mismatch sample keeps its draw over the sweep.
+
+| Figure | Meaning |
+| --- | --- |
+| `iip3_c0` to `iip3_c15` | two-tone IIP3 at each code (dBm) |
+| `best_code` | the code of the highest IIP3, the lowest such code on a tie |
+| `table_code` | the code of `spice/trim.spice` for the corner's `trim_corner` (0 `CODE_TT`, 1 `CODE_SS`, 2 `CODE_FF`) |
+| `best_iip3_dbm`, `table_iip3_dbm` | IIP3 at those two codes |
+| `deficit_db` | `best_iip3_dbm` less `table_iip3_dbm`, never negative |
+
+The row `trim_deficit` holds the deficit to 0.2 dB at tt, ss_cold and ff_cold, one corner of each process. A run of the bench takes about 16 s of CPU per code, 4 to 4.5 minutes for a corner. You can sweep fewer codes by hand with `--codes 5-9` or `--codes 1,7`, as long as the table code is among them.
+
+The bench copies `spice/trim.spice` into the run folder as `trim_table.spice` and both the deck and the check read that copy, so an edit of the table during a run cannot split it. Before it prints, the bench checks that the written deck sets the temperature and supply exactly once, after the header. An operating point ahead of every transient is written to `trim_op_cN.raw` with the supply, the circuit temperature (a node driven by `temper`) and the code pins b0 to b3, and each must read 1.8 V, 27 C and code N. The code that ngspice decodes from the table at the corner's `trim_corner` (`trim_table.raw`) must equal the code that the bench reads from the copy. The bench prints no figure and exits 1 when any of these checks fails, when a setting from signoff is missing, when ngspice is missing, exits non-zero or writes an error to `trim.log`, when a raw file is missing or garbled, when a transient ends before 120 ns, or when the two-tone measurement refuses a code.
+
+Note that the step is part of the measurement. At tt (codes 7 and 15), a 2 ps maximum step read within 0.01 dB of 4 ps, while 6 ps read 0.23 to 0.29 dB high and 10 ps 1.0 to 1.7 dB high.
+
+`make review-trim` runs the bench at tt, ss_cold and ff_cold through `signoff sim signoff/alolin.toml` into `build/review/trim`, then `python -m meas.trim --review build/review/trim/spec` prints IIP3 against code for the three processes, the best and table codes, the deficit and the drop from the best code to the codes four steps either side (code 0 or 15 where the range ends). The table also goes to `build/review/trim.txt`. The target fails when a figure is missing. A deficit over the row's limit makes `signoff sim` exit 1, which the target reports and passes over, so that the table is still printed. `TRIM_CORES` (default 3) sets how many corners run side by side.
+
+The same configuration holds two mismatch rows on the iip3 bench, `iip3_mismatch` (every one of 20 fixed-seed samples at ss_cold and ss_hot above -8 dBm) and `iip3_mismatch_3sigma` (the mean of those samples less three standard deviations above -8 dBm), and `power_corners`, which holds `power.p_mw` to 10 mW at every corner. `signoff sim` prints the range and the standard deviation of each figure over the samples, and `spec/values.csv` in its run folder has one line per sample.
 
 ## Tests
 
