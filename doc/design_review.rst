@@ -185,9 +185,10 @@ code 10 for every process.
      - Tying the follower's body to its source raises its IM3.
      - serious
      - Body on vss, no deep n-well, 1.6 mA, and the follower widened to 120 um.
-     - ``review-phasors`` (stage split below): at tt the tank node reads +9.85 dBm at
-       code 9 and rfout +2.99 dBm at code 10, so the follower limits the cancelled
-       core. At code 0 the two differ by 0.5 dB.
+     - ``review-r7`` at tt, code 10: x +0.15 dBm, tank node d +5.75 dBm, rfout
+       +2.99 dBm, so the follower costs 2.77 dB of the cancelled core; at code 0 it
+       costs 0.48 dB. ``review-phasors`` (below): the tank node reaches +9.85 dBm at
+       code 9.
    * - A2
      - A weak-inversion M3 sized by current density loads M1's gate.
      - serious

@@ -167,18 +167,26 @@ removed, because the auxiliary's branch already supplies more than the gate
 capacitance that the match needs, and the gate coil went to 8 nH. The noise figure at
 ss_hot is now 4.68 dB on the extracted core.
 
-### M1's current follows the supply (open)
+### M1's current moves with the supply and after extraction (open)
 
-Mb1 is one finger of M1's 1 um finger, so the mirror holds across process: at 1.8 V
-M1 stays within -7% to +9% of its tt current from ss to ff and -20 to 85 C
-(`review-r8`). The supply still moves it. M2's gate is tied to vdd, so M1's drain
-follows the supply while Mb1's drain sits at its gate voltage, and at L = 0.15 um M1's
-current follows its drain voltage. On the extracted core `review-currents` reads M1
-at -17.3% of tt at ss_cold (1.62 V) and +17.7% to +19.7% at ff_cold and ff_hot
-(1.98 V), past the plan's 15%, while ss at 1.98 V reads +2%. Every row holds at those
-corners. A fixed gate bias for M2 (a diode stack fed from the bias generator) would
-hold M1's drain still; it needs a new port on the drawn core and a retrim, so it is
-left for the next revision and listed in the open items.
+Mb1 is one finger of M1's 1 um finger, so the ratio is a finger count. On the extracted
+core `review-currents` still reads M1 at -17.3% of tt at ss_cold (1.62 V) and +17.7%
+to +19.7% at ff_cold and ff_hot (1.98 V), past the plan's 15%. Two effects add up:
+
+- The supply: M2's gate is tied to vdd, so M1's drain follows the supply while Mb1's
+  drain sits at its gate voltage, and at L = 0.15 um M1's current follows its drain
+  voltage. The core draws about 0.3 mA more from 1.62 V to 1.8 V at ss_cold, on the
+  schematic and on the extraction alike, and ss at 1.98 V reads +2% of tt.
+- The extraction: the extracted core holds M1 as 70 devices of one finger, and at the
+  slow and fast corners it draws about 0.2 mA less (ss_cold) and 0.3 mA more (ff_cold)
+  than the schematic's single 70-finger device, while at tt the two agree within
+  0.01%. The difference appears only at the process corners, which points at the
+  kit's corner models treating a one-finger device and a 70-finger one differently.
+  It was seen in the power bench's supply current and was not traced further.
+
+Every row holds at those corners. A fixed gate bias for M2 (a diode stack fed from the
+bias generator) would hold M1's drain still; it needs a new port on the drawn core and
+a retrim, so it is left for the next revision and listed in the open items.
 
 ### The planted tank fault no longer failed the gain row
 
@@ -207,24 +215,36 @@ reached under M1 and shorted s to sa, so Raux never extends left of the row.
 
 ## Trim codes
 
-The codes in `spice/trim.spice` were picked as the highest two-tone IIP3 at 27 C and
-1.8 V for each process (the iip3 bench with `--at temp=27 --at vdd=1.8`), on the
-present netlists. The optimum is flat, so neighbouring codes differ by hundredths of
-a dB.
+The codes in `spice/trim.spice` are the ones that the `trim` bench picks on the extracted
+core: two-tone IIP3 at rfout for every code at 27 C and 1.8 V with each process's
+transistor, resistor and capacitor models (the sign-off run of `signoff/alolin.toml`).
+The same code wins at every process, because the replica and the ladder track the
+process.
 
-| Process | Codes run | Best code | IIP3 at the best code | Code 0 |
-|---|---|---|---|---|
-| tt | 0, 5 to 12 | 7 | +0.53 dBm | -6.6 dBm |
-| ss | 5 to 10 | 8 | +0.82 dBm | not run |
-| ff | 9 to 15 | 13 | -2.20 dBm | not run |
+| Process | Best code | IIP3 at the best code | Next best | Code 0 | Four codes below | Four codes above |
+|---|---|---|---|---|---|---|
+| tt | 10 | +2.99 dBm | 9, +2.88 dBm | -4.19 dBm | +0.34 dBm | +0.48 dBm |
+| ss | 10 | +1.33 dBm | 11, +1.31 dBm | -4.77 dBm | -1.48 dBm | -0.43 dBm |
+| ff | 10 | -0.31 dBm | 11, -0.32 dBm | -4.65 dBm | -1.07 dBm | -0.72 dBm |
+
+At ss and ff the best two codes lie within 0.03 dB, so a shift of the netlist can move
+the best code by one; the trim row allows 0.2 dB for that.
 
 ## Operating points
 
-The operating points were read from ngspice `op` runs of `alolin_lna` under the
-sign-off's settings, at tt (1.8 V, code 7) and at the ss process with 1.62 V (code 8),
-the corner with the least headroom. Every device that carries signal or bias current is
-saturated there: the follower sink Msk has 0.59 V across it against a saturation voltage
-of 0.38 V, the cascode M2 0.89 V against 0.10 V, M1 0.71 V against 0.14 V, M3 0.71 V
-against 0.05 V, and the PMOS mirror outputs at least 0.50 V against 0.17 V. M3 sits at
-gm/Id 19 at tt, near weak inversion, and M1 at 9.5. The ladder switches carry the ladder
-current in triode, and the pass switch carries no DC current, as intended.
+The operating points were read from ngspice `op` runs of `alolin_lna` on the schematic
+netlists at code 10, under the sign-off's settings, at the five locked corners and at
+ff_hot with 1.62 V. Every device that carries signal or bias current is saturated.
+
+| Corner | M1 Vds / Vdsat (V) | M1 gm/Id | M2 Vds / Vdsat (V) | M3 current | M3 Vds / Vdsat (V), gm/Id | Msk Vds / Vdsat (V) | Mp1 Vsd (V) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.92 / 0.11 | 9.8 | 0.87 / 0.09 | 123 uA | 0.92 / 0.05, 21.6 | 0.90 / 0.37 | 0.93 |
+| ss_cold | 0.70 / 0.11 | 10.4 | 0.91 / 0.08 | 50 uA | 0.70 / 0.04, 26.5 | 0.68 / 0.33 | 0.70 |
+| ss_hot | 0.73 / 0.15 | 8.3 | 0.88 / 0.11 | 104 uA | 0.73 / 0.06, 18.8 | 0.71 / 0.44 | 0.73 |
+| ff_cold | 1.15 / 0.08 | 11.6 | 0.82 / 0.06 | 155 uA | 1.15 / 0.04, 24.8 | 1.14 / 0.30 | 1.14 |
+| ff_hot | 1.16 / 0.11 | 9.6 | 0.81 / 0.10 | 227 uA | 1.16 / 0.06, 17.5 | 1.15 / 0.40 | 1.16 |
+| ff_hot at 1.62 V | 0.83 / 0.11 | 10.2 | 0.78 / 0.09 | 172 uA | 0.83 / 0.06, 17.9 | 0.82 / 0.40 | 0.81 |
+
+M3 stays in weak inversion (gm/Id 17 to 27) at every corner. The sink Msk has the
+least margin, 0.27 V at ss_hot. The replica carries 17 to 19 uA. The ladder switches
+carry the ladder current in triode, and the pass switch carries no DC current.
