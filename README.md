@@ -116,7 +116,14 @@ While designing, one bench at one corner runs with
 `.ci/run` checks that the tools and the PDK are there, prints the open items, runs
 `make test` and prints the open items again. `make test` builds the netlists, the
 layout and the Python environment, runs pytest, then `signoff run` on
-`signoff/alolin.toml` and `signoff/alolin_rfcore.toml`. CI_TIME_PLACEHOLDER
+`signoff/alolin.toml` and `signoff/alolin_rfcore.toml`. On a clean clone with an empty HOME
+on an 8-core machine it took 24 minutes: about a minute to build the netlists, the
+layout and the Python environment, 68 s of pytest, 21.5 minutes for
+`signoff/alolin.toml` and 20 s for `signoff/alolin_rfcore.toml`. The trim bench sets
+the sign-off's longest path: it runs 16 two-tone transients in turn at each process,
+and on the extracted core, which holds every finger as a device, each takes about
+70 s. The run used 140 minutes of CPU time, so on a 2-core machine it is estimated
+at well over an hour; this was not run.
 
 The design-review runs (`make review`, `make review-trim`) are not part of CI. With
 the extracted core each two-tone transient takes about 70 s, so `review-phasors` and

@@ -107,27 +107,29 @@ term, and its IM3 vector sat 10 to 13 degrees off antiphase. M3 was redrawn at 4
 in eight units with a 10 um replica finger, and the ladder step was raised from 510 to
 750 ohm (7.5 mV, about 1.25 times M3's current a code) with R0 set so that the
 optimum sits mid-range. On trial netlists (schematic, 27 C, 1.8 V) IIP3 then fell by
-4 dB or more four codes either side of the best code at tt and ss, but only by 0.8 dB
-at ff, where the top was flat.
+2.2 to 4.4 dB four codes either side of the best code at tt and ss, but only by 0.8 to
+0.9 dB at ff, where the top was flat.
 
 ### The auxiliary's IM3 was 15 degrees off antiphase at ff
 
 IM3 phasors on trial netlists (schematic, 27 C, 1.8 V, codes 7 and 9) put the
 auxiliary's vector 6 degrees off antiphase at the tank node at tt but 13 to 15 degrees
 off at ff, and another 4 degrees at rfout. The residual cannot be trimmed away, so the
-ff curve was flat. Four changes were run against it:
+ff curve was flat. Five changes were run against it:
 
-| Attempt | Angle at rfout, ff (degrees) | Result |
+| Attempt | Angle at rfout (degrees) | Result |
 |---|---|---|
-| 20 and 60 ohm in series with Cc | -18 to -24 at tt | wrong direction, the series resistance delays M3's drive |
-| Raux 10, 20 and 40 ohm | -17 to -13 | 1 to 3 degrees, at the cost of M3's term growing with code |
-| Cex 4 and 8 um | -17 to -18 | no effect on the angle |
-| M2 at 80 and 250 um | -16 to -17 | no useful effect |
-| M3 and M3r at L = 0.18 um | -6 | fixed |
+| None (400 um M3 at L = 0.15 um) | -10 at tt, -17 at ff | |
+| 20 and 60 ohm in series with Cc | -15 and -24 at tt | wrong direction, the series resistance delays M3's drive |
+| Raux 20 and 40 ohm | -14 and -13 at ff | 3 to 4 degrees, at the cost of M3's term growing with code |
+| Cex 4 and 8 um | -16.5 and -18 at ff | no useful effect |
+| M2 at 80 and 250 um | -16 and -17 at ff | no useful effect |
+| M3 and M3r at L = 0.18 um | -6 at ff | fixed |
 
 At L = 0.15 um the cascode node x modulates M3's current through drain-induced
 barrier lowering, which adds a term in quadrature. M3 and its replica now use
-L = 0.18 um. The longer device needs about 1.5 times the current for the same term.
+L = 0.18 um. The longer device gave two thirds of the vector at the same code, so the
+optimum moved up by about two codes.
 
 ### The wide auxiliary broke the input match and the noise figure
 
@@ -136,8 +138,9 @@ input capacitance. With the old 12.5 nH gate coil S11 rose to -3.5 dB and the no
 figure to 7.2 dB at tt. With the gate coil re-derived (7.5 nH) S11 was back at -12 dB,
 but the noise figure was 4.7 dB at tt and 6.0 dB at ss_hot, because the larger input
 capacitance lowers the input stage's effective transit frequency. Raising the gain
-ahead of the follower (drain coil 3.5 nH) brought the noise figure down but cost IIP3
-one to one, because the follower then limits (+0.4 dBm at tt at 21 dB of gain). The
+ahead of the follower brought the noise figure down but cost IIP3 one to one, because
+the follower then limits (with a 200 um M3 and a 3.5 nH drain coil, 21 dB of gain left
++0.4 dBm at tt). The
 fix took four changes together: M3 at 300 um in six units, M1 at 70 fingers of 1 um
 for a higher gm/Id at the same 1.6 mA, a 3 nH drain coil with the tank peaked just
 above the band so that about 17 dB of gain reaches the follower, and the follower at
