@@ -164,8 +164,9 @@ The extracted core reads +2.99 dBm at code 10, 0.01 dB short of the +3 dBm aim.
 ### The extraction raised the noise figure at ss_hot over 5 dB
 
 With alolin_rfcore extracted, the noise figure at ss_hot read 5.38 dB and S11 at tt
--11.3 dB: the drawn core adds about 19 fF at g, 50 fF at ga and 170 fF at x, the
-latter mostly the coupling between M3's drain and source stripes. Cex (g to s) was
+-11.3 dB: in the extraction of the present layout (`signoff extract`) g carries
+27 fF, ga 38 fF and x 152 fF to every other net, the latter mostly the coupling between
+M3's drain and source stripes. Cex (g to s) was
 removed, because the auxiliary's branch already supplies more than the gate
 capacitance that the match needs, and the gate coil went to 8 nH. The noise figure at
 ss_hot is now 4.68 dB on the extracted core.
