@@ -9,9 +9,9 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout picture venv signoff results test pytest clean
+.PHONY: all netlists layout model picture venv signoff results test pytest clean
 
-all: netlists layout venv signoff results
+all: netlists layout model venv signoff results
 
 netlists: $(NETLISTS)
 
@@ -21,6 +21,13 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(@D)) -N $(@F) $(abspath $<) >/dev/null
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+
+model: build/model/alolin_lna.osdi
+
+# compile the Verilog-A model for ngspice
+build/model/alolin_lna.osdi: model/alolin_lna.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 layout: build/layout/alolin_rfcore.gds
 
@@ -44,7 +51,7 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # sign-off run and the README's results table
-signoff: netlists layout venv
+signoff: netlists layout model venv
 	signoff run signoff/alolin.toml
 
 results:
@@ -54,10 +61,11 @@ pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, as CI runs them
-test: netlists layout venv pytest
+test: netlists layout model venv pytest
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 include review/review.mk
+include doc/doc.mk
 
 clean:
 	rm -rf build

@@ -300,8 +300,8 @@ def read_figures(path):
     return values
 
 
-def corner_results(spec, corner):
-    path = Path(spec) / "trim" / corner / "command.log"
+def corner_results(spec, corner, bench="trim"):
+    path = Path(spec) / bench / corner / "command.log"
     values = read_figures(path)
     names = [f"iip3_c{code}" for code in CODES] + ["best_code", "table_code", "deficit_db"]
     for name in names:
@@ -325,8 +325,8 @@ def signed(value):
     return f"{value + 0.0:+.2f}"
 
 
-def review(spec, corners):
-    results = {corner: corner_results(spec, corner) for corner in corners}
+def review(spec, corners, bench="trim"):
+    results = {corner: corner_results(spec, corner, bench) for corner in corners}
     sweeps = {corner: {code: values[f"iip3_c{code}"] for code in CODES}
               for corner, values in results.items()}
 
@@ -384,6 +384,7 @@ def parser():
     top.add_argument("--review", metavar="SPEC",
                      help="tabulate the sweeps under SPEC/trim/CORNER/command.log instead")
     top.add_argument("--corners", default="tt,ss_cold,ff_cold", help="corners of --review")
+    top.add_argument("--bench", default="trim", help="bench whose run folders --review reads (default %(default)s)")
     top.add_argument("--out", help="file that --review also writes its table to")
     return top
 
@@ -396,7 +397,7 @@ def main(argv=None):
     if options.out:
         Path(options.out).unlink(missing_ok=True)
     try:
-        lines = review(options.review, [corner.strip() for corner in options.corners.split(",")])
+        lines = review(options.review, [corner.strip() for corner in options.corners.split(",")], options.bench)
     except MeasError as error:
         print(f"meas trim: error: {' '.join(str(error).split())}", file=sys.stderr)
         return 1

@@ -12,6 +12,6 @@ TRIM_OUT := build/review/trim
 review-trim: netlists layout venv
 	@mkdir -p build/review
 	rm -f build/review/trim.txt
-	signoff sim signoff/alolin.toml trim --corner $(TRIM_CORNERS) --out $(TRIM_OUT) -j $(TRIM_CORES) \
+	signoff sim review/alolin_review.toml trim_all --corner $(TRIM_CORNERS) --out $(TRIM_OUT) -j $(TRIM_CORES) \
 	  || echo "review-trim: signoff sim exited non-zero, see the table and $(TRIM_OUT)"
-	$(PYTHON) -m meas.trim --review $(TRIM_OUT)/spec --corners $(TRIM_CORNERS) --out build/review/trim.txt
+	$(PYTHON) -m meas.trim --review $(TRIM_OUT)/spec --bench trim_all --corners $(TRIM_CORNERS) --out build/review/trim.txt

@@ -1,0 +1,88 @@
+alolin model blocks: admittances and device laws at the bias point
+
+.include @HEADER@
+@CONDITIONS@
+.include @NETLIST@
+.include @ROOT@/spice/alolin_lna.spice
+vdd vdd 0 {vdd}
+
+* core with every port held at its bias
+xcore cg cga cx cs csa cd cvbm cvrep vdd 0 alolin_rfcore
+vcg cg 0 dc @G@ ac 0
+vcga cga 0 dc @GA@ ac 0
+vcx cx 0 dc @X@ ac 0
+vcs cs 0 dc @S@ ac 0
+vcsa csa 0 dc @SA@ ac 0
+vcd cd 0 dc @D@ ac 0
+vcvbm cvbm 0 dc @VBM@
+vcvrep cvrep 0 dc @VREP@
+
+* network with every port held at its bias
+xnetwork ng_ext ng nga ns nd nvbm nvba vdd 0 alolin_network
+vng_ext ng_ext 0 dc @G_EXT@ ac 0
+vng ng 0 dc @G@ ac 0
+vnga nga 0 dc @GA@ ac 0
+vns ns 0 dc @S@ ac 0
+vnd nd 0 dc @D@ ac 0
+vnvbm nvbm 0 dc @VBM@
+vnvba nvba 0 dc @VBA@
+
+* buffer with its input and output held
+xbuffer bin bout bvbn vdd 0 alolin_buffer
+vbin bin 0 dc @D@ ac 0
+vbout bout 0 dc @RFOUT@ ac 0
+vbvbn bvbn 0 dc @VBN@
+
+* coils, each to ground
+xlg la 0 alolin_coil l={lgate}
+vla la 0 dc 0 ac 0
+xls lb 0 alolin_coil l={lsource}
+vlb lb 0 dc 0 ac 0
+xld lc 0 alolin_coil l={ldrain}
+vlc lc 0 dc 0 ac 0
+
+.options reltol=1e-6 abstol=1e-15 vntol=1e-10
+
+.control
+set num_threads=1
+
+* admittance columns, one driven port at a time
+foreach port vcg vcga vcx vcs vcsa vcd vng_ext vng vnga vns vnd vbin vbout vla vlb vlc
+  alter @{$port}[acmag] = 1
+  ac lin 1 2.44e9 2.44e9
+  write model_y_{$port}.raw i(vcg) i(vcga) i(vcx) i(vcs) i(vcsa) i(vcd) i(vng_ext) i(vng) i(vnga) i(vns) i(vnd) i(vbin) i(vbout) i(vla) i(vlb) i(vlc)
+  alter @{$port}[acmag] = 0
+end
+
+* gate capacitance slopes: gate rows at two offsets either side of the bias
+alter @vcg[acmag] = 1
+alter @vcg[dc] = @G_LOW@
+ac lin 1 2.44e9 2.44e9
+write model_cv_g_low.raw i(vcg) i(vcga) i(vcx) i(vcs) i(vcsa) i(vcd)
+alter @vcg[dc] = @G_HIGH@
+ac lin 1 2.44e9 2.44e9
+write model_cv_g_high.raw i(vcg) i(vcga) i(vcx) i(vcs) i(vcsa) i(vcd)
+alter @vcg[dc] = @G@
+alter @vcg[acmag] = 0
+alter @vcga[acmag] = 1
+alter @vcga[dc] = @GA_LOW@
+ac lin 1 2.44e9 2.44e9
+write model_cv_ga_low.raw i(vcg) i(vcga) i(vcx) i(vcs) i(vcsa) i(vcd)
+alter @vcga[dc] = @GA_HIGH@
+ac lin 1 2.44e9 2.44e9
+write model_cv_ga_high.raw i(vcg) i(vcga) i(vcx) i(vcs) i(vcsa) i(vcd)
+alter @vcga[dc] = @GA@
+alter @vcga[acmag] = 0
+
+* device laws over gate and drain, coarse where a cubic needs few points: M1 and M3 against x,
+* M2 against x and d, the follower
+dc vcg @SWEEP_G@ vcx @SWEEP_X@
+write model_m1_block.raw i(vcs) v(cg) v(cx)
+dc vcga @SWEEP_GA@ vcx @SWEEP_X@
+write model_m3_block.raw i(vcsa) v(cga) v(cx)
+dc vcx @SWEEP_X_CASCODE@ vcd @SWEEP_D@
+write model_cascode.raw i(vcd) v(cx) v(cd)
+dc vbin @SWEEP_IN@ vbout @SWEEP_OUT@
+write model_follower.raw i(vbout) v(bin) v(bout)
+.endc
+.end

@@ -1,0 +1,48 @@
+alolin model blocks: bias point and device sweeps
+
+.include @HEADER@
+@CONDITIONS@
+.include @NETLIST@
+.include @ROOT@/spice/alolin_lna.spice
+.include @ROOT@/spice/trim.spice
+.include @ROOT@/benches/fixture.spice
+
+* source and load as in the sign-off benches
+vsrc emf 0 dc 0
+rsrc emf rfin 50
+cload rfout 0 150f
+
+* bias feeds opened by an offset source each
+xdut rfin rfout vdd 0 iref b0 b1 b2 b3 vbm_o vbm vba_o vba alolin_wiring
+voff1 vbm vbm_o 0
+voff3 vba vba_o 0
+
+* circuit temperature as a node, read back beside the supply and code pins
+btemp temperature 0 v=temper
+
+* tight tolerances: the cubic term is about 1 % of the current over the fit
+.options reltol=1e-6 abstol=1e-15 vntol=1e-10
+
+.control
+set num_threads=1
+@CODE@
+
+* bias point of every node the blocks are held at
+save all
+op
+let core = i(l.xdut.xls.l1)
+let supply = v(vdd)
+write model_op.raw supply core v(temperature) v(b0) v(b1) v(b2) v(b3) v(xdut.g_ext) v(xdut.g) v(xdut.ga) v(xdut.x) v(xdut.s) v(xdut.sa) v(xdut.d) v(rfout) v(xdut.vbn) v(vbm) v(vba) v(xdut.vrep)
+destroy all
+
+* sweep each gate offset alone; Ls carries the core current and Raux's drop gives M3's share
+save i(l.xdut.xls.l1) v(xdut.g) v(xdut.s) v(xdut.ga) v(xdut.sa) v(xdut.x)
+dc voff1 -0.2 0.2 2m
+let core = i(l.xdut.xls.l1)
+write model_m1.raw core v(xdut.g) v(xdut.s) v(xdut.ga) v(xdut.sa) v(xdut.x)
+destroy all
+dc voff3 -0.2 0.2 2m
+let core = i(l.xdut.xls.l1)
+write model_m3.raw core v(xdut.g) v(xdut.s) v(xdut.ga) v(xdut.sa) v(xdut.x)
+.endc
+.end

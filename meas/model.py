@@ -1,0 +1,590 @@
+"""Behavioural model of the LNA"""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from meas import MeasError, cubic, phasors, raw, twotone
+from meas.runner import report
+from meas.trim import FAILURES, decode, table_code, trim_corner
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+OSDI = ROOT / "build" / "model" / "alolin_lna.osdi"
+F_CENTER = 2.44e9
+OMEGA = 2 * math.pi * F_CENTER
+STOP = 120e-9
+
+# fit windows of the device laws, about the two-tone swing at each node
+GATE_SWING = cubic.SWING
+X_SWING = 0.05
+D_SWING = 0.2
+FOLLOWER_SWING = 0.05
+OUTPUT_SWING = 0.2
+CV_STEP = 0.02
+SWING_LIMITS = (0.02, 0.2)
+
+CORE_PORTS = ("vcg", "vcga", "vcx", "vcs", "vcsa", "vcd")
+NETWORK_PORTS = ("vng_ext", "vng", "vnga", "vns", "vnd")
+BUFFER_PORTS = ("vbin", "vbout")
+COIL_PORTS = {"gate": "vla", "source": "vlb", "drain": "vlc"}
+PORTS = CORE_PORTS + NETWORK_PORTS + BUFFER_PORTS + tuple(COIL_PORTS.values())
+
+NODES = {"g_ext": "v(xdut.g_ext)", "g": "v(xdut.g)", "ga": "v(xdut.ga)", "x": "v(xdut.x)",
+         "s": "v(xdut.s)", "sa": "v(xdut.sa)", "d": "v(xdut.d)", "rfout": "v(rfout)",
+         "vbn": "v(xdut.vbn)", "vbm": "v(vbm)", "vba": "v(vba)", "vrep": "v(xdut.vrep)"}
+
+TERMS = ("1", "2", "11", "12", "22", "111", "112", "122", "222")
+CASCODE_NAMES = ("u", "v", "uu", "uv", "vv", "uuu", "uuv", "uvv", "vvv")
+FOLLOWER_NAMES = ("w", "o", "ww", "wo", "oo", "www", "wwo", "woo", "ooo")
+DRAIN_NAMES = ("d", "gd", "dd", "ggd", "gdd", "ddd")
+
+
+def progress(text):
+    print(f"model: {text}", file=sys.stderr, flush=True)
+
+
+# decks
+
+def fill(template, values):
+    text = Path(template).read_text()
+    for key, value in values.items():
+        if f"@{key}@" not in text:
+            raise MeasError(f"{template} has no @{key}@")
+        text = text.replace(f"@{key}@", str(value))
+    left = re.findall(r"@[A-Z_]+@", text)
+    if left:
+        raise MeasError(f"{template}: {', '.join(sorted(set(left)))} not filled")
+    return text
+
+
+def conditions(temp=None, vdd=None):
+    lines = []
+    if temp is not None:
+        lines.append(f".temp {temp:g}")
+    if vdd is not None:
+        lines.append(f".param vdd = {vdd:g}")
+    return "\n".join(lines)
+
+
+def code_lines(code):
+    return "" if code is None else f"alterparam code = {code}\nreset"
+
+
+def simulate(folder, deck, text):
+    """Write and run one deck in the run folder; its output goes to DECK.log."""
+    program = shutil.which("ngspice")
+    if not program:
+        raise MeasError("ngspice is not on PATH")
+    path = Path(folder) / deck
+    path.write_text(text)
+    log = path.with_suffix(".log")
+    with open(log, "w") as handle:
+        status = subprocess.run([program, "-b", path.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT).returncode
+    if status != 0:
+        raise MeasError(f"ngspice exited with {status} on {deck}, see {log}")
+    failures = [line.strip() for line in log.read_text(errors="replace").splitlines() if FAILURES.search(line)]
+    if failures:
+        raise MeasError(f"ngspice reported '{failures[0][:120]}' on {deck}, see {log}")
+
+
+def load(folder, name, kind, vectors):
+    path = Path(folder) / name
+    if not path.is_file():
+        raise MeasError(f"{path} does not exist")
+    return raw.find_plot(raw.read(path), kind, vectors, path)
+
+
+def real(plot, name):
+    return np.real(plot.vector(name)).astype(float)
+
+
+# bias point
+
+def bias_point(folder, code=None, vdd=None, temp=None):
+    """Node voltages of the operating point, after checking code, supply and temperature."""
+    vectors = ["i(core)", "v(supply)", "v(temperature)"] + [f"v(b{bit})" for bit in range(4)] + list(NODES.values())
+    plot = load(folder, "model_op.raw", "Operating Point", vectors)
+    value = {name: float(np.real(plot.vector(name)[0])) for name in vectors}
+    if vdd is not None and abs(value["v(supply)"] - vdd) > 1e-6:
+        raise MeasError(f"supply is {value['v(supply)']:.6g} V, the run asked for {vdd:g} V")
+    if temp is not None and abs(value["v(temperature)"] - temp) > 1e-6:
+        raise MeasError(f"temperature is {value['v(temperature)']:.6g} C, the run asked for {temp:g} C")
+    found = decode([value[f"v(b{bit})"] for bit in range(4)], value["v(supply)"])
+    if code is not None and found != code:
+        raise MeasError(f"the code pins read {found}, the run asked for code {code}")
+    nodes = {name: value[vector] for name, vector in NODES.items()}
+    nodes.update({"vdd": value["v(supply)"], "temp": value["v(temperature)"], "code": found,
+                  "core": value["i(core)"]})
+    return nodes
+
+
+# admittances
+
+def admittances(folder):
+    """Y[(i, j)]: current into the block at port i per volt at port j, at 2.44 GHz."""
+    currents = [f"i({port})" for port in PORTS]
+    result = {}
+    for column in PORTS:
+        plot = load(folder, f"model_y_{column}.raw", "AC Analysis", ["frequency", *currents])
+        frequency = float(np.real(plot.vector("frequency")[0]))
+        if not math.isclose(frequency, F_CENTER, rel_tol=1e-9):
+            raise MeasError(f"model_y_{column}.raw is at {frequency:g} Hz, not {F_CENTER:g} Hz")
+        for row in PORTS:
+            result[(row, column)] = -complex(plot.vector(f"i({row})")[0])
+    return result
+
+
+def mutual(y, first, second):
+    """Capacitance between two ports, seen from the first port's row."""
+    return -y[(first, second)].imag / OMEGA
+
+
+def own(y, port):
+    return y[(port, port)].imag / OMEGA
+
+
+def coil(y, port):
+    impedance = 1.0 / y[(port, port)]
+    if not impedance.imag > 0:
+        raise MeasError(f"coil at {port} reads {impedance:.4g} ohm, not inductive")
+    return impedance.imag / OMEGA, impedance.real
+
+
+def linear_parameters(y):
+    """Coils, network, device capacitances and Raux from the admittance runs."""
+    p = {}
+    for name, port in COIL_PORTS.items():
+        p[f"l{name}"], p[f"r{name}"] = coil(y, port)
+
+    p["cdc"] = mutual(y, "vng_ext", "vng")
+    p["cc"] = mutual(y, "vng", "vnga")
+    p["rb"] = 1.0 / y[("vng", "vng")].real
+    p["rba"] = 1.0 / y[("vnga", "vnga")].real
+    p["rsh"] = 1.0 / y[("vnd", "vnd")].real
+
+    # gate rows hold the gate's own capacitances; the x-d pair is averaged over both rows
+    p["cgs1"] = mutual(y, "vcg", "vcs")
+    p["cgd1"] = mutual(y, "vcg", "vcx")
+    p["cgs3"] = mutual(y, "vcga", "vcsa")
+    p["cgd3"] = mutual(y, "vcga", "vcx")
+    p["cxd"] = max(0.0, 0.5 * (mutual(y, "vcx", "vcd") + mutual(y, "vcd", "vcx")))
+    p["cgs_sf"] = mutual(y, "vbin", "vbout")
+    p["raux"] = -1.0 / y[("vcs", "vcsa")].real
+
+    # the drain row lags the gate by more than Cgd: a transcapacitance from gate to channel
+    p["cm1"] = mutual(y, "vcx", "vcg") - p["cgd1"]
+    p["cm3"] = mutual(y, "vcx", "vcga") - p["cgd3"]
+
+    # each node keeps its own capacitance; what the named elements do not take goes to ground
+    p["c_ext"] = own(y, "vng_ext") - p["cdc"]
+    p["c_g"] = own(y, "vcg") - p["cgs1"] - p["cgd1"] + own(y, "vng") - p["cdc"] - p["cc"]
+    p["c_ga"] = own(y, "vcga") - p["cgs3"] - p["cgd3"] + own(y, "vnga") - p["cc"]
+    p["c_s"] = own(y, "vcs") - p["cgs1"] + own(y, "vns") + p["cm1"]
+    p["c_sa"] = own(y, "vcsa") - p["cgs3"] + p["cm3"]
+    p["c_x"] = own(y, "vcx") - p["cgd1"] - p["cgd3"] - p["cxd"]
+    p["c_d"] = own(y, "vcd") - p["cxd"] + own(y, "vnd") + own(y, "vbin") - p["cgs_sf"]
+    p["c_out"] = own(y, "vbout") - p["cgs_sf"]
+
+    for name, value in p.items():
+        if not (math.isfinite(value) and value >= 0):
+            raise MeasError(f"{name} reads {value:.4g}, not a finite non-negative value")
+    return p
+
+
+def gate_rows(folder, side):
+    port = {"g": "vcg", "ga": "vcga"}[side]
+    currents = [f"i({name})" for name in CORE_PORTS]
+    rows = []
+    for level in ("low", "high"):
+        plot = load(folder, f"model_cv_{side}_{level}.raw", "AC Analysis", ["frequency", *currents])
+        rows.append({name: -complex(plot.vector(f"i({name})")[0]).imag / OMEGA for name in CORE_PORTS})
+    low, high = rows
+    slope = {name: (high[name] - low[name]) / (2 * CV_STEP) for name in CORE_PORTS}
+    if not abs(slope[port]) < 1e-9:
+        raise MeasError(f"gate capacitance slope at {side} reads {slope[port]:.4g} F/V")
+    return slope
+
+
+def capacitance_slopes(folder):
+    """Slopes of the gate capacitances against each device's own gate voltage, in F/V."""
+    m1 = gate_rows(folder, "g")
+    m3 = gate_rows(folder, "ga")
+    return {"cgs1_v": -m1["vcs"], "cgd1_v": -m1["vcx"], "cg_v": m1["vcg"] + m1["vcs"] + m1["vcx"],
+            "cgs3_v": -m3["vcsa"], "cgd3_v": -m3["vcx"], "cga_v": m3["vcga"] + m3["vcsa"] + m3["vcx"]}
+
+
+# device laws
+
+def bivariate(first, second, current, first_swing, second_swing):
+    """Least-squares cubic in two offsets over a rectangle; the nine terms in TERMS order."""
+    first, second, current = (np.asarray(value, dtype=float) for value in (first, second, current))
+    tolerance = 1e-6
+    inside = (np.abs(first) <= first_swing + tolerance) & (np.abs(second) <= second_swing + tolerance)
+    if np.count_nonzero(inside) < 4 * len(TERMS):
+        raise MeasError(f"only {np.count_nonzero(inside)} sweep points inside the fit window")
+    for values, swing in ((first, first_swing), (second, second_swing)):
+        if values[inside].min() > -swing + 1e-3 * swing or values[inside].max() < swing - 1e-3 * swing:
+            raise MeasError(f"sweep {values.min():.4g} to {values.max():.4g} V does not cover +/-{swing:g} V")
+    a, b = first[inside], second[inside]
+    columns = [np.ones_like(a), a, b, a * a, a * b, b * b, a**3, a * a * b, a * b * b, b**3]
+    coefficients, *_ = np.linalg.lstsq(np.stack(columns, axis=1), current[inside], rcond=None)
+    return dict(zip(TERMS, (float(value) for value in coefficients[1:])))
+
+
+def block_laws(folder, nodes):
+    """Drain terms of M1 and M3, M2's law and the follower's law from the block sweeps."""
+    p = {}
+    for device, name, gate, port, source in (("m1", "model_m1_block.raw", "v(cg)", "i(vcs)", "s"),
+                                              ("m3", "model_m3_block.raw", "v(cga)", "i(vcsa)", "sa")):
+        plot = load(folder, name, "DC transfer", [gate, "v(cx)", port])
+        gate_node = "g" if device == "m1" else "ga"
+        # the source port sinks the device's current, so its source current is the drain current
+        law = bivariate(real(plot, gate) - nodes[gate_node], real(plot, "v(cx)") - nodes["x"],
+                        real(plot, port), GATE_SWING, X_SWING)
+        for term, label in zip(("2", "12", "22", "112", "122", "222"), DRAIN_NAMES):
+            p[f"{device}_{label}"] = law[term]
+
+    plot = load(folder, "model_cascode.raw", "DC transfer", ["i(vcd)", "v(cx)", "v(cd)"])
+    law = bivariate(-(real(plot, "v(cx)") - nodes["x"]), real(plot, "v(cd)") - nodes["d"],
+                    -real(plot, "i(vcd)"), X_SWING, D_SWING)
+    p.update({f"m2_{label}": law[term] for term, label in zip(TERMS, CASCODE_NAMES)})
+
+    plot = load(folder, "model_follower.raw", "DC transfer", ["i(vbout)", "v(bin)", "v(bout)"])
+    gate_source = real(plot, "v(bin)") - real(plot, "v(bout)") - (nodes["d"] - nodes["rfout"])
+    law = bivariate(gate_source, real(plot, "v(bout)") - nodes["rfout"], real(plot, "i(vbout)"),
+                    FOLLOWER_SWING, OUTPUT_SWING)
+    p.update({f"sf_{label}": law[term] for term, label in zip(TERMS, FOLLOWER_NAMES)})
+
+    if not p["m2_u"] > 0 or not p["sf_w"] > 0 or not p["m1_d"] >= 0:
+        raise MeasError(f"device laws have the wrong sign: m2_u {p['m2_u']:.4g}, sf_w {p['sf_w']:.4g}, "
+                        f"m1_d {p['m1_d']:.4g}")
+    return p
+
+
+def drain_part(p, device, gate, drain):
+    return (p[f"{device}_d"] * drain + p[f"{device}_gd"] * gate * drain + p[f"{device}_dd"] * drain**2
+            + p[f"{device}_ggd"] * gate**2 * drain + p[f"{device}_gdd"] * gate * drain**2
+            + p[f"{device}_ddd"] * drain**3)
+
+
+def gate_terms(gate, drain, current, p, device, swing=GATE_SWING):
+    """g1, g2, g3 of a device's own current against its gate-source offset, its drain terms taken out."""
+    own_current = current - drain_part(p, device, gate, drain)
+    try:
+        _, g1, g2, g3 = cubic.fit(gate, own_current, swing)
+    except MeasError as error:
+        raise MeasError(f"{device}: {error}") from None
+    return {f"{device}_g1": g1, f"{device}_g2": g2, f"{device}_g3": g3}
+
+
+def sweep_terms(folder, nodes, p, swings=(GATE_SWING, GATE_SWING)):
+    """M1's and M3's g1, g2, g3 from the vbm and vba sweeps of the whole circuit.
+
+    Ls carries both devices' current and Raux's drop gives M3's share, so each device is
+    fitted against its own gate-source voltage as the sweep moved it, over its own swing.
+    """
+    result = {}
+    columns = ["i(core)", "v(xdut.g)", "v(xdut.s)", "v(xdut.ga)", "v(xdut.sa)", "v(xdut.x)"]
+    bias = {"g": nodes["g"] - nodes["s"], "ga": nodes["ga"] - nodes["sa"],
+            "x1": nodes["x"] - nodes["s"], "x3": nodes["x"] - nodes["sa"]}
+    for device, name, swing in (("m1", "model_m1.raw", swings[0]), ("m3", "model_m3.raw", swings[1])):
+        plot = load(folder, name, "DC transfer", columns)
+        aux = (real(plot, "v(xdut.sa)") - real(plot, "v(xdut.s)")) / p["raux"]
+        if device == "m1":
+            current = real(plot, "i(core)") - aux
+            gate = real(plot, "v(xdut.g)") - real(plot, "v(xdut.s)") - bias["g"]
+            drain = real(plot, "v(xdut.x)") - real(plot, "v(xdut.s)") - bias["x1"]
+        else:
+            current = aux
+            gate = real(plot, "v(xdut.ga)") - real(plot, "v(xdut.sa)") - bias["ga"]
+            drain = real(plot, "v(xdut.x)") - real(plot, "v(xdut.sa)") - bias["x3"]
+        result.update(gate_terms(gate, drain, current, p, device, swing))
+    return result
+
+
+def gate_swings(folder, name):
+    """Peak two-tone swing of M1's and M3's gate-source voltage in a model run: twice a tone."""
+    vectors = ["time", "v(nlna#g)", "v(nlna#s)", "v(nlna#ga)", "v(nlna#sa)"]
+    plot = load(folder, name, "Transient Analysis", vectors)
+    swings = []
+    for gate, source in (("v(nlna#g)", "v(nlna#s)"), ("v(nlna#ga)", "v(nlna#sa)")):
+        tones = phasors.spectrum(real(plot, "time"), real(plot, gate) - real(plot, source))
+        swings.append(abs(tones["f1"]) + abs(tones["f2"]))
+    return swings
+
+
+def swing_fit(folder, p, nodes, p_in_dbm=twotone.P_IN_DBM):
+    """Refit M1's and M3's terms over the gate swing that the model's own two-tone makes.
+
+    A cubic fitted over the two-tone's peak swing gives the exponential's IM3 within a few
+    percent, where a wider window misses it by tens of percent in weak inversion and cold.
+    """
+    model_tones(folder, p, p_in_dbm, "model_swing.raw")
+    swings = [min(max(swing, SWING_LIMITS[0]), SWING_LIMITS[1])
+              for swing in gate_swings(folder, "model_swing.raw")]
+    fitted = dict(p)
+    fitted.update(sweep_terms(folder, nodes, p, swings))
+    return fitted, swings
+
+
+# follower at 2.44 GHz
+
+FOLLOWER_TONE = 0.09
+FOLLOWER_STEP = {"sf_www": 0.02, "sf_www_c": 1e-12}
+
+
+def follower_law(p):
+    """The follower's current into rfout as a B-source expression of v(in) and v(out)."""
+    w = "(v(in)-v(out))"
+    o = "v(out)"
+    powers = {"w": (1, 0), "o": (0, 1), "ww": (2, 0), "wo": (1, 1), "oo": (0, 2),
+              "www": (3, 0), "wwo": (2, 1), "woo": (1, 2), "ooo": (0, 3)}
+    terms = [f"({p['sf_' + name]:.10g})" + "".join([f"*{w}"] * i + [f"*{o}"] * j)
+             for name, (i, j) in powers.items()]
+    terms.append(f"ddt(({p.get('sf_www_c', 0.0):.10g})*{w}*{w}*{w})")
+    return " + ".join(terms)
+
+
+def follower_products(folder, name):
+    plot = load(folder, name, "Transient Analysis", ["time", "v(out)"])
+    try:
+        spectrum = phasors.spectrum(real(plot, "time"), real(plot, "v(out)"))
+    except MeasError as error:
+        raise MeasError(f"{name}: {error}") from None
+    return np.array([spectrum["low"], spectrum["high"]])
+
+
+def follower_law_products(folder, p, tag):
+    name = f"model_follower_{tag}.raw"
+    text = fill(BENCHES / "model_follower_law.sp", {
+        "AMPLITUDE": FOLLOWER_TONE, "LAW": follower_law(p), "CGS": f"{p['cgs_sf']:.10g}",
+        "COUT": f"{p['c_out']:.10g}", "RAW": name})
+    simulate(folder, f"model_follower_{tag}.sp", text)
+    return follower_products(folder, name)
+
+
+def follower_correction(folder, p, common, nodes):
+    """Cubic terms added to the follower's DC law so that its IM3 alone matches the buffer's.
+
+    Both IM3 products of the buffer under two 90 mV tones, loaded by the mixer, are matched
+    by a cubic current and a cubic charge of w, solved by least squares from their effects.
+    """
+    inputs = {key: common[key] for key in ("HEADER", "NETLIST", "CONDITIONS")}
+    simulate(folder, "model_follower.sp", fill(BENCHES / "model_follower.sp", {
+        **inputs, "D": f"{nodes['d']:.9f}", "VBN": f"{nodes['vbn']:.9f}", "AMPLITUDE": FOLLOWER_TONE}))
+    target = follower_products(folder, "model_follower_tran.raw")
+
+    p = dict(p, sf_www_c=0.0)
+    base = follower_law_products(folder, p, "law")
+    columns = []
+    for name, step in FOLLOWER_STEP.items():
+        moved = follower_law_products(folder, dict(p, **{name: p[name] + step}), name)
+        columns.append((moved - base) / step)
+    effect = np.array(columns).T
+    matrix = np.vstack([effect.real, effect.imag])
+    miss = np.concatenate([(target - base).real, (target - base).imag])
+    solution, *_ = np.linalg.lstsq(matrix, miss, rcond=None)
+    corrected = dict(p, sf_www=p["sf_www"] + solution[0], sf_www_c=solution[1])
+
+    # check the corrected law against the buffer, since the terms were solved as linear
+    check = follower_law_products(folder, corrected, "check")
+    error = np.max(np.abs(check - target) / np.abs(target))
+    if not error < 0.1:
+        raise MeasError(f"the corrected follower law misses the buffer's IM3 by {error * 100:.0f} %")
+    return {"sf_www": corrected["sf_www"], "sf_www_c": corrected["sf_www_c"],
+            "follower_im3_gap_db": 20 * math.log10(np.mean(np.abs(target)) / np.mean(np.abs(base)))}
+
+
+# extraction
+
+def block_values(nodes):
+    def span(center, swing, step):
+        return f"{center - swing - step:.9f} {center + swing + step:.9f} {step:g}"
+    values = {key.upper(): f"{nodes[key]:.9f}" for key in ("g_ext", "g", "ga", "x", "s", "sa", "d",
+                                                           "rfout", "vbn", "vbm", "vba", "vrep")}
+    values.update({
+        "G_LOW": f"{nodes['g'] - CV_STEP:.9f}", "G_HIGH": f"{nodes['g'] + CV_STEP:.9f}",
+        "GA_LOW": f"{nodes['ga'] - CV_STEP:.9f}", "GA_HIGH": f"{nodes['ga'] + CV_STEP:.9f}",
+        "SWEEP_G": span(nodes["g"], GATE_SWING, GATE_SWING / 2), "SWEEP_GA": span(nodes["ga"], GATE_SWING, GATE_SWING / 2),
+        "SWEEP_X": span(nodes["x"], X_SWING, 0.01), "SWEEP_X_CASCODE": span(nodes["x"], X_SWING, X_SWING / 2),
+        "SWEEP_D": span(nodes["d"], D_SWING, 0.04),
+        "SWEEP_IN": span(nodes["d"], FOLLOWER_SWING + OUTPUT_SWING, 0.005),
+        "SWEEP_OUT": span(nodes["rfout"], OUTPUT_SWING, 0.01)})
+    return values
+
+
+def extract(folder, header, netlist, code=None, temp=None, vdd=None):
+    """Model parameters from block simulations of the netlist under test."""
+    common = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "CONDITIONS": conditions(temp, vdd)}
+    simulate(folder, "model_core.sp", fill(BENCHES / "model_core.sp", {**common, "CODE": code_lines(code)}))
+    nodes = bias_point(folder, code, vdd, temp)
+    simulate(folder, "model_blocks.sp", fill(BENCHES / "model_blocks.sp", {**common, **block_values(nodes)}))
+
+    p = linear_parameters(admittances(folder))
+    p.update(capacitance_slopes(folder))
+    p.update(block_laws(folder, nodes))
+    p.update(sweep_terms(folder, nodes, p))
+    correction = follower_correction(folder, p, common, nodes)
+    p["sf_www"] = correction["sf_www"]
+    p["sf_www_c"] = correction["sf_www_c"]
+    nodes["follower_im3_gap_db"] = correction["follower_im3_gap_db"]
+    p, swings = swing_fit(folder, p, nodes)
+    nodes["m1_swing"], nodes["m3_swing"] = swings
+    return p, nodes
+
+
+# two-tone runs
+
+def amplitude(p_in_dbm):
+    """EMF peak of one tone of the given available power into 50 ohm."""
+    return math.sqrt(8 * 50.0 * 10 ** (p_in_dbm / 10) * 1e-3)
+
+
+def measure_tones(folder, name, p_in_dbm):
+    plot = load(folder, name, "Transient Analysis", ["time", "v(rfout)"])
+    if plot.complex:
+        raise MeasError(f"{name}: transient plot is complex")
+    time_axis = real(plot, "time")
+    if abs(time_axis[-1] - STOP) > 1e-3 * STOP:
+        raise MeasError(f"{name}: transient ends at {time_axis[-1] * 1e9:.4g} ns, not {STOP * 1e9:g} ns")
+    voltage = real(plot, "v(rfout)")
+    try:
+        result = twotone.measure(time_axis, voltage, p_in_dbm)
+        products = phasors.measure(time_axis, voltage)
+    except MeasError as error:
+        raise MeasError(f"{name}: {error}") from None
+    return result, products
+
+
+def model_tones(folder, p, p_in_dbm=twotone.P_IN_DBM, name="model_tran.raw"):
+    if not OSDI.is_file():
+        raise MeasError(f"{OSDI} does not exist: run make")
+    values = " ".join(f"{key}={value:.10g}" for key, value in p.items())
+    text = fill(BENCHES / "model_lna.sp", {"OSDI": OSDI, "AMPLITUDE": f"{amplitude(p_in_dbm):.8g}",
+                                           "PARAMS": values, "RAW": name})
+    simulate(folder, Path(name).with_suffix(".sp").name, text)
+    return measure_tones(folder, name, p_in_dbm)
+
+
+def transistor_tones(folder, header, netlist, code=None, temp=None, vdd=None, p_in_dbm=twotone.P_IN_DBM):
+    text = fill(BENCHES / "model_transistor.sp", {
+        "HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "CONDITIONS": conditions(temp, vdd),
+        "CODE": code_lines(code), "AMPLITUDE": f"{amplitude(p_in_dbm):.8g}"})
+    simulate(folder, "model_transistor.sp", text)
+    return measure_tones(folder, "transistor_tran.raw", p_in_dbm)
+
+
+def gain_db(result, p_in_dbm=twotone.P_IN_DBM):
+    """Voltage gain from half the EMF to rfout, the mean of both tones."""
+    fundamental = 0.5 * (result.amplitudes["f1"] + result.amplitudes["f2"])
+    return 20 * math.log10(fundamental / (amplitude(p_in_dbm) / 2))
+
+
+def worse_phase(result, products):
+    side = "low" if result.iip3_low_dbm <= result.iip3_high_dbm else "high"
+    return phasors.degrees(getattr(products, side))
+
+
+# commands
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasError(f"{name} is not set")
+    return value
+
+
+def signoff_inputs():
+    folder = Path(environment("SIGNOFF_DIR"))
+    header = Path(environment("SIGNOFF_HEADER")).resolve()
+    netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
+    for path in (header, netlist):
+        if not path.is_file():
+            raise MeasError(f"{path} does not exist")
+    return folder, header, netlist
+
+
+def corner_code():
+    return table_code(trim_corner(environment("SIGNOFF_TRIM_CORNER")))
+
+
+def agreement(options):
+    folder, header, netlist = signoff_inputs()
+    code = corner_code()
+    start = time.monotonic()
+    progress(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, code {code}: block simulations")
+    p, nodes = extract(folder, header, netlist)
+    if nodes["code"] != code:
+        raise MeasError(f"the circuit runs at code {nodes['code']}, the trim table reads {code}")
+    progress(f"model two-tone, {time.monotonic() - start:.0f} s")
+    model, model_products = model_tones(folder, p)
+    progress(f"transistor two-tone, {time.monotonic() - start:.0f} s")
+    transistor, transistor_products = transistor_tones(folder, header, netlist)
+    progress(f"done in {time.monotonic() - start:.0f} s")
+    return {
+        "iip3_model_dbm": model.iip3_dbm,
+        "iip3_transistor_dbm": transistor.iip3_dbm,
+        "iip3_error_db": abs(model.iip3_dbm - transistor.iip3_dbm),
+        "gain_model_db": gain_db(model),
+        "gain_transistor_db": gain_db(transistor),
+        "im3_phase_model_deg": worse_phase(model, model_products),
+        "im3_phase_transistor_deg": worse_phase(transistor, transistor_products),
+        "code": code,
+        "m1_g3": p["m1_g3"],
+        "m3_g3": p["m3_g3"],
+        "follower_im3_gap_db": nodes["follower_im3_gap_db"],
+        "m1_swing_mv": nodes["m1_swing"] * 1e3,
+        "m3_swing_mv": nodes["m3_swing"] * 1e3,
+    }
+
+
+YIELD_LIMIT_DBM = -10.0
+
+
+def prediction(options):
+    folder, header, netlist = signoff_inputs()
+    code = corner_code()
+    progress(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, seed {os.environ.get('SIGNOFF_SEED', '?')}, "
+             f"code {code}")
+    p, nodes = extract(folder, header, netlist)
+    if nodes["code"] != code:
+        raise MeasError(f"the circuit runs at code {nodes['code']}, the trim table reads {code}")
+    model, _ = model_tones(folder, p)
+    figures = {"pass": 1.0 if model.iip3_dbm > YIELD_LIMIT_DBM else 0.0, "iip3_pred_dbm": model.iip3_dbm,
+               "m1_g1": p["m1_g1"], "m1_g3": p["m1_g3"], "m3_g1": p["m3_g1"], "m3_g3": p["m3_g3"]}
+    if options.two_tone:
+        transistor, _ = transistor_tones(folder, header, netlist)
+        figures["iip3_transistor_dbm"] = transistor.iip3_dbm
+        figures["iip3_pred_error_db"] = model.iip3_dbm - transistor.iip3_dbm
+    return figures
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="python -m meas.model",
+                                  description="Block simulations, the Verilog-A model's two-tone, and its comparison "
+                                              "with the transistors, as signoff command benches.")
+    commands = top.add_subparsers(dest="command", required=True)
+    commands.add_parser("agree", help="model and transistor IIP3 at the corner's code")
+    command = commands.add_parser("yield", help="model IIP3 of one mismatch sample from its own block simulations")
+    command.add_argument("--two-tone", action="store_true", help="also run the transistors' two-tone")
+    return top
+
+
+def main(argv=None):
+    options = parser().parse_args(argv)
+    compute = {"agree": agreement, "yield": prediction}[options.command]
+    return report(f"model {options.command}", lambda: compute(options))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

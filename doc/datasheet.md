@@ -1,0 +1,271 @@
+# alolin datasheet
+
+alolin is a 2.4 GHz low-noise amplifier IP for SKY130 (sky130_fd_pr), made for the
+receiver of a wearable medical patch. It amplifies the antenna signal from a 50 ohm
+source into the 150 fF input of a mixer, and it is built to stay linear when a nearby
+phone transmits. An inductively degenerated cascode sets the gain, the noise figure and
+the input match. A wide auxiliary nfet_01v8 in weak inversion sits beside the main
+device (derivative superposition), and its positive third-order transconductance
+cancels the main device's negative one. You set the auxiliary's bias with a 4-bit code
+on the pins b3..b0, once per process corner, and a source follower drives the mixer.
+
+## Block diagram
+
+```
+ vdd --+-----------------+----------------+-------------------------+
+       |                 |                |                         |
+    Ld 3 nH         Rsh 680 ohm        Ct 22 um                Msf follower 1.6 mA
+       |                 |                |                    gate |
+       +-----------------+----------------+-- d --------------------+  source -- rfout -- 150 fF
+                                          |                            Msk sink (gate vbn)
+                                 M2 cascode, gate at vdd
+                                          |
+       +--------------------------------- x -----------------+
+       |                                                     |
+    M1 main, 70 x 1 um (gate g, source s)       M3 auxiliary, 6 x 50 um at L 0.18 (gate ga,
+                                                source sa, Raux 2.5 ohm from sa to s)
+
+ rfin -- Lg 8 nH -- Cdc 3.6 pF -- g          g -- Cc 4.6 pF -- ga          s -- Ls 0.8 nH -- vss
+ vbm -- Rb 22 kohm -- g                      vba -- Rba 43 kohm -- ga
+
+ alolin_rfcore (drawn): M1, M2, M3a..M3f, Raux, M3r (replica diode, vrep), Mb1 (M1's bias diode, vbm_o)
+ alolin_network: Cdc, Ct, Rsh, Rb, Cc, Rba        coils Lg, Ls, Ld: alolin_wiring
+ iref 10 uA -> alolin_bias: Mref, PMOS mirrors into vbm_o, vrep, vbn and the ladder current (ilad), Mbn
+ b3..b0 ----> alolin_ladder: R0 and binary segments below vrep, shorted by the code bits
+              (higher code, smaller drop, more M3 current); code 0 pulls vba to vss
+```
+
+Every bias is derived from the reference current on iref, so there is no self-biased
+block and no start-up circuit. M1 is biased by the diode Mb1, one finger of M1's own
+width. The auxiliary M3 is biased from its replica M3r through a res_high_po ladder.
+The coils Lg, Ls and Ld are lumped models with a Q of 8 at 2.44 GHz, placed outside the
+drawn core. The resistors and capacitors are the PDK's own (res_high_po,
+res_generic_po for Raux, cap_mim_m3_1).
+
+The core alolin_rfcore is drawn in Magic with the PDK's device generators. The six M3
+units are placed about the replica M3r with a dummy at each end, over Raux.
+
+![Layout of alolin_rfcore](alolin_rfcore.png)
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| rfin | input | DC-blocked inside by Cdc | RF input, driven from a 50 ohm source |
+| rfout | output | follower output, about one gate-source voltage below vdd | RF output into the 150 fF mixer input; AC-couple the mixer or bias its input to this level |
+| vdd | supply | 1.62 to 1.98 V | supply of every block |
+| vss | ground | 0 V | ground and substrate |
+| iref | input | one diode voltage of Mref above vss | reference current, 10 uA flowing into the pin from a current source tied to vdd |
+| b3, b2, b1, b0 | input | static CMOS levels, 0 V or vdd | auxiliary bias code, b3 the most significant bit; code 0 turns the auxiliary off |
+
+The code pins carry no current, and they must be held at full CMOS levels while the
+amplifier runs, because a bit between the levels leaves its ladder switch half on.
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| Supply vdd | 1.62 to 1.98 V |
+| Temperature | -20 to 85 C |
+| Band | 2.40 to 2.48 GHz |
+| Source | 50 ohm |
+| Load at rfout | 150 fF (mixer input) |
+| Reference current | 10 uA into iref |
+| Code b3..b0 | the process's code from the trim table, held over supply and temperature |
+
+The sign-off corners are listed below. `ff_rchigh_cold` is not one of the
+specification's corners. It is the worst crossing for IIP3 that was found outside the
+sign-off, where fast transistors meet high resistors and capacitors. The ladder drop
+follows the resistors, so the fast code leaves M3 short of its optimum there.
+
+| Corner | Transistors | Resistors and capacitors | vdd | Temperature | Code |
+|---|---|---|---|---|---|
+| tt | tt | typical | 1.8 V | 27 C | tt |
+| ss_cold | ss | high | 1.62 V | -20 C | ss |
+| ss_hot | ss | high | 1.62 V | 85 C | ss |
+| ff_cold | ff | low | 1.98 V | -20 C | ff |
+| ff_hot | ff | low | 1.98 V | 85 C | ff |
+| ff_rchigh_cold | ff | high | 1.98 V | -20 C | ff |
+
+## Results
+
+Every transistor row is simulated with alolin_rfcore from its extracted layout
+(capacitance only) and with the other cells from their schematics, which carry
+estimated wire loads. signoff's own table labels these rows schematic, although the
+netlist of every run holds the extraction of alolin_rfcore. Rows marked model come from
+the Verilog-A model. The table is generated by `doc/results_table.py` from the
+sign-off run that it names.
+
+<!-- datasheet results: generated by doc/results_table.py, do not edit -->
+Made by `signoff run signoff/alolin.toml` (signoff 1.6c, report of 2026-12-20). A sampled row shows its worst sample or its statistic, and bold marks a miss.
+
+| Row | Netlist | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ff_rchigh_cold | Status |
+|---|---|---|---|---|---|---|---|---|---|---|
+| gain | extracted layout | >= 11 | dB | 17.58 | 18.67 | 18.03 | 17.65 | 16.49 | 21.15 | met |
+| nf | extracted layout | <= 5 | dB | 3.535 | 3.4 | 4.684 | 2.607 | 3.773 | 2.55 | met |
+| s11 | extracted layout | <= -7 | dB | -13.01 | -12.91 | -12.64 | -12.65 | -13.1 | -14.89 | met |
+| iip3 | extracted layout | >= -8 | dBm | 2.986 | 0.2449 | 0.01287 | -1.564 | -0.06805 | -4.86 | met |
+| k | extracted layout | >= 1 |  | 52.83 | 76.29 | 85.03 | 35.49 | 36.35 | 36.76 | met |
+| delta | extracted layout | <= 1 |  | 0.3827 | 0.3927 | 0.4064 | 0.3652 | 0.3834 | 0.3675 | met |
+| iip3_over_code0 | extracted layout | >= 5 | dB | 7.177 |  |  |  |  |  | met |
+| power | extracted layout | <= 10 | mW | 6.357 |  |  |  |  |  | met |
+| yield | model | >= 0.95 |  |  |  |  |  |  |  | not measured yet |
+| model_iip3 | model | <= 1.5 | dB |  |  |  |  |  |  | not measured yet |
+| iip3_stretch | extracted layout | >= -3 | dBm | 2.986 |  |  |  |  |  | met (stretch) |
+| nf_stretch | extracted layout | <= 3.5 | dB | **3.535** |  |  |  |  |  | missed (stretch) |
+| aux_degeneration | extracted layout | <= 0.05 |  | 0.006402 | 0.003513 | 0.005688 | 0.007784 | 0.008797 | 0.006465 | met |
+| trim_deficit | extracted layout | <= 0.2 | dB | 0 | 0 |  | 0 |  |  | met |
+| iip3_mismatch | extracted layout | >= -8 | dBm |  | -2.42 | -2.721 |  |  |  | met |
+| iip3_mismatch_3sigma | extracted layout | >= -8 | dBm |  | -5.434 | -7.342 |  |  |  | met |
+| power_corners | extracted layout | <= 10 | mW | 6.357 | 5.316 | 5.47 | 7.532 | 7.601 | 7.419 | met |
+<!-- end of datasheet results -->
+
+Each row is defined below. Every row is taken after trim, at the corner's code, with
+the 50 ohm source and the 150 fF load. The rows `iip3_stretch` and `nf_stretch` are
+stretch rows, which are printed and gate nothing.
+
+<!-- datasheet rows: generated by doc/results_table.py, do not edit -->
+| Row | Netlist | Corners | Definition |
+|---|---|---|---|
+| gain | extracted layout | tt, ss_cold, ss_hot, ff_cold, ff_hot, ff_rchigh_cold | Voltage gain at 2.44 GHz, from half the source EMF to the 150 fF mixer load |
+| nf | extracted layout | tt, ss_cold, ss_hot, ff_cold, ff_hot, ff_rchigh_cold | Noise figure from .noise, worst over 2.40 to 2.48 GHz, source at 290 K |
+| s11 | extracted layout | tt, ss_cold, ss_hot, ff_cold, ff_hot, ff_rchigh_cold | Input reflection S11 in 50 ohm, worst over 2.40 to 2.48 GHz |
+| iip3 | extracted layout | tt, ss_cold, ss_hot, ff_cold, ff_hot, ff_rchigh_cold | Two-tone IIP3 after trim, -30 dBm tones at 2.43 and 2.45 GHz, worse IM3 side |
+| k | extracted layout | tt, ss_cold, ss_hot, ff_cold, ff_hot, ff_rchigh_cold | Rollett K with 50 ohm ports, least from 10 MHz to 10 GHz (above 1) |
+| delta | extracted layout | tt, ss_cold, ss_hot, ff_cold, ff_hot, ff_rchigh_cold | \|Delta\| with 50 ohm ports, greatest from 10 MHz to 10 GHz (below 1) |
+| iip3_over_code0 | extracted layout | tt | Two-tone IIP3 at the corner's code less IIP3 at code 0 (auxiliary off) |
+| power | extracted layout | tt | Supply power at 1.8 V and 27 C, from a transient after power-up, reference current included |
+| yield | model | ss_cold, ss_hot, 100 samples | Share of 100 fixed-seed mismatch samples whose model IIP3, from that sample's transistor g1, g2 and g3 at the slow code, is above -10 dBm |
+| model_iip3 | model | tt, ss_cold, ss_hot, ff_cold, ff_hot, ff_rchigh_cold | Model IIP3 against the transistors' two-tone IIP3, magnitude of the difference |
+| iip3_stretch | extracted layout | tt | Two-tone IIP3 at typical (stretch) |
+| nf_stretch | extracted layout | tt | Noise figure at typical (stretch) |
+| aux_degeneration | extracted layout | tt, ss_cold, ss_hot, ff_cold, ff_hot, ff_rchigh_cold | gm*Raux of the auxiliary at the corner's code, so that its degenerated third-order term keeps at least 0.7 of its undegenerated value |
+| trim_deficit | extracted layout | tt, ss_cold, ff_cold | Two-tone IIP3 of the best code less that of the trim table's code, both at 27 C and 1.8 V with the process's models |
+| iip3_mismatch | extracted layout | ss_cold, ss_hot, 20 samples | Two-tone IIP3 at the slow code over 20 fixed-seed mismatch samples, every sample above the limit |
+| iip3_mismatch_3sigma | extracted layout | ss_cold, ss_hot, 20 samples | Mean less three standard deviations of two-tone IIP3 over the same 20 mismatch samples |
+| power_corners | extracted layout | tt, ss_cold, ss_hot, ff_cold, ff_hot, ff_rchigh_cold | Supply power at each corner's supply and temperature, from a transient after power-up, reference current included |
+<!-- end of datasheet rows -->
+
+## Trim
+
+The auxiliary's gate bias is the voltage of the replica M3r less the drop of the ladder
+below it. The ladder carries a mirror of the reference current through a fixed resistor
+R0 and four binary res_high_po segments. The step is R1 (2 um wide, 4.25 um long), and
+the segments of b1, b2 and b3 are sized for two, four and eight steps. A high bit shorts
+its segment, so the drop is R0 plus (15 - code) steps, and every code step raises M3's
+current. Code 15 leaves R0 alone and gives M3 the most
+current. Code 0 pulls the auxiliary's gate to vss and turns the auxiliary off.
+
+The code is chosen once for each process at 27 C and 1.8 V, as the code of the highest
+two-tone IIP3, and is then held over supply and temperature. You must not change it
+with temperature, because the ladder's drop is nearly constant in volts, which lets M3's
+current rise with temperature so that its third-order term keeps pace with M1's. To use
+alolin, tie b3..b0 to the code of the die's process from the table below (from fuses or
+a static register, for example). The codes are kept in `spice/trim.spice`, and the
+`trim` bench of the sign-off runs every code at 27 C and 1.8 V with each process's models
+to confirm them.
+
+<!-- datasheet trim: generated by doc/results_table.py, do not edit -->
+| Process | Code | b3 b2 b1 b0 | Trim run | IIP3 at the code | Best code | IIP3 at code 0 |
+|---|---|---|---|---|---|---|
+| tt | 10 | 1 0 1 0 | tt models, 27 C, 1.8 V | +2.99 dBm | 10 | -4.19 dBm |
+| ss | 10 | 1 0 1 0 | ss_cold models, 27 C, 1.8 V | +1.33 dBm | 10 | -4.77 dBm |
+| ff | 10 | 1 0 1 0 | ff_cold models, 27 C, 1.8 V | -0.31 dBm | 10 | -4.65 dBm |
+<!-- end of datasheet trim -->
+
+The IIP3 against code is plotted under Curves. A search of the code at start-up, which
+would find the code on the die itself, is not part of this release.
+
+## Open items and misses
+
+Each row that is missed and each item that is not yet built is listed below with its
+best figure and its reason. Items named target are the design's own aims, tighter than
+the specification's limits. The list is generated from the sign-off run and from the
+project's list of open items (`signoff/pending`).
+
+<!-- datasheet misses: generated by doc/results_table.py, do not edit -->
+| Item | Netlist | Figure | Reason |
+|---|---|---|---|
+| yield (row) | model | not measured (>= 0.95) | the yield bench is not built yet: it needs the Verilog-A model to predict each sample's IIP3 from that sample's g1, g2 and g3 |
+| model_iip3 (row) | model | not measured (<= 1.5) | the Verilog-A model and its command bench are not built yet |
+| nf_stretch (stretch row) | extracted layout | 3.535 dB at tt (<= 3.5) | The gain ahead of the follower is held near 17 dB, because more gain there lowers the noise figure but costs IIP3 at rfout one for one (design notes). |
+| alolin_model | | | the Verilog-A model (input network, g1 g2 g3 of both devices, cascode and follower laws, output pole) is not built yet, nor the long records that use it |
+| fault_model | | | the planted circuit fault that moves a figure of the model comes with the model |
+| datasheet | | | the datasheet is not written yet |
+| target_m1_tracking | | | M1's current moves from -17.3% (ss_cold) to +19.7% (ff_hot) of tt on the extracted core, past the plan's 15%; the supply moves it through M2's gate at vdd, and a fixed cascode gate bias is left for the next revision (design notes) |
+| target_m3_current | | | M3 carries 167 uA at the fast code at 27 C, above the plan's 0.15 mA (123 uA at tt, 96 uA at ss) |
+| target_trim_slope | | | four codes either side of the best code IIP3 falls by 2.5 dB or more at tt but only 1.76 dB (ss, upper side) and 0.40 to 0.75 dB (ff), against the plan's 2 dB; the auxiliary's vector stays 13 degrees off antiphase at ff (attempts in the design notes) |
+| target_iip3_tt | | | IIP3 at tt after trim is +2.99 dBm on the extracted core, 0.01 dB short of the plan's +3 dBm, because the follower's own IM3 limits the cancelled core |
+<!-- end of datasheet misses -->
+
+## Estimates
+
+The following parts of the results are estimates rather than simulations of the drawn
+circuit:
+
+- The coils are lumped models (an inductance in series with the resistance that gives a
+  Q of 8 at 2.44 GHz). Your own coils, their Q and their coupling to the core will move
+  the gain, the match and the noise figure.
+- The extraction of alolin_rfcore holds capacitance only, so the resistance of its
+  wiring is not included. The other cells are simulated from their schematics with
+  fixed capacitors standing in for their wiring.
+- The supply power includes the 10 uA reference, which the bench supplies from an ideal
+  current source.
+- The mismatch rows run 20 fixed-seed samples on the transistors. The three-sigma row
+  extrapolates the tail from those samples.
+- Rows and curves marked model come from the Verilog-A model, whose parameters are
+  taken from block simulations of the transistors at the same corner.
+
+## Curves
+
+The curves are drawn by `doc/curves.py` from the raw files of the sign-off run, and from
+the model's records where marked. Each plot names its run and its netlist in a line
+below it. The band from 2.40 to 2.48 GHz is shaded.
+
+The voltage gain is taken from half the source EMF to rfout with only the 150 fF load,
+as in the gain row. It is computed from the two-port S-parameters of the sp bench with
+port 2 left open.
+
+![Voltage gain against frequency](alolin_gain.png)
+
+![S11 against frequency](alolin_s11.png)
+
+The noise figure is simulated over the band only.
+
+![Noise figure against frequency](alolin_nf.png)
+
+The IIP3 against code is shown for each process at 27 C and 1.8 V, with the transistors
+from the trim bench (a square marks the trim table's code) and with the model where its
+records are present.
+
+![IIP3 against code](alolin_iip3_code.png)
+
+The IIP3 against temperature at the held code and the output tones against input power
+come from the model. The 1:1 and 3:1 lines are fitted over the lowest 10 dB of the
+power sweep, and their crossing gives the intercept.
+
+![IIP3 against temperature](alolin_iip3_temp.png)
+
+![Output tones against input power](alolin_im3.png)
+
+## S-parameter files
+
+One Touchstone file is written for each corner, in `build/s2p/alolin_CORNER.s2p` (for
+example `build/s2p/alolin_tt.s2p`). Each holds the two-port S-parameters in 50 ohm
+from 10 MHz to 10 GHz on the frequency grid of the sp bench, as real and imaginary
+parts. Port 1 is rfin. Port 2 is rfout through the bench's 100 nF DC block, with the
+150 fF mixer load left in place, so the load is part of the two-port. The comment lines
+at the top of each file name the corner, the run and the netlist.
+
+## Making the datasheet
+
+You regenerate the tables, the curves and the .s2p files after a sign-off run with:
+
+    make datasheet
+
+The tables of this datasheet and of the README are written by `doc/results_table.py`
+from `build/signoff/alolin/spec/values.csv`. The curves and the .s2p files are written
+by `doc/curves.py`, which reads the model's records from `build/records/`. If those
+records have not been made, `make datasheet CURVES_OPTIONS=--no-records` draws the
+transistor curves alone and leaves out the temperature and input-power plots. A missing
+raw file, record or column stops either script with an error.
