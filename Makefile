@@ -66,6 +66,7 @@ test: netlists layout model venv pytest
 
 include review/review.mk
 include doc/doc.mk
+-include review/records.mk
 
 clean:
 	rm -rf build

@@ -75,14 +75,12 @@ alter @vcga[dc] = @GA@
 alter @vcga[acmag] = 0
 
 * device laws over gate and drain, coarse where a cubic needs few points: M1 and M3 against x,
-* M2 against x and d, the follower
+* M2 against x and d
 dc vcg @SWEEP_G@ vcx @SWEEP_X@
 write model_m1_block.raw i(vcs) v(cg) v(cx)
 dc vcga @SWEEP_GA@ vcx @SWEEP_X@
 write model_m3_block.raw i(vcsa) v(cga) v(cx)
 dc vcx @SWEEP_X_CASCODE@ vcd @SWEEP_D@
 write model_cascode.raw i(vcd) v(cx) v(cd)
-dc vbin @SWEEP_IN@ vbout @SWEEP_OUT@
-write model_follower.raw i(vbout) v(bin) v(bout)
 .endc
 .end

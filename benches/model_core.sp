@@ -37,11 +37,11 @@ destroy all
 
 * sweep each gate offset alone; Ls carries the core current and Raux's drop gives M3's share
 save i(l.xdut.xls.l1) v(xdut.g) v(xdut.s) v(xdut.ga) v(xdut.sa) v(xdut.x)
-dc voff1 -0.2 0.2 2m
+dc voff1 -0.2 0.2 4m
 let core = i(l.xdut.xls.l1)
 write model_m1.raw core v(xdut.g) v(xdut.s) v(xdut.ga) v(xdut.sa) v(xdut.x)
 destroy all
-dc voff3 -0.2 0.2 2m
+dc voff3 -0.2 0.2 4m
 let core = i(l.xdut.xls.l1)
 write model_m3.raw core v(xdut.g) v(xdut.s) v(xdut.ga) v(xdut.sa) v(xdut.x)
 .endc

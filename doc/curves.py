@@ -25,7 +25,7 @@ import skrf
 
 from meas import MeasError, noise, raw, sparams
 from meas.band import BAND_HIGH, BAND_LOW
-from meas.trim import CODES, best_code, corner_results
+from meas.trim import CODES, best_code, corner_results, swept_codes
 
 SP_VECTORS = ["frequency", "v(p1)", "v(p2)", "i(vm1)", "i(vm2)"]
 NOISE_VECTORS = ["frequency", "inoise_spectrum"]
@@ -463,8 +463,8 @@ def make(options):
         if corner not in corners:
             raise MeasError(f"trim corner {corner} is not a corner of {config['path'].name}")
         trim = bench_folder(spec, "trim", corner)
-        values = corner_results(spec, corner)
-        iip3 = {code: values[f"iip3_c{code}"] for code in CODES}
+        values = corner_results(spec, corner, codes=None)
+        iip3 = {code: values[f"iip3_c{code}"] for code in swept_codes(values)}
         sweeps[corner] = (iip3, int(values["table_code"]))
         if netlist_label(trim, config) != netlist:
             raise MeasError(f"the trim bench at {corner} ran on another netlist than the sp bench")

@@ -35,15 +35,18 @@ targets described in ``review/README.md``.
        0.5, while the two-tone optimum is code 7, where M3's DC term is 2.3 times M1's.
        The finding holds and is stronger than stated: DC terms alone cannot pick the
        code, because the second-order terms fed back through Ls set the optimum. The
-       model (not built yet) must hold that feedback; its bench is on the open-items
-       list.
+       ``model`` bench (phase 3) drives M3's own terms through the Cc network and both
+       devices through Ls: its IIP3 lies within 1.0 dB of the transistors' at every
+       corner (table below).
    * - R3
      - Taylor terms at zero offset understate the auxiliary's IM3 by 16 to 20%.
      - moderate
      - Least-squares cubic fits over +-70 mV of gate offset.
      - ``tests/test_meas_cubic.py``: the fit over the two-tone swing is within 1.1% of
        the Bessel answer for an exponential device at 30 mV per tone, the Taylor term
-       15% low.
+       15% low. The model fits each device over the peak swing of its own two-tone
+       (46 to 54 mV), because a fixed 70 mV window read M3's IM3 37% high at ss_cold
+       against a two-tone run of the drawn core (design notes).
    * - R4
      - Port 2 of the sp bench DC-coupled to rfout moves the follower to another bias.
      - serious
@@ -70,7 +73,10 @@ targets described in ``review/README.md``.
        a follower load of 150 fF plus 10 fF of wire.
      - ``review-r7``: IIP3 at the tank node +5.1 dBm, at rfout +0.5 dBm, so the
        follower is the limiting stage and costs 4.6 dB. Every corner still meets
-       -8 dBm with 5 dB to spare.
+       -8 dBm with 5 dB to spare. The model holds the cascode node and the follower
+       as laws of their gate and source voltages; the follower's DC law gives 3.4 to
+       5.1 dB less IM3 than the buffer under two tones, so its cubic terms are matched
+       to that block run (``model`` bench, table below).
    * - R8
      - A held code loses the cancellation over temperature.
      - serious
@@ -106,8 +112,10 @@ targets described in ``review/README.md``.
      - The trim bench runs every code in one ngspice run per process (tt, ss_cold,
        ff_cold), one run a corner beside the others.
      - On the extracted core a code takes about 70 s, because the extraction holds
-       every finger as a device, so the trim bench is CI's longest serial path (about
-       19 minutes). CI's wall time is recorded in the README.
+       every finger as a device. With the model and yield benches added, the sign-off
+       ``trim`` bench sweeps codes 6 to 14 (four either side of the table's code) and
+       ``make review-trim`` sweeps every code. CI's wall time is recorded in the
+       README.
    * - S1
      - Raux is set where the auxiliary's term no longer follows its current: with
        y = I*Raux/(n kT/q), the term goes as (1-2y)/(1+y)^5, so at 0.12 mA and 50 ohm
@@ -156,7 +164,7 @@ code 10 for every process.
        with M3 past the peak of its term and its IM3 10 to 13 degrees off antiphase.
      - serious
      - M3 is six units of 50 um at L = 0.18 um in weak inversion (50 to 170 uA at
-       code 10 and 27 C), a 750 ohm ladder step, and R0 set for an optimum near
+       code 10 and 27 C), a ladder step of 750 ohm by design (890 ohm with its ends), and R0 set for an optimum near
        mid-range. L = 0.18 um took the auxiliary's angle at ff from 17 to 6 degrees
        on the schematic (design notes).
      - ``trim`` bench (table below): best code 10 at tt, ss and ff. Four codes either
@@ -211,6 +219,8 @@ code 10 for every process.
        core current through Ls.
      - The ``aux`` row runs on the extracted core (0.0035 to 0.0070). ``review-gterms``
        reads M1's and M3's currents within 0.01% of the schematic's device currents.
+       The ``model`` and ``yield`` benches read the same labelled ports only (ports of
+       alolin_rfcore held by sources, the Ls current and Raux's drop).
    * - A5
      - Giving Mb1 M1's finger width breaks the bias budget.
      - moderate

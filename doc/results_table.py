@@ -217,7 +217,7 @@ def trim_block(rows, all_corners, folder=RUN):
     if row is None:
         raise ValueError("no row takes the trim bench's deficit")
     codes = trim_codes()
-    lines = ["| Process | Code | b3 b2 b1 b0 | Trim run | IIP3 at the code | Best code | IIP3 at code 0 |",
+    lines = ["| Process | Code | b3 b2 b1 b0 | Trim run | IIP3 at the code | Best code swept | Deficit |",
              "|---|---|---|---|---|---|---|"]
     for corner in row.get("corners", []):
         process = all_corners[corner]["process"]
@@ -225,7 +225,7 @@ def trim_block(rows, all_corners, folder=RUN):
             raise ValueError(f"{TRIM_TABLE} has no code for {process}")
         code = codes[process]
         figures = trim_figures(folder / "spec/trim" / corner / "command.log")
-        needed = ["table_code", "best_code", "iip3_c0", f"iip3_c{code}"]
+        needed = ["table_code", "best_code", "deficit_db", f"iip3_c{code}"]
         missing = [name for name in needed if name not in figures]
         if missing:
             raise ValueError(f"the trim run at {corner} has no {', '.join(missing)}")
@@ -235,7 +235,7 @@ def trim_block(rows, all_corners, folder=RUN):
         bits = " ".join(str((code >> bit) & 1) for bit in (3, 2, 1, 0))
         lines.append(f"| {process} | {code} | {bits} | {corner} models, 27 C, 1.8 V | "
                      f"{figures[f'iip3_c{code}']:+.2f} dBm | {int(figures['best_code'])} | "
-                     f"{figures['iip3_c0']:+.2f} dBm |")
+                     f"{figures['deficit_db']:.2f} dB |")
     return lines
 
 

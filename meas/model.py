@@ -22,6 +22,7 @@ OSDI = ROOT / "build" / "model" / "alolin_lna.osdi"
 F_CENTER = 2.44e9
 OMEGA = 2 * math.pi * F_CENTER
 STOP = 120e-9
+MODEL_STOP = 320e-9
 
 # fit windows of the device laws, about the two-tone swing at each node
 GATE_SWING = cubic.SWING
@@ -329,7 +330,7 @@ def swing_fit(folder, p, nodes, p_in_dbm=twotone.P_IN_DBM):
     A cubic fitted over the two-tone's peak swing gives the exponential's IM3 within a few
     percent, where a wider window misses it by tens of percent in weak inversion and cold.
     """
-    model_tones(folder, p, p_in_dbm, "model_swing.raw")
+    run_model(folder, p, p_in_dbm, "model_swing.raw")
     swings = [min(max(swing, SWING_LIMITS[0]), SWING_LIMITS[1])
               for swing in gate_swings(folder, "model_swing.raw")]
     fitted = dict(p)
@@ -373,15 +374,12 @@ def follower_law_products(folder, p, tag):
     return follower_products(folder, name)
 
 
-def follower_correction(folder, p, common, nodes):
+def follower_correction(folder, p):
     """Cubic terms added to the follower's DC law so that its IM3 alone matches the buffer's.
 
     Both IM3 products of the buffer under two 90 mV tones, loaded by the mixer, are matched
     by a cubic current and a cubic charge of w, solved by least squares from their effects.
     """
-    inputs = {key: common[key] for key in ("HEADER", "NETLIST", "CONDITIONS")}
-    simulate(folder, "model_follower.sp", fill(BENCHES / "model_follower.sp", {
-        **inputs, "D": f"{nodes['d']:.9f}", "VBN": f"{nodes['vbn']:.9f}", "AMPLITUDE": FOLLOWER_TONE}))
     target = follower_products(folder, "model_follower_tran.raw")
 
     p = dict(p, sf_www_c=0.0)
@@ -428,13 +426,19 @@ def extract(folder, header, netlist, code=None, temp=None, vdd=None):
     common = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "CONDITIONS": conditions(temp, vdd)}
     simulate(folder, "model_core.sp", fill(BENCHES / "model_core.sp", {**common, "CODE": code_lines(code)}))
     nodes = bias_point(folder, code, vdd, temp)
-    simulate(folder, "model_blocks.sp", fill(BENCHES / "model_blocks.sp", {**common, **block_values(nodes)}))
+    values = block_values(nodes)
+    simulate(folder, "model_blocks.sp", fill(BENCHES / "model_blocks.sp", {
+        **common, **{key: value for key, value in values.items() if key not in ("SWEEP_IN", "SWEEP_OUT")}}))
+    simulate(folder, "model_follower.sp", fill(BENCHES / "model_follower.sp", {
+        key: common[key] for key in ("HEADER", "NETLIST", "CONDITIONS")} | {
+        "D": values["D"], "RFOUT": values["RFOUT"], "VBN": values["VBN"], "AMPLITUDE": FOLLOWER_TONE,
+        "SWEEP_IN": values["SWEEP_IN"], "SWEEP_OUT": values["SWEEP_OUT"]}))
 
     p = linear_parameters(admittances(folder))
     p.update(capacitance_slopes(folder))
     p.update(block_laws(folder, nodes))
     p.update(sweep_terms(folder, nodes, p))
-    correction = follower_correction(folder, p, common, nodes)
+    correction = follower_correction(folder, p)
     p["sf_www"] = correction["sf_www"]
     p["sf_www_c"] = correction["sf_www_c"]
     nodes["follower_im3_gap_db"] = correction["follower_im3_gap_db"]
@@ -450,13 +454,13 @@ def amplitude(p_in_dbm):
     return math.sqrt(8 * 50.0 * 10 ** (p_in_dbm / 10) * 1e-3)
 
 
-def measure_tones(folder, name, p_in_dbm):
+def measure_tones(folder, name, p_in_dbm, stop=STOP):
     plot = load(folder, name, "Transient Analysis", ["time", "v(rfout)"])
     if plot.complex:
         raise MeasError(f"{name}: transient plot is complex")
     time_axis = real(plot, "time")
-    if abs(time_axis[-1] - STOP) > 1e-3 * STOP:
-        raise MeasError(f"{name}: transient ends at {time_axis[-1] * 1e9:.4g} ns, not {STOP * 1e9:g} ns")
+    if abs(time_axis[-1] - stop) > 1e-3 * stop:
+        raise MeasError(f"{name}: transient ends at {time_axis[-1] * 1e9:.4g} ns, not {stop * 1e9:g} ns")
     voltage = real(plot, "v(rfout)")
     try:
         result = twotone.measure(time_axis, voltage, p_in_dbm)
@@ -466,14 +470,18 @@ def measure_tones(folder, name, p_in_dbm):
     return result, products
 
 
-def model_tones(folder, p, p_in_dbm=twotone.P_IN_DBM, name="model_tran.raw"):
+def run_model(folder, p, p_in_dbm, name):
     if not OSDI.is_file():
         raise MeasError(f"{OSDI} does not exist: run make")
     values = " ".join(f"{key}={value:.10g}" for key, value in p.items())
     text = fill(BENCHES / "model_lna.sp", {"OSDI": OSDI, "AMPLITUDE": f"{amplitude(p_in_dbm):.8g}",
-                                           "PARAMS": values, "RAW": name})
+                                           "PARAMS": values, "RAW": name, "STOP": f"{MODEL_STOP * 1e9:g}n"})
     simulate(folder, Path(name).with_suffix(".sp").name, text)
-    return measure_tones(folder, name, p_in_dbm)
+
+
+def model_tones(folder, p, p_in_dbm=twotone.P_IN_DBM, name="model_tran.raw"):
+    run_model(folder, p, p_in_dbm, name)
+    return measure_tones(folder, name, p_in_dbm, MODEL_STOP)
 
 
 def transistor_tones(folder, header, netlist, code=None, temp=None, vdd=None, p_in_dbm=twotone.P_IN_DBM):
@@ -569,6 +577,48 @@ def prediction(options):
     return figures
 
 
+# recorded comparison
+
+SAMPLE_FOLDER = re.compile(r"^(?P<corner>\w+?)_sample_(?P<sample>\d+)$")
+
+
+def sample_results(spec, bench):
+    """Prediction and transistor IIP3 of every sample folder under SPEC/BENCH."""
+    from meas.trim import read_figures
+    folder = Path(spec) / bench
+    if not folder.is_dir():
+        raise MeasError(f"{folder} does not exist")
+    results = {}
+    for entry in sorted(folder.iterdir()):
+        match = SAMPLE_FOLDER.match(entry.name)
+        if not match:
+            continue
+        values = read_figures(entry / "command.log")
+        for name in ("iip3_pred_dbm", "iip3_transistor_dbm"):
+            if name not in values or not math.isfinite(values[name]):
+                raise MeasError(f"{entry / 'command.log'}: no finite figure {name}")
+        key = (match.group("corner"), int(match.group("sample")))
+        results[key] = (values["iip3_pred_dbm"], values["iip3_transistor_dbm"])
+    if not results:
+        raise MeasError(f"{folder} holds no sample folders")
+    return results
+
+
+def comparison(spec, bench):
+    results = sample_results(spec, bench)
+    lines = ["Model prediction against the transistors' two-tone IIP3, per mismatch sample", "",
+             f"{'Corner':10s} {'Sample':>6s} {'Model (dBm)':>12s} {'Transistors (dBm)':>18s} {'Difference (dB)':>16s}"]
+    for (corner, sample), (model, transistor) in sorted(results.items()):
+        lines.append(f"{corner:10s} {sample:6d} {model:12.2f} {transistor:18.2f} {model - transistor:16.2f}")
+    lines += ["", f"{'Corner':10s} {'Samples':>7s} {'Mean (dB)':>10s} {'Sigma (dB)':>11s} {'Worst (dB)':>11s}"]
+    for corner in sorted({corner for corner, _ in results}):
+        errors = np.array([model - transistor for (name, _), (model, transistor) in results.items() if name == corner])
+        worst = errors[np.argmax(np.abs(errors))]
+        sigma = errors.std(ddof=1) if errors.size > 1 else 0.0
+        lines.append(f"{corner:10s} {errors.size:7d} {errors.mean():10.2f} {sigma:11.2f} {worst:11.2f}")
+    return lines
+
+
 def parser():
     top = argparse.ArgumentParser(prog="python -m meas.model",
                                   description="Block simulations, the Verilog-A model's two-tone, and its comparison "
@@ -577,11 +627,27 @@ def parser():
     commands.add_parser("agree", help="model and transistor IIP3 at the corner's code")
     command = commands.add_parser("yield", help="model IIP3 of one mismatch sample from its own block simulations")
     command.add_argument("--two-tone", action="store_true", help="also run the transistors' two-tone")
+    command = commands.add_parser("compare", help="tabulate prediction against transistors over sample folders")
+    command.add_argument("spec", help="the spec folder of a signoff sim run")
+    command.add_argument("--bench", default="yield_two_tone", help="bench of the sample folders (default %(default)s)")
+    command.add_argument("--out", help="file the table is also written to")
     return top
 
 
 def main(argv=None):
     options = parser().parse_args(argv)
+    if options.command == "compare":
+        try:
+            lines = comparison(options.spec, options.bench)
+        except MeasError as error:
+            print(f"meas model compare: error: {' '.join(str(error).split())}", file=sys.stderr)
+            return 1
+        text = "\n".join(lines) + "\n"
+        print(text, end="")
+        if options.out:
+            Path(options.out).parent.mkdir(parents=True, exist_ok=True)
+            Path(options.out).write_text(text)
+        return 0
     compute = {"agree": agreement, "yield": prediction}[options.command]
     return report(f"model {options.command}", lambda: compute(options))
 

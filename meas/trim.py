@@ -300,10 +300,22 @@ def read_figures(path):
     return values
 
 
-def corner_results(spec, corner, bench="trim"):
+def swept_codes(values):
+    """Codes that a trim log holds an IIP3 for."""
+    return sorted(int(match.group(1)) for name in values if (match := re.fullmatch(r"iip3_c(\d+)", name)))
+
+
+def corner_results(spec, corner, bench="trim", codes=CODES):
+    """Figures of one trim run; codes=None takes the codes the run swept, at least three."""
     path = Path(spec) / bench / corner / "command.log"
     values = read_figures(path)
-    names = [f"iip3_c{code}" for code in CODES] + ["best_code", "table_code", "deficit_db"]
+    if codes is None:
+        swept = swept_codes(values)
+        if len(swept) < 3:
+            raise MeasError(f"{path}: only {len(swept)} codes swept")
+        # a sweep covers a range, so a code missing inside it is a missing figure
+        codes = range(swept[0], swept[-1] + 1)
+    names = [f"iip3_c{code}" for code in codes] + ["best_code", "table_code", "deficit_db"]
     for name in names:
         if name not in values:
             raise MeasError(f"{path}: no figure {name}")

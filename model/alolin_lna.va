@@ -38,7 +38,7 @@ module alolin_lna(rfin, rfout, gnd);
   parameter real cgd3_v = 0;
   parameter real cga_v = 0;
 
-  // capacitance from each node to ground, wiring, tank capacitor and junctions included
+  // capacitance from each node to ground, wiring, tank capacitor and junctions included (core, network and buffer admittance runs)
   parameter real c_ext = 10f from [0:inf);
   parameter real c_g = 27f from [0:inf);
   parameter real c_ga = 98f from [0:inf);
@@ -55,7 +55,7 @@ module alolin_lna(rfin, rfout, gnd);
   // auxiliary source degeneration (core admittance run)
   parameter real raux = 2.42 from (0:inf);
 
-  // M1 and M3: drain current terms of the gate-source voltage (DC sweeps of vbm and vba)
+  // M1 and M3: drain current terms of the gate-source voltage, fitted over the model's own two-tone swing (DC sweeps of vbm and vba)
   parameter real m1_g1 = 14.8m;
   parameter real m1_g2 = 36m;
   parameter real m1_g3 = -29m;
@@ -99,7 +99,7 @@ module alolin_lna(rfin, rfout, gnd);
   parameter real sf_woo = 0;
   parameter real sf_ooo = 0;
 
-  // follower: cubic charge of w, the part of its IM3 at 2.44 GHz that its DC law misses (follower two-tone run)
+  // follower: cubic charge of w; with a change to sf_www, the part of its IM3 at 2.44 GHz that its DC law misses (follower two-tone run)
   parameter real sf_www_c = 0;
 
   real vgs1, vgs3, vds1, vds3, i1, i3, u, v, w, o;

@@ -13,3 +13,4 @@ $(REVIEWS:%=review-%): review-%: netlists layout venv
 review: $(REVIEWS:%=review-%)
 
 -include review/trim.mk
+-include review/yield.mk

@@ -395,3 +395,43 @@ def test_model_ac_matches_the_equations(compiled, equations, parameters, tmp_pat
         second = complex(reference.vector(name)[0])
         print(f"{name}: model {first:.8g}, equations {second:.8g}")
         assert abs(first - second) <= 1e-6 * abs(second), name
+
+
+# recorded comparison of predictions
+
+def write_sample(spec, corner, sample, predicted, transistor=None):
+    folder = spec / "yield_two_tone" / f"{corner}_sample_{sample}"
+    folder.mkdir(parents=True)
+    lines = ["model: progress line", f"pass = 1", f"iip3_pred_dbm = {predicted}"]
+    if transistor is not None:
+        lines.append(f"iip3_transistor_dbm = {transistor}")
+    (folder / "command.log").write_text("\n".join(lines) + "\n")
+
+
+def test_comparison_gives_mean_sigma_and_signed_worst(tmp_path):
+    for sample, (predicted, transistor) in enumerate([(1.0, 0.5), (2.0, 2.9), (0.0, -0.2)], start=1):
+        write_sample(tmp_path, "ss_cold", sample, predicted, transistor)
+    write_sample(tmp_path, "ss_hot", 1, -1.0, -1.0)
+    lines = model.comparison(tmp_path, "yield_two_tone")
+    start = next(index for index, line in enumerate(lines) if "Samples" in line)
+    summary = [line.split() for line in lines[start:] if line.startswith("ss_cold")]
+    print("\n".join(lines))
+    assert len(summary) == 1
+    _, count, mean, sigma, worst = summary[0]
+    errors = np.array([0.5, -0.9, 0.2])
+    assert float(mean) == pytest.approx(errors.mean(), abs=0.006)
+    assert float(sigma) == pytest.approx(errors.std(ddof=1), abs=0.006)
+    assert float(worst) == pytest.approx(-0.9, abs=1e-9)
+
+
+def test_comparison_fails_without_the_transistor_figure(tmp_path):
+    write_sample(tmp_path, "ss_cold", 1, 1.0, 0.5)
+    write_sample(tmp_path, "ss_cold", 2, 1.0)
+    with pytest.raises(MeasError, match="iip3_transistor_dbm"):
+        model.comparison(tmp_path, "yield_two_tone")
+
+
+def test_comparison_fails_on_an_empty_run(tmp_path):
+    (tmp_path / "yield_two_tone").mkdir()
+    with pytest.raises(MeasError, match="no sample folders"):
+        model.comparison(tmp_path, "yield_two_tone")

@@ -371,3 +371,26 @@ def test_review_refuses_missing_figure(tmp_path):
         trim.review(tmp_path, ["tt"])
     with pytest.raises(MeasError):
         trim.review(tmp_path, ["ss_cold"])
+
+
+def write_partial_log(spec, codes):
+    folder = spec / "trim" / "tt"
+    folder.mkdir(parents=True)
+    lines = ["trim: progress"] + [f"iip3_c{code} = {0.1 * code - 1:.3f}" for code in codes]
+    lines += ["best_code = 14", "table_code = 10", "deficit_db = 0.4"]
+    (folder / "command.log").write_text("\n".join(lines) + "\n")
+
+
+def test_partial_sweep_reads_its_own_codes(tmp_path):
+    write_partial_log(tmp_path, range(6, 15))
+    values = trim.corner_results(tmp_path, "tt", codes=None)
+    assert trim.swept_codes(values) == list(range(6, 15))
+    assert values["iip3_c6"] == pytest.approx(-0.4)
+    with pytest.raises(MeasError, match="iip3_c0"):
+        trim.corner_results(tmp_path, "tt")
+
+
+def test_partial_sweep_with_a_gap_fails(tmp_path):
+    write_partial_log(tmp_path, [6, 7, 8, 10, 11])
+    with pytest.raises(MeasError, match="iip3_c9"):
+        trim.corner_results(tmp_path, "tt", codes=None)

@@ -64,11 +64,26 @@ The rows are those of the specification and the project's own, at the five locke
 corners and at `ff_rchigh_cold`, the worst crossed corner for IIP3 found outside CI
 (fast transistors with high resistors and capacitors, -20 C, 1.98 V). The trim table
 (`spice/trim.spice`) holds code 10 for every process, chosen by the `trim` bench on the
-extracted core. The Verilog-A model, its yield and agreement rows, its planted fault
-and the datasheet are not built yet; they and the plan's design targets that are
-still missed are listed with their reason in `signoff/pending`, which CI prints.
-Stretch rows gate nothing: the noise figure at tt misses its 3.5 dB stretch by
-0.035 dB.
+extracted core; the `trim` bench sweeps the codes within four of the table's.
+The plan's design targets that are still missed are listed with their reason in
+`signoff/pending`, which CI prints. Stretch rows gate nothing: the noise figure at tt
+misses its 3.5 dB stretch by 0.035 dB.
+
+The rows `model_iip3` and `yield` judge the Verilog-A model `model/alolin_lna.va`
+(compiled by OpenVAF into `build/model/`). Its parameters come from block simulations
+of the netlist under test at the corner and code, run by the `model` and `yield`
+command benches (`meas/model.py`): admittances of alolin_rfcore, alolin_network and
+alolin_buffer held at their bias point, sweeps of vbm and vba on the whole circuit for
+M1's and M3's g1, g2 and g3, sweeps of the core and the buffer for the cascode's and the
+follower's laws, and a two-tone run of the buffer alone. The `model` bench compares the
+model's two-tone IIP3 with the transistors' at every corner; the `yield` bench predicts
+IIP3 for each of 100 fixed-seed mismatch samples at ss_cold and ss_hot from that
+sample's own sweeps. The third planted fault, Cc drawn a tenth of its area, moves both
+the model's and the transistors' IIP3 and is caught by `iip3_over_code0`.
+
+`doc/datasheet.md` is the user guide for integrating alolin, with its curves made by
+`doc/curves.py` (`make datasheet`) and S-parameter files per corner written into
+`build/s2p/`.
 
 `signoff/alolin_rfcore.toml` signs off the drawn core alone: zero DRC errors in the
 KLayout deck and Magic's full rules, an LVS match of all ten ports, and the row
@@ -88,7 +103,7 @@ finding, with the IIP3-against-code curves, the IM3 phasors and the crossed corn
 ## Build and test
 
 You need the tools below on PATH and the sky130A PDK under `$PDK_ROOT`. The Python
-packages (numpy, scipy, scikit-rf, pytest) are installed by `make` into `build/venv`.
+packages (numpy, scipy, scikit-rf, matplotlib, pytest) are installed by `make` into `build/venv`.
 
 | Tool | Use |
 |---|---|
@@ -96,6 +111,7 @@ packages (numpy, scipy, scikit-rf, pytest) are installed by `make` into `build/v
 | ngspice 45 | all simulations |
 | xschem | netlists of the leaf cells |
 | Magic, Netgen, KLayout | layout of alolin_rfcore, and the DRC, LVS and extraction that signoff runs |
+| OpenVAF | compiles the Verilog-A model for ngspice |
 | Python 3.11 with venv | the measurement code in `meas/` |
 
 To build the netlists and the Python environment, run the sign-off and update the
@@ -136,9 +152,10 @@ the extracted core each two-tone transient takes about 70 s, so `review-phasors`
 | `xschem/` | leaf cells: alolin_rfcore (drawn), alolin_network, alolin_bias, alolin_ladder, alolin_buffer |
 | `layout/` | Magic Tcl script that draws alolin_rfcore, and the script of its picture |
 | `spice/` | top level (`alolin_wiring`, `alolin_lna`, the coil model) and the trim table |
+| `model/` | Verilog-A model of the LNA |
 | `benches/` | ngspice testbenches, one per figure group |
 | `meas/` | measurement code (raw files, two-tone IIP3, S-parameters, noise figure, cubic fits) |
 | `review/` | runs that cover the findings of the design review |
 | `signoff/` | sign-off configuration, the locked limits and the list of open items |
 | `tests/` | pytest tests, inputs written here (`tests/cases/`) and planted faults (`tests/faults/`) |
-| `doc/` | design-review table, design notes, the layout picture and the results-table generator |
+| `doc/` | datasheet and its curves, design-review table, design notes, the layout picture, and the scripts that make the curves and tables |

@@ -105,8 +105,10 @@ In the first cut, IIP3 at tt moved by about 1 dB over codes 1 to 15, so the ladd
 acted as an on/off switch. M3 ran at 127 to 534 uA, past the peak of its third-order
 term, and its IM3 vector sat 10 to 13 degrees off antiphase. M3 was redrawn at 400 um
 in eight units with a 10 um replica finger, and the ladder step was raised from 510 to
-750 ohm (7.5 mV, about 1.25 times M3's current a code) with R0 set so that the
-optimum sits mid-range. On trial netlists (schematic, 27 C, 1.8 V) IIP3 then fell by
+750 ohm by design (7.5 mV, about 1.25 times M3's current a code) with R0 set so that the
+optimum sits mid-range. In an operating point at tt and 27 C the drawn step R1 (W 2 um,
+L 4.25 um) reads 890 ohm, about 8.9 mV a code at the 10 uA ladder current, because the
+750 ohm figure left out the resistor's ends. On trial netlists (schematic, 27 C, 1.8 V) IIP3 then fell by
 2.2 to 4.4 dB four codes either side of the best code at tt and ss, but only by 0.8 to
 0.9 dB at ff, where the top was flat.
 
@@ -217,11 +219,75 @@ joined to the drain. The generator silently clamps res_generic_po to 1.65 um, so
 script lowers its minimum length to draw Raux at 1 um. A Raux wider than the M3 row
 reached under M1 and shorted s to sa, so Raux never extends left of the row.
 
+## Third revision: the model
+
+The entries below come from building the Verilog-A model (`model/alolin_lna.va`) and
+its block extraction (`meas/model.py`). Every figure is from the `model` bench of
+`signoff/alolin.toml` at the corner's code, run with `signoff sim` on a copy of the
+configuration, with alolin_rfcore extracted from its layout. The transistors' IIP3 in
+each comparison is the same bench's own two-tone.
+
+### OpenVAF compiled one form of the device currents wrongly
+
+With M1's and M3's drain terms written as two branch contributions, `I(x, s)` and
+`I(x, sa)`, each holding a term in its own branch voltage, the compiled model gave an
+AC gain of 3.02 at rfout where a plain SPICE netlist of the same elements gave 3.75,
+even with those terms set to zero. Removing either term restored 3.75. The currents
+are now written as contributions from x, s and sa to the reference. A test compiles
+the model and compares its two-tone and AC response with an independent SPICE
+rendering of the same equations (`tests/test_meas_model.py`). The failing form no
+longer fails with the OpenVAF on this machine when rebuilt in isolation, so the test
+shows that the comparison catches wrong equations, not that exact fault.
+
+### A model built from DC laws alone read 1.6 dB low at tt and 5 dB high at ss
+
+The attempts, in order, with the model's IIP3 less the transistors' at the worst
+corners (the first two at tt only):
+
+| Attempt | Model | tt | ss_cold | ss_hot | Worst ff |
+|---|---|---|---|---|---|
+| 1 | g1, g2, g3 of both devices from the vbm and vba sweeps, linear capacitances from admittance runs, M2 and follower laws from DC sweeps | -1.6 dB | | | |
+| 2 | M1's and M3's laws over gate and drain from a sweep of the drawn core alone, and gate charges that vary with the gate voltage | +1.0 dB | | | |
+| 3 | as 2, with the drain row's lag beyond Cgd modelled as a delay of the whole channel current | -2.0 dB | -0.6 dB | +0.9 dB | -0.5 dB |
+| 4 | as 2, with that lag as a linear transcapacitance and the gate charges depending on the gate-source voltage only | +3.9 dB | +2.0 dB | +3.6 dB | +1.0 dB |
+| 5 | as 4, with the follower's cubic terms matched to a two-tone run of the buffer alone | +1.1 dB | +1.9 dB | +1.4 dB | +0.5 dB |
+| 6 | as 5, with M1's and M3's cubics fitted over the gate swing of the model's own two-tone | +0.8 dB | +0.8 dB | +1.0 dB | +0.4 dB |
+
+The causes, each found by a block run:
+
+- The vba sweep read as the total core current is not M3's own law. When M3's current
+  moves, s rises through Ls's series resistance and x moves through M2, and M1 answers
+  both, so the sweep read M3's g3 18% under its own. The sweeps now split the core
+  current by Raux's drop and fit each device against its own gate-source voltage, with
+  its drain terms (taken from a sweep of the drawn core over gate and x) removed.
+- The gate capacitance of the 300 um M3 rises by about 0.34 pF/V with its gate voltage,
+  and the model's IIP3 moved by 3.6 dB either way with it. Runs at x offsets of
+  20 mV showed no dependence on the drain, so every gate charge is a function of its
+  own gate-source voltage.
+- The drain row of M3 lags its gate by 59 fF more than Cgd (the kit's transcapacitance).
+  Treated as a delay of the whole current, it also rotated M3's IM3 by 19 degrees and
+  read 2 dB low at tt, but the measured transcapacitance changes by only 0.18 pF/V
+  while gm changes elevenfold over the same 120 mV, so it is linear.
+- The buffer's IM3 at 2.44 GHz, driven alone with two 90 mV tones into the mixer load,
+  is 3.4 to 5.1 dB above what its DC law gives, although its capacitances hardly move
+  with bias. The cause was not traced (the kit's model has a body resistance network,
+  rbodymod = 1, which a DC law cannot hold). A cubic current and a cubic charge of the
+  follower's gate-source voltage are now solved so that the law, run alone the same
+  way, matches the buffer's two IM3 products; a check rerun must agree within 10%.
+- M3's IM3 under two 24 mV tones on the drawn core alone was 37% below its cubic
+  fitted over 70 mV at ss_cold (cold weak inversion, where the exponential's higher
+  terms are large), while M1's and M2's matched their laws within 13%. The model now
+  runs once to find each device's own two-tone peak swing (46 to 54 mV) and refits
+  both cubics over it, the rule that the cubic-fit tests check against the Bessel
+  answer.
+
 ## Trim codes
 
-The codes in `spice/trim.spice` are the ones that the `trim` bench picks on the extracted
-core: two-tone IIP3 at rfout for every code at 27 C and 1.8 V with each process's
-transistor, resistor and capacitor models (the sign-off run of `signoff/alolin.toml`).
+The codes in `spice/trim.spice` were picked on the extracted core from two-tone IIP3 at
+rfout for every code at 27 C and 1.8 V with each process's transistor, resistor and
+capacitor models (the `trim` bench of the second revision's sign-off run). The sign-off
+`trim` bench now sweeps codes 6 to 14 only, four either side of the table's code, to
+keep CI near 30 minutes; `make review-trim` still sweeps every code.
 The same code wins at every process, because the replica and the ladder track the
 process.
 
