@@ -298,3 +298,49 @@ aux loop gain   <= 0.05  0.0072   ss_rclow_cold
 
 No row is missed at any crossing. The noise figure at ss with low resistors and
 capacitors at 85 C and 1.62 V comes within 0.13 dB of its limit.
+
+Model against the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``model`` bench at each corner's code, run with ``signoff sim`` on a copy of the
+sign-off configuration (extracted core). Both IIP3 figures come from the same two-tone
+test and measurement; the phase is the worse IM3 product's, referred to its tones.
+
+==============  ===========  =================  ==========  ================  ======================  ====================================
+Corner          Model (dBm)  Transistors (dBm)  Error (dB)  Gain, model (dB)  Gain, transistors (dB)  IM3 phase, model / transistors (deg)
+==============  ===========  =================  ==========  ================  ======================  ====================================
+tt              +3.78        +2.99              0.80        17.63             17.59                   -96 / -84
+ss_cold         +1.09        +0.24              0.84        18.50             18.65                   -166 / -148
+ss_hot          +1.02        +0.01              1.01        17.86             18.02                   -139 / -128
+ff_cold         -1.43        -1.56              0.14        17.78             17.65                   -105 / -104
+ff_hot          -0.06        -0.07              0.01        16.58             16.49                   -122 / -117
+ff_rchigh_cold  -4.47        -4.86              0.39        21.06             21.11                   -125 / -123
+==============  ===========  =================  ==========  ================  ======================  ====================================
+
+The model reads high at the corners where the core cancels deepest (tt and ss), where
+the residual is a small difference of large vectors, and within 0.4 dB at ff. With the
+planted coupling-capacitor fault (Cc a tenth of its area) the model's IIP3 at tt falls
+to -3.86 dBm and the transistors' to -3.52 dBm, and the row ``iip3_over_code0`` fails
+at 1.0 dB.
+
+Yield prediction against the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make review-yield``: the first ten fixed-seed mismatch samples at ss_cold and ss_hot,
+each predicted by the model from its own block simulations and run through the
+transistors' two-tone. The difference is the model's IIP3 less the transistors'.
+
+=======  =======  =========  ==========  ==========
+Corner   Samples  Mean (dB)  Sigma (dB)  Worst (dB)
+=======  =======  =========  ==========  ==========
+ss_cold  10       -0.73      1.46        -3.01
+ss_hot   10       -0.38      2.12        -3.73
+=======  =======  =========  ==========  ==========
+
+The spread is wider than the nominal agreement. The large misses come from samples
+whose transistors cancel deeply (+6.1 to +8.0 dBm), where the model reads 2.9 to 3.7 dB
+low. The three samples nearest the yield limit (transistors -1.00 to -0.36 dBm) are
+predicted within 1.1 dB. In the ``yield`` bench all 200 samples predict above -10 dBm
+(lowest -7.86 dBm at ss_cold and -4.56 dBm at ss_hot), so the row reads 1.0 at both
+corners.
+

@@ -315,7 +315,9 @@ def main():
     note = ("Figures from `signoff run signoff/alolin.toml`, with alolin_rfcore simulated from "
             "its extracted layout (capacitance only) and the other cells from their schematics. "
             f"signoff's own table labels them {' and '.join(sorted(sources))}, while the netlist "
-            "of every run holds the extraction of alolin_rfcore. A sampled row shows its worst "
+            "of every run holds the extraction of alolin_rfcore. The rows yield and model_iip3 come "
+            "from the Verilog-A model, whose parameters are block simulations of that netlist "
+            "(model_iip3 is the model's IIP3 less the transistors'). A sampled row shows its worst "
             "sample or its statistic; bold marks a miss.")
     block = "\n".join([BEGIN, note, "", *lines, END])
     readme.write_text(head + block + tail)

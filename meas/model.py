@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from meas import MeasError, cubic, phasors, raw, twotone
-from meas.runner import report
+from meas.runner import report, table
 from meas.trim import FAILURES, decode, table_code, trim_corner
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -637,17 +637,7 @@ def parser():
 def main(argv=None):
     options = parser().parse_args(argv)
     if options.command == "compare":
-        try:
-            lines = comparison(options.spec, options.bench)
-        except MeasError as error:
-            print(f"meas model compare: error: {' '.join(str(error).split())}", file=sys.stderr)
-            return 1
-        text = "\n".join(lines) + "\n"
-        print(text, end="")
-        if options.out:
-            Path(options.out).parent.mkdir(parents=True, exist_ok=True)
-            Path(options.out).write_text(text)
-        return 0
+        return table("model compare", lambda: comparison(options.spec, options.bench), options.out)
     compute = {"agree": agreement, "yield": prediction}[options.command]
     return report(f"model {options.command}", lambda: compute(options))
 

@@ -199,12 +199,7 @@ def fields(record, row, columns):
 
 
 def write_piece(path, record, rows):
-    columns = COLUMNS[record] + ["error"]
-    with open(path, "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(columns)
-        for row in rows:
-            writer.writerow(fields(record, row, columns))
+    write_record(path, record, rows, COLUMNS[record] + ["error"])
 
 
 def corner_figures(record, rows, code):
@@ -354,8 +349,8 @@ def failure_row(record, corner, row, error):
     return result
 
 
-def write_record(path, record, rows):
-    columns = COLUMNS[record]
+def write_record(path, record, rows, columns=None):
+    columns = columns or COLUMNS[record]
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(columns)

@@ -3,6 +3,7 @@
 import math
 import os
 import sys
+from pathlib import Path
 
 from meas import MeasError, raw
 
@@ -52,3 +53,20 @@ def add_tone_options(parser, f1, f2, p_in):
                         help="available power of each tone (default %(default)g)")
     parser.add_argument("--f1", type=float, default=f1, help="lower tone in Hz (default %(default)g)")
     parser.add_argument("--f2", type=float, default=f2, help="upper tone in Hz (default %(default)g)")
+
+
+def table(label, compute, out=None):
+    """Print the lines of a table, also into out, or one error line and no table."""
+    if out:
+        Path(out).unlink(missing_ok=True)
+    try:
+        lines = compute()
+    except MeasError as error:
+        print(f"meas {label}: error: {one_line(error)}", file=sys.stderr)
+        return 1
+    text = "\n".join(lines) + "\n"
+    print(text, end="")
+    if out:
+        Path(out).parent.mkdir(parents=True, exist_ok=True)
+        Path(out).write_text(text)
+    return 0

@@ -12,7 +12,7 @@ import time
 from pathlib import Path
 
 from meas import MeasError, raw, twotone
-from meas.runner import report
+from meas.runner import report, table
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "trim.sp"
@@ -406,19 +406,8 @@ def main(argv=None):
     if not options.review:
         return report("trim", lambda: sweep(options.codes))
 
-    if options.out:
-        Path(options.out).unlink(missing_ok=True)
-    try:
-        lines = review(options.review, [corner.strip() for corner in options.corners.split(",")], options.bench)
-    except MeasError as error:
-        print(f"meas trim: error: {' '.join(str(error).split())}", file=sys.stderr)
-        return 1
-    text = "\n".join(lines) + "\n"
-    print(text, end="")
-    if options.out:
-        Path(options.out).parent.mkdir(parents=True, exist_ok=True)
-        Path(options.out).write_text(text)
-    return 0
+    corners = [corner.strip() for corner in options.corners.split(",")]
+    return table("trim", lambda: review(options.review, corners, options.bench), options.out)
 
 
 if __name__ == "__main__":

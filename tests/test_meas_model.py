@@ -435,3 +435,25 @@ def test_comparison_fails_on_an_empty_run(tmp_path):
     (tmp_path / "yield_two_tone").mkdir()
     with pytest.raises(MeasError, match="no sample folders"):
         model.comparison(tmp_path, "yield_two_tone")
+
+
+# gate swing of the model's own two-tone
+
+def test_gate_swings_are_twice_a_tone(tmp_path):
+    time = np.linspace(0.0, model.MODEL_STOP, 40001)
+    tones = lambda amplitude: amplitude * (np.sin(2 * np.pi * 2.43e9 * time) + np.sin(2 * np.pi * 2.45e9 * time))
+    vectors = {"time": time, "v(nlna#g)": tones(0.026) + 0.004 * np.sin(2 * np.pi * 2.44e9 * time),
+               "v(nlna#s)": tones(0.001), "v(nlna#ga)": tones(0.020), "v(nlna#sa)": tones(-0.004)}
+    raw.write(tmp_path / "swing.raw", [raw.Plot("model", "Transient Analysis", False, vectors)])
+    m1, m3 = model.gate_swings(tmp_path, "swing.raw")
+    print(f"swings {m1 * 1e3:.3f} and {m3 * 1e3:.3f} mV")
+    assert m1 == pytest.approx(2 * 0.025, rel=1e-3)
+    assert m3 == pytest.approx(2 * 0.024, rel=1e-3)
+
+
+def test_gate_swings_need_the_source_nodes(tmp_path):
+    time = np.linspace(0.0, model.MODEL_STOP, 4001)
+    vectors = {"time": time, "v(nlna#g)": np.sin(2 * np.pi * 2.43e9 * time)}
+    raw.write(tmp_path / "swing.raw", [raw.Plot("model", "Transient Analysis", False, vectors)])
+    with pytest.raises(MeasError):
+        model.gate_swings(tmp_path, "swing.raw")

@@ -281,6 +281,34 @@ The causes, each found by a block run:
   both cubics over it, the rule that the cubic-fit tests check against the Bessel
   answer.
 
+### Yield samples near a deep null could not be measured
+
+In the first yield run two of the first 84 samples failed, because the model's IM3
+products lay only 8.4 and 9.6 dB above the empty bin, under the 10 dB that the
+measurement needs. The floor was not the solver's tolerance (a tenfold tighter reltol
+left it there) but the gate bias network still settling inside the 100 ns window. The
+model's two-tone now runs for 320 ns, which puts the floor near -112 dB; the
+transistors' runs keep 120 ns.
+
+### The model's two-tone stops at high input power
+
+In the input-power record (`make records-power`) the model's transient failed with
+"timestep too small" at 10 of the 96 points, between -22 and -10 dBm per tone at five
+of the six corners (listed in `build/records/failures.csv`). Its cubic laws are fitted
+over the swing of -30 dBm tones, and far past that swing they lose monotonicity. The
+record keeps the failed points as failures; the datasheet quotes the model only up to
+about -20 dBm per tone.
+
+### The yield bench was too slow for CI
+
+A yield sample first took about 45 s, most of it in the follower's law swept over a
+grid of 4469 points with the drawn core in the same deck, and the two hundred samples
+would have added about two hours of CPU time. The follower is now swept in a deck of
+its own, the gate sweeps of the drawn core use a coarser grid, and the trim bench in
+CI sweeps the codes within four of the table's. A sample now takes about 20 s of CPU
+time, and the 200 samples took 66 minutes of CPU time in an 18-minute run on a shared
+machine.
+
 ## Trim codes
 
 The codes in `spice/trim.spice` were picked on the extracted core from two-tone IIP3 at

@@ -153,3 +153,25 @@ voltage also holds the cascode's own nonlinear input impedance.
 `review-r4` compares the follower current at the operating point of the `sp` bench with
 the average over 14 to 16 us of the `power` bench's power-up transient. The two must
 agree within 5 % of the `power` value.
+
+## Trim, yield and model records
+
+These targets have files of their own (`review/trim.mk`, `review/yield.mk`,
+`review/records.mk`) and run more cores.
+
+| Target | Runs | Writes | Time here |
+| --- | --- | --- | --- |
+| `review-trim` | `trim_all` (every code) at tt, ss_cold and ff_cold | `build/review/trim.txt`, IIP3 against every code and the table code's deficit | about 20 minutes on 3 cores |
+| `review-yield` | `yield_two_tone` on the first ten mismatch samples at ss_cold and ss_hot | `build/review/yield.txt`, the model's prediction against the transistors' two-tone per sample, with the mean, sigma and worst difference | 6 minutes on 6 cores |
+| `records-code` | the model at every code, 27 C and 1.8 V, at the six sign-off corners | `build/records/iip3_code.csv` | 10 minutes on 3 cores |
+| `records-power` | the model at -40 to -10 dBm per tone in 2 dB steps at the six corners | `build/records/iip3_power.csv` | 3 minutes on 3 cores |
+| `records-temp` | the model at -20, 0, 27, 50 and 85 C at 1.8 V and each process's code | `build/records/iip3_temp.csv` | 2 minutes on 3 cores |
+| `records` | the three records in turn | as above | |
+
+The records come from `review/records.toml` and `meas/records.py`. Every point runs the
+model's block simulations on the netlist under test and then its two-tone. A point that
+fails is written to `build/records/failures.csv` with its error, the other points are
+kept, and the target exits 1. The last run of `records-power` failed at 10 of its 96
+points, between -22 and -10 dBm per tone, where the model's cubic laws are used far past
+the swing that they were fitted over (design notes).
+
