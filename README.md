@@ -133,13 +133,14 @@ While designing, one bench at one corner runs with
 `make test` and prints the open items again. `make test` builds the netlists, the
 layout and the Python environment, runs pytest, then `signoff run` on
 `signoff/alolin.toml` and `signoff/alolin_rfcore.toml`. On a clean clone with an empty HOME
-on an 8-core machine it took 24 minutes: about a minute to build the netlists, the
-layout and the Python environment, 68 s of pytest, 21.5 minutes for
-`signoff/alolin.toml` and 20 s for `signoff/alolin_rfcore.toml`. The trim bench sets
-the sign-off's longest path: it runs 16 two-tone transients in turn at each process,
-and on the extracted core, which holds every finger as a device, each takes about
-70 s. The run used 140 minutes of CPU time, so on a 2-core machine it is estimated
-at well over an hour; this was not run.
+on an 8-core machine it took 26 minutes: about a minute to build the netlists, the
+layout, the model and the Python environment, 75 s of pytest, 23.5 minutes for
+`signoff/alolin.toml` (22 minutes of rows, 97 s of planted faults) and 20 s for
+`signoff/alolin_rfcore.toml`. Most of the CPU time goes to the `yield` bench (200
+mismatch samples of about 20 s each) and to the two-tone transients on the extracted
+core, which holds every finger as a device, so each takes about 70 s; the trim bench
+runs nine of them in turn at each process. The run used 166 minutes of CPU time, so on
+a 2-core machine it is estimated at well over an hour; this was not run.
 
 The design-review runs (`make review`, `make review-trim`, `make review-yield`) and the
 model's long records (`make records`: IIP3 against code, input power and temperature)
