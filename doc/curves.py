@@ -260,41 +260,35 @@ def limit_line(axes, value, text):
                   va="bottom", fontsize=8, color="0.3")
 
 
-def plot_gain(curves, corners, source, path):
-    fig, axes = figure("Voltage gain, half the source EMF to the 150 fF mixer load", source)
-    shade_band(axes)
+def plot_frequency(curves, corners, key, title, limit, ylabel, source, path, span=True):
+    """One figure of a frequency curve at every corner, with its row's limit."""
+    fig, axes = figure(title, source)
+    if span:
+        shade_band(axes)
     for corner in corners:
-        frequency, gain = curves[corner]["gain"]
-        span = (frequency >= PLOT_SPAN[0]) & (frequency <= PLOT_SPAN[1])
-        axes.plot(frequency[span] / 1e9, gain[span], color=corners[corner], label=corner)
-    limit_line(axes, 11.0, "limit 11 dB")
+        frequency, value = curves[corner][key]
+        inside = (frequency >= PLOT_SPAN[0]) & (frequency <= PLOT_SPAN[1]) if span else slice(None)
+        axes.plot(frequency[inside] / 1e9, value[inside], color=corners[corner],
+                  marker=None if span else ".", label=corner)
+    limit_line(axes, limit, f"limit {limit:g} dB")
     axes.set_xlabel("Frequency (GHz)")
-    axes.set_ylabel("Gain (dB)")
+    axes.set_ylabel(ylabel)
     finish(fig, axes, path)
+
+
+def plot_gain(curves, corners, source, path):
+    plot_frequency(curves, corners, "gain", "Voltage gain, half the source EMF to the 150 fF mixer load",
+                   11.0, "Gain (dB)", source, path)
 
 
 def plot_s11(curves, corners, source, path):
-    fig, axes = figure("Input reflection S11 in 50 ohm", source)
-    shade_band(axes)
-    for corner in corners:
-        frequency, s11 = curves[corner]["s11"]
-        span = (frequency >= PLOT_SPAN[0]) & (frequency <= PLOT_SPAN[1])
-        axes.plot(frequency[span] / 1e9, s11[span], color=corners[corner], label=corner)
-    limit_line(axes, -7.0, "limit -7 dB")
-    axes.set_xlabel("Frequency (GHz)")
-    axes.set_ylabel("S11 (dB)")
-    finish(fig, axes, path)
+    plot_frequency(curves, corners, "s11", "Input reflection S11 in 50 ohm", -7.0, "S11 (dB)", source, path)
 
 
 def plot_nf(curves, corners, source, path):
-    fig, axes = figure("Noise figure from .noise, source at 290 K", source)
-    for corner in corners:
-        frequency, nf = curves[corner]["nf"]
-        axes.plot(frequency / 1e9, nf, color=corners[corner], marker=".", label=corner)
-    limit_line(axes, 5.0, "limit 5 dB")
-    axes.set_xlabel("Frequency (GHz)")
-    axes.set_ylabel("Noise figure (dB)")
-    finish(fig, axes, path)
+    # the noise run covers the band only, so its points are marked and nothing is shaded
+    plot_frequency(curves, corners, "nf", "Noise figure from .noise, source at 290 K", 5.0,
+                   "Noise figure (dB)", source, path, span=False)
 
 
 def plot_code(sweeps, model, corners, source, path):

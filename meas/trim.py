@@ -12,6 +12,7 @@ import time
 from pathlib import Path
 
 from meas import MeasError, raw, twotone
+from meas.phasors import best_code
 from meas.runner import report, table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -78,15 +79,6 @@ def table_code(corner, path=TABLE):
 
 
 # figures
-
-def best_code(iip3):
-    """The code of the highest IIP3; on a tie, the lowest such code."""
-    if not iip3:
-        raise MeasError("no code was measured")
-    for code, value in iip3.items():
-        if not math.isfinite(value):
-            raise MeasError(f"IIP3 at code {code} is {value}")
-    return max(sorted(iip3), key=lambda code: iip3[code])
 
 
 def deficit(iip3, code):

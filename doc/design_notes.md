@@ -230,8 +230,8 @@ each comparison is the same bench's own two-tone.
 ### OpenVAF compiled one form of the device currents wrongly
 
 With M1's and M3's drain terms written as two branch contributions, `I(x, s)` and
-`I(x, sa)`, each holding a term in its own branch voltage, the compiled model gave an
-AC gain of 3.02 at rfout where a plain SPICE netlist of the same elements gave 3.75,
+`I(x, sa)`, each holding a term in its own branch voltage, the compiled model, with tt's
+parameters in a one-point AC run at 2.44 GHz, gave a gain of 3.02 at rfout where a plain SPICE netlist of the same elements gave 3.75,
 even with those terms set to zero. Removing either term restored 3.75. The currents
 are now written as contributions from x, s and sa to the reference. A test compiles
 the model and compares its two-tone and AC response with an independent SPICE
@@ -281,9 +281,19 @@ The causes, each found by a block run:
   both cubics over it, the rule that the cubic-fit tests check against the Bessel
   answer.
 
+### The extraction dropped the transcapacitance from the source nodes
+
+The model's transcapacitance returns its current through s and sa, so it takes cm1
+and cm3 off the own capacitance that the model shows at those nodes. The extraction
+first set c_s and c_sa from the measured admittances without adding cm1 and cm3 back,
+so a model extracted from its own admittances read c_s 4.5 fF and c_sa 13 fF low. The
+model tests found it (`tests/test_meas_model.py`, a synthetic admittance set); the
+extraction now adds both back, which moved the model's IIP3 at tt by 0.14 dB.
+
 ### Yield samples near a deep null could not be measured
 
-In the first yield run two of the first 84 samples failed, because the model's IM3
+In the first yield run (`signoff sim` of the `yield` bench on a copy of the
+configuration) two of the first 84 samples failed, because the model's IM3
 products lay only 8.4 and 9.6 dB above the empty bin, under the 10 dB that the
 measurement needs. The floor was not the solver's tolerance (a tenfold tighter reltol
 left it there) but the gate bias network still settling inside the 100 ns window. The
