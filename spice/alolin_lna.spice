@@ -14,9 +14,9 @@ R1 m b {2*3.14159265*2.44e9*l/8}
 xlg rfin g_ext alolin_coil l={lgate}
 xls s vss alolin_coil l={lsource}
 xld vdd d alolin_coil l={ldrain}
-xrfcore g ga x s sa d vbm_o vrep vdd vss alolin_rfcore
-xnetwork g_ext g ga s d vbm vba vdd vss alolin_network
-xbias iref vbm_o vbn vrep ilad vdd vss alolin_bias
+xrfcore g ga x s sa d vbm_o vrep vcas vdd vss alolin_rfcore
+xnetwork g_ext g ga s d vbm vba vcas vdd vss alolin_network
+xbias iref vbm_o vbn vrep ilad vcas vdd vss alolin_bias
 xladder vrep ilad vba_o b0 b1 b2 b3 vdd vss alolin_ladder
 xbuffer d rfout vbn vdd vss alolin_buffer
 .ends alolin_wiring

@@ -4,15 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {alolin_bias: reference and mirrors} -40 -420 0 0 0.6 0.6 {}
+T {alolin_bias: reference, mirrors and cascode bias} -40 -420 0 0 0.6 0.6 {}
 C {devices/iopin.sym} -500 -300 0 0 {name=p1 lab=iref}
 C {devices/iopin.sym} -500 -270 0 0 {name=p2 lab=vbm_o}
 C {devices/iopin.sym} -500 -240 0 0 {name=p3 lab=vbn}
 C {devices/iopin.sym} -500 -210 0 0 {name=p4 lab=vrep}
 C {devices/iopin.sym} -500 -180 0 0 {name=p5 lab=ilad}
-C {devices/iopin.sym} -500 -150 0 0 {name=p6 lab=vdd}
-C {devices/iopin.sym} -500 -120 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -200 200 0 0 {name=Mref L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/iopin.sym} -500 -150 0 0 {name=p6 lab=vcas}
+C {devices/iopin.sym} -500 -120 0 0 {name=p7 lab=vdd}
+C {devices/iopin.sym} -500 -90 0 0 {name=p8 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -200 200 0 0 {name=Mref L=2 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -180 170 -180 150 {lab=iref}
 C {devices/lab_pin.sym} -180 150 0 0 {name=l8 sig_type=std_logic lab=iref}
 N -180 230 -180 250 {lab=vss}
@@ -21,8 +22,8 @@ N -220 200 -240 200 {lab=iref}
 C {devices/lab_pin.sym} -240 200 0 1 {name=l10 sig_type=std_logic lab=iref}
 N -180 200 -160 200 {lab=vss}
 C {devices/lab_pin.sym} -160 200 0 0 {name=l11 sig_type=std_logic lab=vss}
-T {Mref: 10 uA reference diode, long for matching} -140 180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=Mn1 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {Mref: 10 uA reference diode, 4 um by 2 um, four times the area of the first cut for matching} -140 180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=Mn1 L=2 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 120 170 120 150 {lab=pd0}
 C {devices/lab_pin.sym} 120 150 0 0 {name=l12 sig_type=std_logic lab=pd0}
 N 120 230 120 250 {lab=vss}
@@ -31,8 +32,8 @@ N 80 200 60 200 {lab=iref}
 C {devices/lab_pin.sym} 60 200 0 1 {name=l14 sig_type=std_logic lab=iref}
 N 120 200 140 200 {lab=vss}
 C {devices/lab_pin.sym} 140 200 0 0 {name=l15 sig_type=std_logic lab=vss}
-T {Mn1: 1:1, feeds the PMOS diode} 160 180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=Mlad L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {Mn1: 1:1 of Mref, feeds the PMOS diode} 160 180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=Mlad L=2 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 420 170 420 150 {lab=ilad}
 C {devices/lab_pin.sym} 420 150 0 0 {name=l16 sig_type=std_logic lab=ilad}
 N 420 230 420 250 {lab=vss}
@@ -41,72 +42,146 @@ N 380 200 360 200 {lab=iref}
 C {devices/lab_pin.sym} 360 200 0 1 {name=l18 sig_type=std_logic lab=iref}
 N 420 200 440 200 {lab=vss}
 C {devices/lab_pin.sym} 440 200 0 0 {name=l19 sig_type=std_logic lab=vss}
-T {Mlad: 1:1, 10 uA ladder current} 460 180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -200 0 0 {name=Mp0 L=1 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N -180 -170 -180 -150 {lab=pd0}
-C {devices/lab_pin.sym} -180 -150 0 0 {name=l20 sig_type=std_logic lab=pd0}
+T {Mlad: 1:1 of Mref, 10 uA ladder current} 460 180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -200 0 0 {name=Mp0 L=2 W=16 nf=1 mult=1 ad=4.64 pd=32.58 as=4.64 ps=32.58 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N -180 -230 -180 -250 {lab=vdd}
-C {devices/lab_pin.sym} -180 -250 0 0 {name=l21 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -180 -250 0 0 {name=l20 sig_type=std_logic lab=vdd}
+N -180 -170 -180 -150 {lab=pd0}
+C {devices/lab_pin.sym} -180 -150 0 0 {name=l21 sig_type=std_logic lab=pd0}
 N -220 -200 -240 -200 {lab=pd0}
 C {devices/lab_pin.sym} -240 -200 0 1 {name=l22 sig_type=std_logic lab=pd0}
 N -180 -200 -160 -200 {lab=vdd}
 C {devices/lab_pin.sym} -160 -200 0 0 {name=l23 sig_type=std_logic lab=vdd}
-T {Mp0: PMOS diode, 10 uA; single fingers, as the PMOS bins break with nf} -140 -220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -200 0 0 {name=Mp1 L=1 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 120 -170 120 -150 {lab=vbm_o}
-C {devices/lab_pin.sym} 120 -150 0 0 {name=l24 sig_type=std_logic lab=vbm_o}
+T {Mp0: PMOS diode, 10 uA, 16 um by 2 um (four times the first cut); single fingers, as the PMOS bins break with nf} -140 -220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -200 0 0 {name=Mp1a L=2 W=84 nf=1 mult=1 ad=24.36 pd=168.58 as=24.36 ps=168.58 nrd=0.003452 nrs=0.003452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 120 -230 120 -250 {lab=vdd}
-C {devices/lab_pin.sym} 120 -250 0 0 {name=l25 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 120 -250 0 0 {name=l24 sig_type=std_logic lab=vdd}
+N 120 -170 120 -150 {lab=vbm_o}
+C {devices/lab_pin.sym} 120 -150 0 0 {name=l25 sig_type=std_logic lab=vbm_o}
 N 80 -200 60 -200 {lab=pd0}
 C {devices/lab_pin.sym} 60 -200 0 1 {name=l26 sig_type=std_logic lab=pd0}
 N 120 -200 140 -200 {lab=vdd}
 C {devices/lab_pin.sym} 140 -200 0 0 {name=l27 sig_type=std_logic lab=vdd}
-T {Mp1: 23 uA to the M1 bias diode, 1:70 of M1 for 1.6 mA} 160 -220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=Mp2 L=1 W=12.5 nf=1 mult=1 ad=3.625 pd=25.58 as=3.625 ps=25.58 nrd=0.0232 nrs=0.0232 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 420 -170 420 -150 {lab=vbn}
-C {devices/lab_pin.sym} 420 -150 0 0 {name=l28 sig_type=std_logic lab=vbn}
+T {Mp1a: first of five 84 um units feeding Mb1, about 250 uA in all, because with x near 0.42 V M1 carries only 6.5 times Mb1's current; split below the 100 um bin edge} 160 -220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -200 0 0 {name=Mp1b L=2 W=84 nf=1 mult=1 ad=24.36 pd=168.58 as=24.36 ps=168.58 nrd=0.003452 nrs=0.003452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 1320 -230 1320 -250 {lab=vdd}
+C {devices/lab_pin.sym} 1320 -250 0 0 {name=l28 sig_type=std_logic lab=vdd}
+N 1320 -170 1320 -150 {lab=vbm_o}
+C {devices/lab_pin.sym} 1320 -150 0 0 {name=l29 sig_type=std_logic lab=vbm_o}
+N 1280 -200 1260 -200 {lab=pd0}
+C {devices/lab_pin.sym} 1260 -200 0 1 {name=l30 sig_type=std_logic lab=pd0}
+N 1320 -200 1340 -200 {lab=vdd}
+C {devices/lab_pin.sym} 1340 -200 0 0 {name=l31 sig_type=std_logic lab=vdd}
+T {Mp1b: unit of Mp1, as Mp1a} 1360 -220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -200 0 0 {name=Mp1c L=2 W=84 nf=1 mult=1 ad=24.36 pd=168.58 as=24.36 ps=168.58 nrd=0.003452 nrs=0.003452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 1620 -230 1620 -250 {lab=vdd}
+C {devices/lab_pin.sym} 1620 -250 0 0 {name=l32 sig_type=std_logic lab=vdd}
+N 1620 -170 1620 -150 {lab=vbm_o}
+C {devices/lab_pin.sym} 1620 -150 0 0 {name=l33 sig_type=std_logic lab=vbm_o}
+N 1580 -200 1560 -200 {lab=pd0}
+C {devices/lab_pin.sym} 1560 -200 0 1 {name=l34 sig_type=std_logic lab=pd0}
+N 1620 -200 1640 -200 {lab=vdd}
+C {devices/lab_pin.sym} 1640 -200 0 0 {name=l35 sig_type=std_logic lab=vdd}
+T {Mp1c: unit of Mp1, as Mp1a} 1660 -220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -200 0 0 {name=Mp1d L=2 W=84 nf=1 mult=1 ad=24.36 pd=168.58 as=24.36 ps=168.58 nrd=0.003452 nrs=0.003452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 1920 -230 1920 -250 {lab=vdd}
+C {devices/lab_pin.sym} 1920 -250 0 0 {name=l36 sig_type=std_logic lab=vdd}
+N 1920 -170 1920 -150 {lab=vbm_o}
+C {devices/lab_pin.sym} 1920 -150 0 0 {name=l37 sig_type=std_logic lab=vbm_o}
+N 1880 -200 1860 -200 {lab=pd0}
+C {devices/lab_pin.sym} 1860 -200 0 1 {name=l38 sig_type=std_logic lab=pd0}
+N 1920 -200 1940 -200 {lab=vdd}
+C {devices/lab_pin.sym} 1940 -200 0 0 {name=l39 sig_type=std_logic lab=vdd}
+T {Mp1d: unit of Mp1, as Mp1a} 1960 -220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -200 0 0 {name=Mp1e L=2 W=84 nf=1 mult=1 ad=24.36 pd=168.58 as=24.36 ps=168.58 nrd=0.003452 nrs=0.003452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 2220 -230 2220 -250 {lab=vdd}
+C {devices/lab_pin.sym} 2220 -250 0 0 {name=l40 sig_type=std_logic lab=vdd}
+N 2220 -170 2220 -150 {lab=vbm_o}
+C {devices/lab_pin.sym} 2220 -150 0 0 {name=l41 sig_type=std_logic lab=vbm_o}
+N 2180 -200 2160 -200 {lab=pd0}
+C {devices/lab_pin.sym} 2160 -200 0 1 {name=l42 sig_type=std_logic lab=pd0}
+N 2220 -200 2240 -200 {lab=vdd}
+C {devices/lab_pin.sym} 2240 -200 0 0 {name=l43 sig_type=std_logic lab=vdd}
+T {Mp1e: unit of Mp1, as Mp1a} 2260 -220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=Mp2 L=2 W=25 nf=1 mult=1 ad=7.25 pd=50.58 as=7.25 ps=50.58 nrd=0.0116 nrs=0.0116 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 420 -230 420 -250 {lab=vdd}
-C {devices/lab_pin.sym} 420 -250 0 0 {name=l29 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 420 -250 0 0 {name=l44 sig_type=std_logic lab=vdd}
+N 420 -170 420 -150 {lab=vbn}
+C {devices/lab_pin.sym} 420 -150 0 0 {name=l45 sig_type=std_logic lab=vbn}
 N 380 -200 360 -200 {lab=pd0}
-C {devices/lab_pin.sym} 360 -200 0 1 {name=l30 sig_type=std_logic lab=pd0}
+C {devices/lab_pin.sym} 360 -200 0 1 {name=l46 sig_type=std_logic lab=pd0}
 N 420 -200 440 -200 {lab=vdd}
-C {devices/lab_pin.sym} 440 -200 0 0 {name=l31 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 440 -200 0 0 {name=l47 sig_type=std_logic lab=vdd}
 T {Mp2: about 15 uA to the follower-sink diode} 460 -220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -200 0 0 {name=Mp3 L=1 W=24 nf=1 mult=1 ad=6.96 pd=48.58 as=6.96 ps=48.58 nrd=0.01208 nrs=0.01208 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 720 -170 720 -150 {lab=vrep}
-C {devices/lab_pin.sym} 720 -150 0 0 {name=l32 sig_type=std_logic lab=vrep}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -200 0 0 {name=Mp3 L=2 W=48 nf=1 mult=1 ad=13.92 pd=96.58 as=13.92 ps=96.58 nrd=0.006042 nrs=0.006042 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 720 -230 720 -250 {lab=vdd}
-C {devices/lab_pin.sym} 720 -250 0 0 {name=l33 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 720 -250 0 0 {name=l48 sig_type=std_logic lab=vdd}
+N 720 -170 720 -150 {lab=vrep}
+C {devices/lab_pin.sym} 720 -150 0 0 {name=l49 sig_type=std_logic lab=vrep}
 N 680 -200 660 -200 {lab=pd0}
-C {devices/lab_pin.sym} 660 -200 0 1 {name=l34 sig_type=std_logic lab=pd0}
+C {devices/lab_pin.sym} 660 -200 0 1 {name=l50 sig_type=std_logic lab=pd0}
 N 720 -200 740 -200 {lab=vdd}
-C {devices/lab_pin.sym} 740 -200 0 0 {name=l35 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 740 -200 0 0 {name=l51 sig_type=std_logic lab=vdd}
 T {Mp3: about 28 uA, the replica's 18 uA plus the ladder's 10 uA} 760 -220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=Mbn L=1 W=0.6 nf=1 mult=1 ad=0.174 pd=1.78 as=0.174 ps=1.78 nrd=0.4833 nrs=0.4833 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=Mp4 L=2 W=16 nf=1 mult=1 ad=4.64 pd=32.58 as=4.64 ps=32.58 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 1020 -230 1020 -250 {lab=vdd}
+C {devices/lab_pin.sym} 1020 -250 0 0 {name=l52 sig_type=std_logic lab=vdd}
+N 1020 -170 1020 -150 {lab=vcas}
+C {devices/lab_pin.sym} 1020 -150 0 0 {name=l53 sig_type=std_logic lab=vcas}
+N 980 -200 960 -200 {lab=pd0}
+C {devices/lab_pin.sym} 960 -200 0 1 {name=l54 sig_type=std_logic lab=pd0}
+N 1020 -200 1040 -200 {lab=vdd}
+C {devices/lab_pin.sym} 1040 -200 0 0 {name=l55 sig_type=std_logic lab=vdd}
+T {Mp4: 10 uA into the cascode stack, as Mp0} 1060 -220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=Mc2 L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1020 -30 1020 -50 {lab=vcas}
+C {devices/lab_pin.sym} 1020 -50 0 0 {name=l56 sig_type=std_logic lab=vcas}
+N 1020 30 1020 50 {lab=cm}
+C {devices/lab_pin.sym} 1020 50 0 0 {name=l57 sig_type=std_logic lab=cm}
+N 980 0 960 0 {lab=vcas}
+C {devices/lab_pin.sym} 960 0 0 1 {name=l58 sig_type=std_logic lab=vcas}
+N 1020 0 1040 0 {lab=vss}
+C {devices/lab_pin.sym} 1040 0 0 0 {name=l59 sig_type=std_logic lab=vss}
+T {Mc2: stack top, 4 um at 0.15 um with M2's body, so vcas less M2's gate-source voltage tracks Rc's drop; wide to keep vcas's mismatch off M1's current} 1060 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 200 0 0 {name=Rc W=0.35 L=47 model=res_high_po spiceprefix=X mult=1}
+N 980 200 960 200 {lab=vss}
+C {devices/lab_pin.sym} 960 200 0 1 {name=l60 sig_type=std_logic lab=vss}
+N 1000 170 1000 150 {lab=cm}
+C {devices/lab_pin.sym} 1000 150 0 0 {name=l61 sig_type=std_logic lab=cm}
+N 1000 230 1000 250 {lab=vss}
+C {devices/lab_pin.sym} 1000 250 0 0 {name=l62 sig_type=std_logic lab=vss}
+T {Rc: about 45 kOhm, its drop at 10 uA sets x near 0.42 V, so M1 keeps about 0.3 V over its Vdsat} 1060 180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=Mbn L=1 W=0.6 nf=1 mult=1 ad=0.174 pd=1.78 as=0.174 ps=1.78 nrd=0.483333 nrs=0.483333 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 420 -30 420 -50 {lab=vbn}
-C {devices/lab_pin.sym} 420 -50 0 0 {name=l40 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 420 -50 0 0 {name=l63 sig_type=std_logic lab=vbn}
 N 420 30 420 50 {lab=vss}
-C {devices/lab_pin.sym} 420 50 0 0 {name=l41 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 50 0 0 {name=l64 sig_type=std_logic lab=vss}
 N 380 0 360 0 {lab=vbn}
-C {devices/lab_pin.sym} 360 0 0 1 {name=l42 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 360 0 0 1 {name=l65 sig_type=std_logic lab=vbn}
 N 420 0 440 0 {lab=vss}
-C {devices/lab_pin.sym} 440 0 0 0 {name=l43 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 440 0 0 0 {name=l66 sig_type=std_logic lab=vss}
 T {Mbn: follower-sink diode, 1:100 of the sink} 460 -20 0 0 0.25 0.25 {}
 C {devices/parax_cap.sym} -500 400 0 0 {name=Cw0 gnd=vss value=2f m=1}
 N -500 390 -500 370 {lab=iref}
-C {devices/lab_pin.sym} -500 370 0 0 {name=l48 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} -500 370 0 0 {name=l67 sig_type=std_logic lab=iref}
 C {devices/parax_cap.sym} -430 400 0 0 {name=Cw1 gnd=vss value=2f m=1}
 N -430 390 -430 370 {lab=pd0}
-C {devices/lab_pin.sym} -430 370 0 0 {name=l49 sig_type=std_logic lab=pd0}
+C {devices/lab_pin.sym} -430 370 0 0 {name=l68 sig_type=std_logic lab=pd0}
 C {devices/parax_cap.sym} -360 400 0 0 {name=Cw2 gnd=vss value=2f m=1}
 N -360 390 -360 370 {lab=vbm_o}
-C {devices/lab_pin.sym} -360 370 0 0 {name=l50 sig_type=std_logic lab=vbm_o}
+C {devices/lab_pin.sym} -360 370 0 0 {name=l69 sig_type=std_logic lab=vbm_o}
 C {devices/parax_cap.sym} -290 400 0 0 {name=Cw3 gnd=vss value=2f m=1}
 N -290 390 -290 370 {lab=vbn}
-C {devices/lab_pin.sym} -290 370 0 0 {name=l51 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} -290 370 0 0 {name=l70 sig_type=std_logic lab=vbn}
 C {devices/parax_cap.sym} -220 400 0 0 {name=Cw4 gnd=vss value=2f m=1}
 N -220 390 -220 370 {lab=vrep}
-C {devices/lab_pin.sym} -220 370 0 0 {name=l52 sig_type=std_logic lab=vrep}
+C {devices/lab_pin.sym} -220 370 0 0 {name=l71 sig_type=std_logic lab=vrep}
 C {devices/parax_cap.sym} -150 400 0 0 {name=Cw5 gnd=vss value=2f m=1}
 N -150 390 -150 370 {lab=ilad}
-C {devices/lab_pin.sym} -150 370 0 0 {name=l53 sig_type=std_logic lab=ilad}
+C {devices/lab_pin.sym} -150 370 0 0 {name=l72 sig_type=std_logic lab=ilad}
+C {devices/parax_cap.sym} -80 400 0 0 {name=Cw6 gnd=vss value=2f m=1}
+N -80 390 -80 370 {lab=vcas}
+C {devices/lab_pin.sym} -80 370 0 0 {name=l73 sig_type=std_logic lab=vcas}
+C {devices/parax_cap.sym} -10 400 0 0 {name=Cw7 gnd=vss value=2f m=1}
+N -10 390 -10 370 {lab=cm}
+C {devices/lab_pin.sym} -10 370 0 0 {name=l74 sig_type=std_logic lab=cm}

@@ -12,8 +12,9 @@ C {devices/iopin.sym} -500 -210 0 0 {name=p4 lab=s}
 C {devices/iopin.sym} -500 -180 0 0 {name=p5 lab=d}
 C {devices/iopin.sym} -500 -150 0 0 {name=p6 lab=vbm}
 C {devices/iopin.sym} -500 -120 0 0 {name=p7 lab=vba}
-C {devices/iopin.sym} -500 -90 0 0 {name=p8 lab=vdd}
-C {devices/iopin.sym} -500 -60 0 0 {name=p9 lab=vss}
+C {devices/iopin.sym} -500 -90 0 0 {name=p8 lab=vcas}
+C {devices/iopin.sym} -500 -60 0 0 {name=p9 lab=vdd}
+C {devices/iopin.sym} -500 -30 0 0 {name=p10 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=Cdc model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 N 0 -30 0 -50 {lab=g_ext}
 C {devices/lab_pin.sym} 0 -50 0 0 {name=l10 sig_type=std_logic lab=g_ext}
@@ -74,3 +75,12 @@ C {devices/lab_pin.sym} -120 570 0 0 {name=l31 sig_type=std_logic lab=vbm}
 C {devices/parax_cap.sym} -50 600 0 0 {name=Cw5 gnd=vss value=5f m=1}
 N -50 590 -50 570 {lab=ga}
 C {devices/lab_pin.sym} -50 570 0 0 {name=l32 sig_type=std_logic lab=ga}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=Ccas model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+N 1200 -30 1200 -50 {lab=vcas}
+C {devices/lab_pin.sym} 1200 -50 0 0 {name=l33 sig_type=std_logic lab=vcas}
+N 1200 30 1200 50 {lab=vss}
+C {devices/lab_pin.sym} 1200 50 0 0 {name=l34 sig_type=std_logic lab=vss}
+T {Ccas: 3.6 pF holds M2's gate at RF, 18 Ohm at 2.44 GHz against M2's 1/gm near 25 Ohm} 1260 -20 0 0 0.25 0.25 {}
+C {devices/parax_cap.sym} 20 600 0 0 {name=Cw6 gnd=vss value=5f m=1}
+N 20 590 20 570 {lab=vcas}
+C {devices/lab_pin.sym} 20 570 0 0 {name=l35 sig_type=std_logic lab=vcas}

@@ -13,8 +13,9 @@ C {devices/iopin.sym} -500 -180 0 0 {name=p5 lab=sa}
 C {devices/iopin.sym} -500 -150 0 0 {name=p6 lab=d}
 C {devices/iopin.sym} -500 -120 0 0 {name=p7 lab=vbm_o}
 C {devices/iopin.sym} -500 -90 0 0 {name=p8 lab=vrep}
-C {devices/iopin.sym} -500 -60 0 0 {name=p9 lab=vdd}
-C {devices/iopin.sym} -500 -30 0 0 {name=p10 lab=vss}
+C {devices/iopin.sym} -500 -60 0 0 {name=p9 lab=vcas}
+C {devices/iopin.sym} -500 -30 0 0 {name=p10 lab=vdd}
+C {devices/iopin.sym} -500 0 0 0 {name=p11 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=70 nf=70 mult=1 ad=10.15 pd=90.3 as=10.44 ps=92.88 nrd=0.00414286 nrs=0.00414286 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 20 -30 20 -50 {lab=x}
 C {devices/lab_pin.sym} 20 -50 0 0 {name=l11 sig_type=std_logic lab=x}
@@ -24,18 +25,18 @@ N -20 0 -40 0 {lab=g}
 C {devices/lab_pin.sym} -40 0 0 1 {name=l13 sig_type=std_logic lab=g}
 N 20 0 40 0 {lab=vss}
 C {devices/lab_pin.sym} 40 0 0 0 {name=l14 sig_type=std_logic lab=vss}
-T {M1 main: 70 fingers of 1 um at 1.6 mA (gm/Id near 9); one finger of Mb1 mirrors it 1:70 at every process, and the width sets the noise at ss_hot} 60 -20 0 0 0.25 0.25 {}
+T {M1 main: 70 fingers of 1 um at 1.6 mA (gm/Id near 9); Mb1's 8 fingers mirror it 1:8.75 at every process, and the width sets the noise at ss_hot} 60 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M2 L=0.15 W=150 nf=30 mult=1 ad=21.75 pd=158.7 as=23.2 ps=169.28 nrd=0.00193333 nrs=0.00193333 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 20 -230 20 -250 {lab=d}
 C {devices/lab_pin.sym} 20 -250 0 0 {name=l15 sig_type=std_logic lab=d}
 N 20 -170 20 -150 {lab=x}
 C {devices/lab_pin.sym} 20 -150 0 0 {name=l16 sig_type=std_logic lab=x}
-N -20 -200 -40 -200 {lab=vdd}
-C {devices/lab_pin.sym} -40 -200 0 1 {name=l17 sig_type=std_logic lab=vdd}
+N -20 -200 -40 -200 {lab=vcas}
+C {devices/lab_pin.sym} -40 -200 0 1 {name=l17 sig_type=std_logic lab=vcas}
 N 20 -200 40 -200 {lab=vss}
 C {devices/lab_pin.sym} 40 -200 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {M2 cascode: twice M1, low overdrive keeps the IM3 of x small} 60 -220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=Mb1 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {M2 cascode: twice M1, low overdrive keeps the IM3 of x small; gate on vcas so that x holds M1's drain near Mb1's} 60 -220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=Mb1 L=0.15 W=8 nf=8 mult=1 ad=1.16 pd=10.32 as=1.45 ps=12.9 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 20 170 20 150 {lab=vbm_o}
 C {devices/lab_pin.sym} 20 150 0 0 {name=l19 sig_type=std_logic lab=vbm_o}
 N 20 230 20 250 {lab=vss}
@@ -44,7 +45,7 @@ N -20 200 -40 200 {lab=vbm_o}
 C {devices/lab_pin.sym} -40 200 0 1 {name=l21 sig_type=std_logic lab=vbm_o}
 N 20 200 40 200 {lab=vss}
 C {devices/lab_pin.sym} 40 200 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {Mb1: M1 bias diode, one finger of M1's width, 23 uA for 1.6 mA} 60 180 0 0 0.25 0.25 {}
+T {Mb1: M1 bias diode, 8 of M1's 1 um fingers (1:8.75), so its area holds M1's current spread under 8%} 60 180 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -200 0 0 {name=M3a L=0.18 W=50 nf=5 mult=1 ad=8.7 pd=61.74 as=8.7 ps=61.74 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 720 -230 720 -250 {lab=x}
 C {devices/lab_pin.sym} 720 -250 0 0 {name=l23 sig_type=std_logic lab=x}
