@@ -6,20 +6,14 @@ alolin code pin levels
 
 * code pins at a fraction of vdd: full levels first, then 0.9 vdd and 0.1 vdd
 .param bit_high = 1 bit_low = 0
-.param code_hand = -1
-.param code_used = {code_hand < 0 ? code : code_hand}
-.param pin0 = {code_used - 2*floor(code_used/2)}
-.param pin1 = {floor(code_used/2) - 2*floor(code_used/4)}
-.param pin2 = {floor(code_used/4) - 2*floor(code_used/8)}
-.param pin3 = {floor(code_used/8) - 2*floor(code_used/16)}
 
 * supply ramps from 0 in 5 us, the code pins with it
 vdd vdd 0 pwl(0 0 5u {vdd})
 iref vdd iref 10u
-vb0 b0 0 pwl(0 0 5u {vdd*(bit_low + (bit_high - bit_low)*pin0)})
-vb1 b1 0 pwl(0 0 5u {vdd*(bit_low + (bit_high - bit_low)*pin1)})
-vb2 b2 0 pwl(0 0 5u {vdd*(bit_low + (bit_high - bit_low)*pin2)})
-vb3 b3 0 pwl(0 0 5u {vdd*(bit_low + (bit_high - bit_low)*pin3)})
+vb0 b0 0 pwl(0 0 5u {vdd*(bit_low + (bit_high - bit_low)*bit0)})
+vb1 b1 0 pwl(0 0 5u {vdd*(bit_low + (bit_high - bit_low)*bit1)})
+vb2 b2 0 pwl(0 0 5u {vdd*(bit_low + (bit_high - bit_low)*bit2)})
+vb3 b3 0 pwl(0 0 5u {vdd*(bit_low + (bit_high - bit_low)*bit3)})
 
 * bias feeds joined in the bench, so that vba is a net of its own
 rsrc rfin 0 50
@@ -27,7 +21,7 @@ xdut rfin rfout vdd 0 iref b0 b1 b2 b3 vbm vbm vba_o vba alolin_wiring
 vjoin vba_o vba 0
 
 * the code in use, as a voltage for the printout
-vcode code_pins 0 {code_used}
+vcode code_pins 0 {code}
 cload rfout 0 150f
 
 .control
