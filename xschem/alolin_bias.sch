@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} -240 -200 0 1 {name=l22 sig_type=std_logic lab=pd0}
 N -180 -200 -160 -200 {lab=vdd}
 C {devices/lab_pin.sym} -160 -200 0 0 {name=l23 sig_type=std_logic lab=vdd}
 T {Mp0: PMOS diode, 10 uA, 16 um by 2 um (four times the first cut); single fingers, as the PMOS bins break with nf} -140 -220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -200 0 0 {name=Mp1a L=2 W=84 nf=1 mult=1 ad=24.36 pd=168.58 as=24.36 ps=168.58 nrd=0.003452 nrs=0.003452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -200 0 0 {name=Mp1a L=2 W=80 nf=1 mult=1 ad=23.2 pd=160.58 as=23.2 ps=160.58 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 120 -230 120 -250 {lab=vdd}
 C {devices/lab_pin.sym} 120 -250 0 0 {name=l24 sig_type=std_logic lab=vdd}
 N 120 -170 120 -150 {lab=vbm_o}
@@ -62,47 +62,47 @@ N 80 -200 60 -200 {lab=pd0}
 C {devices/lab_pin.sym} 60 -200 0 1 {name=l26 sig_type=std_logic lab=pd0}
 N 120 -200 140 -200 {lab=vdd}
 C {devices/lab_pin.sym} 140 -200 0 0 {name=l27 sig_type=std_logic lab=vdd}
-T {Mp1a: first of five 84 um units feeding Mb1, about 250 uA in all, because with x near 0.42 V M1 carries only 6.5 times Mb1's current; split below the 100 um bin edge} 160 -220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -200 0 0 {name=Mp1b L=2 W=84 nf=1 mult=1 ad=24.36 pd=168.58 as=24.36 ps=168.58 nrd=0.003452 nrs=0.003452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 1320 -230 1320 -250 {lab=vdd}
-C {devices/lab_pin.sym} 1320 -250 0 0 {name=l28 sig_type=std_logic lab=vdd}
-N 1320 -170 1320 -150 {lab=vbm_o}
-C {devices/lab_pin.sym} 1320 -150 0 0 {name=l29 sig_type=std_logic lab=vbm_o}
-N 1280 -200 1260 -200 {lab=pd0}
-C {devices/lab_pin.sym} 1260 -200 0 1 {name=l30 sig_type=std_logic lab=pd0}
-N 1320 -200 1340 -200 {lab=vdd}
-C {devices/lab_pin.sym} 1340 -200 0 0 {name=l31 sig_type=std_logic lab=vdd}
-T {Mp1b: unit of Mp1, as Mp1a} 1360 -220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -200 0 0 {name=Mp1c L=2 W=84 nf=1 mult=1 ad=24.36 pd=168.58 as=24.36 ps=168.58 nrd=0.003452 nrs=0.003452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 1620 -230 1620 -250 {lab=vdd}
-C {devices/lab_pin.sym} 1620 -250 0 0 {name=l32 sig_type=std_logic lab=vdd}
-N 1620 -170 1620 -150 {lab=vbm_o}
-C {devices/lab_pin.sym} 1620 -150 0 0 {name=l33 sig_type=std_logic lab=vbm_o}
-N 1580 -200 1560 -200 {lab=pd0}
-C {devices/lab_pin.sym} 1560 -200 0 1 {name=l34 sig_type=std_logic lab=pd0}
-N 1620 -200 1640 -200 {lab=vdd}
-C {devices/lab_pin.sym} 1640 -200 0 0 {name=l35 sig_type=std_logic lab=vdd}
-T {Mp1c: unit of Mp1, as Mp1a} 1660 -220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -200 0 0 {name=Mp1d L=2 W=84 nf=1 mult=1 ad=24.36 pd=168.58 as=24.36 ps=168.58 nrd=0.003452 nrs=0.003452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 1920 -230 1920 -250 {lab=vdd}
-C {devices/lab_pin.sym} 1920 -250 0 0 {name=l36 sig_type=std_logic lab=vdd}
-N 1920 -170 1920 -150 {lab=vbm_o}
-C {devices/lab_pin.sym} 1920 -150 0 0 {name=l37 sig_type=std_logic lab=vbm_o}
-N 1880 -200 1860 -200 {lab=pd0}
-C {devices/lab_pin.sym} 1860 -200 0 1 {name=l38 sig_type=std_logic lab=pd0}
-N 1920 -200 1940 -200 {lab=vdd}
-C {devices/lab_pin.sym} 1940 -200 0 0 {name=l39 sig_type=std_logic lab=vdd}
-T {Mp1d: unit of Mp1, as Mp1a} 1960 -220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 -200 0 0 {name=Mp1e L=2 W=84 nf=1 mult=1 ad=24.36 pd=168.58 as=24.36 ps=168.58 nrd=0.003452 nrs=0.003452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 2220 -230 2220 -250 {lab=vdd}
-C {devices/lab_pin.sym} 2220 -250 0 0 {name=l40 sig_type=std_logic lab=vdd}
-N 2220 -170 2220 -150 {lab=vbm_o}
-C {devices/lab_pin.sym} 2220 -150 0 0 {name=l41 sig_type=std_logic lab=vbm_o}
-N 2180 -200 2160 -200 {lab=pd0}
-C {devices/lab_pin.sym} 2160 -200 0 1 {name=l42 sig_type=std_logic lab=pd0}
-N 2220 -200 2240 -200 {lab=vdd}
-C {devices/lab_pin.sym} 2240 -200 0 0 {name=l43 sig_type=std_logic lab=vdd}
-T {Mp1e: unit of Mp1, as Mp1a} 2260 -220 0 0 0.25 0.25 {}
+T {Mp1a: first of five 80 um units feeding Mb1, about 240 uA in all, because with x near 0.46 V M1 carries only 6.7 times Mb1's current; split below the 100 um bin edge} 160 -220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -650 0 0 {name=Mp1b L=2 W=80 nf=1 mult=1 ad=23.2 pd=160.58 as=23.2 ps=160.58 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 120 -680 120 -700 {lab=vdd}
+C {devices/lab_pin.sym} 120 -700 0 0 {name=l28 sig_type=std_logic lab=vdd}
+N 120 -620 120 -600 {lab=vbm_o}
+C {devices/lab_pin.sym} 120 -600 0 0 {name=l29 sig_type=std_logic lab=vbm_o}
+N 80 -650 60 -650 {lab=pd0}
+C {devices/lab_pin.sym} 60 -650 0 1 {name=l30 sig_type=std_logic lab=pd0}
+N 120 -650 140 -650 {lab=vdd}
+C {devices/lab_pin.sym} 140 -650 0 0 {name=l31 sig_type=std_logic lab=vdd}
+T {Mp1b: unit of Mp1, as Mp1a} 160 -670 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -650 0 0 {name=Mp1c L=2 W=80 nf=1 mult=1 ad=23.2 pd=160.58 as=23.2 ps=160.58 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 420 -680 420 -700 {lab=vdd}
+C {devices/lab_pin.sym} 420 -700 0 0 {name=l32 sig_type=std_logic lab=vdd}
+N 420 -620 420 -600 {lab=vbm_o}
+C {devices/lab_pin.sym} 420 -600 0 0 {name=l33 sig_type=std_logic lab=vbm_o}
+N 380 -650 360 -650 {lab=pd0}
+C {devices/lab_pin.sym} 360 -650 0 1 {name=l34 sig_type=std_logic lab=pd0}
+N 420 -650 440 -650 {lab=vdd}
+C {devices/lab_pin.sym} 440 -650 0 0 {name=l35 sig_type=std_logic lab=vdd}
+T {Mp1c: unit of Mp1, as Mp1a} 460 -670 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -650 0 0 {name=Mp1d L=2 W=80 nf=1 mult=1 ad=23.2 pd=160.58 as=23.2 ps=160.58 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 720 -680 720 -700 {lab=vdd}
+C {devices/lab_pin.sym} 720 -700 0 0 {name=l36 sig_type=std_logic lab=vdd}
+N 720 -620 720 -600 {lab=vbm_o}
+C {devices/lab_pin.sym} 720 -600 0 0 {name=l37 sig_type=std_logic lab=vbm_o}
+N 680 -650 660 -650 {lab=pd0}
+C {devices/lab_pin.sym} 660 -650 0 1 {name=l38 sig_type=std_logic lab=pd0}
+N 720 -650 740 -650 {lab=vdd}
+C {devices/lab_pin.sym} 740 -650 0 0 {name=l39 sig_type=std_logic lab=vdd}
+T {Mp1d: unit of Mp1, as Mp1a} 760 -670 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -650 0 0 {name=Mp1e L=2 W=80 nf=1 mult=1 ad=23.2 pd=160.58 as=23.2 ps=160.58 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 1020 -680 1020 -700 {lab=vdd}
+C {devices/lab_pin.sym} 1020 -700 0 0 {name=l40 sig_type=std_logic lab=vdd}
+N 1020 -620 1020 -600 {lab=vbm_o}
+C {devices/lab_pin.sym} 1020 -600 0 0 {name=l41 sig_type=std_logic lab=vbm_o}
+N 980 -650 960 -650 {lab=pd0}
+C {devices/lab_pin.sym} 960 -650 0 1 {name=l42 sig_type=std_logic lab=pd0}
+N 1020 -650 1040 -650 {lab=vdd}
+C {devices/lab_pin.sym} 1040 -650 0 0 {name=l43 sig_type=std_logic lab=vdd}
+T {Mp1e: unit of Mp1, as Mp1a} 1060 -670 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=Mp2 L=2 W=25 nf=1 mult=1 ad=7.25 pd=50.58 as=7.25 ps=50.58 nrd=0.0116 nrs=0.0116 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 420 -230 420 -250 {lab=vdd}
 C {devices/lab_pin.sym} 420 -250 0 0 {name=l44 sig_type=std_logic lab=vdd}
@@ -143,14 +143,14 @@ C {devices/lab_pin.sym} 960 0 0 1 {name=l58 sig_type=std_logic lab=vcas}
 N 1020 0 1040 0 {lab=vss}
 C {devices/lab_pin.sym} 1040 0 0 0 {name=l59 sig_type=std_logic lab=vss}
 T {Mc2: stack top, 4 um at 0.15 um with M2's body, so vcas less M2's gate-source voltage tracks Rc's drop; wide to keep vcas's mismatch off M1's current} 1060 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 200 0 0 {name=Rc W=0.35 L=47 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 200 0 0 {name=Rc W=0.35 L=52 model=res_high_po spiceprefix=X mult=1}
 N 980 200 960 200 {lab=vss}
 C {devices/lab_pin.sym} 960 200 0 1 {name=l60 sig_type=std_logic lab=vss}
 N 1000 170 1000 150 {lab=cm}
 C {devices/lab_pin.sym} 1000 150 0 0 {name=l61 sig_type=std_logic lab=cm}
 N 1000 230 1000 250 {lab=vss}
 C {devices/lab_pin.sym} 1000 250 0 0 {name=l62 sig_type=std_logic lab=vss}
-T {Rc: about 45 kOhm, its drop at 10 uA sets x near 0.42 V, so M1 keeps about 0.3 V over its Vdsat} 1060 180 0 0 0.25 0.25 {}
+T {Rc: 53 kOhm, 0.52 V at 10 uA puts x near 0.46 V, 0.33 V over M1's Vdsat, and keeps vcas at 1.36 V at ss_cold so that Mp4 stays saturated} 1060 180 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=Mbn L=1 W=0.6 nf=1 mult=1 ad=0.174 pd=1.78 as=0.174 ps=1.78 nrd=0.483333 nrs=0.483333 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 420 -30 420 -50 {lab=vbn}
 C {devices/lab_pin.sym} 420 -50 0 0 {name=l63 sig_type=std_logic lab=vbn}
