@@ -18,7 +18,7 @@ vrep feed vrep 0
 xdrop feed ga 0 sky130_fd_pr__res_high_po W=2 L=62
 isink ga 0 10u
 
-xdut g ga x s sa d vbm_o vrep vdd 0 alolin_rfcore
+xdut g ga x s sa d vbm_o vrep vdd vdd 0 alolin_rfcore
 
 .control
 op

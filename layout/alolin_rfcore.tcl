@@ -4,27 +4,44 @@
 set main_length 0.15
 set main_finger_width 1.0
 set main_fingers 70
-set bias_fingers 1
+set bias_fingers 8
 set cascode_length 0.15
-set cascode_finger_width 5.0
-set cascode_fingers 30
+set cascode_finger_width 2.5
+set cascode_fingers 60
 set aux_length 0.18
-set aux_finger_width 10.0
-set aux_fingers 5
+set aux_finger_width 4.55
+set aux_fingers 11
 set aux_units 6
-set replica_finger_width 10.0
-set replica_fingers 1
-set dummy_fingers 1
+set replica_fingers 2
 set raux_width 20.0
 set raux_length 1.0
 
 # Spacing in um. Device outlines stay 0.5 apart to clear the 0.38 um implant spacing.
 set device_gap 0.5
+set bar_gap 1.2
 set rail_gap 0.6
 set band_height 1.0
 set band_clearance 0.4
 set strap_gap 0.15
 set s_band_extra 3.0
+
+# Gate rows of the RF devices, measured out from the diffusion edge. The guard ring is moved
+# out (set_y_to_guard) to make room for a tall strap, because the strap is fed from one end.
+set poly_row_start 0.11
+set contact_row_start 0.19
+set contact_row_height 0.53
+set strap_start 0.16
+set strap_height 1.2
+set ring_clearance 0.35
+set pad_reach 0.44
+set poly_reach 0.13
+
+# Sheet and contact resistances in ohm (Magic's figures for sky130)
+set poly_sheet 48.2
+set poly_contact 152.0
+set li_contact 9.3
+set via1_contact 4.5
+set metal_sheet 0.125
 
 set cell alolin_rfcore
 set out_dir build/layout
@@ -39,6 +56,10 @@ set rules $sky130::ruleset
 set contact [dict get $rules contact_size]
 set ring_inset [expr {$contact / 2.0 + [dict get $rules sub_surround]}]
 set pad_offset [dict get $rules gate_to_polycont]
+set strap_end [expr {$strap_start + $strap_height}]
+set rf_ring_space [expr {round(($strap_end + $ring_clearance - $poly_reach) * 200.0) / 200.0}]
+set padded_ring_space [expr {$rf_ring_space + $poly_reach - $pad_reach}]
+set plain_ring_space [expr {[dict get $rules diff_gate_space] + [dict get $rules diff_surround] + $contact / 2.0}]
 
 # Read the generator's contact metal: mcon grown by 0.03 across and 0.06 along
 set via_half [expr {[dict get $rules via_size] / 2.0}]
@@ -131,20 +152,28 @@ proc put {device x y} {
     return [dict merge $device [outline $name]]
 }
 
-# Place an nfet_01v8 and derive its finger pitch from the drawn guard ring
-proc place_fet {name length width fingers} {
-    global rules pad_offset contact
-    set fet [place sky130_fd_pr__nfet_01v8 $name [list w $width l $length nf $fingers guard 1 viagr 100]]
+# Place an nfet_01v8 with its guard ring ring_space beyond the gate ends, and derive its finger pitch.
+# RF devices get no gate contacts from the generator (min_allc 0 lifts its forced alternation), so
+# that the contact strips of gate_rows are the only cuts there and never overlap the generator's.
+proc place_fet {name length width fingers ring_space {pads 1}} {
+    global rules pad_reach poly_reach contact
+    set params [list w $width l $length nf $fingers guard 1 viagr 100 set_y_to_guard $ring_space]
+    set reach $pad_reach
+    if {!$pads} {
+        lappend params min_allc 0 topc 0 botc 0
+        set reach $poly_reach
+    }
+    set fet [place sky130_fd_pr__nfet_01v8 $name $params]
     set surround [dict get $rules diff_surround]
     set core_margin [expr {$contact / 2.0 + $surround + [dict get $rules diff_spacing] + $surround + $contact / 2.0}]
     set pitch [expr {2.0 * ([dict get $fet ring_x] - $core_margin) / $fingers}]
-    set ring_y [expr {$width / 2.0 + $pad_offset + $contact / 2.0 + [dict get $rules poly_surround] \
-        + [dict get $rules diff_gate_space] + $surround + $contact / 2.0}]
+    set ring_y [expr {$width / 2.0 + $reach + $ring_space}]
     if {abs($ring_y - [dict get $fet ring_y]) > 0.006 || abs($pitch * 200 - round($pitch * 200)) > 0.01} {
         error "$name: the drawn guard ring does not fit the finger model (pitch $pitch)"
     }
     dict set fet pitch $pitch
     dict set fet width $width
+    dict set fet length $length
     dict set fet fingers $fingers
     return $fet
 }
@@ -158,40 +187,90 @@ proc finger_x {fet index} {
     dict with fet {return [expr {$cx + ($index - ($fingers - 1) / 2.0) * $pitch}]}
 }
 
-# List the fingers with a gate contact on one side; multi-finger devices alternate, starting below
-proc pad_fingers {fet side} {
-    set fingers [dict get $fet fingers]
-    set result {}
-    for {set index 0} {$index < $fingers} {incr index} {
-        if {$fingers == 1 || ($side eq "top") == ($index % 2 == 1)} {
-            lappend result $index
-        }
-    }
-    return $result
-}
-
-# Locate a row of gate contacts
+# Locate a gate contact row, or the diffusion edge on one side
 proc pad_y {fet side} {
     global pad_offset
-    set offset [expr {[dict get $fet width] / 2.0 + $pad_offset}]
+    return [side_y $fet $side $pad_offset]
+}
+
+proc side_y {fet side distance} {
+    set offset [expr {[dict get $fet width] / 2.0 + $distance}]
     if {$side eq "top"} {
         return [expr {[dict get $fet cy] + $offset}]
     }
     return [expr {[dict get $fet cy] - $offset}]
 }
 
-# Join the gate contacts by straps above and below and a bar over the left guard ring
-proc gate_frame {fet extra} {
-    global pad_half_height pad_half_width
-    set left [expr {[dict get $fet cx] - [dict get $fet ring_x]}]
-    set top [pad_y $fet top]
-    set bottom [pad_y $fet bottom]
-    set top_end [expr {[finger_x $fet [lindex [pad_fingers $fet top] end]] + $pad_half_width}]
-    set bottom_end [expr {[finger_x $fet [lindex [pad_fingers $fet bottom] end]] + $pad_half_width}]
-    rect m1 [expr {$left - 0.085}] [expr {$top - $pad_half_height}] $top_end [expr {$top + $pad_half_height + $extra}]
-    rect m1 [expr {$left - 0.085}] [expr {$bottom - $pad_half_height}] $bottom_end [expr {$bottom + $pad_half_height}]
-    rect m1 [expr {$left - 0.085}] [expr {$bottom - $pad_half_height}] [expr {$left + 0.085}] [expr {$top + $pad_half_height + $extra}]
-    return [list [expr {$left - 0.085}] [expr {$top - $pad_half_height}] $top_end [expr {$top + $pad_half_height + $extra}]]
+# Order two ordinates
+proc span {a b} {
+    return [list [expr {min($a, $b)}] [expr {max($a, $b)}]]
+}
+
+# Contact every finger at both ends: a poly row with a two-high contact strip along each side,
+# and an m1 and m2 strap over it from the left guard ring to short of the right one
+proc gate_rows {fet} {
+    global poly_row_start contact_row_start contact_row_height strap_start strap_end
+    set half_length [expr {[dict get $fet length] / 2.0}]
+    set fingers [dict get $fet fingers]
+    set first [expr {[finger_x $fet 0] - 0.085}]
+    set last [expr {[finger_x $fet [expr {$fingers - 1}]] + 0.085}]
+    set left [expr {[dict get $fet cx] - [dict get $fet ring_x] - 0.085}]
+    set right [expr {[dict get $fet cx] + [dict get $fet ring_x] - 0.115 - 0.2}]
+    set contact_end [expr {$contact_row_start + $contact_row_height}]
+    set rows {}
+    foreach side {top bottom} {
+        lassign [span [side_y $fet $side 0] [side_y $fet $side $contact_row_start]] y0 y1
+        for {set index 0} {$index < $fingers} {incr index} {
+            set x [finger_x $fet $index]
+            rect poly [expr {$x - $half_length}] $y0 [expr {$x + $half_length}] $y1
+        }
+        lassign [span [side_y $fet $side $poly_row_start] [side_y $fet $side [expr {$contact_end + 0.08}]]] y0 y1
+        rect poly [expr {$first - 0.08}] $y0 [expr {$last + 0.08}] $y1
+        lassign [span [side_y $fet $side $contact_row_start] [side_y $fet $side $contact_end]] y0 y1
+        rect pc $first $y0 $last $y1
+        rect li [expr {$first - 0.08}] $y0 [expr {$last + 0.08}] $y1
+        rect mcon $first $y0 $last $y1
+        lassign [span [side_y $fet $side $strap_start] [side_y $fet $side $strap_end]] y0 y1
+        rect m1 $left $y0 $right $y1
+        rect m2 $left $y0 $right $y1
+        rect via1 [expr {$left + 0.06}] [expr {$y0 + 0.06}] [expr {$right - 0.06}] [expr {$y1 - 0.06}]
+        dict set rows $side [list $left $y0 $right $y1]
+    }
+    return $rows
+}
+
+# Join the two gate rows by an m1 and m2 bar over the left guard ring, reaching width into the gap
+proc gate_bar {fet rows width} {
+    set x1 [expr {[dict get $fet cx] - [dict get $fet ring_x] + 0.085}]
+    set x0 [expr {$x1 - 0.17 - $width}]
+    set y0 [lindex [dict get $rows bottom] 1]
+    set y1 [lindex [dict get $rows top] 3]
+    rect m1 $x0 $y0 $x1 $y1
+    rect m2 $x0 $y0 $x1 $y1
+    rect via1 [expr {$x0 + 0.06}] [expr {$y0 + 0.06}] [expr {$x1 - 0.06}] [expr {$y1 - 0.06}]
+    return [list $x0 $y0 $x1 $y1]
+}
+
+# Count the cuts that a strip of contacts holds along one side
+proc cuts {length size space} {
+    return [expr {int(floor(($length + $space) / ($size + $space)))}]
+}
+
+# Report the gate resistance of an RF device from its drawn geometry
+proc report_gate {label fet count feed_length strap_width extra} {
+    global poly_sheet poly_contact li_contact contact_row_height metal_sheet
+    set fingers [expr {[dict get $fet fingers] * $count}]
+    set finger_part [expr {$poly_sheet * [dict get $fet width] / (12.0 * [dict get $fet length] * $fingers)}]
+    set row_length [expr {([dict get $fet fingers] - 1) * [dict get $fet pitch] + 0.17}]
+    set rows [cuts $contact_row_height 0.17 0.17]
+    set poly_cuts [expr {2 * $count * $rows * [cuts $row_length 0.17 0.17]}]
+    set li_cuts [expr {2 * $count * [cuts $contact_row_height 0.17 0.19] * [cuts $row_length 0.17 0.19]}]
+    set contact_part [expr {$poly_contact / $poly_cuts + $li_contact / $li_cuts}]
+    set strap_part [expr {$metal_sheet / 2.0 * $feed_length / $strap_width / 3.0 / 2.0 + $extra}]
+    set total [expr {$finger_part + $contact_part + $strap_part}]
+    puts [format "alolin_rfcore: gate resistance %s %.2f ohm (fingers %.2f, contacts %.2f, straps %.2f)" \
+        $label $total $finger_part $contact_part $strap_part]
+    return $total
 }
 
 # Put a via1 on a stripe; the stripe is narrower than the via, so widen its m1 for the enclosure rule
@@ -223,6 +302,27 @@ proc channel_straps {fet upper_parity} {
     return [dict create x0 $x0 x1 $x1 upper $upper lower $lower]
 }
 
+# Carry one channel strap up or down to y on m3, through a via2 strip along it
+proc strap_plate {straps half y via_span} {
+    set x0 [dict get $straps x0]
+    set x1 [dict get $straps x1]
+    lassign $via_span v0 v1
+    rect m2 $x0 $v0 $x1 $v1
+    rect via2 [expr {$x0 + 0.05}] $v0 [expr {$x1 - 0.05}] $v1
+    set edge [expr {$half eq "upper" ? $v0 - 0.025 : $v1 + 0.025}]
+    lassign [span $edge $y] y0 y1
+    rect m3 $x0 $y0 $x1 $y1
+}
+
+# Pull a channel strap's via span away from the centre line, so that facing wide m3 plates keep 0.4 apart
+proc outer_span {straps half} {
+    lassign [dict get $straps $half] v0 v1
+    if {$half eq "upper"} {
+        return [list [expr {$v0 + 0.075}] $v1]
+    }
+    return [list $v0 [expr {$v1 - 0.075}]]
+}
+
 # Extend the m1 of the right guard ring side down to y
 proc ring_down {fet y} {
     set x [expr {[dict get $fet cx] + [dict get $fet ring_x]}]
@@ -230,25 +330,74 @@ proc ring_down {fet y} {
     rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $y1
 }
 
-# Wire a diode: left stripe to both gate contacts, right stripe to the guard ring
-proc diode {fet} {
-    global stripe_half_width pad_half_height pad_half_width
-    set cy [dict get $fet cy]
-    set half [expr {[dict get $fet width] / 2.0}]
-    set drain [stripe_x $fet 0]
-    set source [stripe_x $fet 1]
-    set top [pad_y $fet top]
-    rect m1 [expr {$drain - $stripe_half_width}] [expr {$cy + $half - 0.1}] [expr {$drain + $stripe_half_width}] [expr {$top + $pad_half_height}]
-    rect m1 [expr {$drain - $stripe_half_width}] [expr {$top - $pad_half_height}] [expr {[finger_x $fet 0] + $pad_half_width}] [expr {$top + $pad_half_height}]
-    set bottom [pad_y $fet bottom]
-    rect m1 [expr {$drain - $stripe_half_width}] [expr {$bottom - $pad_half_height}] [expr {$drain + $stripe_half_width}] [expr {$cy - $half + 0.1}]
-    rect m1 [expr {$drain - $stripe_half_width}] [expr {$bottom - $pad_half_height}] [expr {[finger_x $fet 0] + $pad_half_width}] [expr {$bottom + $pad_half_height}]
-    set ring [expr {[dict get $fet cx] + [dict get $fet ring_x]}]
-    rect m1 [expr {$source - $stripe_half_width}] [expr {$cy - $half / 2.0}] $ring [expr {$cy + $half / 2.0}]
-    return [list [expr {$drain - $stripe_half_width}] [expr {$top - $pad_half_height}] [expr {[finger_x $fet 0] + $pad_half_width}] [expr {$top + $pad_half_height}]]
+# Run a stripe's m1 out to a gate contact row
+proc stripe_to_row {fet index side} {
+    global stripe_half_width pad_half_height
+    set x [stripe_x $fet $index]
+    lassign [span [side_y $fet $side -0.1] [expr {[pad_y $fet $side] + ($side eq "top" ? 1 : -1) * $pad_half_height}]] y0 y1
+    rect m1 [expr {$x - $stripe_half_width}] $y0 [expr {$x + $stripe_half_width}] $y1
 }
 
-# Tie every stripe and gate contact of a dummy to its guard ring
+# Join a finger's gate contact to a stripe beside it on m1
+proc pad_to_stripe {fet finger index side} {
+    global stripe_half_width pad_half_height pad_half_width
+    set y [pad_y $fet $side]
+    lassign [span [finger_x $fet $finger] [stripe_x $fet $index]] x0 x1
+    rect m1 [expr {$x0 - $pad_half_width}] [expr {$y - $pad_half_height}] [expr {$x1 + $pad_half_width}] [expr {$y + $pad_half_height}]
+    stripe_to_row $fet $index $side
+}
+
+# Find the side of a finger's gate contact; the generator alternates them, starting below
+proc pad_side {finger} {
+    return [expr {$finger % 2 == 1 ? "top" : "bottom"}]
+}
+
+# Wire a diode with a dummy finger at each end: the inner fingers' gates and drains on the even
+# inner stripes, every other stripe and the dummies' gates on an m2 strap to the guard ring
+proc diode_with_dummies {fet vss_half} {
+    global stripe_half_width
+    set fingers [dict get $fet fingers]
+    set cy [dict get $fet cy]
+    set half [expr {[dict get $fet width] / 2.0}]
+    set vss_span [expr {$vss_half eq "upper" ? [list [expr {$cy + 0.15}] [expr {$cy + $half - 0.05}]] \
+        : [list [expr {$cy - $half + 0.05}] [expr {$cy - 0.15}]]}]
+
+    # Gates and drains
+    set drains {}
+    for {set index 2} {$index < $fingers - 1} {incr index 2} {
+        lappend drains $index
+    }
+    foreach side {top bottom} {
+        set ends {}
+        for {set finger 1} {$finger < $fingers - 1} {incr finger} {
+            if {[pad_side $finger] eq $side} {
+                lappend ends [expr {[finger_x $fet $finger] - 0.145}] [expr {[finger_x $fet $finger] + 0.145}]
+            }
+        }
+        foreach index $drains {
+            lappend ends [expr {[stripe_x $fet $index] - $stripe_half_width}] [expr {[stripe_x $fet $index] + $stripe_half_width}]
+            stripe_to_row $fet $index $side
+        }
+        set y [pad_y $fet $side]
+        rect m1 [tcl::mathfunc::min {*}$ends] [expr {$y - 0.105}] [tcl::mathfunc::max {*}$ends] [expr {$y + 0.105}]
+    }
+
+    # Sources and dummies
+    pad_to_stripe $fet 0 0 [pad_side 0]
+    pad_to_stripe $fet [expr {$fingers - 1}] $fingers [pad_side [expr {$fingers - 1}]]
+    for {set index 0} {$index <= $fingers} {incr index} {
+        if {$index ni $drains} {
+            stripe_via [stripe_x $fet $index] {*}$vss_span
+        }
+    }
+    set ring [expr {[dict get $fet cx] + [dict get $fet ring_x]}]
+    rect m2 [expr {[stripe_x $fet 0] - 0.16}] [lindex $vss_span 0] [expr {$ring + 0.16}] [lindex $vss_span 1]
+    rect m1 [expr {$ring - 0.13}] [expr {[lindex $vss_span 0] - 0.03}] [expr {$ring + 0.13}] [expr {[lindex $vss_span 1] + 0.03}]
+    rect via1 [expr {$ring - 0.13}] [lindex $vss_span 0] [expr {$ring + 0.13}] [lindex $vss_span 1]
+    return $drains
+}
+
+# Tie every stripe and gate contact of a lone dummy to its guard ring
 proc dummy_ties {fet} {
     global stripe_half_width pad_half_height
     set cy [dict get $fet cy]
@@ -270,15 +419,22 @@ for {set index 0} {$index < $aux_units} {incr index} {
 }
 lappend row_names dummy_right
 
-# Place the row left to right
+# Place the row left to right. Each unit keeps a gap on its left for its gate bar, and so does the
+# replica, to keep the units symmetric about it.
 puts "alolin_rfcore: placing [llength $row_names] devices in the auxiliary row"
 set cursor 0.0
 set row {}
 foreach name $row_names {
     switch -glob $name {
-        dummy_* {set fet [place_fet $name $aux_length $aux_finger_width $dummy_fingers]}
-        M3r {set fet [place_fet $name $aux_length $replica_finger_width $replica_fingers]}
-        default {set fet [place_fet $name $aux_length $aux_finger_width $aux_fingers]}
+        dummy_* {set fet [place_fet $name $aux_length $aux_finger_width 1 $padded_ring_space]}
+        M3r {
+            set fet [place_fet $name $aux_length $aux_finger_width [expr {$replica_fingers + 2}] $padded_ring_space]
+            set cursor [expr {$cursor + $bar_gap - $device_gap}]
+        }
+        default {
+            set fet [place_fet $name $aux_length $aux_finger_width $aux_fingers $rf_ring_space 0]
+            set cursor [expr {$cursor + $bar_gap - $device_gap}]
+        }
     }
     set fet [put $fet $cursor 0.0]
     dict set row $name $fet
@@ -297,20 +453,34 @@ dict for {name fet} $row {
     set row_bottom [expr {min($row_bottom, [dict get $fet y0])}]
 }
 
+# Stop if the units' centroid is off the replica's centre by more than a grid step
+set centroid_x 0.0
+set centroid_y 0.0
+foreach name $units {
+    set centroid_x [expr {$centroid_x + [dict get [dict get $row $name] cx] / [llength $units]}]
+    set centroid_y [expr {$centroid_y + [dict get [dict get $row $name] cy] / [llength $units]}]
+}
+set offset_x [expr {$centroid_x - [dict get $replica cx]}]
+set offset_y [expr {$centroid_y - [dict get $replica cy]}]
+if {abs($offset_x) > 0.0051 || abs($offset_y) > 0.0051} {
+    error [format "alolin_rfcore: the M3 units' centroid is %.3f, %.3f um off the replica's centre" $offset_x $offset_y]
+}
+puts [format "alolin_rfcore: M3 centroid %.3f, %.3f um from M3r" $offset_x $offset_y]
+
 # Place the main device and its bias diode left of the row, tops level with it
 puts "alolin_rfcore: placing M1, Mb1, M2 and Raux"
-set main [place_fet M1 $main_length $main_finger_width $main_fingers]
+set main [place_fet M1 $main_length $main_finger_width $main_fingers $rf_ring_space 0]
 set main [put $main [expr {$row_left - $device_gap - [dict get $main outer_width]}] \
     [expr {$row_top - [dict get $main outer_height] / 2.0}]]
-set bias [place_fet Mb1 $main_length $main_finger_width $bias_fingers]
-set bias [put $bias [expr {[dict get $main x0] - $device_gap - [dict get $bias outer_width]}] [dict get $main cy]]
+set bias [place_fet Mb1 $main_length $main_finger_width [expr {$bias_fingers + 2}] $plain_ring_space]
+set bias [put $bias [expr {[dict get $main x0] - $bar_gap - [dict get $bias outer_width]}] [dict get $main cy]]
 
 # Reserve the drain band for x above the main device and the row
 set band_y0 [expr {max($row_top, [dict get $main y1]) + $band_clearance}]
 set band_y1 [expr {$band_y0 + $band_height}]
 
 # Place the cascode above the band, right edges level with the main device
-set cascode [place_fet M2 $cascode_length $cascode_finger_width $cascode_fingers]
+set cascode [place_fet M2 $cascode_length $cascode_finger_width $cascode_fingers $rf_ring_space 0]
 set cascode [put $cascode [expr {[dict get $main x1] - [dict get $cascode outer_width]}] \
     [expr {$band_y1 + $band_clearance + [dict get $cascode outer_height] / 2.0}]]
 set cell_top [dict get $cascode y1]
@@ -331,17 +501,34 @@ set upper_plate [probe m1 [expr {$raux_cx - $raux_width / 2.0}] [expr {$raux_cy 
 set lower_plate [probe m1 [expr {$raux_cx - $raux_width / 2.0}] [expr {$raux_cy - $plate_reach}] \
     [expr {$raux_cx + $raux_width / 2.0}] [expr {$raux_cy - $raux_length / 2.0}]]
 
-# Draw the gate frames; the units' upper straps are taller to carry the ga vias
+# Contact the RF gates at both ends and join each device's two rows by a bar on its left
 puts "alolin_rfcore: wiring"
-set main_gate [gate_frame $main 0]
-gate_frame $cascode 0
-set gate_straps {}
+set main_rows [gate_rows $main]
+set main_bar [gate_bar $main $main_rows [expr {$bar_gap - 0.5}]]
+set cascode_rows [gate_rows $cascode]
+set cascode_bar [gate_bar $cascode $cascode_rows 1.0]
+set unit_rows {}
 foreach name $units {
-    dict set gate_straps $name [gate_frame [dict get $row $name] 0.37]
+    set fet [dict get $row $name]
+    dict set unit_rows $name [gate_rows $fet]
+    gate_bar $fet [dict get $unit_rows $name] [expr {$bar_gap - 0.5}]
 }
 
-# Strap sources and drains; x takes the inner (odd) stripes of M1 and the units, so the gate bar
-# over the left guard ring lies next to a source stripe
+# Join node ga: m2 along both gate rows of the whole row, fed from the middle
+set first_unit [dict get $unit_rows [lindex $units 0]]
+set last_unit_rows [dict get $unit_rows [lindex $units end]]
+set ga_rows {}
+foreach side {top bottom} {
+    set y0 [lindex [dict get $first_unit $side] 1]
+    set y1 [lindex [dict get $first_unit $side] 3]
+    set x0 [expr {[dict get [dict get $row [lindex $units 0]] x0] - $bar_gap + 0.5}]
+    set x1 [lindex [dict get $last_unit_rows $side] 2]
+    rect m2 $x0 $y0 $x1 $y1
+    dict set ga_rows $side [list $x0 $y0 $x1 $y1]
+}
+
+# Strap sources and drains. M1's fingers are too short for the m3 plates' spacing, so its
+# m2 straps reach past the diffusion and carry the via2 strips at their outer edges.
 set main_straps [channel_straps $main 1]
 set cascode_straps [channel_straps $cascode 0]
 set unit_straps {}
@@ -349,9 +536,9 @@ foreach name $units {
     dict set unit_straps $name [channel_straps [dict get $row $name] 1]
 }
 
-# Wire the diodes and dummies
-set bias_join [diode $bias]
-diode $replica
+# Wire the diodes and lone dummies
+set bias_drains [diode_with_dummies $bias upper]
+set replica_drains [diode_with_dummies $replica lower]
 dummy_ties [dict get $row dummy_left]
 dummy_ties [dict get $row dummy_right]
 
@@ -370,62 +557,46 @@ ring_down $bias $rail_y0
 set ring_x [expr {[dict get $cascode cx] + [dict get $cascode ring_x]}]
 rect m1 [expr {$ring_x - 0.115}] [expr {[dict get $main cy]}] [expr {$ring_x + 0.115}] [expr {[dict get $cascode cy]}]
 
-# Join node x: drain band on m3, main drains up and cascode sources down on m2, unit drains up on m3
+# Join node x: drain band on m3, main and unit drains up and cascode sources down on m3
 set main_x0 [dict get $main_straps x0]
 set main_x1 [dict get $main_straps x1]
+set main_cy [dict get $main cy]
 set last_unit [dict get $unit_straps [lindex $units end]]
 rect m3 $main_x0 $band_y0 [dict get $last_unit x1] $band_y1
-rect m2 $main_x0 [lindex [dict get $main_straps upper] 0] $main_x1 $band_y1
-via_area via2 [expr {$main_x0 + 0.1}] [expr {$band_y0 + 0.1}] [expr {$main_x1 - 0.1}] [expr {$band_y1 - 0.1}]
-set cascode_x0 [dict get $cascode_straps x0]
-set cascode_x1 [dict get $cascode_straps x1]
-rect m2 $cascode_x0 $band_y0 $cascode_x1 [lindex [dict get $cascode_straps lower] 1]
+strap_plate $main_straps upper $band_y1 [list [expr {$main_cy + 0.225}] [expr {$main_cy + 0.505}]]
+strap_plate $cascode_straps lower $band_y0 [outer_span $cascode_straps lower]
 foreach name $units {
     set straps [dict get $unit_straps $name]
-    lassign [dict get $straps upper] y0 y1
-    set x0 [dict get $straps x0]
-    set x1 [dict get $straps x1]
-    rect via2 [expr {$x0 + 0.05}] [expr {$y0 + 0.05}] [expr {$x1 - 0.05}] [expr {$y1 - 0.05}]
-    rect m3 $x0 $y0 $x1 $band_y1
+    strap_plate $straps upper $band_y1 [outer_span $straps upper]
 }
 
-# Bring node d up to the top edge
-rect m2 $cascode_x0 [lindex [dict get $cascode_straps upper] 0] $cascode_x1 $cell_top
+# Bring node d up to the top edge on m3
+strap_plate $cascode_straps upper $cell_top [outer_span $cascode_straps upper]
 
-# Join node sa: unit sources down to a band over the upper plate of Raux
+# Join node sa: unit sources down on m3 to a band over the upper plate of Raux
 set sa_x0 [expr {min([dict get [dict get $unit_straps [lindex $units 0]] x0], [lindex $upper_plate 0])}]
 set sa_x1 [expr {max([dict get $last_unit x1], [lindex $upper_plate 2])}]
 set sa_y0 [lindex $upper_plate 1]
-rect m2 $sa_x0 $sa_y0 $sa_x1 $row_bottom
+set sa_y1 [expr {$row_bottom - 0.3}]
+rect m2 $sa_x0 $sa_y0 $sa_x1 $sa_y1
 foreach name $units {
     set straps [dict get $unit_straps $name]
-    rect m2 [dict get $straps x0] $row_bottom [dict get $straps x1] [lindex [dict get $straps lower] 1]
+    strap_plate $straps lower $sa_y0 [outer_span $straps lower]
 }
 lassign $upper_plate x0 y0 x1 y1
 rect via1 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
-via_area via2 [expr {$sa_x0 + 0.1}] [expr {$sa_y0 + 0.1}] [expr {$sa_x1 - 0.1}] [expr {$row_bottom - 0.1}]
+via_area via2 [expr {$sa_x0 + 0.1}] [expr {$sa_y0 + 0.1}] [expr {$sa_x1 - 0.1}] [expr {$sa_y1 - 0.1}]
 
-# Join node s: main sources straight down, then across to the lower plate of Raux and below it
+# Join node s: main sources down on m3, then across to the lower plate of Raux and below it
 lassign $lower_plate x0 y0 x1 y1
 rect m2 $main_x0 [expr {$y0 - $s_band_extra}] $x1 $y1
-rect m2 $main_x0 $y0 $main_x1 [lindex [dict get $main_straps lower] 1]
 rect via1 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
 via_area via2 [expr {$main_x0 + 0.1}] [expr {$y0 - $s_band_extra + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
-via_area via2 [expr {$main_x0 + 0.1}] [expr {$y1 - 0.1}] [expr {$main_x1 - 0.1}] [expr {[dict get $main y0] - 0.4}]
-
-# Join node ga: m2 bus over the upper gate straps of the units
-set strap [dict get $gate_straps [lindex $units 0]]
-set ga_y0 [expr {[lindex $strap 1] + 0.17}]
-set ga_y1 [expr {[lindex $strap 3] - 0.07}]
-rect m2 [lindex $strap 0] $ga_y0 [expr {$row_right + 1.0}] $ga_y1
-foreach name $units {
-    lassign [dict get $gate_straps $name] x0 y0 x1 y1
-    rect via1 [expr {$x0 + 0.3}] [expr {$ga_y0 + 0.03}] [expr {$x1 - 0.05}] [expr {$ga_y1 - 0.03}]
-}
+strap_plate $main_straps lower [expr {$y1 - 0.1}] [list [expr {$main_cy - 0.505}] [expr {$main_cy - 0.225}]]
 
 # Bring node vrep from the replica's drain up to the top edge on m4
-set x [stripe_x $replica 0]
-set y [dict get $replica cy]
+set x [stripe_x $replica [lindex $replica_drains 0]]
+set y [expr {[dict get $replica cy] + 0.8}]
 stripe_via $x [expr {$y - 0.4}] [expr {$y + 0.4}]
 rect m2 [expr {$x - 0.2}] [expr {$y - 0.45}] [expr {$x + 0.2}] [expr {$y + 0.45}]
 rect m3 [expr {$x - 0.22}] [expr {$y - 0.4}] [expr {$x + 0.22}] [expr {$y + 0.4}]
@@ -433,25 +604,61 @@ rect via2 [expr {$x - 0.14}] [expr {$y - 0.3}] [expr {$x + 0.14}] [expr {$y + 0.
 rect via3 [expr {$x - 0.16}] [expr {$y - 0.2}] [expr {$x + 0.16}] [expr {$y + 0.2}]
 rect m4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] $cell_top
 
+# Give vdd its own pad at the top left; no device of the core uses it since M2's gate moved to vcas
+set vdd_x0 [expr {[dict get $cascode x0] - 2.0}]
+rect m1 $vdd_x0 [expr {$cell_top - 0.5}] [expr {$vdd_x0 + 1.0}] $cell_top
+
 # Label the ports in the order of the schematic
-set main_left [expr {[dict get $main cx] - [dict get $main ring_x]}]
-label_port g 1 m1 [expr {$main_left - 0.085}] [lindex $main_gate 1] [expr {$main_left + 0.085}] [lindex $main_gate 3]
-label_port ga 2 m2 [expr {$row_right + 0.2}] $ga_y0 [expr {$row_right + 1.0}] $ga_y1
+lassign [dict get $ga_rows top] ga_x0 ga_y0 ga_x1 ga_y1
+set ga_x [dict get $replica cx]
+label_port g 1 m1 {*}$main_bar
+label_port ga 2 m2 [expr {$ga_x - 0.5}] $ga_y0 [expr {$ga_x + 0.5}] $ga_y1
 label_port x 3 m3 $main_x0 $band_y0 [dict get $last_unit x1] $band_y1
 label_port s 4 m2 $main_x0 [expr {[lindex $lower_plate 1] - $s_band_extra}] [lindex $lower_plate 2] [lindex $lower_plate 1]
-label_port sa 5 m2 $sa_x0 $sa_y0 $sa_x1 $row_bottom
-label_port d 6 m2 $cascode_x0 [expr {$cell_top - 0.5}] $cascode_x1 $cell_top
-label_port vbm_o 7 m1 {*}$bias_join
+label_port sa 5 m2 $sa_x0 $sa_y0 $sa_x1 $sa_y1
+label_port d 6 m3 [dict get $cascode_straps x0] [expr {$cell_top - 0.5}] [dict get $cascode_straps x1] $cell_top
+set x [stripe_x $bias [lindex $bias_drains 0]]
+set y [pad_y $bias bottom]
+label_port vbm_o 7 m1 [expr {$x - 0.115}] [expr {$y - 0.105}] [expr {$x + 0.115}] [expr {$y + 0.105}]
+set x [stripe_x $replica [lindex $replica_drains 0]]
 label_port vrep 8 m4 [expr {$x - 0.3}] [expr {$cell_top - 0.5}] [expr {$x + 0.3}] $cell_top
-set cascode_left [expr {[dict get $cascode cx] - [dict get $cascode ring_x]}]
-label_port vdd 9 m1 [expr {$cascode_left - 0.085}] [expr {[dict get $cascode cy] - 0.5}] [expr {$cascode_left + 0.085}] [expr {[dict get $cascode cy] + 0.5}]
-label_port vss 10 m1 $rail_x0 $rail_y0 $row_right $rail_y1
+label_port vcas 9 m1 {*}$cascode_bar
+label_port vdd 10 m1 $vdd_x0 [expr {$cell_top - 0.5}] [expr {$vdd_x0 + 1.0}] $cell_top
+label_port vss 11 m1 $rail_x0 $rail_y0 $row_right $rail_y1
 
-# Report the outline and write the cell
+# Report each RF gate's resistance from the drawing, then the outline
+set main_length_fed [expr {[lindex [dict get $main_rows top] 2] - [lindex $main_bar 0]}]
+report_gate M1 $main 1 $main_length_fed $strap_height 0.0
+set cascode_length_fed [expr {[lindex [dict get $cascode_rows top] 2] - [lindex $cascode_bar 0]}]
+report_gate M2 $cascode 1 $cascode_length_fed $strap_height 0.0
+report_gate M3 [dict get $row [lindex $units 0]] [llength $units] [expr {($ga_x1 - $ga_x0) / 4.0}] $strap_height 0.0
 select top cell
 lassign [measured_box] x0 y0 x1 y1
 puts [format "alolin_rfcore: %.2f x %.2f um, %.0f um2" [expr {$x1 - $x0}] [expr {$y1 - $y0}] [expr {($x1 - $x0) * ($y1 - $y0)}]]
+
+# Write each device's diffusion context for the LOD run: per-finger SA of the leftmost finger, SD, NF
 file mkdir $out_dir
+set context [open $out_dir/$cell.lod w]
+puts $context "# device fingers first_finger active w l sa sd"
+foreach name [list M1 Mb1 M2 {*}$units M3r] {
+    switch $name {
+        M1 {set fet $main; set active [list 0 $main_fingers]}
+        M2 {set fet $cascode; set active [list 0 $cascode_fingers]}
+        Mb1 {set fet $bias; set active [list 1 $bias_fingers]}
+        M3r {set fet $replica; set active [list 1 $replica_fingers]}
+        default {set fet [dict get $row $name]; set active [list 0 $aux_fingers]}
+    }
+    set gate_left [expr {[finger_x $fet 0] - [dict get $fet length] / 2.0}]
+    set diffusion [probe ndiff,ndc,nfet [expr {[stripe_x $fet 0] - 0.4}] [expr {[dict get $fet cy] - 0.1}] \
+        [expr {[stripe_x $fet 0] + 0.01}] [expr {[dict get $fet cy] + 0.1}]]
+    set sa [expr {$gate_left - [lindex $diffusion 0]}]
+    set sd [expr {[dict get $fet pitch] - [dict get $fet length]}]
+    puts $context [format "%s %d %d %d %.3f %.3f %.3f %.3f" $name [dict get $fet fingers] {*}$active \
+        [dict get $fet width] [dict get $fet length] $sa $sd]
+}
+close $context
+
+# Write the cell
 cd $out_dir
 writeall force
 gds write $cell.gds

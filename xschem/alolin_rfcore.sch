@@ -13,8 +13,9 @@ C {devices/iopin.sym} -500 -180 0 0 {name=p5 lab=sa}
 C {devices/iopin.sym} -500 -150 0 0 {name=p6 lab=d}
 C {devices/iopin.sym} -500 -120 0 0 {name=p7 lab=vbm_o}
 C {devices/iopin.sym} -500 -90 0 0 {name=p8 lab=vrep}
-C {devices/iopin.sym} -500 -60 0 0 {name=p9 lab=vdd}
-C {devices/iopin.sym} -500 -30 0 0 {name=p10 lab=vss}
+C {devices/iopin.sym} -500 -60 0 0 {name=p9 lab=vcas}
+C {devices/iopin.sym} -500 -30 0 0 {name=p10 lab=vdd}
+C {devices/iopin.sym} -500 0 0 0 {name=p11 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=70 nf=70 mult=1 ad=10.15 pd=90.3 as=10.44 ps=92.88 nrd=0.00414286 nrs=0.00414286 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 20 -30 20 -50 {lab=x}
 C {devices/lab_pin.sym} 20 -50 0 0 {name=l11 sig_type=std_logic lab=x}
@@ -24,18 +25,18 @@ N -20 0 -40 0 {lab=g}
 C {devices/lab_pin.sym} -40 0 0 1 {name=l13 sig_type=std_logic lab=g}
 N 20 0 40 0 {lab=vss}
 C {devices/lab_pin.sym} 40 0 0 0 {name=l14 sig_type=std_logic lab=vss}
-T {M1 main: 70 fingers of 1 um at 1.6 mA (gm/Id near 9); one finger of Mb1 mirrors it 1:70 at every process, and the width sets the noise at ss_hot} 60 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M2 L=0.15 W=150 nf=30 mult=1 ad=21.75 pd=158.7 as=23.2 ps=169.28 nrd=0.00193333 nrs=0.00193333 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {M1 main: 70 fingers of 1 um at 1.6 mA (gm/Id near 9), the width set by the noise at ss_hot; contacted at both ends for about 1.1 ohm at g} 60 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M2 L=0.15 W=150 nf=60 mult=1 ad=21.75 pd=167.4 as=22.475 ps=172.98 nrd=0.00193333 nrs=0.00193333 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 20 -230 20 -250 {lab=d}
 C {devices/lab_pin.sym} 20 -250 0 0 {name=l15 sig_type=std_logic lab=d}
 N 20 -170 20 -150 {lab=x}
 C {devices/lab_pin.sym} 20 -150 0 0 {name=l16 sig_type=std_logic lab=x}
-N -20 -200 -40 -200 {lab=vdd}
-C {devices/lab_pin.sym} -40 -200 0 1 {name=l17 sig_type=std_logic lab=vdd}
+N -20 -200 -40 -200 {lab=vcas}
+C {devices/lab_pin.sym} -40 -200 0 1 {name=l17 sig_type=std_logic lab=vcas}
 N 20 -200 40 -200 {lab=vss}
 C {devices/lab_pin.sym} 40 -200 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {M2 cascode: twice M1, low overdrive keeps the IM3 of x small} 60 -220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=Mb1 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {M2 cascode: twice M1, low overdrive keeps the IM3 of x small; 2.5 um fingers hold vcas near 1.9 ohm} 60 -220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=Mb1 L=0.15 W=8 nf=8 mult=1 ad=1.16 pd=10.32 as=1.45 ps=12.9 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 20 170 20 150 {lab=vbm_o}
 C {devices/lab_pin.sym} 20 150 0 0 {name=l19 sig_type=std_logic lab=vbm_o}
 N 20 230 20 250 {lab=vss}
@@ -44,8 +45,8 @@ N -20 200 -40 200 {lab=vbm_o}
 C {devices/lab_pin.sym} -40 200 0 1 {name=l21 sig_type=std_logic lab=vbm_o}
 N 20 200 40 200 {lab=vss}
 C {devices/lab_pin.sym} 40 200 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {Mb1: M1 bias diode, one finger of M1's width, 23 uA for 1.6 mA} 60 180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -200 0 0 {name=M3a L=0.18 W=50 nf=5 mult=1 ad=8.7 pd=61.74 as=8.7 ps=61.74 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {Mb1: M1 bias diode, 8 of M1's fingers between two dummies (1:8.75, 183 uA for 1.6 mA); eight fingers bring M1's current spread from about 22% to under 9%} 60 180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -200 0 0 {name=M3a L=0.18 W=50.05 nf=11 mult=1 ad=7.917 pd=58.08 as=7.917 ps=58.08 nrd=0.00579421 nrs=0.00579421 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 720 -230 720 -250 {lab=x}
 C {devices/lab_pin.sym} 720 -250 0 0 {name=l23 sig_type=std_logic lab=x}
 N 720 -170 720 -150 {lab=sa}
@@ -54,8 +55,8 @@ N 680 -200 660 -200 {lab=ga}
 C {devices/lab_pin.sym} 660 -200 0 1 {name=l25 sig_type=std_logic lab=ga}
 N 720 -200 740 -200 {lab=vss}
 C {devices/lab_pin.sym} 740 -200 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {M3 auxiliary unit: 6 units of 5 fingers of 10 um (300 um), weak inversion at the trimmed codes; L 0.18 keeps x from modulating its current, which at L 0.15 turned its IM3 15 degrees off antiphase at ff} 760 -220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -50 0 0 {name=M3b L=0.18 W=50 nf=5 mult=1 ad=8.7 pd=61.74 as=8.7 ps=61.74 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {M3 auxiliary unit: 6 units of 11 fingers of 4.55 um (300.3 um), weak inversion at the trimmed codes; L 0.18 keeps x from modulating its current, which at L 0.15 turned its IM3 15 degrees off antiphase at ff; short fingers hold ga near 2 ohm} 760 -220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -50 0 0 {name=M3b L=0.18 W=50.05 nf=11 mult=1 ad=7.917 pd=58.08 as=7.917 ps=58.08 nrd=0.00579421 nrs=0.00579421 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 720 -80 720 -100 {lab=x}
 C {devices/lab_pin.sym} 720 -100 0 0 {name=l27 sig_type=std_logic lab=x}
 N 720 -20 720 0 {lab=sa}
@@ -65,7 +66,7 @@ C {devices/lab_pin.sym} 660 -50 0 1 {name=l29 sig_type=std_logic lab=ga}
 N 720 -50 740 -50 {lab=vss}
 C {devices/lab_pin.sym} 740 -50 0 0 {name=l30 sig_type=std_logic lab=vss}
 T {M3 auxiliary unit, as M3a} 760 -70 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=M3c L=0.18 W=50 nf=5 mult=1 ad=8.7 pd=61.74 as=8.7 ps=61.74 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=M3c L=0.18 W=50.05 nf=11 mult=1 ad=7.917 pd=58.08 as=7.917 ps=58.08 nrd=0.00579421 nrs=0.00579421 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 720 70 720 50 {lab=x}
 C {devices/lab_pin.sym} 720 50 0 0 {name=l31 sig_type=std_logic lab=x}
 N 720 130 720 150 {lab=sa}
@@ -75,7 +76,7 @@ C {devices/lab_pin.sym} 660 100 0 1 {name=l33 sig_type=std_logic lab=ga}
 N 720 100 740 100 {lab=vss}
 C {devices/lab_pin.sym} 740 100 0 0 {name=l34 sig_type=std_logic lab=vss}
 T {M3 auxiliary unit, as M3a} 760 80 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 250 0 0 {name=M3d L=0.18 W=50 nf=5 mult=1 ad=8.7 pd=61.74 as=8.7 ps=61.74 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 250 0 0 {name=M3d L=0.18 W=50.05 nf=11 mult=1 ad=7.917 pd=58.08 as=7.917 ps=58.08 nrd=0.00579421 nrs=0.00579421 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 720 220 720 200 {lab=x}
 C {devices/lab_pin.sym} 720 200 0 0 {name=l35 sig_type=std_logic lab=x}
 N 720 280 720 300 {lab=sa}
@@ -85,7 +86,7 @@ C {devices/lab_pin.sym} 660 250 0 1 {name=l37 sig_type=std_logic lab=ga}
 N 720 250 740 250 {lab=vss}
 C {devices/lab_pin.sym} 740 250 0 0 {name=l38 sig_type=std_logic lab=vss}
 T {M3 auxiliary unit, as M3a} 760 230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 400 0 0 {name=M3e L=0.18 W=50 nf=5 mult=1 ad=8.7 pd=61.74 as=8.7 ps=61.74 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 400 0 0 {name=M3e L=0.18 W=50.05 nf=11 mult=1 ad=7.917 pd=58.08 as=7.917 ps=58.08 nrd=0.00579421 nrs=0.00579421 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 720 370 720 350 {lab=x}
 C {devices/lab_pin.sym} 720 350 0 0 {name=l39 sig_type=std_logic lab=x}
 N 720 430 720 450 {lab=sa}
@@ -95,7 +96,7 @@ C {devices/lab_pin.sym} 660 400 0 1 {name=l41 sig_type=std_logic lab=ga}
 N 720 400 740 400 {lab=vss}
 C {devices/lab_pin.sym} 740 400 0 0 {name=l42 sig_type=std_logic lab=vss}
 T {M3 auxiliary unit, as M3a} 760 380 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 550 0 0 {name=M3f L=0.18 W=50 nf=5 mult=1 ad=8.7 pd=61.74 as=8.7 ps=61.74 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 550 0 0 {name=M3f L=0.18 W=50.05 nf=11 mult=1 ad=7.917 pd=58.08 as=7.917 ps=58.08 nrd=0.00579421 nrs=0.00579421 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 720 520 720 500 {lab=x}
 C {devices/lab_pin.sym} 720 500 0 0 {name=l43 sig_type=std_logic lab=x}
 N 720 580 720 600 {lab=sa}
@@ -105,7 +106,7 @@ C {devices/lab_pin.sym} 660 550 0 1 {name=l45 sig_type=std_logic lab=ga}
 N 720 550 740 550 {lab=vss}
 C {devices/lab_pin.sym} 740 550 0 0 {name=l46 sig_type=std_logic lab=vss}
 T {M3 auxiliary unit, as M3a} 760 530 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M3r L=0.18 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M3r L=0.18 W=9.1 nf=2 mult=1 ad=1.3195 pd=9.68 as=2.639 ps=19.36 nrd=0.0318681 nrs=0.0318681 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 20 370 20 350 {lab=vrep}
 C {devices/lab_pin.sym} 20 350 0 0 {name=l47 sig_type=std_logic lab=vrep}
 N 20 430 20 450 {lab=vss}
@@ -114,7 +115,7 @@ N -20 400 -40 400 {lab=vrep}
 C {devices/lab_pin.sym} -40 400 0 1 {name=l49 sig_type=std_logic lab=vrep}
 N 20 400 40 400 {lab=vss}
 C {devices/lab_pin.sym} 40 400 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {M3r: replica of M3, one finger of the unit's width and length (1:30)} 60 380 0 0 0.25 0.25 {}
+T {M3r: replica of M3, two of the units' fingers between two dummies (1:33)} 60 380 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_generic_po.sym} 0 600 0 0 {name=Raux W=20 L=1 model=res_generic_po mult=1 spiceprefix=X}
 N 0 570 0 550 {lab=sa}
 C {devices/lab_pin.sym} 0 550 0 0 {name=l51 sig_type=std_logic lab=sa}
