@@ -13,6 +13,7 @@ set aux_finger_width 4.55
 set aux_fingers 11
 set aux_units 6
 set replica_fingers 2
+set dummy_fingers 2
 set raux_width 20.0
 set raux_length 1.0
 
@@ -29,9 +30,9 @@ set s_band_extra 3.0
 # out (set_y_to_guard) to make room for a tall strap, because the strap is fed from one end.
 set poly_row_start 0.11
 set contact_row_start 0.19
-set contact_row_height 0.53
+set contact_row_height 1.19
 set strap_start 0.16
-set strap_height 1.2
+set strap_height 1.6
 set ring_clearance 0.35
 set pad_reach 0.44
 set poly_reach 0.13
@@ -206,8 +207,10 @@ proc span {a b} {
     return [list [expr {min($a, $b)}] [expr {max($a, $b)}]]
 }
 
-# Contact every finger at both ends: a poly row with a two-high contact strip along each side,
-# and an m1 and m2 strap over it from the left guard ring to short of the right one
+# Contact every finger at both ends: a poly row along each side with a two-cut contact over each
+# finger, and an m1 and m2 strap over it from the left guard ring to short of the right one.
+# Each finger keeps its own contact because Magic's resistance extraction takes a contact area
+# as one node, so a continuous strip left the fingers joined by the poly row alone.
 proc gate_rows {fet} {
     global poly_row_start contact_row_start contact_row_height strap_start strap_end
     set half_length [expr {[dict get $fet length] / 2.0}]
@@ -227,9 +230,12 @@ proc gate_rows {fet} {
         lassign [span [side_y $fet $side $poly_row_start] [side_y $fet $side [expr {$contact_end + 0.08}]]] y0 y1
         rect poly [expr {$first - 0.08}] $y0 [expr {$last + 0.08}] $y1
         lassign [span [side_y $fet $side $contact_row_start] [side_y $fet $side $contact_end]] y0 y1
-        rect pc $first $y0 $last $y1
         rect li [expr {$first - 0.08}] $y0 [expr {$last + 0.08}] $y1
-        rect mcon $first $y0 $last $y1
+        for {set index 0} {$index < $fingers} {incr index} {
+            set x [finger_x $fet $index]
+            rect pc [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
+            rect mcon [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
+        }
         lassign [span [side_y $fet $side $strap_start] [side_y $fet $side $strap_end]] y0 y1
         rect m1 $left $y0 $right $y1
         rect m2 $left $y0 $right $y1
@@ -261,10 +267,8 @@ proc report_gate {label fet count feed_length strap_width extra} {
     global poly_sheet poly_contact li_contact contact_row_height metal_sheet
     set fingers [expr {[dict get $fet fingers] * $count}]
     set finger_part [expr {$poly_sheet * [dict get $fet width] / (12.0 * [dict get $fet length] * $fingers)}]
-    set row_length [expr {([dict get $fet fingers] - 1) * [dict get $fet pitch] + 0.17}]
-    set rows [cuts $contact_row_height 0.17 0.17]
-    set poly_cuts [expr {2 * $count * $rows * [cuts $row_length 0.17 0.17]}]
-    set li_cuts [expr {2 * $count * [cuts $contact_row_height 0.17 0.19] * [cuts $row_length 0.17 0.19]}]
+    set poly_cuts [expr {2 * $fingers * [cuts $contact_row_height 0.17 0.17]}]
+    set li_cuts [expr {2 * $fingers * [cuts $contact_row_height 0.17 0.19]}]
     set contact_part [expr {$poly_contact / $poly_cuts + $li_contact / $li_cuts}]
     set strap_part [expr {$metal_sheet / 2.0 * $feed_length / $strap_width / 3.0 / 2.0 + $extra}]
     set total [expr {$finger_part + $contact_part + $strap_part}]
@@ -352,9 +356,9 @@ proc pad_side {finger} {
     return [expr {$finger % 2 == 1 ? "top" : "bottom"}]
 }
 
-# Wire a diode with a dummy finger at each end: the inner fingers' gates and drains on the even
-# inner stripes, every other stripe and the dummies' gates on an m2 strap to the guard ring
-proc diode_with_dummies {fet vss_half} {
+# Wire a diode between dummy fingers: the inner fingers' gates and drains on every other inner
+# stripe, the remaining stripes and the dummies' gates on an m2 strap to the guard ring
+proc diode_with_dummies {fet dummies vss_half} {
     global stripe_half_width
     set fingers [dict get $fet fingers]
     set cy [dict get $fet cy]
@@ -364,12 +368,12 @@ proc diode_with_dummies {fet vss_half} {
 
     # Gates and drains
     set drains {}
-    for {set index 2} {$index < $fingers - 1} {incr index 2} {
+    for {set index [expr {$dummies + 1}]} {$index < $fingers - $dummies} {incr index 2} {
         lappend drains $index
     }
     foreach side {top bottom} {
         set ends {}
-        for {set finger 1} {$finger < $fingers - 1} {incr finger} {
+        for {set finger $dummies} {$finger < $fingers - $dummies} {incr finger} {
             if {[pad_side $finger] eq $side} {
                 lappend ends [expr {[finger_x $fet $finger] - 0.145}] [expr {[finger_x $fet $finger] + 0.145}]
             }
@@ -383,8 +387,11 @@ proc diode_with_dummies {fet vss_half} {
     }
 
     # Sources and dummies
-    pad_to_stripe $fet 0 0 [pad_side 0]
-    pad_to_stripe $fet [expr {$fingers - 1}] $fingers [pad_side [expr {$fingers - 1}]]
+    for {set finger 0} {$finger < $dummies} {incr finger} {
+        pad_to_stripe $fet $finger $finger [pad_side $finger]
+        set right [expr {$fingers - 1 - $finger}]
+        pad_to_stripe $fet $right [expr {$right + 1}] [pad_side $right]
+    }
     for {set index 0} {$index <= $fingers} {incr index} {
         if {$index ni $drains} {
             stripe_via [stripe_x $fet $index] {*}$vss_span
@@ -428,7 +435,7 @@ foreach name $row_names {
     switch -glob $name {
         dummy_* {set fet [place_fet $name $aux_length $aux_finger_width 1 $padded_ring_space]}
         M3r {
-            set fet [place_fet $name $aux_length $aux_finger_width [expr {$replica_fingers + 2}] $padded_ring_space]
+            set fet [place_fet $name $aux_length $aux_finger_width [expr {$replica_fingers + 2 * $dummy_fingers}] $padded_ring_space]
             set cursor [expr {$cursor + $bar_gap - $device_gap}]
         }
         default {
@@ -465,14 +472,15 @@ set offset_y [expr {$centroid_y - [dict get $replica cy]}]
 if {abs($offset_x) > 0.0051 || abs($offset_y) > 0.0051} {
     error [format "alolin_rfcore: the M3 units' centroid is %.3f, %.3f um off the replica's centre" $offset_x $offset_y]
 }
-puts [format "alolin_rfcore: M3 centroid %.3f, %.3f um from M3r" $offset_x $offset_y]
+puts [format "alolin_rfcore: M3 centroid %.3f, %.3f um from M3r" [expr {abs($offset_x) < 0.0005 ? 0.0 : $offset_x}] \
+    [expr {abs($offset_y) < 0.0005 ? 0.0 : $offset_y}]]
 
 # Place the main device and its bias diode left of the row, tops level with it
 puts "alolin_rfcore: placing M1, Mb1, M2 and Raux"
 set main [place_fet M1 $main_length $main_finger_width $main_fingers $rf_ring_space 0]
 set main [put $main [expr {$row_left - $device_gap - [dict get $main outer_width]}] \
     [expr {$row_top - [dict get $main outer_height] / 2.0}]]
-set bias [place_fet Mb1 $main_length $main_finger_width [expr {$bias_fingers + 2}] $plain_ring_space]
+set bias [place_fet Mb1 $main_length $main_finger_width [expr {$bias_fingers + 2 * $dummy_fingers}] $plain_ring_space]
 set bias [put $bias [expr {[dict get $main x0] - $bar_gap - [dict get $bias outer_width]}] [dict get $main cy]]
 
 # Reserve the drain band for x above the main device and the row
@@ -537,8 +545,8 @@ foreach name $units {
 }
 
 # Wire the diodes and lone dummies
-set bias_drains [diode_with_dummies $bias upper]
-set replica_drains [diode_with_dummies $replica lower]
+set bias_drains [diode_with_dummies $bias $dummy_fingers upper]
+set replica_drains [diode_with_dummies $replica $dummy_fingers lower]
 dummy_ties [dict get $row dummy_left]
 dummy_ties [dict get $row dummy_right]
 
@@ -644,8 +652,8 @@ foreach name [list M1 Mb1 M2 {*}$units M3r] {
     switch $name {
         M1 {set fet $main; set active [list 0 $main_fingers]}
         M2 {set fet $cascode; set active [list 0 $cascode_fingers]}
-        Mb1 {set fet $bias; set active [list 1 $bias_fingers]}
-        M3r {set fet $replica; set active [list 1 $replica_fingers]}
+        Mb1 {set fet $bias; set active [list $dummy_fingers $bias_fingers]}
+        M3r {set fet $replica; set active [list $dummy_fingers $replica_fingers]}
         default {set fet [dict get $row $name]; set active [list 0 $aux_fingers]}
     }
     set gate_left [expr {[finger_x $fet 0] - [dict get $fet length] / 2.0}]

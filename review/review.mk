@@ -14,3 +14,4 @@ review: $(REVIEWS:%=review-%)
 
 -include review/trim.mk
 -include review/yield.mk
+-include review/layout.mk

@@ -1,0 +1,28 @@
+# alolin_rfcore layout review
+
+CORE_REVIEW := build/review/core
+CORE_CONFIG_C := $(CORE_REVIEW)/alolin_rfcore_c.toml
+CORE_CONFIG_RC := $(CORE_REVIEW)/alolin_rfcore_rc.toml
+
+.PHONY: review-rc-gate review-lod review-rc
+
+# copies of the core's sign-off configuration with the review benches, one per extraction
+$(CORE_REVIEW)/alolin_rfcore_%.toml: signoff/alolin_rfcore.toml review/layout.mk
+	@mkdir -p $(@D)
+	sed -e 's/^parasitics = .*/parasitics = "$*"/' -e '/^\[\[spec\]\]/,$$d' $< > $@
+	printf '\n[[bench]]\nname = "gate_z"\ndeck = "review/gate_z.sp"\n\n[[bench]]\nname = "lod"\ndeck = "$(CORE_REVIEW)/lod.sp"\n' >> $@
+
+# gate resistance at 2.44 GHz: Re(Z) of each gate port with resistance extracted, less the capacitance-only figure
+review-rc-gate: netlists layout $(CORE_CONFIG_C) $(CORE_CONFIG_RC)
+	signoff sim $(CORE_CONFIG_C) gate_z --corner tt --out $(CORE_REVIEW)/gate_c > $(CORE_REVIEW)/gate_c.txt
+	signoff sim $(CORE_CONFIG_RC) gate_z --corner tt --out $(CORE_REVIEW)/gate_rc > $(CORE_REVIEW)/gate_rc.txt
+	python3 review/gate_rc.py $(CORE_REVIEW)/gate_c.txt $(CORE_REVIEW)/gate_rc.txt | tee $(CORE_REVIEW)/gate_resistance.txt
+
+# bias ratios with every finger's drawn SA and SB, against the same devices without them
+review-lod: netlists layout $(CORE_CONFIG_C)
+	python3 review/lod.py build/layout/alolin_rfcore.lod $(CORE_REVIEW)/lod.sp
+	signoff sim $(CORE_CONFIG_C) lod --corner tt --out $(CORE_REVIEW)/lod | tee $(CORE_REVIEW)/lod.txt
+
+# noise, gain and match with the core's resistance extracted, at tt and ss_hot
+review-rc: netlists layout model venv
+	signoff sim review/alolin_rc.toml noise ac sp --corner tt,ss_hot --out build/review/rc -j 2 | tee build/review/rc.txt
