@@ -29,7 +29,8 @@ build/model/alolin_lna.osdi: model/alolin_lna.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
 
-layout: build/layout/alolin_rfcore.gds
+# the drawn core, and the netlist that its extraction is matched against
+layout: build/layout/alolin_rfcore.gds build/netlist/alolin_rfcore.spice
 
 # draw the core with the kit's device generators, giving Magic a writable HOME
 build/layout/alolin_rfcore.gds: layout/alolin_rfcore.tcl
