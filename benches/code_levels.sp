@@ -28,7 +28,6 @@ cload rfout 0 150f
 save v(vba) v(vdd) v(code_pins) v(b0) v(b1) v(b2) v(b3)
 tran 10n 8u 0 10n
 meas tran vba_full avg v(vba) from=7u to=8u
-let vba_mv = vba_full * 1000
 
 * same run with the pins at 0.9 vdd and 0.1 vdd
 alterparam bit_high = 0.9
@@ -41,9 +40,8 @@ meas tran b1_v avg v(b1) from=7u to=8u
 meas tran b2_v avg v(b2) from=7u to=8u
 meas tran b3_v avg v(b3) from=7u to=8u
 meas tran supply_v avg v(vdd) from=7u to=8u
-
 meas tran code avg v(code_pins) from=7u to=8u
 let vba_shift_mv = abs(vba_weak - tran1.vba_full) * 1000
-print code tran1.vba_mv vba_shift_mv supply_v
+print vba_shift_mv
 .endc
 .end
