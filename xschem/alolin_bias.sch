@@ -22,7 +22,7 @@ N -220 200 -240 200 {lab=iref}
 C {devices/lab_pin.sym} -240 200 0 1 {name=l10 sig_type=std_logic lab=iref}
 N -180 200 -160 200 {lab=vss}
 C {devices/lab_pin.sym} -160 200 0 0 {name=l11 sig_type=std_logic lab=vss}
-T {Mref: 10 uA reference diode, 4 um by 2 um, four times the area of the first cut for matching} -140 180 0 0 0.25 0.25 {}
+T {Mref: 10 uA reference diode, 4 um by 2 um for matching} -140 180 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=Mn1 L=2 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 120 170 120 150 {lab=pd0}
 C {devices/lab_pin.sym} 120 150 0 0 {name=l12 sig_type=std_logic lab=pd0}
@@ -52,7 +52,7 @@ N -220 -200 -240 -200 {lab=pd0}
 C {devices/lab_pin.sym} -240 -200 0 1 {name=l22 sig_type=std_logic lab=pd0}
 N -180 -200 -160 -200 {lab=vdd}
 C {devices/lab_pin.sym} -160 -200 0 0 {name=l23 sig_type=std_logic lab=vdd}
-T {Mp0: PMOS diode, 10 uA, 16 um by 2 um (four times the first cut); single fingers, as the PMOS bins break with nf} -140 -220 0 0 0.25 0.25 {}
+T {Mp0: PMOS diode at 10 uA, 16 um by 2 um for matching. Single fingers, as the PMOS bins break with nf} -140 -220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -200 0 0 {name=Mp1a L=2 W=80 nf=1 mult=1 ad=23.2 pd=160.58 as=23.2 ps=160.58 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 120 -230 120 -250 {lab=vdd}
 C {devices/lab_pin.sym} 120 -250 0 0 {name=l24 sig_type=std_logic lab=vdd}
@@ -62,7 +62,7 @@ N 80 -200 60 -200 {lab=pd0}
 C {devices/lab_pin.sym} 60 -200 0 1 {name=l26 sig_type=std_logic lab=pd0}
 N 120 -200 140 -200 {lab=vdd}
 C {devices/lab_pin.sym} 140 -200 0 0 {name=l27 sig_type=std_logic lab=vdd}
-T {Mp1a: first of five 80 um units feeding Mb1, about 240 uA in all, because with x near 0.46 V M1 carries only 6.7 times Mb1's current; split below the 100 um bin edge} 160 -220 0 0 0.25 0.25 {}
+T {Mp1a: one of five 80 um units feeding Mb1 about 240 uA in all, because with x near 0.46 V M1 carries 6.7 times Mb1's current, not 8.75. Each unit stays under the 100 um edge of the PMOS bins} 160 -220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -650 0 0 {name=Mp1b L=2 W=80 nf=1 mult=1 ad=23.2 pd=160.58 as=23.2 ps=160.58 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 120 -680 120 -700 {lab=vdd}
 C {devices/lab_pin.sym} 120 -700 0 0 {name=l28 sig_type=std_logic lab=vdd}
@@ -142,7 +142,7 @@ N 980 0 960 0 {lab=vcas}
 C {devices/lab_pin.sym} 960 0 0 1 {name=l58 sig_type=std_logic lab=vcas}
 N 1020 0 1040 0 {lab=vss}
 C {devices/lab_pin.sym} 1040 0 0 0 {name=l59 sig_type=std_logic lab=vss}
-T {Mc2: stack top, 4 um at 0.15 um with M2's body, so vcas less M2's gate-source voltage tracks Rc's drop; wide to keep vcas's mismatch off M1's current} 1060 -20 0 0 0.25 0.25 {}
+T {Mc2: stack top, 4 um at 0.15 um on M2's body, so that x follows Rc's drop over process. The width holds vcas to 15 mV sigma over mismatch} 1060 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 200 0 0 {name=Rc W=0.35 L=52 model=res_high_po spiceprefix=X mult=1}
 N 980 200 960 200 {lab=vss}
 C {devices/lab_pin.sym} 960 200 0 1 {name=l60 sig_type=std_logic lab=vss}

@@ -39,7 +39,7 @@ N 330 300 310 300 {lab=br0}
 C {devices/lab_pin.sym} 310 300 0 1 {name=l18 sig_type=std_logic lab=br0}
 N 370 300 390 300 {lab=vss}
 C {devices/lab_pin.sym} 390 300 0 0 {name=l19 sig_type=std_logic lab=vss}
-T {Ms0: shorts R1, 60 um in 12 fingers; with its gate at full vdd its on-resistance at ss_cold stays under a fifth of R1} 410 280 0 0 0.25 0.25 {}
+T {Ms0: shorts R1, 60 um in 12 fingers, under 150 Ohm at ss_cold with its gate at full vdd, so under a fifth of R1 (990 Ohm there)} 410 280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 0 150 0 0 {name=R2 W=2 L=9.66 model=res_high_po spiceprefix=X mult=1}
 N -20 150 -40 150 {lab=vss}
 C {devices/lab_pin.sym} -40 150 0 1 {name=l20 sig_type=std_logic lab=vss}
@@ -57,7 +57,7 @@ N 330 150 310 150 {lab=br1}
 C {devices/lab_pin.sym} 310 150 0 1 {name=l25 sig_type=std_logic lab=br1}
 N 370 150 390 150 {lab=vss}
 C {devices/lab_pin.sym} 390 150 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {Ms1: shorts R2, 60 um in 12 fingers; with its gate at full vdd its on-resistance at ss_cold stays under a fifth of R1} 410 130 0 0 0.25 0.25 {}
+T {Ms1: shorts R2, 60 um in 12 fingers, under 150 Ohm at ss_cold with its gate at full vdd, so under a fifth of R1 (990 Ohm there)} 410 130 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R4 W=2 L=20.49 model=res_high_po spiceprefix=X mult=1}
 N -20 0 -40 0 {lab=vss}
 C {devices/lab_pin.sym} -40 0 0 1 {name=l27 sig_type=std_logic lab=vss}
@@ -75,7 +75,7 @@ N 330 0 310 0 {lab=br2}
 C {devices/lab_pin.sym} 310 0 0 1 {name=l32 sig_type=std_logic lab=br2}
 N 370 0 390 0 {lab=vss}
 C {devices/lab_pin.sym} 390 0 0 0 {name=l33 sig_type=std_logic lab=vss}
-T {Ms2: shorts R4, 60 um in 12 fingers; with its gate at full vdd its on-resistance at ss_cold stays under a fifth of R1} 410 -20 0 0 0.25 0.25 {}
+T {Ms2: shorts R4, 60 um in 12 fingers, under 150 Ohm at ss_cold with its gate at full vdd, so under a fifth of R1 (990 Ohm there)} 410 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -150 0 0 {name=R8 W=2 L=42.13 model=res_high_po spiceprefix=X mult=1}
 N -20 -150 -40 -150 {lab=vss}
 C {devices/lab_pin.sym} -40 -150 0 1 {name=l34 sig_type=std_logic lab=vss}
@@ -93,7 +93,7 @@ N 330 -150 310 -150 {lab=br3}
 C {devices/lab_pin.sym} 310 -150 0 1 {name=l39 sig_type=std_logic lab=br3}
 N 370 -150 390 -150 {lab=vss}
 C {devices/lab_pin.sym} 390 -150 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {Ms3: shorts R8, 60 um in 12 fingers; with its gate at full vdd its on-resistance at ss_cold stays under a fifth of R1} 410 -170 0 0 0.25 0.25 {}
+T {Ms3: shorts R8, 60 um in 12 fingers, under 150 Ohm at ss_cold with its gate at full vdd, so under a fifth of R1 (990 Ohm there)} 410 -170 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=Mnp0 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 820 -270 820 -250 {lab=t0}
 C {devices/lab_pin.sym} 820 -250 0 0 {name=l41 sig_type=std_logic lab=t0}
@@ -244,7 +244,7 @@ N 1980 -300 1960 -300 {lab=b0}
 C {devices/lab_pin.sym} 1960 -300 0 1 {name=l203 sig_type=std_logic lab=b0}
 N 2020 -300 2040 -300 {lab=vdd}
 C {devices/lab_pin.sym} 2040 -300 0 0 {name=l204 sig_type=std_logic lab=vdd}
-T {Mrp0a, Mrn0a: first inverter of bit 0: any level past its threshold gives a full rail to the second, minimum size, static} 2060 -320 0 0 0.25 0.25 {}
+T {Mrp0a, Mrn0a: first inverter of bit 0, minimum size, so a pin at 0.9 or 0.1 vdd still gives the second a full rail} 2060 -320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -150 0 0 {name=Mrn0a L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 2020 -180 2020 -200 {lab=bb0}
 C {devices/lab_pin.sym} 2020 -200 0 0 {name=l205 sig_type=std_logic lab=bb0}
@@ -263,7 +263,7 @@ N 1980 50 1960 50 {lab=bb0}
 C {devices/lab_pin.sym} 1960 50 0 1 {name=l211 sig_type=std_logic lab=bb0}
 N 2020 50 2040 50 {lab=vdd}
 C {devices/lab_pin.sym} 2040 50 0 0 {name=l212 sig_type=std_logic lab=vdd}
-T {Mrp0b, Mrn0b: second inverter: drives switch Ms0 and the NOR at full vdd and vss} 2060 30 0 0 0.25 0.25 {}
+T {Mrp0b, Mrn0b: second inverter of bit 0, minimum size, drives Ms0 and the NOR at full vdd and vss} 2060 30 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 200 0 0 {name=Mrn0b L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 2020 170 2020 150 {lab=br0}
 C {devices/lab_pin.sym} 2020 150 0 0 {name=l213 sig_type=std_logic lab=br0}
@@ -282,7 +282,7 @@ N 2280 -300 2260 -300 {lab=b1}
 C {devices/lab_pin.sym} 2260 -300 0 1 {name=l219 sig_type=std_logic lab=b1}
 N 2320 -300 2340 -300 {lab=vdd}
 C {devices/lab_pin.sym} 2340 -300 0 0 {name=l220 sig_type=std_logic lab=vdd}
-T {Mrp1a, Mrn1a: first inverter of bit 1: any level past its threshold gives a full rail to the second, minimum size, static} 2360 -320 0 0 0.25 0.25 {}
+T {Mrp1a, Mrn1a: first inverter of bit 1, minimum size, so a pin at 0.9 or 0.1 vdd still gives the second a full rail} 2360 -320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 -150 0 0 {name=Mrn1a L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 2320 -180 2320 -200 {lab=bb1}
 C {devices/lab_pin.sym} 2320 -200 0 0 {name=l221 sig_type=std_logic lab=bb1}
@@ -301,7 +301,7 @@ N 2280 50 2260 50 {lab=bb1}
 C {devices/lab_pin.sym} 2260 50 0 1 {name=l227 sig_type=std_logic lab=bb1}
 N 2320 50 2340 50 {lab=vdd}
 C {devices/lab_pin.sym} 2340 50 0 0 {name=l228 sig_type=std_logic lab=vdd}
-T {Mrp1b, Mrn1b: second inverter: drives switch Ms1 and the NOR at full vdd and vss} 2360 30 0 0 0.25 0.25 {}
+T {Mrp1b, Mrn1b: second inverter of bit 1, minimum size, drives Ms1 and the NOR at full vdd and vss} 2360 30 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 200 0 0 {name=Mrn1b L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 2320 170 2320 150 {lab=br1}
 C {devices/lab_pin.sym} 2320 150 0 0 {name=l229 sig_type=std_logic lab=br1}
@@ -320,7 +320,7 @@ N 2580 -300 2560 -300 {lab=b2}
 C {devices/lab_pin.sym} 2560 -300 0 1 {name=l235 sig_type=std_logic lab=b2}
 N 2620 -300 2640 -300 {lab=vdd}
 C {devices/lab_pin.sym} 2640 -300 0 0 {name=l236 sig_type=std_logic lab=vdd}
-T {Mrp2a, Mrn2a: first inverter of bit 2: any level past its threshold gives a full rail to the second, minimum size, static} 2660 -320 0 0 0.25 0.25 {}
+T {Mrp2a, Mrn2a: first inverter of bit 2, minimum size, so a pin at 0.9 or 0.1 vdd still gives the second a full rail} 2660 -320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 -150 0 0 {name=Mrn2a L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 2620 -180 2620 -200 {lab=bb2}
 C {devices/lab_pin.sym} 2620 -200 0 0 {name=l237 sig_type=std_logic lab=bb2}
@@ -339,7 +339,7 @@ N 2580 50 2560 50 {lab=bb2}
 C {devices/lab_pin.sym} 2560 50 0 1 {name=l243 sig_type=std_logic lab=bb2}
 N 2620 50 2640 50 {lab=vdd}
 C {devices/lab_pin.sym} 2640 50 0 0 {name=l244 sig_type=std_logic lab=vdd}
-T {Mrp2b, Mrn2b: second inverter: drives switch Ms2 and the NOR at full vdd and vss} 2660 30 0 0 0.25 0.25 {}
+T {Mrp2b, Mrn2b: second inverter of bit 2, minimum size, drives Ms2 and the NOR at full vdd and vss} 2660 30 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 200 0 0 {name=Mrn2b L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 2620 170 2620 150 {lab=br2}
 C {devices/lab_pin.sym} 2620 150 0 0 {name=l245 sig_type=std_logic lab=br2}
@@ -358,7 +358,7 @@ N 2880 -300 2860 -300 {lab=b3}
 C {devices/lab_pin.sym} 2860 -300 0 1 {name=l251 sig_type=std_logic lab=b3}
 N 2920 -300 2940 -300 {lab=vdd}
 C {devices/lab_pin.sym} 2940 -300 0 0 {name=l252 sig_type=std_logic lab=vdd}
-T {Mrp3a, Mrn3a: first inverter of bit 3: any level past its threshold gives a full rail to the second, minimum size, static} 2960 -320 0 0 0.25 0.25 {}
+T {Mrp3a, Mrn3a: first inverter of bit 3, minimum size, so a pin at 0.9 or 0.1 vdd still gives the second a full rail} 2960 -320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2900 -150 0 0 {name=Mrn3a L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 2920 -180 2920 -200 {lab=bb3}
 C {devices/lab_pin.sym} 2920 -200 0 0 {name=l253 sig_type=std_logic lab=bb3}
@@ -377,7 +377,7 @@ N 2880 50 2860 50 {lab=bb3}
 C {devices/lab_pin.sym} 2860 50 0 1 {name=l259 sig_type=std_logic lab=bb3}
 N 2920 50 2940 50 {lab=vdd}
 C {devices/lab_pin.sym} 2940 50 0 0 {name=l260 sig_type=std_logic lab=vdd}
-T {Mrp3b, Mrn3b: second inverter: drives switch Ms3 and the NOR at full vdd and vss} 2960 30 0 0 0.25 0.25 {}
+T {Mrp3b, Mrn3b: second inverter of bit 3, minimum size, drives Ms3 and the NOR at full vdd and vss} 2960 30 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2900 200 0 0 {name=Mrn3b L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 2920 170 2920 150 {lab=br3}
 C {devices/lab_pin.sym} 2920 150 0 0 {name=l261 sig_type=std_logic lab=br3}
