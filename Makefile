@@ -24,6 +24,27 @@ build/netlist/%.spice: xschem/%.sch
 
 model: build/model/alolin_lna.osdi
 
+MODEL_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot,ff_rchigh_cold
+MODEL_CORES ?= 2
+MODEL_RUN := build/model/run
+
+.PHONY: model-params model-defaults model-check
+
+# one parameter file per corner from the model bench's extraction
+model-params: netlists layout model venv
+	rm -rf $(MODEL_RUN)
+	signoff sim signoff/alolin.toml model --corner $(MODEL_CORNERS) --out $(MODEL_RUN) -j $(MODEL_CORES)
+	$(PYTHON) -m meas.model collect $(MODEL_RUN)/spec --corners $(MODEL_CORNERS) --out build/model
+
+# the tt set as the Verilog-A defaults
+model-defaults: venv
+	test -s build/model/alolin_lna_tt.spice || { echo "run make model-params first"; exit 1; }
+	$(PYTHON) model/defaults.py build/model/alolin_lna_tt.spice model/alolin_lna.va
+
+# the datasheet's plain deck against the model bench at tt
+model-check: model venv
+	$(PYTHON) -m meas.model check model/alolin_lna_tt.sp $(MODEL_RUN)/spec/model/tt/command.log
+
 # compile the Verilog-A model for ngspice
 build/model/alolin_lna.osdi: model/alolin_lna.va
 	@mkdir -p $(@D)
@@ -40,7 +61,9 @@ build/layout/alolin_rfcore.gds: layout/alolin_rfcore.tcl
 	@grep '^alolin_rfcore: ' $(@D)/magic.log
 
 # layout picture for the documents, with KLayout's Python module
+PYTHON_EXE ?= python3
 picture: build/layout/alolin_rfcore.gds
+	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || { echo "$(PYTHON_EXE) has no klayout module: set PYTHON_EXE"; exit 1; }
 	$(PYTHON_EXE) layout/picture.py $< doc/alolin_rfcore.png --width 1000
 
 venv: $(VENV)/.done

@@ -27,6 +27,23 @@ vnd nd 0 dc @D@ ac 0
 vnvbm nvbm 0 dc @VBM@
 vnvba nvba 0 dc @VBA@
 
+* bias and ladder held at their bias; they only keep the whole circuit's instance order, so
+* that each device below takes its own mismatch draw of the sample
+xbias biref bvbm_o bvbn_o bvrep bilad vdd 0 alolin_bias
+vbiref biref 0 dc @IREF@
+vbvbm_o bvbm_o 0 dc @VBM@
+vbvbn_o bvbn_o 0 dc @VBN@
+vbvrep bvrep 0 dc @VREP@
+vbilad bilad 0 dc @ILAD@
+xladder lvrep lilad lvba_o lb0 lb1 lb2 lb3 vdd 0 alolin_ladder
+vlvrep lvrep 0 dc @VREP@
+vlilad lilad 0 dc @ILAD@
+vlvba_o lvba_o 0 dc @VBA@
+vlb0 lb0 0 dc @B0@
+vlb1 lb1 0 dc @B1@
+vlb2 lb2 0 dc @B2@
+vlb3 lb3 0 dc @B3@
+
 * buffer with its input and output held
 xbuffer bin bout bvbn vdd 0 alolin_buffer
 vbin bin 0 dc @D@ ac 0
@@ -45,6 +62,14 @@ vlc lc 0 dc 0 ac 0
 
 .control
 set num_threads=1
+
+* follower current at the bias, to compare with the whole circuit's draw
+save i(vbout) @m.xbuffer.xmsf.msky130_fd_pr__nfet_01v8[id]
+op
+let follower = @m.xbuffer.xmsf.msky130_fd_pr__nfet_01v8[id]
+write model_blocks_op.raw follower
+destroy all
+save all
 
 * admittance columns, one driven port at a time
 foreach port vcg vcga vcx vcs vcsa vcd vng_ext vng vnga vns vnd vbin vbout vla vlb vlc
@@ -82,5 +107,8 @@ dc vcga @SWEEP_GA@ vcx @SWEEP_X@
 write model_m3_block.raw i(vcsa) v(cga) v(cx)
 dc vcx @SWEEP_X_CASCODE@ vcd @SWEEP_D@
 write model_cascode.raw i(vcd) v(cx) v(cd)
+
+* follower law: at each output level, a sweep of the input about it over the gate-source swing
+@FOLLOWER_SWEEPS@
 .endc
 .end

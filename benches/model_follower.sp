@@ -5,13 +5,10 @@ alolin model blocks: the follower alone under two tones
 .include @NETLIST@
 vdd vdd 0 {vdd}
 
-* buffer held at both ends for its law, apart from the core so that its sweep stays short
-xbufferdc bin bout bvbn vdd 0 alolin_buffer
-vbin bin 0 dc @D@
-vbout bout 0 dc @RFOUT@
-vbvbn bvbn 0 dc @VBN@
-
 * buffer driven at the tank node's bias, its bias gate held, the mixer load kept
+* The whole circuit's cells ahead of the buffer would keep its mismatch draw, but holding
+* the extracted core costs about 45 s of CPU a run, so this deck alone draws its own; only
+* the follower's dynamic correction comes from it, its DC law from model_blocks.sp.
 vtone1 in mid dc @D@ sin(@D@ @AMPLITUDE@ 2.43e9)
 vtone2 mid 0 dc 0 sin(0 @AMPLITUDE@ 2.45e9)
 xbuffer in out vbn vdd 0 alolin_buffer
@@ -22,11 +19,13 @@ cload out 0 150f
 
 .control
 set num_threads=1
-dc vbin @SWEEP_IN@ vbout @SWEEP_OUT@
-write model_follower.raw i(vbout) v(bin) v(bout)
+save v(out) @m.xbuffer.xmsf.msky130_fd_pr__nfet_01v8[id]
+op
+let follower = @m.xbuffer.xmsf.msky130_fd_pr__nfet_01v8[id]
+write model_follower_op.raw follower
 destroy all
 save v(out)
-tran 4p 120n 0 4p
+tran 4p @STOP@ 0 4p
 write model_follower_tran.raw v(out)
 .endc
 .end

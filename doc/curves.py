@@ -25,6 +25,7 @@ import skrf
 
 from meas import MeasError, noise, raw, sparams
 from meas.band import BAND_HIGH, BAND_LOW
+from meas.text import reporter
 from meas.trim import CODES, best_code, corner_results, swept_codes
 
 SP_VECTORS = ["frequency", "v(p1)", "v(p2)", "i(vm1)", "i(vm2)"]
@@ -42,8 +43,7 @@ DPI = 100
 PARASITICS = {"c": "capacitance only", "r": "resistance only", "rc": "resistance and capacitance"}
 
 
-def progress(text):
-    print(f"curves: {text}", flush=True)
+progress = reporter("curves")
 
 
 # run and netlist

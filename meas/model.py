@@ -14,7 +14,8 @@ import numpy as np
 
 from meas import MeasError, cubic, phasors, raw, twotone
 from meas.runner import report, table
-from meas.trim import FAILURES, decode, table_code, trim_corner
+from meas.text import columns, reporter
+from meas.trim import FAILURES, decode, explicit_code, table_code, trim_corner
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -23,6 +24,8 @@ F_CENTER = 2.44e9
 OMEGA = 2 * math.pi * F_CENTER
 STOP = 120e-9
 MODEL_STOP = 320e-9
+PARAMETER_FILE = "alolin_lna_params.spice"
+CHECK_TOLERANCE_DB = 0.1
 
 # fit windows of the device laws, about the two-tone swing at each node
 GATE_SWING = cubic.SWING
@@ -30,6 +33,8 @@ X_SWING = 0.05
 D_SWING = 0.2
 FOLLOWER_SWING = 0.05
 OUTPUT_SWING = 0.2
+FOLLOWER_OUTPUTS = 9
+FOLLOWER_STEP_V = 0.01
 CV_STEP = 0.02
 SWING_LIMITS = (0.02, 0.2)
 
@@ -41,7 +46,8 @@ PORTS = CORE_PORTS + NETWORK_PORTS + BUFFER_PORTS + tuple(COIL_PORTS.values())
 
 NODES = {"g_ext": "v(xdut.g_ext)", "g": "v(xdut.g)", "ga": "v(xdut.ga)", "x": "v(xdut.x)",
          "s": "v(xdut.s)", "sa": "v(xdut.sa)", "d": "v(xdut.d)", "rfout": "v(rfout)",
-         "vbn": "v(xdut.vbn)", "vbm": "v(vbm)", "vba": "v(vba)", "vrep": "v(xdut.vrep)"}
+         "vbn": "v(xdut.vbn)", "vbm": "v(vbm)", "vba": "v(vba)", "vrep": "v(xdut.vrep)",
+         "iref": "v(iref)", "ilad": "v(xdut.ilad)"}
 
 TERMS = ("1", "2", "11", "12", "22", "111", "112", "122", "222")
 CASCODE_NAMES = ("u", "v", "uu", "uv", "vv", "uuu", "uuv", "uvv", "vvv")
@@ -49,8 +55,7 @@ FOLLOWER_NAMES = ("w", "o", "ww", "wo", "oo", "www", "wwo", "woo", "ooo")
 DRAIN_NAMES = ("d", "gd", "dd", "ggd", "gdd", "ddd")
 
 
-def progress(text):
-    print(f"model: {text}", file=sys.stderr, flush=True)
+progress = reporter("model")
 
 
 # decks
@@ -105,6 +110,18 @@ def load(folder, name, kind, vectors):
     return raw.find_plot(raw.read(path), kind, vectors, path)
 
 
+def scalar(folder, name, vector):
+    """One value of an operating point; ngspice names a let of a device current either way."""
+    path = Path(folder) / name
+    if not path.is_file():
+        raise MeasError(f"{path} does not exist")
+    plot = raw.find_plot(raw.read(path), "Operating Point", [], path)
+    for key in (vector, f"i({vector})"):
+        if key in plot.vectors:
+            return float(np.real(plot.vector(key)[0]))
+    raise MeasError(f"{path} has no vector {vector}")
+
+
 def real(plot, name):
     return np.real(plot.vector(name)).astype(float)
 
@@ -125,7 +142,8 @@ def bias_point(folder, code=None, vdd=None, temp=None):
         raise MeasError(f"the code pins read {found}, the run asked for code {code}")
     nodes = {name: value[vector] for name, vector in NODES.items()}
     nodes.update({"vdd": value["v(supply)"], "temp": value["v(temperature)"], "code": found,
-                  "core": value["i(core)"]})
+                  "core": value["i(core)"], "follower": scalar(folder, "model_op.raw", "follower")})
+    nodes.update({f"b{bit}": value[f"v(b{bit})"] for bit in range(4)})
     return nodes
 
 
@@ -260,9 +278,14 @@ def block_laws(folder, nodes):
                     -real(plot, "i(vcd)"), X_SWING, D_SWING)
     p.update({f"m2_{label}": law[term] for term, label in zip(TERMS, CASCODE_NAMES)})
 
-    plot = load(folder, "model_follower.raw", "DC transfer", ["i(vbout)", "v(bin)", "v(bout)"])
-    gate_source = real(plot, "v(bin)") - real(plot, "v(bout)") - (nodes["d"] - nodes["rfout"])
-    law = bivariate(gate_source, real(plot, "v(bout)") - nodes["rfout"], real(plot, "i(vbout)"),
+    traces = {"i(vbout)": [], "v(bin)": [], "v(bout)": []}
+    for index in range(FOLLOWER_OUTPUTS):
+        plot = load(folder, f"model_follower_{index}.raw", "DC transfer", list(traces))
+        for name, values in traces.items():
+            values.append(real(plot, name))
+    sweep = {name: np.concatenate(values) for name, values in traces.items()}
+    gate_source = sweep["v(bin)"] - sweep["v(bout)"] - (nodes["d"] - nodes["rfout"])
+    law = bivariate(gate_source, sweep["v(bout)"] - nodes["rfout"], sweep["i(vbout)"],
                     FOLLOWER_SWING, OUTPUT_SWING)
     p.update({f"sf_{label}": law[term] for term, label in zip(TERMS, FOLLOWER_NAMES)})
 
@@ -408,17 +431,33 @@ def follower_correction(folder, p):
 def block_values(nodes):
     def span(center, swing, step):
         return f"{center - swing - step:.9f} {center + swing + step:.9f} {step:g}"
-    values = {key.upper(): f"{nodes[key]:.9f}" for key in ("g_ext", "g", "ga", "x", "s", "sa", "d",
-                                                           "rfout", "vbn", "vbm", "vba", "vrep")}
+    values = {key.upper(): f"{nodes[key]:.9f}" for key in ("g_ext", "g", "ga", "x", "s", "sa", "d", "rfout",
+                                                           "vbn", "vbm", "vba", "vrep", "iref", "ilad",
+                                                           "b0", "b1", "b2", "b3")}
     values.update({
         "G_LOW": f"{nodes['g'] - CV_STEP:.9f}", "G_HIGH": f"{nodes['g'] + CV_STEP:.9f}",
         "GA_LOW": f"{nodes['ga'] - CV_STEP:.9f}", "GA_HIGH": f"{nodes['ga'] + CV_STEP:.9f}",
         "SWEEP_G": span(nodes["g"], GATE_SWING, GATE_SWING / 2), "SWEEP_GA": span(nodes["ga"], GATE_SWING, GATE_SWING / 2),
         "SWEEP_X": span(nodes["x"], X_SWING, 0.01), "SWEEP_X_CASCODE": span(nodes["x"], X_SWING, X_SWING / 2),
         "SWEEP_D": span(nodes["d"], D_SWING, 0.04),
-        "SWEEP_IN": span(nodes["d"], FOLLOWER_SWING + OUTPUT_SWING, 0.005),
-        "SWEEP_OUT": span(nodes["rfout"], OUTPUT_SWING, 0.01)})
+        "FOLLOWER_SWEEPS": follower_sweeps(nodes)})
     return values
+
+
+def follower_sweeps(nodes):
+    """Control lines for the follower's law: only points near its gate-source bias are swept."""
+    lines = []
+    gate_source = nodes["d"] - nodes["rfout"]
+    outputs = np.linspace(-OUTPUT_SWING, OUTPUT_SWING, FOLLOWER_OUTPUTS)
+    for index, offset in enumerate(outputs):
+        output = nodes["rfout"] + offset
+        low = output + gate_source - FOLLOWER_SWING - FOLLOWER_STEP_V
+        high = output + gate_source + FOLLOWER_SWING + FOLLOWER_STEP_V
+        lines += [f"alter @vbout[dc] = {output:.9f}",
+                  f"dc vbin {low:.9f} {high:.9f} {FOLLOWER_STEP_V:g}",
+                  f"write model_follower_{index}.raw i(vbout) v(bin) v(bout)"]
+    lines.append(f"alter @vbout[dc] = {nodes['rfout']:.9f}")
+    return "\n".join(lines)
 
 
 def extract(folder, header, netlist, code=None, temp=None, vdd=None):
@@ -427,12 +466,12 @@ def extract(folder, header, netlist, code=None, temp=None, vdd=None):
     simulate(folder, "model_core.sp", fill(BENCHES / "model_core.sp", {**common, "CODE": code_lines(code)}))
     nodes = bias_point(folder, code, vdd, temp)
     values = block_values(nodes)
-    simulate(folder, "model_blocks.sp", fill(BENCHES / "model_blocks.sp", {
-        **common, **{key: value for key, value in values.items() if key not in ("SWEEP_IN", "SWEEP_OUT")}}))
+    simulate(folder, "model_blocks.sp", fill(BENCHES / "model_blocks.sp", {**common, **values}))
     simulate(folder, "model_follower.sp", fill(BENCHES / "model_follower.sp", {
         key: common[key] for key in ("HEADER", "NETLIST", "CONDITIONS")} | {
-        "D": values["D"], "RFOUT": values["RFOUT"], "VBN": values["VBN"], "AMPLITUDE": FOLLOWER_TONE,
-        "SWEEP_IN": values["SWEEP_IN"], "SWEEP_OUT": values["SWEEP_OUT"]}))
+        "D": values["D"], "VBN": values["VBN"], "AMPLITUDE": FOLLOWER_TONE, "STOP": f"{STOP * 1e9:g}n"}))
+    nodes["follower_block"] = scalar(folder, "model_blocks_op.raw", "follower")
+    nodes["follower_tone"] = scalar(folder, "model_follower_op.raw", "follower")
 
     p = linear_parameters(admittances(folder))
     p.update(capacitance_slopes(folder))
@@ -523,21 +562,49 @@ def signoff_inputs():
 
 
 def corner_code():
-    return table_code(trim_corner(environment("SIGNOFF_TRIM_CORNER")))
+    """The run's code and whether it was given explicitly rather than read from the trim table."""
+    given = explicit_code()
+    if given is not None:
+        return given, True
+    return table_code(trim_corner(environment("SIGNOFF_TRIM_CORNER"))), False
+
+
+def parameter_text(p, corner, code):
+    """A model card that a user's deck includes beside the compiled model."""
+    lines = [f"* alolin_lna parameters at {corner}, code {code}, extracted by the model bench", "",
+             ".model alolin alolin_lna"]
+    lines += [f"+ {name}={value:.10g}" for name, value in sorted(p.items())]
+    return "\n".join(lines) + "\n"
+
+
+def start_run(label):
+    """Run inputs and code; an explicit code is passed to every deck of the run."""
+    folder, header, netlist = signoff_inputs()
+    code, given = corner_code()
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    source = "explicit" if given else "trim table"
+    progress(f"corner {corner}, {label}code {code} ({source}): block simulations")
+    return folder, header, netlist, code, (code if given else None), corner
+
+
+def checked_extract(folder, header, netlist, code, given):
+    p, nodes = extract(folder, header, netlist, given)
+    if nodes["code"] != code:
+        raise MeasError(f"the circuit runs at code {nodes['code']}, the run asked for code {code}")
+    return p, nodes
 
 
 def agreement(options):
-    folder, header, netlist = signoff_inputs()
-    code = corner_code()
     start = time.monotonic()
-    progress(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, code {code}: block simulations")
-    p, nodes = extract(folder, header, netlist)
-    if nodes["code"] != code:
-        raise MeasError(f"the circuit runs at code {nodes['code']}, the trim table reads {code}")
-    progress(f"model two-tone, {time.monotonic() - start:.0f} s")
+    folder, header, netlist, code, given, corner = start_run("")
+    p, nodes = checked_extract(folder, header, netlist, code, given)
+
+    # write the parameters first, so that a user gets exactly what the comparison ran
+    (folder / PARAMETER_FILE).write_text(parameter_text(p, corner, code))
+    progress(f"model two-tone, parameters in {folder / PARAMETER_FILE}, {time.monotonic() - start:.0f} s")
     model, model_products = model_tones(folder, p)
     progress(f"transistor two-tone, {time.monotonic() - start:.0f} s")
-    transistor, transistor_products = transistor_tones(folder, header, netlist)
+    transistor, transistor_products = transistor_tones(folder, header, netlist, given)
     progress(f"done in {time.monotonic() - start:.0f} s")
     return {
         "iip3_model_dbm": model.iip3_dbm,
@@ -547,7 +614,7 @@ def agreement(options):
         "gain_transistor_db": gain_db(transistor),
         "im3_phase_model_deg": worse_phase(model, model_products),
         "im3_phase_transistor_deg": worse_phase(transistor, transistor_products),
-        "code": code,
+        "code": nodes["code"],
         "m1_g3": p["m1_g3"],
         "m3_g3": p["m3_g3"],
         "follower_im3_gap_db": nodes["follower_im3_gap_db"],
@@ -560,20 +627,22 @@ YIELD_LIMIT_DBM = -10.0
 
 
 def prediction(options):
-    folder, header, netlist = signoff_inputs()
-    code = corner_code()
-    progress(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, seed {os.environ.get('SIGNOFF_SEED', '?')}, "
-             f"code {code}")
-    p, nodes = extract(folder, header, netlist)
-    if nodes["code"] != code:
-        raise MeasError(f"the circuit runs at code {nodes['code']}, the trim table reads {code}")
+    start = time.monotonic()
+    folder, header, netlist, code, given, _ = start_run(f"seed {os.environ.get('SIGNOFF_SEED', '?')}, ")
+    p, nodes = checked_extract(folder, header, netlist, code, given)
     model, _ = model_tones(folder, p)
     figures = {"pass": 1.0 if model.iip3_dbm > YIELD_LIMIT_DBM else 0.0, "iip3_pred_dbm": model.iip3_dbm,
-               "m1_g1": p["m1_g1"], "m1_g3": p["m1_g3"], "m3_g1": p["m3_g1"], "m3_g3": p["m3_g3"]}
+               "code": nodes["code"],
+               "m1_g1": p["m1_g1"], "m1_g3": p["m1_g3"], "m3_g1": p["m3_g1"], "m3_g3": p["m3_g3"],
+               "follower_circuit_ua": nodes["follower"] * 1e6,
+               "follower_block_ua": nodes["follower_block"] * 1e6,
+               "follower_tone_ua": nodes["follower_tone"] * 1e6}
     if options.two_tone:
-        transistor, _ = transistor_tones(folder, header, netlist)
+        progress(f"transistor two-tone, {time.monotonic() - start:.0f} s")
+        transistor, _ = transistor_tones(folder, header, netlist, given)
         figures["iip3_transistor_dbm"] = transistor.iip3_dbm
         figures["iip3_pred_error_db"] = model.iip3_dbm - transistor.iip3_dbm
+    progress(f"done in {time.monotonic() - start:.0f} s")
     return figures
 
 
@@ -604,19 +673,86 @@ def sample_results(spec, bench):
     return results
 
 
+def agreement_terms(model, transistor):
+    """Slope and correlation of prediction against transistors, and the error's mean, sigma and worst."""
+    model, transistor = np.asarray(model, dtype=float), np.asarray(transistor, dtype=float)
+    errors = model - transistor
+    result = {"mean": errors.mean(), "worst": errors[np.argmax(np.abs(errors))],
+              "sigma": errors.std(ddof=1) if errors.size > 1 else math.nan,
+              "slope": math.nan, "correlation": math.nan}
+    if errors.size > 1 and np.ptp(transistor) > 0:
+        result["slope"] = float(np.polyfit(transistor, model, 1)[0])
+        if np.ptp(model) > 0:
+            result["correlation"] = float(np.corrcoef(transistor, model)[0, 1])
+    return result
+
+
 def comparison(spec, bench):
     results = sample_results(spec, bench)
-    lines = ["Model prediction against the transistors' two-tone IIP3, per mismatch sample", "",
-             f"{'Corner':10s} {'Sample':>6s} {'Model (dBm)':>12s} {'Transistors (dBm)':>18s} {'Difference (dB)':>16s}"]
-    for (corner, sample), (model, transistor) in sorted(results.items()):
-        lines.append(f"{corner:10s} {sample:6d} {model:12.2f} {transistor:18.2f} {model - transistor:16.2f}")
-    lines += ["", f"{'Corner':10s} {'Samples':>7s} {'Mean (dB)':>10s} {'Sigma (dB)':>11s} {'Worst (dB)':>11s}"]
+    rows = [[corner, sample, f"{model:.2f}", f"{transistor:.2f}", f"{model - transistor:+.2f}"]
+            for (corner, sample), (model, transistor) in sorted(results.items())]
+    lines = ["Model prediction against the transistors' two-tone IIP3, per mismatch sample", ""]
+    lines += columns(["Corner", "Sample", "Model (dBm)", "Transistors (dBm)", "Difference (dB)"], rows)
+
+    def shown(value, form):
+        return "-" if not math.isfinite(value) else format(value, form)
+
+    rows = []
     for corner in sorted({corner for corner, _ in results}):
-        errors = np.array([model - transistor for (name, _), (model, transistor) in results.items() if name == corner])
-        worst = errors[np.argmax(np.abs(errors))]
-        sigma = errors.std(ddof=1) if errors.size > 1 else 0.0
-        lines.append(f"{corner:10s} {errors.size:7d} {errors.mean():10.2f} {sigma:11.2f} {worst:11.2f}")
+        pairs = [value for (name, _), value in sorted(results.items()) if name == corner]
+        terms = agreement_terms([model for model, _ in pairs], [transistor for _, transistor in pairs])
+        rows.append([corner, len(pairs), shown(terms["mean"], "+.2f"), shown(terms["sigma"], ".2f"),
+                     shown(terms["worst"], "+.2f"), shown(terms["slope"], ".2f"), shown(terms["correlation"], ".2f")])
+    lines += ["", "Slope is the least-squares slope of the model's IIP3 against the transistors' (1 for a faithful model).", ""]
+    lines += columns(["Corner", "Samples", "Mean error (dB)", "Error sigma (dB)", "Worst error (dB)", "Slope",
+                      "Correlation"], rows)
     return lines
+
+
+# parameter files
+
+def collect(spec, corners, out, bench="model"):
+    """Copy each corner's parameter file of a model run into the build folder."""
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    lines = []
+    for corner in corners:
+        source = Path(spec) / bench / corner / PARAMETER_FILE
+        if not source.is_file():
+            raise MeasError(f"{source} does not exist: the model bench did not finish at {corner}")
+        target = out / f"alolin_lna_{corner}.spice"
+        shutil.copyfile(source, target)
+        lines.append(f"{corner}: {target}")
+    return lines
+
+
+def check(deck, log, raw_name):
+    """Gain and IIP3 of a user's deck against the model bench's own figures."""
+    from meas.trim import read_figures
+    program = shutil.which("ngspice")
+    if not program:
+        raise MeasError("ngspice is not on PATH")
+    expected = read_figures(log)
+    for name in ("gain_model_db", "iip3_model_dbm"):
+        if name not in expected:
+            raise MeasError(f"{log}: no figure {name}")
+    result = Path(raw_name)
+    result.unlink(missing_ok=True)
+    progress(f"running {deck}")
+    status = subprocess.run([program, "-b", str(deck)], cwd=ROOT, capture_output=True, text=True)
+    if status.returncode != 0:
+        raise MeasError(f"ngspice exited with {status.returncode} on {deck}: {status.stdout[-300:]}")
+    tones, _ = measure_tones(result.parent, result.name, twotone.P_IN_DBM, MODEL_STOP)
+    figures = {"gain_db": gain_db(tones), "iip3_dbm": tones.iip3_dbm,
+               "gain_bench_db": expected["gain_model_db"], "iip3_bench_dbm": expected["iip3_model_dbm"]}
+    figures["gain_difference_db"] = figures["gain_db"] - figures["gain_bench_db"]
+    figures["iip3_difference_db"] = figures["iip3_dbm"] - figures["iip3_bench_dbm"]
+    for name in ("gain_difference_db", "iip3_difference_db"):
+        if not abs(figures[name]) <= CHECK_TOLERANCE_DB:
+            for key, value in figures.items():
+                print(f"{key} = {value:.6g}")
+            raise MeasError(f"{name} is {figures[name]:.3f} dB, over {CHECK_TOLERANCE_DB:g} dB")
+    return figures
 
 
 def parser():
@@ -631,6 +767,14 @@ def parser():
     command.add_argument("spec", help="the spec folder of a signoff sim run")
     command.add_argument("--bench", default="yield_two_tone", help="bench of the sample folders (default %(default)s)")
     command.add_argument("--out", help="file the table is also written to")
+    command = commands.add_parser("collect", help="copy each corner's parameter file out of a model run")
+    command.add_argument("spec", help="the spec folder of a signoff sim run of the model bench")
+    command.add_argument("--corners", required=True, help="comma-separated corners, every one needed")
+    command.add_argument("--out", required=True, help="folder for alolin_lna_CORNER.spice")
+    command = commands.add_parser("check", help="gain and IIP3 of a plain deck against the model bench's")
+    command.add_argument("deck", help="deck run from the project root")
+    command.add_argument("log", help="command.log of the model bench at the deck's corner")
+    command.add_argument("--raw", default="build/model/alolin_lna_tt.raw", help="raw file the deck writes")
     return top
 
 
@@ -638,6 +782,11 @@ def main(argv=None):
     options = parser().parse_args(argv)
     if options.command == "compare":
         return table("model compare", lambda: comparison(options.spec, options.bench), options.out)
+    if options.command == "collect":
+        corners = [corner.strip() for corner in options.corners.split(",")]
+        return table("model collect", lambda: collect(options.spec, corners, options.out))
+    if options.command == "check":
+        return report("model check", lambda: check(options.deck, options.log, ROOT / options.raw))
     compute = {"agree": agreement, "yield": prediction}[options.command]
     return report(f"model {options.command}", lambda: compute(options))
 

@@ -1,12 +1,24 @@
 """Testbench posts"""
 
 import argparse
+import re
+import shutil
+import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 
 from meas import MeasError, cubic, noise, sparams, twotone
-from meas.runner import add_tone_options, load_plot, report
+from meas.runner import add_tone_options, load_plot, report, signoff_dir
+from meas.text import reporter
+
+progress = reporter("post")
+
+# longer two-tone for a product under the floor: more settling and twice the window
+LONG_STOP = 420e-9
+LONG_WINDOW = 200e-9
+FAILURES = re.compile(r"error|timestep too small|aborted|singular matrix|fatal", re.IGNORECASE)
 
 
 def load(name, kind, vectors):
@@ -14,24 +26,85 @@ def load(name, kind, vectors):
     return [plot.vector(vector) for vector in vectors], plot
 
 
-def intercept(name, options):
+def intercept(name, options, window=twotone.WINDOW, bound=False):
     (time, voltage), plot = load(name, "Transient Analysis", ["time", "v(rfout)"])
     if plot.complex:
         raise MeasError(f"{name}: transient plot is complex")
     try:
-        return twotone.measure(time, voltage, options.p_in, options.f1, options.f2)
+        return twotone.measure(time, voltage, options.p_in, options.f1, options.f2, window, bound=bound)
     except MeasError as error:
         raise MeasError(f"{name}: {error}") from None
 
 
+def longer_deck(text):
+    """The run's own deck with a longer transient, writing iip3_long.raw."""
+    tran = re.findall(r"(?im)^\s*tran\s.*$", text)
+    writes = re.findall(r"(?im)^\s*write\s+iip3\.raw\b.*$", text)
+    if len(tran) != 1 or len(writes) != 1:
+        raise MeasError(f"the deck holds {len(tran)} tran and {len(writes)} iip3.raw write lines, needs one of each")
+    fields = tran[0].split()
+    if len(fields) < 3:
+        raise MeasError(f"tran line '{tran[0].strip()}' gives no stop time")
+    fields[2] = f"{LONG_STOP * 1e9:g}n"
+    text = text.replace(tran[0], " ".join(fields))
+    return text.replace(writes[0], writes[0].replace("iip3.raw", "iip3_long.raw"))
+
+
+def longer_run(options):
+    """Rerun the sample's deck, same seed and netlist, over a longer transient."""
+    folder = Path(signoff_dir())
+    deck = folder / "run.sp"
+    if not deck.is_file():
+        raise MeasError(f"{deck} does not exist, so the sample cannot be rerun")
+    program = shutil.which("ngspice")
+    if not program:
+        raise MeasError("ngspice is not on PATH")
+    (folder / "iip3_long.raw").unlink(missing_ok=True)
+    (folder / "iip3_long.sp").write_text(longer_deck(deck.read_text()))
+    log = folder / "iip3_long.log"
+    with open(log, "w") as handle:
+        status = subprocess.run([program, "-b", "iip3_long.sp"], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT).returncode
+    failures = [line for line in log.read_text(errors="replace").splitlines() if FAILURES.search(line)]
+    if status != 0 or failures:
+        raise MeasError(f"the longer run failed ({failures[0].strip()[:100] if failures else status}), see {log}")
+    return intercept("iip3_long.raw", options, LONG_WINDOW, bound=True)
+
+
 def post_iip3(options):
-    result = intercept("iip3.raw", options)
-    return {
+    """IIP3 of the run; a product under the floor gives a bound and a longer run.
+
+    iip3_dbm is a lower bound where iip3_bounded is 1, which serves a worst-sample row.
+    A bound would raise a mean less three sigma, so iip3_resolved_dbm holds only a
+    resolved value, from the longer run when needed, and is left out when that fails.
+    """
+    result = intercept("iip3.raw", options, bound=True)
+    figures = {
         "iip3_dbm": result.iip3_dbm,
         "iip3_low_dbm": result.iip3_low_dbm,
         "iip3_high_dbm": result.iip3_high_dbm,
         "floor_db": result.floor_db,
+        "iip3_bounded": 1.0 if result.bounded else 0.0,
     }
+    if not result.bounded:
+        figures["iip3_resolved_dbm"] = result.iip3_dbm
+        return figures
+
+    progress(f"IM3 {' and '.join(result.bounded)} under the floor, IIP3 at least {result.iip3_dbm:.2f} dBm; "
+             f"rerunning to {LONG_STOP * 1e9:g} ns")
+    try:
+        longer = longer_run(options)
+    except MeasError as error:
+        progress(f"{error}: iip3_resolved_dbm left out, so a row on it fails")
+        return figures
+    figures["iip3_long_floor_db"] = longer.floor_db
+    if longer.bounded:
+        progress(f"still under the floor after {LONG_STOP * 1e9:g} ns (at least {longer.iip3_dbm:.2f} dBm): "
+                 f"iip3_resolved_dbm left out, so a row on it fails")
+    else:
+        figures["iip3_resolved_dbm"] = longer.iip3_dbm
+        progress(f"resolved at {longer.iip3_dbm:.2f} dBm")
+    return figures
 
 
 def post_ds(options):

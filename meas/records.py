@@ -12,6 +12,7 @@ from pathlib import Path
 
 from meas import MeasError, model
 from meas.runner import one_line
+from meas.text import reporter
 from meas.trim import CODES, best_code, table_code, trim_corner
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -33,8 +34,7 @@ LABELS = {"corner", "process"}
 FAILURE_COLUMNS = ["record", "corner", "code", "p_in_dbm", "temp_c", "vdd", "error"]
 
 
-def progress(text):
-    print(f"records: {text}", file=sys.stderr, flush=True)
+progress = reporter("records")
 
 
 def record_name(record):

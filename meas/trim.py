@@ -14,6 +14,7 @@ from pathlib import Path
 from meas import MeasError, raw, twotone
 from meas.phasors import best_code
 from meas.runner import report, table
+from meas.text import columns, reporter
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "trim.sp"
@@ -33,8 +34,7 @@ FAILURES = re.compile(r"error|timestep too small|aborted|singular matrix|fatal|c
                       re.IGNORECASE)
 
 
-def progress(text):
-    print(f"trim: {text}", file=sys.stderr, flush=True)
+progress = reporter("trim")
 
 
 # trim table
@@ -76,6 +76,20 @@ def trim_corner(text):
 
 def table_code(corner, path=TABLE):
     return table_codes(path)[PROCESSES[corner]]
+
+
+def explicit_code():
+    """The code given with signoff's --at code=N, or None to follow the trim table."""
+    text = os.environ.get("SIGNOFF_CODE")
+    if text is None or not text.strip():
+        return None
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasError(f"code is '{text}', not a number") from None
+    if value != int(value) or int(value) not in CODES:
+        raise MeasError(f"code is {text}, not a code from 0 to {CODES[-1]}")
+    return int(value)
 
 
 # figures
@@ -260,6 +274,12 @@ def sweep(codes):
     except OSError as error:
         raise MeasError(f"cannot copy trim table {TABLE}: {error.strerror}") from None
     table = table_code(corner, copy)
+    given = explicit_code()
+    if given is not None:
+        # a code after the table's own line wins for the whole deck
+        with open(copy, "a") as handle:
+            handle.write(f"\n* explicit code from the run\n.param code = {given}\n")
+        table = given
     if table not in codes:
         raise MeasError(f"the table code {table} is not among the codes swept")
 
@@ -268,7 +288,7 @@ def sweep(codes):
         path.unlink()
 
     deck = write_deck(folder, header, netlist, copy, codes)
-    progress(f"{PROCESSES[corner]} process, table code {table}, {len(codes)} codes at "
+    progress(f"{PROCESSES[corner]} process, {'explicit' if given is not None else 'table'} code {table}, {len(codes)} codes at "
              f"{TEMP:g} C and {VDD:g} V, deck {deck}")
     seconds, cpu = simulate(folder, deck, codes)
     progress(f"simulated in {seconds:.0f} s, {cpu:.0f} s of CPU")
@@ -316,14 +336,6 @@ def corner_results(spec, corner, bench="trim", codes=CODES):
     return values
 
 
-def layout(headers, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(headers, *rows)]
-    lines = ["  ".join(str(cell).ljust(width) for cell, width in zip(headers, widths)).rstrip()]
-    lines.append("  ".join("-" * width for width in widths))
-    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
-    return lines
-
-
 def signed(value):
     # add zero to print -0.0 as +0.00
     return f"{value + 0.0:+.2f}"
@@ -344,7 +356,7 @@ def review(spec, corners, bench="trim"):
             row.append(f"{signed(sweeps[corner][code])} {marks}".rstrip())
         rows.append(row)
     lines = ["Two-tone IIP3 against code at 27 C and 1.8 V, -30 dBm tones at 2.43 and 2.45 GHz", ""]
-    lines += layout(["Code", *[f"{corner} (dBm)" for corner in corners]], rows)
+    lines += columns(["Code", *[f"{corner} (dBm)" for corner in corners]], rows)
     lines += ["", "* best code, t table code", ""]
 
     rows = []
@@ -357,7 +369,7 @@ def review(spec, corners, bench="trim"):
         rows.append([corner, best, signed(iip3[best]), table, signed(iip3[table]),
                      f"{deficit(iip3, table):.2f}", f"{fall[below]:.2f} (code {below})",
                      f"{fall[above]:.2f} (code {above})"])
-    lines += layout(["Corner", "Best", "Best (dBm)", "Table", "Table (dBm)", "Deficit (dB)",
+    lines += columns(["Corner", "Best", "Best (dBm)", "Table", "Table (dBm)", "Deficit (dB)",
                      f"Drop at best-{REACH} (dB)", f"Drop at best+{REACH} (dB)"], rows)
     return lines
 

@@ -22,6 +22,7 @@ class TwoTone:
     iip3_high_dbm: float
     floor_db: float
     amplitudes: dict
+    bounded: tuple = ()
 
 
 def _bin(frequency, window):
@@ -73,7 +74,13 @@ def resample(time, voltage, window, points, f_highest):
     return CubicSpline(time, voltage)(grid)
 
 
-def measure(time, voltage, p_in_dbm=P_IN_DBM, f1=F1, f2=F2, window=WINDOW, points=POINTS):
+def measure(time, voltage, p_in_dbm=P_IN_DBM, f1=F1, f2=F2, window=WINDOW, points=POINTS, bound=False):
+    """Worse-side IIP3 of a two-tone record.
+
+    A product that does not stand clear of the floor stops the measurement, or with bound
+    set is taken at the least level that would have stood clear, which gives a lower bound
+    on that side's intercept; the sides so taken are listed in bounded.
+    """
     if not f2 > f1 > 0:
         raise MeasError("tones must satisfy 0 < f1 < f2")
     bin_f1 = _bin(f1, window)
@@ -97,15 +104,22 @@ def measure(time, voltage, p_in_dbm=P_IN_DBM, f1=F1, f2=F2, window=WINDOW, point
         "floor": spectrum[bin_floor],
     }
 
-    # refuse products that do not stand clear of the floor
+    # refuse products that do not stand clear of the floor, or bound them
+    product = {}
+    bounded = []
     for side in ("low", "high"):
         margin = _db(amplitude[side] / amplitude["floor"]) if amplitude["floor"] > 0 else np.inf
-        if not margin >= FLOOR_MARGIN_DB:
+        product[side] = amplitude[side]
+        if margin >= FLOOR_MARGIN_DB:
+            continue
+        if not bound:
             raise MeasError(f"IM3 {side} product is {margin:.1f} dB above the floor, "
                             f"needs {FLOOR_MARGIN_DB:g} dB")
+        product[side] = amplitude["floor"] * 10 ** (FLOOR_MARGIN_DB / 20.0)
+        bounded.append(side)
 
-    iip3_low = p_in_dbm + _db(amplitude["f1"] / amplitude["low"]) / 2.0
-    iip3_high = p_in_dbm + _db(amplitude["f2"] / amplitude["high"]) / 2.0
+    iip3_low = p_in_dbm + _db(amplitude["f1"] / product["low"]) / 2.0
+    iip3_high = p_in_dbm + _db(amplitude["f2"] / product["high"]) / 2.0
     floor = _db(amplitude["floor"] / min(amplitude["f1"], amplitude["f2"]))
     result = TwoTone(
         iip3_dbm=min(iip3_low, iip3_high),
@@ -113,6 +127,7 @@ def measure(time, voltage, p_in_dbm=P_IN_DBM, f1=F1, f2=F2, window=WINDOW, point
         iip3_high_dbm=iip3_high,
         floor_db=floor,
         amplitudes=amplitude,
+        bounded=tuple(bounded),
     )
     if not np.isfinite([result.iip3_low_dbm, result.iip3_high_dbm, result.floor_db]).all():
         raise MeasError("intercept is not finite")

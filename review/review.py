@@ -16,6 +16,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from meas import MeasError, phasors  # noqa: E402
+from meas.text import columns, reporter  # noqa: E402
 
 CONFIG = "review/alolin_review.toml"
 OUT = Path("build/review")
@@ -45,8 +46,7 @@ class Run:
     problems: tuple = ()
 
 
-def progress(text):
-    print(text, file=sys.stderr, flush=True)
+progress = reporter()
 
 
 # configuration
@@ -207,16 +207,6 @@ def table_code(values):
 
 # formatting
 
-def table(headers, rows):
-    if any(len(row) != len(headers) for row in rows):
-        raise ReviewError(f"a table row does not have the {len(headers)} cells of its header")
-    widths = [max(len(str(cell)) for cell in column) for column in zip(headers, *rows)]
-    lines = ["  ".join(str(cell).ljust(width) for cell, width in zip(headers, widths)).rstrip()]
-    lines.append("  ".join("-" * width for width in widths))
-    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
-    return lines
-
-
 def number(value, digits=4):
     return f"{value:.{digits}g}"
 
@@ -247,7 +237,7 @@ def review_gterms():
     rows = [[device.upper(), number(values[f"{device}_ma"]), milli(values[f"{device}_g1"]),
              milli(values[f"{device}_g2"]), milli(values[f"{device}_g3"])] for device in ("m1", "m3")]
     lines = [f"Device terms at tt, code {table_code(values)}, cubic fit over +/-0.07 V of gate offset", ""]
-    lines += table(["Device", "Id (mA)", "g1 (mA/V)", "g2 (mA/V^2)", "g3 (mA/V^3)"], rows)
+    lines += columns(["Device", "Id (mA)", "g1 (mA/V)", "g2 (mA/V^2)", "g3 (mA/V^3)"], rows)
     lines += ["",
               f"Core current through Ls: {number(values['core_ma'])} mA, Raux {number(values['raux_ohm'])} ohm",
               f"Cc divider k at 2.44 GHz: {number(values['k'])}",
@@ -272,7 +262,7 @@ def review_r6():
         rows.append([code, milli(m1_g3), milli(values[f"m3_g3_c{code}"]), number(k),
                      milli(abs(m1_g3) / k**3), number(values[f"balance_c{code}"])])
     lines = ["Third-order terms over the code at tt, cubic fit over +/-0.07 V of gate offset", ""]
-    lines += table(["Code", "M1 g3 (mA/V^3)", "M3 g3 (mA/V^3)", "k", "|g3 M1| k^-3 (mA/V^3)", "Balance"], rows)
+    lines += columns(["Code", "M1 g3 (mA/V^3)", "M3 g3 (mA/V^3)", "k", "|g3 M1| k^-3 (mA/V^3)", "Balance"], rows)
     lines += ["", f"|g3 M3| = |g3 M1| k^-3 at code {values['cancel_code']:.2f} "
                   f"(closest code {int(values['closest_code'])}, table code {table_code(values)})",
               source(run)]
@@ -292,7 +282,7 @@ def review_r8():
                          milli(values["m1_g3"]), milli(values["m3_g3"]), number(values["k"]),
                          number(values["balance"])])
     lines = ["Third-order terms at the table code over temperature, 1.8 V, cubic fit over +/-0.07 V", ""]
-    lines += table(["Process", "Temp (C)", "Code", "M1 Id (mA)", "M3 Id (mA)", "M1 g3 (mA/V^3)",
+    lines += columns(["Process", "Temp (C)", "Code", "M1 Id (mA)", "M3 Id (mA)", "M1 g3 (mA/V^3)",
                     "M3 g3 (mA/V^3)", "k", "Balance"], rows)
     lines += ["", "Balance is |g3 M3| k^3 / |g3 M1|, 1 where the DC terms cancel.",
               "ss and ff use the resistors and capacitors of ss_hot and ff_hot.", source(run)]
@@ -316,7 +306,7 @@ def review_r7():
     rows = [[node, stage, f"{values[f'iip3_{node}_dbm']:.2f}", f"{values[f'iip3_{node}_dbm_c0']:.2f}"]
             for node, stage in stages]
     lines = ["Input-referred two-tone IIP3 per node at tt", ""]
-    lines += table(["Node", "Stage", f"Code {code} (dBm)", "Code 0 (dBm)"], rows)
+    lines += columns(["Node", "Stage", f"Code {code} (dBm)", "Code 0 (dBm)"], rows)
     lines.append("")
     # in-phase IM3 from core and follower: 3 dB means equal shares
     for label, suffix in ((f"code {code}", ""), ("code 0", "_c0")):
@@ -337,7 +327,7 @@ def review_r4():
     rows = [["sp", "operating point", f"{current['sp']:.4f}"],
             ["power", "transient after power-up", f"{current['power']:.4f}"]]
     lines = ["Follower current at tt", ""]
-    lines += table(["Bench", "Analysis", "Follower (mA)"], rows)
+    lines += columns(["Bench", "Analysis", "Follower (mA)"], rows)
     lines += ["", f"Difference (sp less power): {difference:+.3f} % of power, limit 5 %, {verdict}", source(run)]
     return lines, verdict == "met"
 
@@ -386,7 +376,7 @@ def phasor_lines(corner, values):
         rows.append([index, f"{values[f'iip3_d_c{index}']:.2f}", f"{values[f'iip3_rfout_c{index}']:.2f}", mark])
     process = corner.split("_")[0]
     lines = [f"Two-tone IIP3 against code, {process} at 27 C and 1.8 V ({corner} models)", ""]
-    lines += table(["Code", "d (dBm)", "rfout (dBm)", ""], rows)
+    lines += columns(["Code", "d (dBm)", "rfout (dBm)", ""], rows)
 
     roles = {}
     for index, role in ((0, "off"), (code, "table"), (best, "best")):
@@ -408,7 +398,7 @@ def phasor_lines(corner, values):
                     row += ["", ""]
                 rows.append(row)
     lines += ["", f"IM3 phasors, {process}: relative to the fundamental, phase referred to the tones", ""]
-    lines += table(["Code", "Code is", "Node", "Side", "IM3 (dBc)", "Angle (deg)", "Aux / code 0",
+    lines += columns(["Code", "Code is", "Node", "Side", "IM3 (dBc)", "Angle (deg)", "Aux / code 0",
                     "Aux from antiphase (deg)"], rows)
     return lines
 
@@ -435,7 +425,7 @@ def review_r2():
 
     rows = [[code, f"{values[f'iip3_rfout_c{code}']:.2f}", "best" if code == best else ""] for code in range(16)]
     lines = ["Two-tone IIP3 at tt, -30 dBm tones at 2.43 and 2.45 GHz", ""]
-    lines += table(["Code", "IIP3 (dBm)", ""], rows)
+    lines += columns(["Code", "IIP3 (dBm)", ""], rows)
     lines += ["",
               f"DC-predicted cancellation: code {balance['cancel_code']:.2f} "
               f"(closest code {int(balance['closest_code'])})",
@@ -476,7 +466,7 @@ def review_currents():
     high = max(spread, key=spread.get)
     hungriest = max(measured, key=lambda name: measured[name]["p_mw"])
     lines = ["Currents at the table code, at the sign-off's corners and then at the crossings", ""]
-    lines += table(["Corner", "Process", "R/C", "Temp (C)", "Vdd (V)", "Code", "M1 (mA)", "M1 vs tt (%)",
+    lines += columns(["Corner", "Process", "R/C", "Temp (C)", "Vdd (V)", "Code", "M1 (mA)", "M1 vs tt (%)",
                     "M3 (mA)", "Follower (mA)", "Supply (mW)"], rows)
     lines += ["",
               f"M1 from {spread[low]:+.1f} % ({low}) to {spread[high]:+.1f} % ({high}) of tt",
@@ -561,10 +551,10 @@ def review_crossed():
                       "missed" if missed(row, measured[name][row]) else "met"])
 
     lines = ["Sign-off benches at the crossed corners, each at its process's table code", ""]
-    lines += table(["Crossing", "Process", "R/C", "Temp (C)", "Vdd (V)", *(label for _, label, _ in CROSSED_ROWS)],
+    lines += columns(["Crossing", "Process", "R/C", "Temp (C)", "Vdd (V)", *(label for _, label, _ in CROSSED_ROWS)],
                    rows)
     lines += ["", "Worst crossing of each row", ""]
-    lines += table(["Row", "Limit", "Worst", "Crossing", "Status"], worst)
+    lines += columns(["Row", "Limit", "Worst", "Crossing", "Status"], worst)
     measured = {corner: values for corner, values in results.items() if "iip3" in values}
     lines.append("")
     if measured:

@@ -1,8 +1,8 @@
 # alolin model yield against the transistors
 
 YIELD_CORNERS := ss_cold,ss_hot
-YIELD_SAMPLES ?= 10
-YIELD_CORES ?= 4
+YIELD_SAMPLES ?= 20
+YIELD_CORES ?= 2
 YIELD_OUT := build/review/yield
 
 .PHONY: review-yield

@@ -259,11 +259,11 @@ def test_fill_refuses_a_placeholder_left_over(tmp_path):
 
 
 NODE_VALUES = {"g_ext": 0.0, "g": 0.62, "ga": 0.48, "x": 0.35, "s": 0.004, "sa": 0.0043, "d": 1.31,
-               "rfout": 0.71, "vbn": 0.55, "vbm": 0.61, "vba": 0.47, "vrep": 0.66}
+               "rfout": 0.71, "vbn": 0.55, "vbm": 0.61, "vba": 0.47, "vrep": 0.66, "iref": 1.21, "ilad": 0.93}
 
 
 def operating_point(folder, code=5, vdd=1.8, temperature=27.0, bits=None):
-    vectors = {"i(core)": [1.75e-3], "v(supply)": [vdd], "v(temperature)": [temperature]}
+    vectors = {"i(core)": [1.75e-3], "follower": [1.62e-3], "v(supply)": [vdd], "v(temperature)": [temperature]}
     for bit in range(4):
         level = vdd * ((code >> bit) & 1) if bits is None else bits[bit]
         vectors[f"v(b{bit})"] = [level]
@@ -281,6 +281,8 @@ def test_bias_point_reads_nodes_and_conditions(tmp_path):
     assert nodes["vdd"] == pytest.approx(1.8)
     assert nodes["temp"] == pytest.approx(27.0)
     assert nodes["core"] == pytest.approx(1.75e-3, rel=1e-9, abs=0)
+    assert nodes["follower"] == pytest.approx(1.62e-3, rel=1e-9, abs=0)
+    assert [nodes[f"b{bit}"] for bit in range(4)] == pytest.approx([1.8, 0, 1.8, 0])
 
 
 @pytest.mark.parametrize("asked, message", [
@@ -417,11 +419,23 @@ def test_comparison_gives_mean_sigma_and_signed_worst(tmp_path):
     summary = [line.split() for line in lines[start:] if line.startswith("ss_cold")]
     print("\n".join(lines))
     assert len(summary) == 1
-    _, count, mean, sigma, worst = summary[0]
+    _, count, mean, sigma, worst, slope, correlation = summary[0]
     errors = np.array([0.5, -0.9, 0.2])
+    transistors = np.array([0.5, 2.9, -0.2])
+    assert int(count) == 3
     assert float(mean) == pytest.approx(errors.mean(), abs=0.006)
     assert float(sigma) == pytest.approx(errors.std(ddof=1), abs=0.006)
     assert float(worst) == pytest.approx(-0.9, abs=1e-9)
+    assert float(slope) == pytest.approx(np.polyfit(transistors, transistors + errors, 1)[0], abs=0.006)
+    assert float(correlation) == pytest.approx(np.corrcoef(transistors, transistors + errors)[0, 1], abs=0.006)
+
+
+def test_agreement_terms_of_a_compressed_prediction():
+    transistors = np.array([-3.0, -1.0, 1.0, 3.0])
+    terms = model.agreement_terms(0.5 * transistors + 1.0, transistors)
+    assert terms["slope"] == pytest.approx(0.5)
+    assert terms["correlation"] == pytest.approx(1.0)
+    assert terms["mean"] == pytest.approx(1.0)
 
 
 def test_comparison_fails_without_the_transistor_figure(tmp_path):

@@ -60,7 +60,8 @@ def test_iip3(post, figures, tmp_path):
     result = post("iip3", tmp_path)
     assert result.returncode == 0
     values = figures(result.stdout)
-    assert list(values) == ["iip3_dbm", "iip3_low_dbm", "iip3_high_dbm", "floor_db"]
+    assert list(values) == ["iip3_dbm", "iip3_low_dbm", "iip3_high_dbm", "floor_db", "iip3_bounded",
+                            "iip3_resolved_dbm"]
     assert values["iip3_dbm"] == pytest.approx(intercept_dbm(10, -400), abs=0.2)
 
 

@@ -167,5 +167,6 @@ def test_ngspice_cubic(ngspice, post, figures, tmp_path):
     values = figures(result.stdout)
     expected = dbm_of(np.sqrt(4.0 / 3.0 * 10.0 / 421.6965))
     print(f"ngspice cubic: read {values['iip3_dbm']:.4f} dBm, expected {expected:.4f} dBm")
-    assert set(values) == {"iip3_dbm", "iip3_low_dbm", "iip3_high_dbm", "floor_db"}
+    assert set(values) == {"iip3_dbm", "iip3_low_dbm", "iip3_high_dbm", "floor_db", "iip3_bounded",
+                           "iip3_resolved_dbm"}
     assert within(values["iip3_dbm"], expected)
