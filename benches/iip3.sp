@@ -12,12 +12,16 @@ rsrc emf rfin 50
 xdut rfin rfout vdd 0 iref b0 b1 b2 b3 alolin_lna
 cload rfout 0 150f
 
+* code on the pins, printed so that an explicit code shows
+bcode code 0 v=(v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3))/v(vdd)
+
 * tight tolerances: the default reltol moves IM3 by over 1 dB
 .options reltol=1e-5 abstol=1e-14 vntol=1e-9
 
 .control
-save v(rfout)
+save v(rfout) v(code)
 tran 4p 120n 0 4p
+meas tran code avg v(code) from=1n to=2n
 write iip3.raw v(rfout)
 .endc
 .end

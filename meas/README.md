@@ -12,7 +12,7 @@ A post prints either all of its figures or none of them. When a file is missing,
 
 | Post | Files read | Vectors | Figures |
 | --- | --- | --- | --- |
-| `iip3` | `iip3.raw` (transient) | `time`, `v(rfout)` | `iip3_dbm`, `iip3_low_dbm`, `iip3_high_dbm`, `floor_db` |
+| `iip3` | `iip3.raw` (transient), and `run.sp` when a product is under the floor | `time`, `v(rfout)` | `iip3_dbm`, `iip3_low_dbm`, `iip3_high_dbm`, `floor_db`, `iip3_bounded`, `iip3_resolved_dbm`, and `iip3_long_floor_db` after a longer run |
 | `ds` | `ds_code.raw`, `ds_code0.raw` (transient) | `time`, `v(rfout)` | `iip3_code_dbm`, `iip3_code0_dbm`, `improvement_db` |
 | `sp` | `sp1.raw`, `sp2.raw` (AC) | `frequency`, `v(p1)`, `v(p2)`, `i(vm1)`, `i(vm2)` | `s11_db`, `s22_db`, `s21_db`, `k_min`, `delta_max` |
 | `noise` | `noise.raw` (noise spectral density) | `frequency`, `inoise_spectrum` | `nf_db`, `nf_center_db` |
@@ -38,6 +38,8 @@ The post refuses the measurement in these cases:
 * either IM3 product is less than 10 dB above the floor bin,
 * the largest time step in the window is longer than one eighth of the period of 2f2-f1 (about 50 ps), because the spline can no longer follow the products,
 * a tone is not on a bin of the window, or the tone spacing is not an even number of bins.
+
+The `iip3` post does not refuse a product under the floor, because a deep null of one mismatch sample would then void the row of all 20. It takes that product at 10 dB above the floor, which makes `iip3_dbm` a lower bound on the intercept, and prints `iip3_bounded = 1`. A row on the worst sample can use the bound, since the true value is higher. A mean less three sigma would rise with the bound, so the post also reruns the sample's own deck (`run.sp`, same seed and netlist) to 420 ns and measures the last 200 ns, where the floor sits near -115 to -120 dBc against about -91 dBc at 120 ns. `iip3_resolved_dbm` is the value of the normal run when nothing was bounded, else that of the longer run; it is left out, and the row `iip3_mismatch_3sigma` then fails, when the longer run is still under its floor or fails. The longer run takes about 3.5 times the CPU time of the normal one.
 
 Set the transient maximum step (for example `tran 5p 110n 0 5p`) and tight tolerances in the bench deck. With the default `reltol` an ideal cubic in ngspice reads about 0.05 dB off.
 
@@ -76,7 +78,23 @@ The trim bench finds the best auxiliary code of each process and compares it wit
 | `best_iip3_dbm`, `table_iip3_dbm` | IIP3 at those two codes |
 | `deficit_db` | `best_iip3_dbm` less `table_iip3_dbm`, never negative |
 
-The row `trim_deficit` holds the deficit to 0.2 dB at tt, ss_cold and ff_cold, one corner of each process. A run of the bench takes about 16 s of CPU per code, 4 to 4.5 minutes for a corner. You can sweep fewer codes by hand with `--codes 5-9` or `--codes 1,7`, as long as the table code is among them.
+The row `trim_deficit` holds the deficit to 0.2 dB at tt, ss_cold and ff_cold, one corner of each process. With the extracted core a run of the bench takes about 70 s of CPU per code, about 10 minutes for the nine codes 6 to 14 of a corner. You can sweep fewer codes by hand with `--codes 5-9` or `--codes 1,7`, as long as the table code is among them.
+
+An explicit code (`signoff sim signoff/alolin.toml trim --corner tt --at code=7`) takes the place of the table's code: it is written after the table in the copy that the deck includes, and the deficit is taken against it.
+
+## Model extraction
+
+The `model` and `yield` command benches (`python -m meas.model agree` and `yield`) extract the Verilog-A model's parameters from block simulations of the netlist under test and run the model's two-tone. Every deck of a run takes the code of the trim table, or the code given with `--at code=N`, and checks it on the code pins; both benches print the `code` they ran.
+
+| Deck | Runs | Gives |
+| --- | --- | --- |
+| `benches/model_core.sp` | whole circuit: operating point, vbm and vba offset sweeps | bias point, M1's and M3's g1, g2 and g3 |
+| `benches/model_blocks.sp` | core, network, bias, ladder and buffer in the circuit's instance order, every port held at its bias | admittances at 2.44 GHz, capacitance slopes, drain terms, M2's law, the follower's DC law and its current |
+| `benches/model_follower.sp` | the buffer alone under two 90 mV tones | the follower's dynamic IM3 correction |
+
+Because the block deck keeps the whole circuit's instance order, a mismatch sample draws the same devices there as in the whole circuit; the yield bench prints the follower current of both (`follower_circuit_ua`, `follower_block_ua`). The follower's two-tone deck holds the buffer alone, since holding the extracted core through a transient costs about 45 s of CPU a run, so it draws its own mismatch (`follower_tone_ua`), and only the follower's dynamic correction comes from it.
+
+The `model` bench writes its parameters as a model card, `alolin_lna_params.spice`, into its run folder. `make model-params` runs it at the six corners and copies the cards to `build/model/alolin_lna_CORNER.spice`, `make model-defaults` writes the tt card into the Verilog-A defaults through `model/defaults.py`, and `make model-check` runs the plain deck `model/alolin_lna_tt.sp` and compares its gain and IIP3 with the model bench's at tt (within 0.1 dB). `python -m meas.model compare SPEC` tabulates a `yield_two_tone` run: prediction against transistors per sample, and per corner the error's mean, sigma and worst, with the slope and correlation of prediction against transistors.
 
 The bench copies `spice/trim.spice` into the run folder as `trim_table.spice` and both the deck and the check read that copy, so an edit of the table during a run cannot split it. Before it prints, the bench checks that the written deck sets the temperature and supply exactly once, after the header. An operating point ahead of every transient is written to `trim_op_cN.raw` with the supply, the circuit temperature (a node driven by `temper`) and the code pins b0 to b3, and each must read 1.8 V, 27 C and code N. The code that ngspice decodes from the table at the corner's `trim_corner` (`trim_table.raw`) must equal the code that the bench reads from the copy. The bench prints no figure and exits 1 when any of these checks fails, when a setting from signoff is missing, when ngspice is missing, exits non-zero or writes an error to `trim.log`, when a raw file is missing or garbled, when a transient ends before 120 ns, or when the two-tone measurement refuses a code.
 
