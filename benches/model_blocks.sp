@@ -63,11 +63,14 @@ vlc lc 0 dc 0 ac 0
 .control
 set num_threads=1
 
-* follower current at the bias, to compare with the whole circuit's draw
+* follower current at the bias, to compare with the whole circuit's draw, and the threshold
+* shifts that this sample drew for the buffer's transistors
 save i(vbout) @m.xbuffer.xmsf.msky130_fd_pr__nfet_01v8[id]
 op
 let follower = @m.xbuffer.xmsf.msky130_fd_pr__nfet_01v8[id]
-write model_blocks_op.raw follower
+let msf_delvto = @m.xbuffer.xmsf.msky130_fd_pr__nfet_01v8[delvto]
+let msk_delvto = @m.xbuffer.xmsk.msky130_fd_pr__nfet_01v8[delvto]
+write model_blocks_op.raw follower msf_delvto msk_delvto
 destroy all
 save all
 

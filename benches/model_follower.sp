@@ -6,9 +6,6 @@ alolin model blocks: the follower alone under two tones
 vdd vdd 0 {vdd}
 
 * buffer driven at the tank node's bias, its bias gate held, the mixer load kept
-* The whole circuit's cells ahead of the buffer would keep its mismatch draw, but holding
-* the extracted core costs about 45 s of CPU a run, so this deck alone draws its own; only
-* the follower's dynamic correction comes from it, its DC law from model_blocks.sp.
 vtone1 in mid dc @D@ sin(@D@ @AMPLITUDE@ 2.43e9)
 vtone2 mid 0 dc 0 sin(0 @AMPLITUDE@ 2.45e9)
 xbuffer in out vbn vdd 0 alolin_buffer
@@ -19,6 +16,11 @@ cload out 0 150f
 
 .control
 set num_threads=1
+* The buffer alone takes another mismatch draw than in the whole circuit, and holding the
+* cells ahead of it through the transient costs about 45 s of CPU, so its transistors get
+* the threshold shifts that the block deck drew, each transistor's only mismatch term.
+alter @m.xbuffer.xmsf.msky130_fd_pr__nfet_01v8[delvto] = @MSF_DELVTO@
+alter @m.xbuffer.xmsk.msky130_fd_pr__nfet_01v8[delvto] = @MSK_DELVTO@
 save v(out) @m.xbuffer.xmsf.msky130_fd_pr__nfet_01v8[id]
 op
 let follower = @m.xbuffer.xmsf.msky130_fd_pr__nfet_01v8[id]

@@ -467,8 +467,10 @@ def extract(folder, header, netlist, code=None, temp=None, vdd=None):
     nodes = bias_point(folder, code, vdd, temp)
     values = block_values(nodes)
     simulate(folder, "model_blocks.sp", fill(BENCHES / "model_blocks.sp", {**common, **values}))
+    shifts = {f"{device.upper()}_DELVTO": f"{scalar(folder, 'model_blocks_op.raw', f'{device}_delvto'):.12g}"
+              for device in ("msf", "msk")}
     simulate(folder, "model_follower.sp", fill(BENCHES / "model_follower.sp", {
-        key: common[key] for key in ("HEADER", "NETLIST", "CONDITIONS")} | {
+        key: common[key] for key in ("HEADER", "NETLIST", "CONDITIONS")} | shifts | {
         "D": values["D"], "VBN": values["VBN"], "AMPLITUDE": FOLLOWER_TONE, "STOP": f"{STOP * 1e9:g}n"}))
     nodes["follower_block"] = scalar(folder, "model_blocks_op.raw", "follower")
     nodes["follower_tone"] = scalar(folder, "model_follower_op.raw", "follower")

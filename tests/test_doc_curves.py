@@ -156,7 +156,7 @@ def test_records_left_out_only_when_told(run, capsys):
     assert "iip3_code.csv" in capsys.readouterr().err
 
     assert make(run, "--no-records") == 0
-    assert "left out" in capsys.readouterr().out
+    assert "left out" in capsys.readouterr().err
     assert (run / "png/alolin_iip3_code.png").is_file()
     assert not (run / "png/alolin_iip3_temp.png").exists()
     assert not (run / "png/alolin_im3.png").exists()

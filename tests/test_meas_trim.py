@@ -278,7 +278,8 @@ def circuit(path):
             continue
         if re.match(r"^(\.control|\.endc|save|write|op|destroy|foreach|end|alterparam|reset)\b", line):
             continue
-        if line.startswith("btemp "):
+        # read-backs of temperature and code, which each deck writes its own way
+        if line.startswith(("btemp ", "bcode ", "meas tran code ")):
             continue
         keep.append(line)
     return keep

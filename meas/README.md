@@ -92,7 +92,7 @@ The `model` and `yield` command benches (`python -m meas.model agree` and `yield
 | `benches/model_blocks.sp` | core, network, bias, ladder and buffer in the circuit's instance order, every port held at its bias | admittances at 2.44 GHz, capacitance slopes, drain terms, M2's law, the follower's DC law and its current |
 | `benches/model_follower.sp` | the buffer alone under two 90 mV tones | the follower's dynamic IM3 correction |
 
-Because the block deck keeps the whole circuit's instance order, a mismatch sample draws the same devices there as in the whole circuit; the yield bench prints the follower current of both (`follower_circuit_ua`, `follower_block_ua`). The follower's two-tone deck holds the buffer alone, since holding the extracted core through a transient costs about 45 s of CPU a run, so it draws its own mismatch (`follower_tone_ua`), and only the follower's dynamic correction comes from it.
+Because the block deck keeps the whole circuit's instance order, a mismatch sample draws the same devices there as in the whole circuit. The follower's two-tone deck holds the buffer alone, since holding the extracted core through a transient costs about 45 s of CPU a run, so the block deck writes the threshold shifts (`delvto`) that the sample drew for Msf and Msk, and the two-tone deck sets them on its own buffer before it runs; the threshold shift is the only mismatch term of the kit's transistors. The yield bench prints the follower current of all three runs (`follower_circuit_ua`, `follower_block_ua`, `follower_tone_ua`), which must agree.
 
 The `model` bench writes its parameters as a model card, `alolin_lna_params.spice`, into its run folder. `make model-params` runs it at the six corners and copies the cards to `build/model/alolin_lna_CORNER.spice`, `make model-defaults` writes the tt card into the Verilog-A defaults through `model/defaults.py`, and `make model-check` runs the plain deck `model/alolin_lna_tt.sp` and compares its gain and IIP3 with the model bench's at tt (within 0.1 dB). `python -m meas.model compare SPEC` tabulates a `yield_two_tone` run: prediction against transistors per sample, and per corner the error's mean, sigma and worst, with the slope and correlation of prediction against transistors.
 
