@@ -367,10 +367,10 @@ FOLLOWER_TONE = 0.09
 FOLLOWER_STEP = {"sf_www": 0.02, "sf_www_c": 1e-12}
 
 
-def follower_law(p):
-    """The follower's current into rfout as a B-source expression of v(in) and v(out)."""
-    w = "(v(in)-v(out))"
-    o = "v(out)"
+def follower_law(p, out="out"):
+    """The follower's current into its output as a B-source expression of v(in) and v(out)."""
+    w = f"(v(in)-v({out}))"
+    o = f"v({out})"
     powers = {"w": (1, 0), "o": (0, 1), "ww": (2, 0), "wo": (1, 1), "oo": (0, 2),
               "www": (3, 0), "wwo": (2, 1), "woo": (1, 2), "ooo": (0, 3)}
     terms = [f"({p['sf_' + name]:.10g})" + "".join([f"*{w}"] * i + [f"*{o}"] * j)
@@ -379,22 +379,32 @@ def follower_law(p):
     return " + ".join(terms)
 
 
-def follower_products(folder, name):
-    plot = load(folder, name, "Transient Analysis", ["time", "v(out)"])
+def follower_products(folder, name, vector="v(out)"):
+    plot = load(folder, name, "Transient Analysis", ["time", vector])
     try:
-        spectrum = phasors.spectrum(real(plot, "time"), real(plot, "v(out)"))
+        spectrum = phasors.spectrum(real(plot, "time"), real(plot, vector))
     except MeasError as error:
         raise MeasError(f"{name}: {error}") from None
     return np.array([spectrum["low"], spectrum["high"]])
 
 
-def follower_law_products(folder, p, tag):
-    name = f"model_follower_{tag}.raw"
+def follower_laws(folder, laws, deck):
+    """IM3 products of several follower laws, run side by side in one deck from the same tones."""
+    lines, outputs = [], []
+    for tag, p in laws.items():
+        out = f"out_{tag}"
+        lines += [f"b{tag} 0 {out} i={follower_law(p, out)}", f"cgs_{tag} in {out} {p['cgs_sf']:.10g}",
+                  f"cout_{tag} {out} 0 {p['c_out']:.10g}", f"cload_{tag} {out} 0 150f"]
+        outputs.append(f"v({out})")
+    name = f"{deck}.raw"
     text = fill(BENCHES / "model_follower_law.sp", {
-        "AMPLITUDE": FOLLOWER_TONE, "LAW": follower_law(p), "CGS": f"{p['cgs_sf']:.10g}",
-        "COUT": f"{p['c_out']:.10g}", "RAW": name})
-    simulate(folder, f"model_follower_{tag}.sp", text)
-    return follower_products(folder, name)
+        "AMPLITUDE": FOLLOWER_TONE, "LAWS": "\n".join(lines), "OUTPUTS": " ".join(outputs), "RAW": name})
+    simulate(folder, f"{deck}.sp", text)
+    return {tag: follower_products(folder, name, f"v(out_{tag})") for tag in laws}
+
+
+def follower_law_products(folder, p, tag):
+    return follower_laws(folder, {tag: p}, f"model_follower_{tag}")[tag]
 
 
 def follower_correction(folder, p):
@@ -405,12 +415,12 @@ def follower_correction(folder, p):
     """
     target = follower_products(folder, "model_follower_tran.raw")
 
+    # the law and each term stepped, in one run
     p = dict(p, sf_www_c=0.0)
-    base = follower_law_products(folder, p, "law")
-    columns = []
-    for name, step in FOLLOWER_STEP.items():
-        moved = follower_law_products(folder, dict(p, **{name: p[name] + step}), name)
-        columns.append((moved - base) / step)
+    laws = {"law": p, **{name: dict(p, **{name: p[name] + step}) for name, step in FOLLOWER_STEP.items()}}
+    products = follower_laws(folder, laws, "model_follower_law")
+    base = products["law"]
+    columns = [(products[name] - base) / step for name, step in FOLLOWER_STEP.items()]
     effect = np.array(columns).T
     matrix = np.vstack([effect.real, effect.imag])
     miss = np.concatenate([(target - base).real, (target - base).imag])

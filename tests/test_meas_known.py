@@ -86,7 +86,11 @@ def follower_target(tmp_path):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     truth = dict(FOLLOWER, sf_www=0.45, sf_www_c=2e-12)
     model.follower_law_products(tmp_path, truth, "truth")
-    shutil.copy(tmp_path / "model_follower_truth.raw", tmp_path / "model_follower_tran.raw")
+
+    # write it as the buffer's two-tone deck does, its output named out
+    plot = raw.find_plot(raw.read(tmp_path / "model_follower_truth.raw"), "Transient Analysis", ["time", "v(out_truth)"])
+    vectors = {"time": np.real(plot.vector("time")), "v(out)": np.real(plot.vector("v(out_truth)"))}
+    raw.write(tmp_path / "model_follower_tran.raw", [raw.Plot("truth", "Transient Analysis", False, vectors)])
     return truth
 
 
