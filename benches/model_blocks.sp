@@ -7,7 +7,7 @@ alolin model blocks: admittances and device laws at the bias point
 vdd vdd 0 {vdd}
 
 * core with every port held at its bias
-xcore cg cga cx cs csa cd cvbm cvrep vdd 0 alolin_rfcore
+xcore cg cga cx cs csa cd cvbm cvrep cvcas vdd 0 alolin_rfcore
 vcg cg 0 dc @G@ ac 0
 vcga cga 0 dc @GA@ ac 0
 vcx cx 0 dc @X@ ac 0
@@ -16,9 +16,10 @@ vcsa csa 0 dc @SA@ ac 0
 vcd cd 0 dc @D@ ac 0
 vcvbm cvbm 0 dc @VBM@
 vcvrep cvrep 0 dc @VREP@
+vcvcas cvcas 0 dc @VCAS@
 
 * network with every port held at its bias
-xnetwork ng_ext ng nga ns nd nvbm nvba vdd 0 alolin_network
+xnetwork ng_ext ng nga ns nd nvbm nvba nvcas vdd 0 alolin_network
 vng_ext ng_ext 0 dc @G_EXT@ ac 0
 vng ng 0 dc @G@ ac 0
 vnga nga 0 dc @GA@ ac 0
@@ -26,15 +27,17 @@ vns ns 0 dc @S@ ac 0
 vnd nd 0 dc @D@ ac 0
 vnvbm nvbm 0 dc @VBM@
 vnvba nvba 0 dc @VBA@
+vnvcas nvcas 0 dc @VCAS@
 
 * bias and ladder held at their bias; they only keep the whole circuit's instance order, so
 * that each device below takes its own mismatch draw of the sample
-xbias biref bvbm_o bvbn_o bvrep bilad vdd 0 alolin_bias
+xbias biref bvbm_o bvbn_o bvrep bilad bvcas vdd 0 alolin_bias
 vbiref biref 0 dc @IREF@
 vbvbm_o bvbm_o 0 dc @VBM@
 vbvbn_o bvbn_o 0 dc @VBN@
 vbvrep bvrep 0 dc @VREP@
 vbilad bilad 0 dc @ILAD@
+vbvcas bvcas 0 dc @VCAS@
 xladder lvrep lilad lvba_o lb0 lb1 lb2 lb3 vdd 0 alolin_ladder
 vlvrep lvrep 0 dc @VREP@
 vlilad lilad 0 dc @ILAD@

@@ -33,7 +33,7 @@ op
 let core = i(l.xdut.xls.l1)
 let supply = v(vdd)
 let follower = @m.xdut.xbuffer.xmsf.msky130_fd_pr__nfet_01v8[id]
-write model_op.raw supply core follower v(temperature) v(b0) v(b1) v(b2) v(b3) v(xdut.g_ext) v(xdut.g) v(xdut.ga) v(xdut.x) v(xdut.s) v(xdut.sa) v(xdut.d) v(rfout) v(xdut.vbn) v(vbm) v(vba) v(xdut.vrep) v(iref) v(xdut.ilad)
+write model_op.raw supply core follower v(temperature) v(b0) v(b1) v(b2) v(b3) v(xdut.g_ext) v(xdut.g) v(xdut.ga) v(xdut.x) v(xdut.s) v(xdut.sa) v(xdut.d) v(rfout) v(xdut.vbn) v(vbm) v(vba) v(xdut.vrep) v(xdut.vcas) v(iref) v(xdut.ilad)
 destroy all
 
 * sweep each gate offset alone; Ls carries the core current and Raux's drop gives M3's share

@@ -46,7 +46,7 @@ PORTS = CORE_PORTS + NETWORK_PORTS + BUFFER_PORTS + tuple(COIL_PORTS.values())
 
 NODES = {"g_ext": "v(xdut.g_ext)", "g": "v(xdut.g)", "ga": "v(xdut.ga)", "x": "v(xdut.x)",
          "s": "v(xdut.s)", "sa": "v(xdut.sa)", "d": "v(xdut.d)", "rfout": "v(rfout)",
-         "vbn": "v(xdut.vbn)", "vbm": "v(vbm)", "vba": "v(vba)", "vrep": "v(xdut.vrep)",
+         "vbn": "v(xdut.vbn)", "vbm": "v(vbm)", "vba": "v(vba)", "vrep": "v(xdut.vrep)", "vcas": "v(xdut.vcas)",
          "iref": "v(iref)", "ilad": "v(xdut.ilad)"}
 
 TERMS = ("1", "2", "11", "12", "22", "111", "112", "122", "222")
@@ -442,7 +442,7 @@ def block_values(nodes):
     def span(center, swing, step):
         return f"{center - swing - step:.9f} {center + swing + step:.9f} {step:g}"
     values = {key.upper(): f"{nodes[key]:.9f}" for key in ("g_ext", "g", "ga", "x", "s", "sa", "d", "rfout",
-                                                           "vbn", "vbm", "vba", "vrep", "iref", "ilad",
+                                                           "vbn", "vbm", "vba", "vrep", "vcas", "iref", "ilad",
                                                            "b0", "b1", "b2", "b3")}
     values.update({
         "G_LOW": f"{nodes['g'] - CV_STEP:.9f}", "G_HIGH": f"{nodes['g'] + CV_STEP:.9f}",

@@ -259,7 +259,8 @@ def test_fill_refuses_a_placeholder_left_over(tmp_path):
 
 
 NODE_VALUES = {"g_ext": 0.0, "g": 0.62, "ga": 0.48, "x": 0.35, "s": 0.004, "sa": 0.0043, "d": 1.31,
-               "rfout": 0.71, "vbn": 0.55, "vbm": 0.61, "vba": 0.47, "vrep": 0.66, "iref": 1.21, "ilad": 0.93}
+               "rfout": 0.71, "vbn": 0.55, "vbm": 0.61, "vba": 0.47, "vrep": 0.66, "vcas": 1.27, "iref": 1.21,
+               "ilad": 0.93}
 
 
 def operating_point(folder, code=5, vdd=1.8, temperature=27.0, bits=None):
