@@ -15,3 +15,4 @@ review: $(REVIEWS:%=review-%)
 -include review/trim.mk
 -include review/yield.mk
 -include review/layout.mk
+-include review/corners.mk
