@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all netlists layout model picture venv signoff results test pytest clean
 
-all: netlists layout model venv signoff results
+all: netlists layout model venv signoff params results
 
 netlists: $(NETLISTS)
 
@@ -28,9 +28,13 @@ MODEL_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot,ff_rchigh_cold
 MODEL_CORES ?= 2
 MODEL_RUN := build/model/run
 
-.PHONY: model-params model-defaults model-check
+.PHONY: params model-params model-defaults model-check
 
-# one parameter file per corner from the model bench's extraction
+# collect the model's parameter files of every corner from the sign-off run
+params:
+	$(PYTHON) -m meas.model collect build/signoff/alolin/spec --corners $(MODEL_CORNERS) --out build/model
+
+# one parameter file per corner from the model bench's extraction, without a sign-off run
 model-params: netlists layout model venv
 	rm -rf $(MODEL_RUN)
 	signoff sim signoff/alolin.toml model --corner $(MODEL_CORNERS) --out $(MODEL_RUN) -j $(MODEL_CORES)

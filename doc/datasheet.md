@@ -56,10 +56,14 @@ units are placed about the replica M3r with a dummy at each end, over Raux.
 | vdd | supply | 1.62 to 1.98 V | supply of every block |
 | vss | ground | 0 V | ground and substrate |
 | iref | input | one diode voltage of Mref above vss | reference current, 10 uA flowing into the pin from a current source tied to vdd |
-| b3, b2, b1, b0 | input | static CMOS levels, 0 V or vdd | auxiliary bias code, b3 the most significant bit; code 0 turns the auxiliary off |
+| b3, b2, b1, b0 | input | static CMOS, low at most 0.1 vdd, high at least 0.9 vdd | auxiliary bias code, b3 the most significant bit; code 0 turns the auxiliary off |
 
-The code pins carry no current, and they must be held at full CMOS levels while the
-amplifier runs, because a bit between the levels leaves its ladder switch half on.
+Each code pin drives a pair of minimum-size inverters inside alolin_ladder, so the
+ladder switches and the code-0 detector always see full rails. A pin held anywhere
+from vss to 0.1 vdd reads as 0 and from 0.9 vdd to vdd as 1, with no measurable shift
+of the auxiliary's bias (the row `code_levels`, at every corner). The pins draw only
+the inverters' leakage. Levels between those bands are not specified, and a pin left
+there draws crossbar current in its first inverter.
 
 ## Operating conditions
 
@@ -215,7 +219,23 @@ follower's bias level yourself if you need it. It holds:
 
 Every parameter comes from a block simulation of the transistor netlist at one corner
 and code, made by `meas/model.py`, and each parameter carries a comment in the
-Verilog-A file that names its block run. The model holds up to the swing it was
+Verilog-A file that names its block run. The model bench writes one parameter file per
+corner, a `.model alolin alolin_lna` card, and `make` collects them from the sign-off
+run into `build/model/alolin_lna_CORNER.spice` (for example
+`build/model/alolin_lna_tt.spice`); `make model-params` makes them without a sign-off
+run. The Verilog-A defaults are the tt set, written into the file by
+`model/defaults.py` (`make model-defaults`), so the model loaded without a card is the
+typical amplifier. To simulate a corner, include its card and instantiate the model
+under the name alolin. The deck `model/alolin_lna_tt.sp` is the plain ngspice example:
+
+    .control
+    pre_osdi build/model/alolin_lna.osdi
+    .endc
+    .include build/model/alolin_lna_tt.spice
+    nlna rfin rfout 0 alolin
+
+It runs the sign-off's two-tone test into the 150 fF load, and `make model-check`
+compares its gain and IIP3 with the model bench's own tt figures (0.1 dB allowed). The model holds up to the swing it was
 fitted over: its cubics are fitted over the gate swing of two -30 dBm tones, so
 results far above that input level (past about -20 dBm per tone) are extrapolations.
 The row `model_iip3` in the results table gives its agreement with the transistors at

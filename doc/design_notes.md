@@ -319,6 +319,131 @@ CI sweeps the codes within four of the table's. A sample now takes about 20 s of
 time, and the 200 samples took 66 minutes of CPU time in an 18-minute run on a shared
 machine.
 
+## Fourth revision: the core as silicon sees it
+
+The entries below come from redrawing alolin_rfcore for gate resistance and diffusion
+context, moving M2's gate to the cascode bias vcas, restoring the code bits inside
+alolin_ladder, and sizing Mb1 and the reference chain for matching. Unless an entry
+says otherwise, the figures come from `signoff sim` of the sign-off configuration, with
+alolin_rfcore extracted from its layout (capacitance only) and the other cells from
+their schematics.
+
+### The drawing hid its gate resistance from the sign-off
+
+The third revision's M3 fingers were 10 um long and contacted at one end, which put
+about 42 ohm at ga, and M1 about 8 ohm at g. The sign-off extracts capacitance only and
+the kit's nfet models carry no gate resistance, so no row saw it, while NF at ss_hot
+read 7.6 dB with Magic's resistance extraction. Every RF finger is now contacted at
+both ends, each end with its own pair of cuts under m1 and m2 straps: M1 is 70 fingers
+of 1 um, M2 60 fingers of 2.5 um, and M3 six units of 11 fingers of 4.55 um (300.3 um).
+The layout script prints each device's gate resistance from its drawn geometry (M1
+1.57, M2 2.32 and M3 2.38 ohm, straps included).
+
+### Magic's resistance extraction reads a finger fed from both ends three times high
+
+`make review-rc-gate` reads the gate resistance of each port as Re(Z) at 2.44 GHz with
+resistance extracted less the capacitance-only figure: @GATE_RC@. Magic places each
+transistor's gate at one point of its finger, so a finger contacted at both ends reads
+about R_sq W / (4 L) where the distributed line gives R_sq W / (12 L): a test cell with
+one 4.55 um M3 finger read 374 ohm against 122 ohm from the finger formula with its
+contacts. This explains part of the 4 to 7 ohm that the straps seemed to add in the
+third revision. The budgets (M1 2, M3 3, M2 5 ohm) are met by the drawn geometry and
+missed on the extraction, and the extraction is the one that the noise figure with
+resistance (below) is simulated with, so the miss is listed in the open items.
+
+### A contact strip extracted as one node
+
+The first redraw used a continuous strip of poly contacts along each gate row. Magic
+extracted each strip as a single node, and the ports read 35, 6.3 and 75 ohm at g, ga
+and vcas. Each finger end now has its own contact, and the RF devices are generated
+without the generator's gate contacts (`topc 0 botc 0`), because the script's own
+contacts overlapped the generator's and broke the licon and ct spacing rules.
+
+### Full-width metal across the gate rows added capacitance at g and ga
+
+The met3 plates of x, sa, s and d first crossed the gate rows as full sheets, which
+took g to x from 7.0 to 16.3 fF. They now cross as 1 um legs, with a poly pad per
+finger. Every 10 to 30 fF at ga or g still costs 0.11 to 0.16 dB of noise figure at
+ss_hot (ga to x 16.8 fF, ga to vss 32.2 fF, ga to sa 20.4 fF, g to vss 20.5 fF).
+
+### One dummy finger at each end left the mirrors off their ratios
+
+With drawn SA, SB and SD passed to every finger (`make review-lod`), Mb1 and M3r with
+one dummy finger at each end read M1-to-Mb1 and unit-to-replica ratios 5.8% and 12.7%
+above nominal. With two dummy fingers at each end they read @LOD@.
+
+### The centroid guard stopped the first placement
+
+The script's centroid check found the M3 units 0.35 um off the replica's centre,
+because the gate-bar gap sat on one side of the replica only. The same gap is now
+placed on both sides.
+
+### A two-diode cascode stack starved its feed
+
+vcas first came from two diodes in series at 10 uA, which gave 1.70 V at tt and left
+Mp4 with 0.10 V against its 0.17 V Vdsat, so it passed only 7.4 uA. Each diode at M1's
+or M2's current density needs about 0.85 V. The bottom diode became the resistor Rc, so
+one threshold sits in the stack and x follows Rc's drop: vcas is 1.27 V at tt, 1.36 V at
+ss_cold and 1.17 V at ff_cold. A single-finger Mc2 gave vcas 22 mV of mismatch sigma;
+at 4 um it is 13 mV.
+
+### Ladder switches at four times their width were still too resistive
+
+At ss_cold (1.62 V, -20 C) with code 15, switches of 40 um read 204 to 222 ohm against
+the 990 ohm step, 0.21 to 0.23 of a step. At 60 um they read 140 to 149 ohm, 0.14 to
+0.15 of a step. With the bits restored, `code_levels` reads no shift of vba at every
+corner, where the third revision's ladder read 45.5 mV at ss_cold.
+
+### The noise figure at ss_hot passed 5 dB on the redrawn core
+
+With the redrawn core and the cascode bias, NF at ss_hot read 5.14 dB (M1 at 1.6 mA),
+and with M2's gate tied back to vdd 5.17 dB, so the rise came from the redrawn core's
+capacitance at g and ga, not from vcas. M1's current was raised to 1.8 mA (Mp1 units
+from 80 to 90 um) and Lg lowered from 8 to 7.5 nH, which centres the match on the new
+gate capacitance: NF at ss_hot @NF_SSHOT@ dB, S11 @S11@ dB or better at every corner,
+at 7.1 mW at tt. M1 runs above the plan's 1.6 mA allocation, within the supply budget.
+
+### NF with resistance extracted stays above 5 dB at ss_hot
+
+@NF_RC@
+
+### A mirror written with nf reads low on mismatch
+
+In the schematic, Mb1 written as one 8-finger device gave M1's current 5.1% sigma over
+mean over 20 samples at tt, and eight one-finger devices 6.5% (6.4% over 60), because a
+device written with nf takes one mismatch draw for all its fingers. The extraction holds
+one device a finger, and the row `bias_spread` is taken on it: 4.6% over seeds 1 to
+20, 6.4% over 60 samples. Making Mref, Mn1 and Mlad 16 times their old area gave 6.3%,
+so Mb1's eight fingers set most of the spread.
+
+### M1's current over the corners
+
+The third revision's schematic moved M1 by only -4.5% to +5.5% of tt over the corners,
+so most of its -17% to +20% came from the extraction. With vcas, `bias_spread` at code
+0 reads M1 from -9.6% (ff_cold) to +6.9% (ss_hot) of tt on the extraction. The rest is
+the M1-to-Mb1 ratio, which falls from 6.66 at tt to 6.0 at ff_cold, because M1's drain
+sits at 0.44 V and Mb1's at 0.88 V. x cannot rise further without starving Mp4 at
+ss_cold, and a cascoded Mb1 would need another device in the core.
+
+### The follower's two-tone deck took another mismatch draw
+
+The yield bench's follower deck placed the buffer first, so its devices took other
+devices' random numbers (R23). The block deck now places the cells in the whole
+circuit's order, and the follower's two-tone deck, which holds the buffer alone to stay
+short, takes the threshold shifts that the block deck drew for Msf and Msk. At ss_hot
+samples 1 and 2 the follower current of the whole circuit, the block deck and the
+two-tone deck agree: 1721.78 and 1756.53 uA.
+
+### CI time could not be cut on the two-tone
+
+Three ways to shorten the two-tone were measured at tt on the extracted core and
+rejected: 10 ns less settling moved IIP3 by +0.05 dB at tt, +0.12 dB at ss_hot and
+-0.13 dB at ff_cold (the limit was 0.1 dB); `.options klu` gave the same IIP3 to 1e-5 dB
+but ran 41.3 s against 40.7 s; a 6 ps time step in place of 4 ps saved 28% of the run
+and moved IIP3 by +0.21 dB (8 ps +0.55 dB). The yield bench's follower law went from
+4284 points to 99, which moved the model's IIP3 at tt by -0.002 dB. CI's time is in the
+README and its miss in the open items.
+
 ## Trim codes
 
 The codes in `spice/trim.spice` were picked on the extracted core from two-tone IIP3 at
