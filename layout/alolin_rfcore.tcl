@@ -24,15 +24,17 @@ set rail_gap 0.6
 set band_height 1.0
 set band_clearance 0.4
 set strap_gap 0.15
+set leg_width 1.0
+set leg_pitch 8.0
 set s_band_extra 3.0
 
 # Gate rows of the RF devices, measured out from the diffusion edge. The guard ring is moved
 # out (set_y_to_guard) to make room for a tall strap, because the strap is fed from one end.
 set poly_row_start 0.11
 set contact_row_start 0.19
-set contact_row_height 1.19
+set contact_row_height 0.53
 set strap_start 0.16
-set strap_height 1.6
+set strap_height 0.6
 set ring_clearance 0.35
 set pad_reach 0.44
 set poly_reach 0.13
@@ -207,8 +209,8 @@ proc span {a b} {
     return [list [expr {min($a, $b)}] [expr {max($a, $b)}]]
 }
 
-# Contact every finger at both ends: a poly row along each side with a two-cut contact over each
-# finger, and an m1 and m2 strap over it from the left guard ring to short of the right one.
+# Contact every finger at both ends: a poly pad with a column of cuts at each end of each finger,
+# and an m1 and m2 strap over each row of pads from the left guard ring to short of the right one.
 # Each finger keeps its own contact because Magic's resistance extraction takes a contact area
 # as one node, so a continuous strip left the fingers joined by the poly row alone.
 proc gate_rows {fet} {
@@ -228,7 +230,10 @@ proc gate_rows {fet} {
             rect poly [expr {$x - $half_length}] $y0 [expr {$x + $half_length}] $y1
         }
         lassign [span [side_y $fet $side $poly_row_start] [side_y $fet $side [expr {$contact_end + 0.08}]]] y0 y1
-        rect poly [expr {$first - 0.08}] $y0 [expr {$last + 0.08}] $y1
+        for {set index 0} {$index < $fingers} {incr index} {
+            set x [finger_x $fet $index]
+            rect poly [expr {$x - 0.135}] $y0 [expr {$x + 0.135}] $y1
+        }
         lassign [span [side_y $fet $side $contact_row_start] [side_y $fet $side $contact_end]] y0 y1
         rect li [expr {$first - 0.08}] $y0 [expr {$last + 0.08}] $y1
         for {set index 0} {$index < $fingers} {incr index} {
@@ -291,8 +296,9 @@ proc channel_straps {fet upper_parity} {
     if {$half - 0.05 - $strap_gap < 0.26} {
         error "[dict get $fet name]: fingers too narrow for two via rows"
     }
-    set upper [list [expr {$cy + $strap_gap}] [expr {$cy + $half - 0.05}]]
-    set lower [list [expr {$cy - $half + 0.05}] [expr {$cy - $strap_gap}]]
+    set margin [expr {max(0.05, min(0.5, $half - $strap_gap - 0.6))}]
+    set upper [list [expr {$cy + $strap_gap}] [expr {$cy + $half - $margin}]]
+    set lower [list [expr {$cy - $half + $margin}] [expr {$cy - $strap_gap}]]
     set fingers [dict get $fet fingers]
     for {set index 0} {$index <= $fingers} {incr index} {
         set x [stripe_x $fet $index]
@@ -306,16 +312,28 @@ proc channel_straps {fet upper_parity} {
     return [dict create x0 $x0 x1 $x1 upper $upper lower $lower]
 }
 
-# Carry one channel strap up or down to y on m3, through a via2 strip along it
+# Carry one channel strap up or down to y on m3: a plate over the via2 strip, then narrow legs
+# across the gate row. Legs rather than a sheet, because a sheet over the gate strap put 9 fF
+# between g and x.
 proc strap_plate {straps half y via_span} {
+    global leg_width leg_pitch
     set x0 [dict get $straps x0]
     set x1 [dict get $straps x1]
     lassign $via_span v0 v1
     rect m2 $x0 $v0 $x1 $v1
     rect via2 [expr {$x0 + 0.05}] $v0 [expr {$x1 - 0.05}] $v1
-    set edge [expr {$half eq "upper" ? $v0 - 0.025 : $v1 + 0.025}]
-    lassign [span $edge $y] y0 y1
-    rect m3 $x0 $y0 $x1 $y1
+    rect m3 $x0 [expr {$v0 - 0.025}] $x1 [expr {$v1 + 0.025}]
+    set start [expr {$half eq "upper" ? $v1 : $v0}]
+    lassign [span $start $y] y0 y1
+    set legs [expr {max(2, int(round(($x1 - $x0) / $leg_pitch)))}]
+    set step [expr {($x1 - $x0 - $leg_width) / ($legs - 1)}]
+    set result {}
+    for {set index 0} {$index < $legs} {incr index} {
+        set left [expr {$x0 + $index * $step}]
+        rect m3 $left $y0 [expr {$left + $leg_width}] $y1
+        lappend result [list $left [expr {$left + $leg_width}]]
+    }
+    return $result
 }
 
 # Pull a channel strap's via span away from the centre line, so that facing wide m3 plates keep 0.4 apart
@@ -579,7 +597,7 @@ foreach name $units {
 }
 
 # Bring node d up to the top edge on m3
-strap_plate $cascode_straps upper $cell_top [outer_span $cascode_straps upper]
+set d_legs [strap_plate $cascode_straps upper $cell_top [outer_span $cascode_straps upper]]
 
 # Join node sa: unit sources down on m3 to a band over the upper plate of Raux
 set sa_x0 [expr {min([dict get [dict get $unit_straps [lindex $units 0]] x0], [lindex $upper_plate 0])}]
@@ -624,7 +642,7 @@ label_port ga 2 m2 [expr {$ga_x - 0.5}] $ga_y0 [expr {$ga_x + 0.5}] $ga_y1
 label_port x 3 m3 $main_x0 $band_y0 [dict get $last_unit x1] $band_y1
 label_port s 4 m2 $main_x0 [expr {[lindex $lower_plate 1] - $s_band_extra}] [lindex $lower_plate 2] [lindex $lower_plate 1]
 label_port sa 5 m2 $sa_x0 $sa_y0 $sa_x1 $sa_y1
-label_port d 6 m3 [dict get $cascode_straps x0] [expr {$cell_top - 0.5}] [dict get $cascode_straps x1] $cell_top
+label_port d 6 m3 [lindex $d_legs 0 0] [expr {$cell_top - 0.5}] [lindex $d_legs 0 1] $cell_top
 set x [stripe_x $bias [lindex $bias_drains 0]]
 set y [pad_y $bias bottom]
 label_port vbm_o 7 m1 [expr {$x - 0.115}] [expr {$y - 0.105}] [expr {$x + 0.115}] [expr {$y + 0.105}]

@@ -23,6 +23,12 @@ review-lod: netlists layout $(CORE_CONFIG_C)
 	python3 review/lod.py build/layout/alolin_rfcore.lod $(CORE_REVIEW)/lod.sp
 	signoff sim $(CORE_CONFIG_C) lod --corner tt --out $(CORE_REVIEW)/lod | tee $(CORE_REVIEW)/lod.txt
 
+# the sign-off configuration with the core's resistance extracted; made from it, so that it follows every change
+build/review/alolin_rc.toml: signoff/alolin.toml review/layout.mk
+	@mkdir -p $(@D)
+	sed -e '/^name = "alolin_rfcore"/,/^parasitics/s/^parasitics = .*/parasitics = "rc"/' $< > $@
+	@test "$$(diff $< $@ | grep -c '^>')" = 1 || { echo "review-rc: the core's parasitics line was not found"; rm -f $@; exit 1; }
+
 # noise, gain and match with the core's resistance extracted, at tt and ss_hot
-review-rc: netlists layout model venv
-	signoff sim review/alolin_rc.toml noise ac sp --corner tt,ss_hot --out build/review/rc -j 2 | tee build/review/rc.txt
+review-rc: netlists layout model venv build/review/alolin_rc.toml
+	signoff sim build/review/alolin_rc.toml noise ac sp --corner tt,ss_hot --out build/review/rc -j 2 | tee build/review/rc.txt

@@ -25,7 +25,7 @@ N -20 0 -40 0 {lab=g}
 C {devices/lab_pin.sym} -40 0 0 1 {name=l13 sig_type=std_logic lab=g}
 N 20 0 40 0 {lab=vss}
 C {devices/lab_pin.sym} 40 0 0 0 {name=l14 sig_type=std_logic lab=vss}
-T {M1 main: 70 fingers of 1 um at 1.6 mA (gm/Id near 9), the width set by the noise at ss_hot; contacted at both ends, 1.0 ohm at g by the finger formula} 60 -20 0 0 0.25 0.25 {}
+T {M1 main: 70 fingers of 1 um at 1.6 mA (gm/Id near 9), the width set by the noise at ss_hot; contacted at both ends, 1.6 ohm at g by the finger formula} 60 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M2 L=0.15 W=150 nf=60 mult=1 ad=21.75 pd=167.4 as=22.475 ps=172.98 nrd=0.00193333 nrs=0.00193333 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 20 -230 20 -250 {lab=d}
 C {devices/lab_pin.sym} 20 -250 0 0 {name=l15 sig_type=std_logic lab=d}
@@ -35,7 +35,7 @@ N -20 -200 -40 -200 {lab=vcas}
 C {devices/lab_pin.sym} -40 -200 0 1 {name=l17 sig_type=std_logic lab=vcas}
 N 20 -200 40 -200 {lab=vss}
 C {devices/lab_pin.sym} 40 -200 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {M2 cascode: twice M1, low overdrive keeps the IM3 of x small; 2.5 um fingers hold vcas near 1.8 ohm by the finger formula} 60 -220 0 0 0.25 0.25 {}
+T {M2 cascode: twice M1, low overdrive keeps the IM3 of x small; 2.5 um fingers hold vcas near 2.3 ohm by the finger formula} 60 -220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=Mb1 L=0.15 W=8 nf=8 mult=1 ad=1.16 pd=10.32 as=1.45 ps=12.9 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 20 170 20 150 {lab=vbm_o}
 C {devices/lab_pin.sym} 20 150 0 0 {name=l19 sig_type=std_logic lab=vbm_o}
@@ -55,7 +55,7 @@ N 680 -200 660 -200 {lab=ga}
 C {devices/lab_pin.sym} 660 -200 0 1 {name=l25 sig_type=std_logic lab=ga}
 N 720 -200 740 -200 {lab=vss}
 C {devices/lab_pin.sym} 740 -200 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {M3 auxiliary unit: 6 units of 11 fingers of 4.55 um (300.3 um), weak inversion at the trimmed codes; L 0.18 keeps x from modulating its current, which at L 0.15 turned its IM3 15 degrees off antiphase at ff; 4.55 um fingers hold ga near 2.0 ohm by the finger formula} 760 -220 0 0 0.25 0.25 {}
+T {M3 auxiliary unit: 6 units of 11 fingers of 4.55 um (300.3 um), weak inversion at the trimmed codes; L 0.18 keeps x from modulating its current, which at L 0.15 turned its IM3 15 degrees off antiphase at ff; 4.55 um fingers hold ga near 2.4 ohm by the finger formula} 760 -220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -50 0 0 {name=M3b L=0.18 W=50.05 nf=11 mult=1 ad=7.917 pd=58.08 as=7.917 ps=58.08 nrd=0.00579421 nrs=0.00579421 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 720 -80 720 -100 {lab=x}
 C {devices/lab_pin.sym} 720 -100 0 0 {name=l27 sig_type=std_logic lab=x}
