@@ -175,3 +175,20 @@ kept, and the target exits 1. The last run of `records-power` failed at 10 of it
 points, between -22 and -10 dBm per tone, where the model's cubic laws are used far past
 the swing that they were fitted over (design notes).
 
+
+## Drawn core
+
+These targets are in `review/layout.mk`. `review-rc-gate` and `review-lod` run on the
+core alone, through copies of `signoff/alolin_rfcore.toml` that the target writes into
+`build/review/core/`, one with capacitance only and one with resistance extracted.
+
+| Target | Runs | Writes | Time here |
+| --- | --- | --- | --- |
+| `review-rc-gate` | `review/gate_z.sp` at tt on both extractions: the core at its bias point (s and sa at 0, x at 0.45 V, d at vdd, vcas at 1.3 V, g at 0.6 V and ga at 0.45 V through 1 H), a 1 A ac current into one gate port at a time | `build/review/core/gate_resistance.txt`, Re(Z) at 2.44 GHz of g, ga and vcas with resistance less the same without, against 2, 3 and 5 ohm | 20 s |
+| `review-lod` | a deck that `review/lod.py` writes from the layout's context file: Mb1 as a diode fed with 1.6 mA / 8.75 mirrored into M1's 70 fingers, and M3r fed with 18 uA mirrored into one unit, each finger a device of its own, with and without its drawn SA and SB | `build/review/core/lod.txt`, both ratios against nominal | 10 s |
+| `review-rc` | `noise`, `ac` and `sp` at tt and ss_hot with `build/review/alolin_rc.toml`, the sign-off configuration with the core's resistance extracted (made from `signoff/alolin.toml` by the target) | `build/review/rc.txt` | about a minute on 2 cores |
+
+The drains of the mirrored devices in `review-lod` sit at their diode's voltage, so the
+nominal ratios are exactly 8.75 and 5.5 without SA and SB. The extraction places each gate
+at one point of its finger, so `review-rc-gate` and `review-rc` read the finger part of
+the gate resistance about three times higher than a distributed gate would.
