@@ -16,6 +16,7 @@ set replica_fingers 2
 set dummy_fingers 2
 set raux_width 20.0
 set raux_length 1.0
+set raux_end 0.2
 
 # Spacing in um. Device outlines stay 0.5 apart to clear the 0.38 um implant spacing.
 set device_gap 0.5
@@ -513,19 +514,27 @@ set cell_top [dict get $cascode y1]
 
 # Place Raux under the row, centred on the replica but never under the main device.
 # The generator clamps res_generic_po to 1.65 um long, so lmin is lowered to draw the schematic's length.
+# Its end contacts are moved in to raux_end from the body, because at the generator's 1.985 um the
+# unsilicided poly between them added about 4.6 ohm at each end, in series with the 2.5 ohm of Raux.
 set raux [place sky130_fd_pr__res_generic_po Raux \
-    [list w $raux_width l $raux_length lmin $raux_length guard 1 viagt 100]]
+    [list w $raux_width l $raux_length lmin $raux_length res_to_endcont $raux_end guard 1 viagt 100]]
 set raux [put $raux [expr {max($row_left, [dict get $replica cx] - [dict get $raux outer_width] / 2.0)}] \
     [expr {$row_bottom - $rail_gap - [dict get $raux outer_height] / 2.0}]]
 
-# Find the end plates of Raux
+# Find the end plates of Raux and widen them on m1 towards its guard ring for the via1 arrays
 set raux_cx [dict get $raux cx]
 set raux_cy [dict get $raux cy]
 set plate_reach [expr {[dict get $raux ring_y] - 0.5}]
-set upper_plate [probe m1 [expr {$raux_cx - $raux_width / 2.0}] [expr {$raux_cy + $raux_length / 2.0}] \
-    [expr {$raux_cx + $raux_width / 2.0}] [expr {$raux_cy + $plate_reach}]]
-set lower_plate [probe m1 [expr {$raux_cx - $raux_width / 2.0}] [expr {$raux_cy - $plate_reach}] \
-    [expr {$raux_cx + $raux_width / 2.0}] [expr {$raux_cy - $raux_length / 2.0}]]
+set plate_span [expr {[dict get $raux ring_x] - 0.5}]
+set upper_plate [probe m1 [expr {$raux_cx - $plate_span}] [expr {$raux_cy + $raux_length / 2.0}] \
+    [expr {$raux_cx + $plate_span}] [expr {$raux_cy + $plate_reach}]]
+set lower_plate [probe m1 [expr {$raux_cx - $plate_span}] [expr {$raux_cy - $plate_reach}] \
+    [expr {$raux_cx + $plate_span}] [expr {$raux_cy - $raux_length / 2.0}]]
+set plate_edge [expr {[dict get $raux ring_y] - 0.265}]
+lset upper_plate 3 [expr {$raux_cy + $plate_edge}]
+lset lower_plate 1 [expr {$raux_cy - $plate_edge}]
+rect m1 {*}$upper_plate
+rect m1 {*}$lower_plate
 
 # Contact the RF gates at both ends and join each device's two rows by a bar on its left
 puts "alolin_rfcore: wiring"

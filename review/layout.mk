@@ -4,7 +4,7 @@ CORE_REVIEW := build/review/core
 CORE_CONFIG_C := $(CORE_REVIEW)/alolin_rfcore_c.toml
 CORE_CONFIG_RC := $(CORE_REVIEW)/alolin_rfcore_rc.toml
 
-.PHONY: review-rc-gate review-lod review-rc
+.PHONY: review-rc-gate review-lod review-rc review-rc-nets
 
 # copies of the core's sign-off configuration with the review benches, one per extraction
 $(CORE_REVIEW)/alolin_rfcore_%.toml: signoff/alolin_rfcore.toml review/layout.mk
@@ -32,3 +32,20 @@ build/review/alolin_rc.toml: signoff/alolin.toml review/layout.mk
 # noise, gain and match with the core's resistance extracted, at tt and ss_hot
 review-rc: netlists layout model venv build/review/alolin_rc.toml
 	signoff sim build/review/alolin_rc.toml noise ac sp --corner tt,ss_hot --out build/review/rc -j 2 | tee build/review/rc.txt
+
+NETS_REVIEW := build/review/nets
+
+# the sign-off configuration and its rc copy, each with the noise bench at one frequency
+$(NETS_REVIEW)/alolin_c.toml: signoff/alolin.toml review/layout.mk
+$(NETS_REVIEW)/alolin_rc.toml: build/review/alolin_rc.toml review/layout.mk
+$(NETS_REVIEW)/alolin_c.toml $(NETS_REVIEW)/alolin_rc.toml:
+	@mkdir -p $(@D)
+	cp $< $@
+	printf '\n[[bench]]\nname = "noise_nets"\ndeck = "review/noise_nets.sp"\n' >> $@
+
+# NF, gain and match at ss_hot with both extractions, then NF with each net's core resistance shorted
+review-rc-nets: netlists layout model venv $(NETS_REVIEW)/alolin_c.toml $(NETS_REVIEW)/alolin_rc.toml
+	signoff sim $(NETS_REVIEW)/alolin_c.toml noise_nets ac sp --corner ss_hot --out $(NETS_REVIEW)/c -j 2 | tee $(NETS_REVIEW)/c.txt
+	signoff sim $(NETS_REVIEW)/alolin_rc.toml noise_nets ac sp --corner ss_hot --out $(NETS_REVIEW)/rc -j 2 | tee $(NETS_REVIEW)/rc.txt
+	python3 review/rc_nets.py $(NETS_REVIEW)/rc/spec/noise_nets/ss_hot none,all,g,ga,x,s,sa,d,vcas,vss $(NETS_REVIEW)/shorted \
+	  | tee $(NETS_REVIEW)/nets.txt
