@@ -434,6 +434,18 @@ proc dummy_ties {fet} {
     rect m1 $x0 [expr {[pad_y $fet bottom] - $pad_half_height}] $x1 [expr {$cy - $half + 0.3}]
 }
 
+# Strap the top and bottom sides of a guard ring on m1, clear of the gate bar on its left.
+# The generator puts m1 on the right side only, and the li sides alone put up to 100 ohm
+# between the ring and the bulk of the fingers furthest from it.
+proc ring_metal {fet} {
+    set left [expr {[dict get $fet cx] - [dict get $fet ring_x]}]
+    set right [expr {[dict get $fet cx] + [dict get $fet ring_x]}]
+    foreach y [list [expr {[dict get $fet cy] + [dict get $fet ring_y]}] [expr {[dict get $fet cy] - [dict get $fet ring_y]}]] {
+        rect mcon [expr {$left + 0.46}] [expr {$y - 0.085}] [expr {$right - 0.4}] [expr {$y + 0.085}]
+        rect m1 [expr {$left + 0.4}] [expr {$y - 0.115}] $right [expr {$y + 0.115}]
+    }
+}
+
 # Name the auxiliary row: dummy, half the units, replica, the other half, dummy
 set letters {a b c d e f g h i j k l m n o p q r s t u v w x y z}
 set row_names [list dummy_left]
@@ -547,6 +559,11 @@ foreach name $units {
     set fet [dict get $row $name]
     dict set unit_rows $name [gate_rows $fet]
     gate_bar $fet [dict get $unit_rows $name] [expr {$bar_gap - 0.5}]
+}
+
+# Strap the guard rings of the RF devices
+foreach fet [list $main $cascode {*}[lmap name $units {dict get $row $name}]] {
+    ring_metal $fet
 }
 
 # Join node ga: m2 along both gate rows of the whole row, fed from the middle
