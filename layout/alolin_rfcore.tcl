@@ -561,8 +561,9 @@ foreach name $units {
     gate_bar $fet [dict get $unit_rows $name] [expr {$bar_gap - 0.5}]
 }
 
-# Strap the guard rings of the RF devices
-foreach fet [list $main $cascode {*}[lmap name $units {dict get $row $name}]] {
+# Strap the guard rings of M1 and M2 only, because strapped unit rings added capacitance at ga
+# and no noise gain
+foreach fet [list $main $cascode] {
     ring_metal $fet
 }
 

@@ -25,7 +25,7 @@ of M1 through a met2 and met3 sheet that runs down from M1.
 | M3a to M3f | 11 fingers of 4.55 um at L 0.18 each | both ends, joined along the row on met2, port ga above M3r |
 | M3r | 2 fingers of 4.55 um at L 0.18, two dummy fingers at each end | diode on vrep |
 | Mb1 | 8 fingers of 1 um at L 0.15, two dummy fingers at each end | diode on vbm_o |
-| Raux | res_generic_po, 20 um wide and 1 um long | |
+| Raux | res_generic_po, 20 um wide and 1 um long, end contacts 0.2 um from the body | |
 
 ## Gates of the RF devices
 
@@ -56,7 +56,12 @@ active finger, active fingers, W, L, SA of the first finger and SD), which
 `make review-lod` turns into a deck with per-finger SA and SB.
 
 Every device has its own guard ring. All rings are tied by met1 to one vss rail between
-the row and Raux, which is the only substrate ground of the cell. The dummies have every
+the row and Raux, which is the only substrate ground of the cell. The generator puts met1
+on the right side of a ring only, so the script adds an mcon row and met1 along the top
+and bottom sides of the rings of M1 and M2. With li alone on those sides,
+the extracted bulk of the fingers furthest from the right side sat up to 100 ohm from the
+ring, and strapping them lowered the noise figure with resistance extracted by 0.15 dB
+at ss_hot. The dummies have every
 terminal on vss, so LVS drops them as shorted devices.
 
 ## Ports
@@ -90,6 +95,10 @@ the netlist with capacitance that the benches simulate, `build/extracted/alolin_
 The review runs of the drawing are `make review-rc-gate` (the series gate resistance at
 2.44 GHz from the resistance extraction, against the capacitance-only one) and
 `make review-lod` (the M1-to-Mb1 and unit-to-replica ratios with the drawn SA and SB).
+`make review-rc-nets` runs the noise figure at 2.44 GHz, gain and S11 at ss_hot on the
+whole LNA with each extraction of the core, then reruns the noise figure with the
+extracted resistors of one core net at a time scaled by 1e-3, which shows the nets
+whose resistance costs noise.
 
 ## Notes
 
@@ -103,6 +112,9 @@ The review runs of the drawing are `make review-rc-gate` (the series gate resist
   the straps, and the script checks each ring against its finger model.
 - The generator clamps a res_generic_po to 1.65 um long, so the script lowers its
   `lmin` to the length of Raux.
+- The generator places the end contacts of a res_generic_po 1.985 um from its body.
+  That poly is not part of the device that LVS and the models see, and at 20 um wide it
+  added 4.6 ohm at each end of Raux, so the script sets `res_to_endcont` to 0.2 um.
 - Raux is centred under the replica but never moved under M1, because the sheet from
   the sources of M1 would then cross the band of node sa.
 - The met3 plates of x, sa, s and d cross the gate rows as 1 um legs rather than sheets,
