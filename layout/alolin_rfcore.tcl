@@ -14,8 +14,8 @@ set aux_fingers 11
 set aux_units 6
 set replica_fingers 2
 set dummy_fingers 2
-set raux_width 20.0
-set raux_length 1.0
+set raux_width 60.0
+set raux_length 3.0
 set raux_end 0.2
 
 # Spacing in um. Device outlines stay 0.5 apart to clear the 0.38 um implant spacing.

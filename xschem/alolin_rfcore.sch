@@ -116,9 +116,9 @@ C {devices/lab_pin.sym} -40 400 0 1 {name=l49 sig_type=std_logic lab=vrep}
 N 20 400 40 400 {lab=vss}
 C {devices/lab_pin.sym} 40 400 0 0 {name=l50 sig_type=std_logic lab=vss}
 T {M3r: replica of M3, two of the units' fingers with two dummies at each end (1:33), so the drawn SA and SB move the unit-to-replica ratio by under 1%} 60 380 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_generic_po.sym} 0 600 0 0 {name=Raux W=20 L=1 model=res_generic_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_generic_po.sym} 0 600 0 0 {name=Raux W=60 L=3 model=res_generic_po mult=1 spiceprefix=X}
 N 0 570 0 550 {lab=sa}
 C {devices/lab_pin.sym} 0 550 0 0 {name=l51 sig_type=std_logic lab=sa}
 N 0 630 0 650 {lab=s}
 C {devices/lab_pin.sym} 0 650 0 0 {name=l52 sig_type=std_logic lab=s}
-T {Raux: 2.5 Ohm, I*Raux under 0.5 mV keeps the g3 term growing with code} 60 580 0 0 0.25 0.25 {}
+T {Raux: 2.5 Ohm, I*Raux under 0.5 mV keeps the g3 term growing with code. Drawn 60 um wide, its end contacts add about 1.2 Ohm a side against 3.5 Ohm at 20 um} 60 580 0 0 0.25 0.25 {}

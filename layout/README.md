@@ -25,7 +25,7 @@ of M1 through a met2 and met3 sheet that runs down from M1.
 | M3a to M3f | 11 fingers of 4.55 um at L 0.18 each | both ends, joined along the row on met2, port ga above M3r |
 | M3r | 2 fingers of 4.55 um at L 0.18, two dummy fingers at each end | diode on vrep |
 | Mb1 | 8 fingers of 1 um at L 0.15, two dummy fingers at each end | diode on vbm_o |
-| Raux | res_generic_po, 20 um wide and 1 um long, end contacts 0.2 um from the body | |
+| Raux | res_generic_po, 60 um wide and 3 um long, end contacts 0.2 um from the body | |
 
 ## Gates of the RF devices
 
@@ -115,6 +115,8 @@ whose resistance costs noise.
 - The generator places the end contacts of a res_generic_po 1.985 um from its body.
   That poly is not part of the device that LVS and the models see, and at 20 um wide it
   added 4.6 ohm at each end of Raux, so the script sets `res_to_endcont` to 0.2 um.
+  The single row of end contacts that remains adds about 70 ohm um at each end, which
+  is why Raux is drawn 60 um wide and 3 um long rather than 20 um by 1 um.
 - Raux is centred under the replica but never moved under M1, because the sheet from
   the sources of M1 would then cross the band of node sa.
 - The met3 plates of x, sa, s and d cross the gate rows as 1 um legs rather than sheets,
