@@ -48,4 +48,5 @@ review-rc-nets: netlists layout model venv $(NETS_REVIEW)/alolin_c.toml $(NETS_R
 	signoff sim $(NETS_REVIEW)/alolin_c.toml noise_nets ac sp --corner ss_hot --out $(NETS_REVIEW)/c -j 2 | tee $(NETS_REVIEW)/c.txt
 	signoff sim $(NETS_REVIEW)/alolin_rc.toml noise_nets ac sp --corner ss_hot --out $(NETS_REVIEW)/rc -j 2 | tee $(NETS_REVIEW)/rc.txt
 	python3 review/rc_nets.py $(NETS_REVIEW)/rc/spec/noise_nets/ss_hot none,all,g,ga,x,s,sa,d,vcas,vss $(NETS_REVIEW)/shorted \
-	  | tee $(NETS_REVIEW)/nets.txt
+	  > $(NETS_REVIEW)/nets.txt || { cat $(NETS_REVIEW)/nets.txt; exit 1; }
+	cat $(NETS_REVIEW)/nets.txt

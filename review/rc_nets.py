@@ -65,7 +65,7 @@ def main():
     if not any(True for _ in core_resistors(lines)):
         sys.exit(f"rc_nets: no resistors in alolin_rfcore of {run_folder}")
 
-    # Find the run's ngspice settings two levels up
+    # Use the run's own ngspice settings
     spiceinit = os.path.join(run_folder, "..", "..", "..", "spice", ".spiceinit")
     spiceinit = spiceinit if os.path.exists(spiceinit) else None
 
