@@ -42,6 +42,21 @@ value of a finger fed at both ends. Note that Magic's resistance extraction plac
 gate at one point of its finger, so it reads the finger part about three times higher:
 a single 4.55 um finger reads 374 ohm extracted against 122 ohm from the formula.
 
+The table compares the printed formula with the resistance extraction at tt: the series
+resistance at 2.44 GHz from `make review-rc-gate` less the printed strap part, and the
+resistor that Magic puts between each finger's gate and its contacts.
+
+| Device | Fingers and contacts by formula | Extracted less straps | Magic's finger resistor | Same, all fingers in parallel |
+|---|---|---|---|---|
+| M1 | 0.96 ohm | 1.37 ohm | 159 ohm | 2.28 ohm |
+| M2 | 1.79 ohm | 3.83 ohm | 280 ohm | 4.66 ohm |
+| M3 | 2.15 ohm | 6.47 ohm | 381 ohm | 5.77 ohm |
+
+The review figure at g is lower than the parallel finger resistors because much of the
+gate's extracted capacitance hangs on the strap side of them. It also holds the loss of
+the body, through the gate-to-bulk capacitance, so it fell from 4.4 to 2.0 ohm when the
+rings of M1 and M2 were strapped.
+
 The strap size is a trade between resistance and capacitance at g and ga, which
 detunes the input match. Taller straps and four-cut contacts lowered the extracted
 resistance at ga from 6.9 to 4.3 ohm but added about 20 fF at ga and raised the noise
