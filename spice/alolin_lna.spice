@@ -6,8 +6,8 @@ L1 a m {l}
 R1 m b {2*3.14159265*2.44e9*l/8}
 .ends alolin_coil
 
-* coil values; Lg of 7.5 nH centres the match on the redrawn core's gate capacitance
-.param lgate = 7.5n lsource = 0.8n ldrain = 3n
+* coil values; Lg of 7.25 nH centres the match on the redrawn core's gate capacitance
+.param lgate = 7.25n lsource = 0.8n ldrain = 3n
 
 * cells, coils and both sides of each bias feed
 .subckt alolin_wiring rfin rfout vdd vss iref b0 b1 b2 b3 vbm_o vbm vba_o vba

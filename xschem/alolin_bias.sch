@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} -240 -200 0 1 {name=l22 sig_type=std_logic lab=pd0}
 N -180 -200 -160 -200 {lab=vdd}
 C {devices/lab_pin.sym} -160 -200 0 0 {name=l23 sig_type=std_logic lab=vdd}
 T {Mp0: PMOS diode at 10 uA, 16 um by 2 um for matching. Single fingers, as the PMOS bins break with nf} -140 -220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -200 0 0 {name=Mp1a L=2 W=90 nf=1 mult=1 ad=26.1 pd=180.58 as=26.1 ps=180.58 nrd=0.003222 nrs=0.003222 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -200 0 0 {name=Mp1a L=2 W=99 nf=1 mult=1 ad=28.71 pd=198.58 as=28.71 ps=198.58 nrd=0.002929 nrs=0.002929 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 120 -230 120 -250 {lab=vdd}
 C {devices/lab_pin.sym} 120 -250 0 0 {name=l24 sig_type=std_logic lab=vdd}
 N 120 -170 120 -150 {lab=vbm_o}
@@ -62,8 +62,8 @@ N 80 -200 60 -200 {lab=pd0}
 C {devices/lab_pin.sym} 60 -200 0 1 {name=l26 sig_type=std_logic lab=pd0}
 N 120 -200 140 -200 {lab=vdd}
 C {devices/lab_pin.sym} 140 -200 0 0 {name=l27 sig_type=std_logic lab=vdd}
-T {Mp1a: one of five 90 um units feeding Mb1 about 270 uA in all for 1.8 mA in M1, which takes NF at ss_hot under 5 dB with margin; with x near 0.46 V M1 carries 6.7 times Mb1's current, not 8.75. Each unit stays under the 100 um edge of the PMOS bins} 160 -220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -650 0 0 {name=Mp1b L=2 W=90 nf=1 mult=1 ad=26.1 pd=180.58 as=26.1 ps=180.58 nrd=0.003222 nrs=0.003222 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {Mp1a: one of five 99 um units feeding Mb1 about 300 uA in all for 2.0 mA in M1, which holds NF at ss_hot under 5 dB with the core's resistance extracted; with x near 0.46 V M1 carries 6.7 times Mb1's current, not 8.75. Each unit stays under the 100 um edge of the PMOS bins} 160 -220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -650 0 0 {name=Mp1b L=2 W=99 nf=1 mult=1 ad=28.71 pd=198.58 as=28.71 ps=198.58 nrd=0.002929 nrs=0.002929 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 120 -680 120 -700 {lab=vdd}
 C {devices/lab_pin.sym} 120 -700 0 0 {name=l28 sig_type=std_logic lab=vdd}
 N 120 -620 120 -600 {lab=vbm_o}
@@ -73,7 +73,7 @@ C {devices/lab_pin.sym} 60 -650 0 1 {name=l30 sig_type=std_logic lab=pd0}
 N 120 -650 140 -650 {lab=vdd}
 C {devices/lab_pin.sym} 140 -650 0 0 {name=l31 sig_type=std_logic lab=vdd}
 T {Mp1b: unit of Mp1, as Mp1a} 160 -670 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -650 0 0 {name=Mp1c L=2 W=90 nf=1 mult=1 ad=26.1 pd=180.58 as=26.1 ps=180.58 nrd=0.003222 nrs=0.003222 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -650 0 0 {name=Mp1c L=2 W=99 nf=1 mult=1 ad=28.71 pd=198.58 as=28.71 ps=198.58 nrd=0.002929 nrs=0.002929 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 420 -680 420 -700 {lab=vdd}
 C {devices/lab_pin.sym} 420 -700 0 0 {name=l32 sig_type=std_logic lab=vdd}
 N 420 -620 420 -600 {lab=vbm_o}
@@ -83,7 +83,7 @@ C {devices/lab_pin.sym} 360 -650 0 1 {name=l34 sig_type=std_logic lab=pd0}
 N 420 -650 440 -650 {lab=vdd}
 C {devices/lab_pin.sym} 440 -650 0 0 {name=l35 sig_type=std_logic lab=vdd}
 T {Mp1c: unit of Mp1, as Mp1a} 460 -670 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -650 0 0 {name=Mp1d L=2 W=90 nf=1 mult=1 ad=26.1 pd=180.58 as=26.1 ps=180.58 nrd=0.003222 nrs=0.003222 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -650 0 0 {name=Mp1d L=2 W=99 nf=1 mult=1 ad=28.71 pd=198.58 as=28.71 ps=198.58 nrd=0.002929 nrs=0.002929 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 720 -680 720 -700 {lab=vdd}
 C {devices/lab_pin.sym} 720 -700 0 0 {name=l36 sig_type=std_logic lab=vdd}
 N 720 -620 720 -600 {lab=vbm_o}
@@ -93,7 +93,7 @@ C {devices/lab_pin.sym} 660 -650 0 1 {name=l38 sig_type=std_logic lab=pd0}
 N 720 -650 740 -650 {lab=vdd}
 C {devices/lab_pin.sym} 740 -650 0 0 {name=l39 sig_type=std_logic lab=vdd}
 T {Mp1d: unit of Mp1, as Mp1a} 760 -670 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -650 0 0 {name=Mp1e L=2 W=90 nf=1 mult=1 ad=26.1 pd=180.58 as=26.1 ps=180.58 nrd=0.003222 nrs=0.003222 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -650 0 0 {name=Mp1e L=2 W=99 nf=1 mult=1 ad=28.71 pd=198.58 as=28.71 ps=198.58 nrd=0.002929 nrs=0.002929 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 1020 -680 1020 -700 {lab=vdd}
 C {devices/lab_pin.sym} 1020 -700 0 0 {name=l40 sig_type=std_logic lab=vdd}
 N 1020 -620 1020 -600 {lab=vbm_o}
