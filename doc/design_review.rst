@@ -233,8 +233,8 @@ code 10 for every process.
      - ``trim_deficit`` at tt, ss_cold and ff_cold. At ff codes 9 to 11 lie within
        0.07 dB of each other.
 
-IIP3 against code
-~~~~~~~~~~~~~~~~~
+IIP3 against code, second revision
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Two-tone IIP3 at rfout in dBm, 27 C and 1.8 V, from the ``trim`` bench on the extracted
 core (``signoff sim`` of the sign-off configuration at tt, ss_cold and ff_cold).
@@ -252,8 +252,8 @@ The design aims were a best code from 3 to 12 (met: 10 at every process), a fall
 The attempts are in the design notes. At ff the auxiliary's vector stays 13 degrees
 off antiphase even at the tank node, which flattens the top.
 
-IM3 phasors and stage split
-~~~~~~~~~~~~~~~~~~~~~~~~~~~
+IM3 phasors and stage split, second revision
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 From the raw files of ``review-phasors`` (27 C, 1.8 V, extracted core). The auxiliary's
 vector is the 2f1-f2 product at the code less the product at code 0, given as its size
@@ -276,8 +276,8 @@ ff      rfout   -4.65         -0.31         -0.31 (10)   0.80          -20.9
 The tank node cancels to within 2 to 5 degrees at tt and ss. The follower adds its own
 IM3 about 9 degrees away, so at rfout the residual sets IIP3 near +3 dBm at tt.
 
-Crossed corners
-~~~~~~~~~~~~~~~
+Crossed corners, second revision
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``review-crossed`` on the extracted core, each crossing at its process's table code;
 the worst of each row over the crossings. The table of every crossing is in
@@ -299,8 +299,8 @@ aux loop gain   <= 0.05  0.0072   ss_rclow_cold
 No row is missed at any crossing. The noise figure at ss with low resistors and
 capacitors at 85 C and 1.62 V comes within 0.13 dB of its limit.
 
-Model against the transistors
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Model against the transistors, third revision
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The ``model`` bench at each corner's code, run with ``signoff sim`` on a copy of the
 sign-off configuration (extracted core). Both IIP3 figures come from the same two-tone
@@ -323,8 +323,8 @@ planted coupling-capacitor fault (Cc a tenth of its area) the model's IIP3 at tt
 to -3.86 dBm and the transistors' to -3.52 dBm, and the row ``iip3_over_code0`` fails
 at 1.0 dB.
 
-Yield prediction against the transistors
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Yield prediction against the transistors, third revision
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make review-yield``: the first ten fixed-seed mismatch samples at ss_cold and ss_hot,
 each predicted by the model from its own block simulations and run through the
@@ -344,3 +344,179 @@ predicted within 1.1 dB. In the ``yield`` bench all 200 samples predict above -1
 (lowest -7.86 dBm at ss_cold and -4.56 dBm at ss_hot), so the row reads 1.0 at both
 corners.
 
+Review of the third revision and of the fourth plan
+---------------------------------------------------
+
+The third revision was reviewed against silicon effects that its rows do not see (gate
+resistance, diffusion context, mirror area, code pin levels, the supply), and the plan
+for phases 4 to 6 was then reviewed by hand and with short runs on that revision. Each
+finding below names the fourth revision's fix and the run that covers it. Unless a row
+says otherwise, its figures come from the sign-off benches or the ``review-*`` runs of
+the fourth revision, with alolin_rfcore extracted from its layout (capacitance only),
+M1 at 2.0 mA and the trim table at @CODE@.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 37
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - R16
+     - Gate resistance of the drawn devices is in no row: about 42 ohm at ga and 8 ohm
+       at g put NF at ss_hot at 7.6 dB with Magic's resistance extraction.
+     - serious
+     - Every RF finger is contacted at both ends with its own cuts: M1 70 x 1 um, M2
+       60 x 2.5 um, M3 66 x 4.55 um. The layout script prints each device's gate
+       resistance (M1 1.57, M2 2.32, M3 2.38 ohm). The input network was re-derived
+       for the new gate capacitance (Lg 7.25 nH), and M1 runs at 2.0 mA.
+     - ``review-rc`` (core extracted with resistance): @RC@
+       ``review-rc-gate``: M1 1.98 ohm at g (budget 2), M2 4.36 ohm at vcas (budget 5), M3 6.70 ohm at ga (budget 3), as Re(Z) at 2.44 GHz at tt with resistance extracted less the capacitance-only figure. The budgets hold on the drawn geometry and are
+       missed on Magic's extraction, which places each gate at one point of its finger
+       (design notes); listed in the open items.
+   * - R17
+     - The replica and the bias diode sit in another diffusion context than the
+       devices they mirror.
+     - serious (risk)
+     - Mb1 (8 fingers) and M3r (2 fingers) are inner fingers of diffusions with two
+       dummy fingers at each end.
+     - ``review-lod`` (every finger's drawn SA, SB and SD): M1 to Mb1 9.09 against 8.75 (+3.8%), M3 unit to M3r 5.55 against 5.5 (+1.0%) (aim 5%). One
+       dummy at each end read +5.8% and +12.7%.
+   * - R18
+     - Nothing checks the common centroid.
+     - moderate
+     - The layout script stops if the M3 units' centroid is more than 5 nm off the
+       replica's centre.
+     - ``make layout``: the units' centroid is 0.000 um from M3r. The guard stopped the
+       first placement of this revision, 0.35 um off.
+   * - R19
+     - The code depends on the pin level at ss_cold: bits at 0.9 and 0.1 vdd turned
+       code 10 into an effective code 5.
+     - moderate
+     - An inverter pair restores each bit inside alolin_ladder; the switches are 60 um,
+       140 to 149 ohm at ss_cold against the 990 ohm step (0.14 to 0.15 of a step).
+     - Own row ``code_levels`` at every corner: 0 mV at every corner, with the pins at 0.9 and 0.1 vdd (for example 1.458 and 0.162 V at ss_cold). The third revision's
+       ladder read 45.5 mV at ss_cold in the same bench.
+   * - R20
+     - M1's current follows the supply through M2's gate at vdd (-17.3% to +19.7% of
+       tt).
+     - moderate
+     - vcas from alolin_bias (Mc2 over Rc, 1.27 V at tt) with Ccas 3.6 pF in
+       alolin_network; Mb1's feed and the code re-centred on the extraction.
+     - ``bias_spread`` at code 0 over the corners: M1 from -9.5% (ff_cold) to +6.8% (ss_hot) of tt (1.96 mA). M1 and M2 saturated at
+       ss_cold and ff_cold (design notes). ``power_corners``: @POWERC@
+   * - R21
+     - The model that a user loads is not the one the rows judge.
+     - serious
+     - The model bench writes one parameter card per corner, ``make`` collects them
+       into ``build/model/``, and the Verilog-A defaults are the tt card.
+     - ``make model-check``: @MODELCHECK@
+   * - R22
+     - Yield predictions compress the spread.
+     - moderate
+     - R23 first; the recorded comparison widened to 20 samples a slow corner with
+       slope and error sigma.
+     - ``make review-yield``: @YIELDCMP@
+   * - R23
+     - The follower's terms in each yield sample come from another mismatch draw.
+     - moderate
+     - The block deck keeps the whole circuit's instance order; the follower's
+       two-tone deck takes the threshold shifts that the block deck drew.
+     - The ``yield`` bench prints the follower current of the circuit, the block deck
+       and the two-tone deck: at ss_hot, samples 1 and 2, all three read 1721.78 and
+       1756.53 uA.
+   * - R24
+     - An explicit code is silently ignored.
+     - moderate
+     - An explicit ``code`` overrides the trim table in every deck and command bench;
+       the iip3, model and yield benches print the code that they ran.
+     - ``make review-model-codes``: @MODELCODES@
+   * - R25
+     - Untested model paths.
+     - minor
+     - Known-answer tests for the gain from half the EMF, the worse-side phase, the Raux
+       split and the follower correction.
+     - ``tests/test_meas_known.py``: each one-line mutation of the review fails at
+       least one test (tried by hand).
+   * - R26
+     - Stale figures in schematics and notes.
+     - minor
+     - The ladder's and network's notes, ``meas/README.md`` and the Makefile's picture
+       target (``PYTHON_EXE``, checked for the klayout module) were mended.
+     - Reading. The tables of the second and third revisions below keep their own
+       headings and figures.
+   * - R27
+     - CI is near its aim and will grow.
+     - moderate
+     - Settling, KLU and a coarser time step were measured and rejected (each moved
+       IIP3 or saved nothing); the yield's follower law went from 4284 to 99 points.
+     - CI on a clean clone: @CI@ (README). The 150 CPU-minute budget is @CIBUDGET@.
+   * - R28
+     - The one-finger bias diode sets M1's current spread (21.9%).
+     - serious
+     - Mb1 is 8 of M1's fingers between dummies; Mref, Mn1 and Mlad 4 um by 2 um and
+       Mp0 16 um by 2 um (four times their area).
+     - Own row ``bias_spread``: @BIASSPREAD@ (limit 8%).
+   * - R29
+     - The three-sigma mismatch row is a draw.
+     - serious
+     - The spread narrowed (R28); seeds 1 to 20 and the row kept; a 100-sample record.
+     - ``make review-mismatch`` (100 samples at ss_hot): @MISMATCH@
+   * - R30
+     - A deep null voids a sample.
+     - moderate
+     - A product under the floor gives the intercept's lower bound (``iip3_dbm``, with
+       ``iip3_bounded``), and the post reruns that sample to 420 ns for the resolved
+       figure (``iip3_resolved_dbm``) that the three-sigma row takes.
+     - ``tests/test_meas_floor.py``: the bound, the rerun that resolves, a null that
+       stays unresolved, and B5's arithmetic in both rows.
+   * - R31
+     - Linearity falls above -20 dBm per tone.
+     - serious for the user's case
+     - Phase 5 (buffer for large signals).
+     - Not run in this revision; listed in the open items.
+   * - R32
+     - IIP3 at the held code follows the supply.
+     - minor
+     - Revisited with the cascode bias.
+     - ``make review-supply``: @SUPPLY@
+   * - B1
+     - A four-finger Mb1 cannot hold M1's current within 5%.
+     - serious
+     - As R28; the bias allocation is exceeded (Mb1 takes about 0.3 mA).
+     - ``bias_spread`` as R28.
+   * - B2
+     - P1dB of -6 dBm cannot be reached at the planned gain.
+     - serious
+     - Phase 5 and the low-gain mode of phase 6.
+     - Not built in this revision.
+   * - B3
+     - The planned two-tone saving does not exist.
+     - serious
+     - The 100 ns window kept; see R27.
+     - As R27.
+   * - B4
+     - Wake-up overshoots at ga.
+     - moderate
+     - Phase 5 (power-down).
+     - Not built in this revision.
+   * - B5
+     - A lower bound flatters the three-sigma row.
+     - moderate
+     - As R30: the bound serves the worst-sample row only.
+     - ``tests/test_meas_floor.py``.
+   * - B6
+     - The NF target and the gate-resistance budget do not fit.
+     - moderate
+     - Judged on the resistance extraction; the design target is 4.8 dB there.
+     - As R16.
+   * - B7
+     - Devices written with nf take the wrong bin outside the sign-off.
+     - moderate
+     - Ratios and the code are centred on the extraction, which holds one device a
+       finger.
+     - At tt the nf form and the one-finger form of M1 and Mb1 carry the same current
+       under the sign-off's settings (1.6263 mA), 2.3% apart at ff_cold; a mirror
+       written with nf reads its mismatch low (5.1% against 6.5%, design notes).

@@ -27,5 +27,13 @@ review-model-codes: netlists layout model venv
 	  signoff sim signoff/alolin.toml model --corner tt --at code=$$code --out build/review/model_code$$code -j 1 \
 	    > build/review/model_code$$code.txt || echo "review-model-codes: signoff sim exited non-zero at code $$code"; \
 	done
-	grep -hE '^model tt' build/review/model_code7.txt build/review/model_code13.txt | tee build/review/model_codes.txt
+	grep -hE '^model tt' build/review/model_code7.txt build/review/model_code13.txt > build/review/model_codes.txt; cat build/review/model_codes.txt
 	test "$$(grep -c '^model tt' build/review/model_codes.txt)" = 2
+
+.PHONY: review-op
+
+# region of every signal and bias device at the corners, on the schematic netlists
+review-op: netlists venv
+	@mkdir -p build/review
+	signoff sim review/alolin_review.toml op --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic \
+	  --out build/review/op -j 2 > build/review/op.txt; status=$$?; cat build/review/op.txt; exit $$status

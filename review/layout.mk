@@ -16,12 +16,12 @@ $(CORE_REVIEW)/alolin_rfcore_%.toml: signoff/alolin_rfcore.toml review/layout.mk
 review-rc-gate: netlists layout $(CORE_CONFIG_C) $(CORE_CONFIG_RC)
 	signoff sim $(CORE_CONFIG_C) gate_z --corner tt --out $(CORE_REVIEW)/gate_c > $(CORE_REVIEW)/gate_c.txt
 	signoff sim $(CORE_CONFIG_RC) gate_z --corner tt --out $(CORE_REVIEW)/gate_rc > $(CORE_REVIEW)/gate_rc.txt
-	python3 review/gate_rc.py $(CORE_REVIEW)/gate_c.txt $(CORE_REVIEW)/gate_rc.txt | tee $(CORE_REVIEW)/gate_resistance.txt
+	python3 review/gate_rc.py $(CORE_REVIEW)/gate_c.txt $(CORE_REVIEW)/gate_rc.txt > $(CORE_REVIEW)/gate_resistance.txt; status=$$?; cat $(CORE_REVIEW)/gate_resistance.txt; exit $$status
 
 # bias ratios with every finger's drawn SA and SB, against the same devices without them
 review-lod: netlists layout $(CORE_CONFIG_C)
 	python3 review/lod.py build/layout/alolin_rfcore.lod $(CORE_REVIEW)/lod.sp
-	signoff sim $(CORE_CONFIG_C) lod --corner tt --out $(CORE_REVIEW)/lod | tee $(CORE_REVIEW)/lod.txt
+	signoff sim $(CORE_CONFIG_C) lod --corner tt --out $(CORE_REVIEW)/lod > $(CORE_REVIEW)/lod.txt; status=$$?; cat $(CORE_REVIEW)/lod.txt; exit $$status
 
 # the sign-off configuration with the core's resistance extracted; made from it, so that it follows every change
 build/review/alolin_rc.toml: signoff/alolin.toml review/layout.mk
@@ -31,7 +31,7 @@ build/review/alolin_rc.toml: signoff/alolin.toml review/layout.mk
 
 # noise, gain and match with the core's resistance extracted, at tt and ss_hot
 review-rc: netlists layout model venv build/review/alolin_rc.toml
-	signoff sim build/review/alolin_rc.toml noise ac sp --corner tt,ss_hot --out build/review/rc -j 2 | tee build/review/rc.txt
+	signoff sim build/review/alolin_rc.toml noise ac sp --corner tt,ss_hot --out build/review/rc -j 2 > build/review/rc.txt; status=$$?; cat build/review/rc.txt; exit $$status
 
 NETS_REVIEW := build/review/nets
 
@@ -45,8 +45,8 @@ $(NETS_REVIEW)/alolin_c.toml $(NETS_REVIEW)/alolin_rc.toml:
 
 # NF, gain and match at ss_hot with both extractions, then NF with each net's core resistance shorted
 review-rc-nets: netlists layout model venv $(NETS_REVIEW)/alolin_c.toml $(NETS_REVIEW)/alolin_rc.toml
-	signoff sim $(NETS_REVIEW)/alolin_c.toml noise_nets ac sp --corner ss_hot --out $(NETS_REVIEW)/c -j 2 | tee $(NETS_REVIEW)/c.txt
-	signoff sim $(NETS_REVIEW)/alolin_rc.toml noise_nets ac sp --corner ss_hot --out $(NETS_REVIEW)/rc -j 2 | tee $(NETS_REVIEW)/rc.txt
+	signoff sim $(NETS_REVIEW)/alolin_c.toml noise_nets ac sp --corner ss_hot --out $(NETS_REVIEW)/c -j 2 > $(NETS_REVIEW)/c.txt; status=$$?; cat $(NETS_REVIEW)/c.txt; exit $$status
+	signoff sim $(NETS_REVIEW)/alolin_rc.toml noise_nets ac sp --corner ss_hot --out $(NETS_REVIEW)/rc -j 2 > $(NETS_REVIEW)/rc.txt; status=$$?; cat $(NETS_REVIEW)/rc.txt; exit $$status
 	python3 review/rc_nets.py $(NETS_REVIEW)/rc/spec/noise_nets/ss_hot none,all,g,ga,x,s,sa,d,vcas,vss $(NETS_REVIEW)/shorted \
 	  > $(NETS_REVIEW)/nets.txt || { cat $(NETS_REVIEW)/nets.txt; exit 1; }
 	cat $(NETS_REVIEW)/nets.txt

@@ -3,7 +3,7 @@
 * codes per process, chosen at 27 C and 1.8 V
 .param CODE_TT = 11
 .param CODE_SS = 11
-.param CODE_FF = 11
+.param CODE_FF = 12
 .param code = {trim_corner == 1 ? CODE_SS : trim_corner == 2 ? CODE_FF : CODE_TT}
 
 * code bits as CMOS levels

@@ -48,7 +48,7 @@ N 0 370 0 350 {lab=g}
 C {devices/lab_pin.sym} 0 350 0 0 {name=l22 sig_type=std_logic lab=g}
 N 0 430 0 450 {lab=ga}
 C {devices/lab_pin.sym} 0 450 0 0 {name=l23 sig_type=std_logic lab=ga}
-T {Cc: 4.6 pF, so M3 sees about 0.91 of the M1 gate-source swing at 2.44 GHz} 60 380 0 0 0.25 0.25 {}
+T {Cc: 4.6 pF, so M3 sees about 0.95 of the M1 gate-source swing at 2.44 GHz} 60 380 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 600 200 0 0 {name=Rba W=0.35 L=40 model=res_high_po mult=1 spiceprefix=X}
 N 600 170 600 150 {lab=vba}
 C {devices/lab_pin.sym} 600 150 0 0 {name=l24 sig_type=std_logic lab=vba}

@@ -13,25 +13,27 @@ at every corner.
 ```
  vdd --+-----------------+----------------+-------------------------+
        |                 |                |                         |
-    Ld 3 nH         Rsh 680 ohm        Ct 22 um                Msf follower 1.6 mA
+    Ld 3 nH         Rsh 680 ohm        Ct 22 um                Msf follower 1.7 mA
        |                 |                |                    gate |
        +-----------------+----------------+-- d --------------------+  source -- rfout -- 150 fF
                                           |                            Msk sink (gate vbn)
-                                 M2 cascode, gate at vdd
+                                 M2 cascode, 60 x 2.5 um, gate vcas (Ccas 3.6 pF to vss)
                                           |
        +--------------------------------- x -----------------+
        |                                                     |
-    M1 main, 70 x 1 um (gate g, source s)       M3 auxiliary, 6 x 50 um at L 0.18 (gate ga,
-                                                source sa, Raux 2.5 ohm from sa to s)
+    M1 main, 70 x 1 um, 2.0 mA (gate g, source s)   M3 auxiliary, 6 units of 11 x 4.55 um at L 0.18
+                                                    (gate ga, source sa, Raux 2.5 ohm from sa to s)
 
- rfin -- Lg 8 nH -- Cdc 3.6 pF -- g          g -- Cc 4.6 pF -- ga          s -- Ls 0.8 nH -- vss
+ rfin -- Lg 7.25 nH -- Cdc 3.6 pF -- g       g -- Cc 4.6 pF -- ga          s -- Ls 0.8 nH -- vss
  vbm -- Rb 22 kohm -- g                      vba -- Rba 43 kohm -- ga
 
- alolin_rfcore (drawn): M1, M2, M3a..M3f, Raux, M3r (replica diode, vrep), Mb1 (M1's bias diode, vbm_o)
- alolin_network: Cdc, Ct, Rsh, Rb, Cc, Rba        coils Lg, Ls, Ld: alolin_wiring
- iref 10 uA -> alolin_bias: Mref, PMOS mirrors into vbm_o, vrep, vbn and the ladder current (ilad), Mbn
- b3..b0 ----> alolin_ladder: R0 and binary segments below vrep, shorted by the code bits
-              (higher code, smaller drop, more M3 current); code 0 pulls vba to vss
+ alolin_rfcore (drawn): M1, M2, M3a..M3f, Raux, M3r (replica diode, 2 fingers, vrep),
+                        Mb1 (M1's bias diode, 8 fingers, vbm_o), dummy fingers
+ alolin_network: Cdc, Ct, Rsh, Rb, Cc, Rba, Ccas        coils Lg, Ls, Ld: alolin_wiring
+ iref 10 uA -> alolin_bias: Mref, PMOS mirrors into vbm_o, vrep, vbn, the ladder current (ilad)
+               and the cascode stack (Mc2 over Rc, vcas), Mbn
+ b3..b0 ----> alolin_ladder: each bit restored by an inverter pair; R0 and binary segments below
+              vrep, shorted by the code bits (higher code, more M3 current); code 0 pulls vba to vss
 ```
 
 ## Results
@@ -61,13 +63,22 @@ Figures from `signoff run signoff/alolin.toml`, with alolin_rfcore simulated fro
 <!-- end of results table -->
 
 The rows are those of the specification and the project's own, at the five locked
-corners and at `ff_rchigh_cold`, the worst crossed corner for IIP3 found outside CI
-(fast transistors with high resistors and capacitors, -20 C, 1.98 V). The trim table
-(`spice/trim.spice`) holds code 10 for every process, chosen by the `trim` bench on the
-extracted core; the `trim` bench sweeps the codes within four of the table's.
-The plan's design targets that are still missed are listed with their reason in
-`signoff/pending`, which CI prints. Stretch rows gate nothing: the noise figure at tt
-misses its 3.5 dB stretch by 0.035 dB.
+corners and at `ff_rchigh_cold`, a crossed corner found outside CI (fast transistors
+with high resistors and capacitors, -20 C, 1.98 V). The trim table (`spice/trim.spice`)
+holds code @CODE@ for every process, chosen by the `trim` bench on the extracted core;
+the `trim` bench sweeps the codes within four of the table's. The own rows
+`bias_spread` (M1's current over 20 mismatch samples, at most 8% sigma over mean) and
+`code_levels` (the shift of the auxiliary's bias with the code pins at 0.9 and 0.1 vdd,
+at most 1 mV) hold the mirror area and the restored code bits. The plan's design
+targets that are still missed are listed with their reason in `signoff/pending`, which
+CI prints. Stretch rows gate nothing: @STRETCH@
+
+The sign-off extracts capacitance only and the kit's MOS models hold neither gate
+resistance nor diffusion context, so three recorded runs show what the rows leave out
+(results in the design-review table): `make review-rc` simulates noise, gain and match
+with alolin_rfcore extracted with resistance (@RCNF@), `make review-rc-gate` reads each
+gate's series resistance from that extraction, and `make review-lod` gives every finger
+its drawn SA, SB and SD and reports the mirror ratios.
 
 The rows `model_iip3` and `yield` judge the Verilog-A model `model/alolin_lna.va`
 (compiled by OpenVAF into `build/model/`). Its parameters come from block simulations
@@ -86,19 +97,22 @@ the model's and the transistors' IIP3 and is caught by `iip3_over_code0`.
 `build/s2p/`.
 
 `signoff/alolin_rfcore.toml` signs off the drawn core alone: zero DRC errors in the
-KLayout deck and Magic's full rules, an LVS match of all ten ports, and the row
+KLayout deck and Magic's full rules, an LVS match of all eleven ports, and the row
 `replica_ratio`, the sigma over mean of the auxiliary-to-replica current ratio over 20
 fixed-seed mismatch samples (at most 0.15). Its planted fault, M3's source strapped
 past Raux to s, is caught by LVS.
 
 ![alolin_rfcore layout](doc/alolin_rfcore.png)
 
-The layout of alolin_rfcore (74 x 31 um) is drawn by `layout/alolin_rfcore.tcl` with the
-kit's device generators: M1 (70 fingers of 1 um) beside Mb1, M2 above M1, and the six
-M3 units placed symmetrically about the replica M3r with a dummy at each end, over
-Raux. The design notes (`doc/design_notes.md`) record each failure met on the way,
-and the design-review table (`doc/design_review.rst`) names the run that covers each
-finding, with the IIP3-against-code curves, the IM3 phasors and the crossed corners.
+The layout of alolin_rfcore (106 x 23 um) is drawn by `layout/alolin_rfcore.tcl` with
+the kit's device generators: M1 (70 fingers of 1 um) beside Mb1, M2 (60 fingers of
+2.5 um) above them, and the six M3 units (11 fingers of 4.55 um each) placed
+symmetrically about the replica M3r, over Raux. Every RF finger is contacted at both
+ends, Mb1 and M3r sit between two dummy fingers at each end, and the script stops if
+the M3 units' centroid leaves the replica's centre. It prints each RF device's gate
+resistance (M1 1.57, M2 2.32, M3 2.38 ohm). The design notes (`doc/design_notes.md`)
+record each failure met on the way, and the design-review table
+(`doc/design_review.rst`) names the run that covers each finding.
 
 ## Build and test
 

@@ -14,36 +14,43 @@ on the pins b3..b0, once per process corner, and a source follower drives the mi
 ```
  vdd --+-----------------+----------------+-------------------------+
        |                 |                |                         |
-    Ld 3 nH         Rsh 680 ohm        Ct 22 um                Msf follower 1.6 mA
+    Ld 3 nH         Rsh 680 ohm        Ct 22 um                Msf follower 1.7 mA
        |                 |                |                    gate |
        +-----------------+----------------+-- d --------------------+  source -- rfout -- 150 fF
                                           |                            Msk sink (gate vbn)
-                                 M2 cascode, gate at vdd
+                                 M2 cascode, 60 x 2.5 um, gate vcas (Ccas 3.6 pF to vss)
                                           |
        +--------------------------------- x -----------------+
        |                                                     |
-    M1 main, 70 x 1 um (gate g, source s)       M3 auxiliary, 6 x 50 um at L 0.18 (gate ga,
-                                                source sa, Raux 2.5 ohm from sa to s)
+    M1 main, 70 x 1 um, 2.0 mA (gate g, source s)   M3 auxiliary, 6 units of 11 x 4.55 um at L 0.18
+                                                    (gate ga, source sa, Raux 2.5 ohm from sa to s)
 
- rfin -- Lg 8 nH -- Cdc 3.6 pF -- g          g -- Cc 4.6 pF -- ga          s -- Ls 0.8 nH -- vss
+ rfin -- Lg 7.25 nH -- Cdc 3.6 pF -- g       g -- Cc 4.6 pF -- ga          s -- Ls 0.8 nH -- vss
  vbm -- Rb 22 kohm -- g                      vba -- Rba 43 kohm -- ga
 
- alolin_rfcore (drawn): M1, M2, M3a..M3f, Raux, M3r (replica diode, vrep), Mb1 (M1's bias diode, vbm_o)
- alolin_network: Cdc, Ct, Rsh, Rb, Cc, Rba        coils Lg, Ls, Ld: alolin_wiring
- iref 10 uA -> alolin_bias: Mref, PMOS mirrors into vbm_o, vrep, vbn and the ladder current (ilad), Mbn
- b3..b0 ----> alolin_ladder: R0 and binary segments below vrep, shorted by the code bits
-              (higher code, smaller drop, more M3 current); code 0 pulls vba to vss
+ alolin_rfcore (drawn): M1, M2, M3a..M3f, Raux, M3r (replica diode, 2 fingers, vrep),
+                        Mb1 (M1's bias diode, 8 fingers, vbm_o), dummy fingers
+ alolin_network: Cdc, Ct, Rsh, Rb, Cc, Rba, Ccas        coils Lg, Ls, Ld: alolin_wiring
+ iref 10 uA -> alolin_bias: Mref, PMOS mirrors into vbm_o, vrep, vbn, the ladder current (ilad)
+               and the cascode stack (Mc2 over Rc, vcas), Mbn
+ b3..b0 ----> alolin_ladder: each bit restored by an inverter pair; R0 and binary segments below
+              vrep, shorted by the code bits (higher code, more M3 current); code 0 pulls vba to vss
 ```
 
 Every bias is derived from the reference current on iref, so there is no self-biased
-block and no start-up circuit. M1 is biased by the diode Mb1, one finger of M1's own
-width. The auxiliary M3 is biased from its replica M3r through a res_high_po ladder.
+block and no start-up circuit. M1 is biased by the diode Mb1, eight of M1's own 1 um
+fingers, and M2's gate is held at vcas, a threshold above the drop of Rc, so that x
+sits near 0.46 V whatever the supply. The auxiliary M3 is biased from its replica M3r
+through a res_high_po ladder.
 The coils Lg, Ls and Ld are lumped models with a Q of 8 at 2.44 GHz, placed outside the
 drawn core. The resistors and capacitors are the PDK's own (res_high_po,
 res_generic_po for Raux, cap_mim_m3_1).
 
-The core alolin_rfcore is drawn in Magic with the PDK's device generators. The six M3
-units are placed about the replica M3r with a dummy at each end, over Raux.
+The core alolin_rfcore is drawn in Magic with the PDK's device generators. Every RF
+finger is short and contacted at both ends, so the drawn gate resistance is 1.57 ohm
+at g, 2.38 ohm at ga and 2.32 ohm at vcas. The six M3 units are placed about the
+replica M3r, and M3r and Mb1 sit between two dummy fingers at each end, so that they
+see the diffusion context of the fingers they mirror.
 
 ![Layout of alolin_rfcore](alolin_rfcore.png)
 

@@ -465,19 +465,22 @@ the best code by one; the trim row allows 0.2 dB for that.
 
 ## Operating points
 
-The operating points were read from ngspice `op` runs of `alolin_lna` on the schematic
-netlists at code 10, under the sign-off's settings, at the five locked corners and at
-ff_hot with 1.62 V. Every device that carries signal or bias current is saturated.
+The operating points were read with `make review-op` (an `op` run of `alolin_lna` on
+the schematic netlists under the sign-off's settings, because device probes need
+them) at the table's code 11 and the locked corners. Every device that carries signal
+or bias current is saturated; the ladder switches sit in triode with under 2 mV
+across them, as they should.
 
-| Corner | M1 Vds / Vdsat (V) | M1 gm/Id | M2 Vds / Vdsat (V) | M3 current | M3 Vds / Vdsat (V), gm/Id | Msk Vds / Vdsat (V) | Mp1 Vsd (V) |
+| Corner | M1 Vds / Vdsat (V), gm/Id, current | M2 Vds / Vdsat (V) | M3 current, gm/Id | Mb1 current | Mp4 Vsd / Vsdsat (V) | Msk Vds / Vdsat (V) | x, vcas (V) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.92 / 0.11 | 9.8 | 0.87 / 0.09 | 123 uA | 0.92 / 0.05, 21.6 | 0.90 / 0.37 | 0.93 |
-| ss_cold | 0.70 / 0.11 | 10.4 | 0.91 / 0.08 | 50 uA | 0.70 / 0.04, 26.5 | 0.68 / 0.33 | 0.70 |
-| ss_hot | 0.73 / 0.15 | 8.3 | 0.88 / 0.11 | 104 uA | 0.73 / 0.06, 18.8 | 0.71 / 0.44 | 0.73 |
-| ff_cold | 1.15 / 0.08 | 11.6 | 0.82 / 0.06 | 155 uA | 1.15 / 0.04, 24.8 | 1.14 / 0.30 | 1.14 |
-| ff_hot | 1.16 / 0.11 | 9.6 | 0.81 / 0.10 | 227 uA | 1.16 / 0.06, 17.5 | 1.15 / 0.40 | 1.16 |
-| ff_hot at 1.62 V | 0.83 / 0.11 | 10.2 | 0.78 / 0.09 | 172 uA | 0.83 / 0.06, 17.9 | 0.82 / 0.40 | 0.81 |
+| tt | 0.43 / 0.13, 8.8, 1.96 mA | 1.35 / 0.08 | 127 uA, 21.8 | 297 uA | 0.53 / 0.17 | 0.89 / 0.37 | 0.44, 1.27 |
+| ss_cold | 0.45 / 0.12, 9.2, 1.96 mA | 1.15 / 0.07 | 73 uA, 25.9 | 288 uA | 0.26 / 0.16 | 0.66 / 0.34 | 0.46, 1.36 |
+| ss_hot | 0.46 / 0.17, 7.2, 2.12 mA | 1.13 / 0.11 | 130 uA, 18.7 | 295 uA | 0.28 / 0.19 | 0.70 / 0.45 | 0.48, 1.34 |
+| ff_cold | 0.38 / 0.10, 10.7, 1.73 mA | 1.58 / 0.06 | 122 uA, 25.2 | 298 uA | 0.81 / 0.16 | 1.13 / 0.30 | 0.39, 1.17 |
+| ff_hot | 0.38 / 0.15, 8.8, 1.91 mA | 1.57 / 0.08 | 186 uA, 18.1 | 303 uA | 0.83 / 0.19 | 1.14 / 0.41 | 0.40, 1.15 |
 
-M3 stays in weak inversion (gm/Id 17 to 27) at every corner. The sink Msk has the
-least margin, 0.27 V at ss_hot. The replica carries 17 to 19 uA. The ladder switches
-carry the ladder current in triode, and the pass switch carries no DC current.
+M3 stays in weak inversion (gm/Id 18 to 26) at every corner. The least margins are
+Mp4, the feed of the cascode stack, with 0.09 V at ss_hot and 0.11 V at ss_cold, and
+the sink Msk with 0.25 V at ss_hot. M2 keeps more than 1 V over its Vdsat at every
+corner, which leaves room for the tank swing at d. The replica carries 18 to 20 uA and
+the follower 1.57 to 1.87 mA.
