@@ -342,14 +342,16 @@ The layout script prints each device's gate resistance from its drawn geometry (
 ### Magic's resistance extraction reads a finger fed from both ends three times high
 
 `make review-rc-gate` reads the gate resistance of each port as Re(Z) at 2.44 GHz with
-resistance extracted less the capacitance-only figure: @GATE_RC@. Magic places each
+resistance extracted less the capacitance-only figure: M1 1.98 ohm at g, M2 4.36 ohm at vcas and M3 6.70 ohm at ga, against 1.57, 2.32 and 2.38 ohm printed from the drawn geometry. Magic places each
 transistor's gate at one point of its finger, so a finger contacted at both ends reads
 about R_sq W / (4 L) where the distributed line gives R_sq W / (12 L): a test cell with
 one 4.55 um M3 finger read 374 ohm against 122 ohm from the finger formula with its
 contacts. This explains part of the 4 to 7 ohm that the straps seemed to add in the
-third revision. The budgets (M1 2, M3 3, M2 5 ohm) are met by the drawn geometry and
-missed on the extraction, and the extraction is the one that the noise figure with
-resistance (below) is simulated with, so the miss is listed in the open items.
+third revision. Every budget (M1 2, M3 3, M2 5 ohm) is met by the drawn geometry, and
+M1's and M2's are met on the extraction too, after the guard rings were strapped on
+both sides. M3's is missed there, and the extraction is the netlist that the noise
+figure with resistance (below) is simulated with, so the miss is listed in the open
+items.
 
 ### A contact strip extracted as one node
 
@@ -370,7 +372,7 @@ ss_hot (ga to x 16.8 fF, ga to vss 32.2 fF, ga to sa 20.4 fF, g to vss 20.5 fF).
 
 With drawn SA, SB and SD passed to every finger (`make review-lod`), Mb1 and M3r with
 one dummy finger at each end read M1-to-Mb1 and unit-to-replica ratios 5.8% and 12.7%
-above nominal. With two dummy fingers at each end they read @LOD@.
+above nominal. With two dummy fingers at each end they read +3.8% (M1 to Mb1, 9.09 against 8.75) and +1.0% (unit to replica, 5.55 against 5.5).
 
 ### The centroid guard stopped the first placement
 
@@ -396,16 +398,54 @@ corner, where the third revision's ladder read 45.5 mV at ss_cold.
 
 ### The noise figure at ss_hot passed 5 dB on the redrawn core
 
-With the redrawn core and the cascode bias, NF at ss_hot read 5.14 dB (M1 at 1.6 mA),
-and with M2's gate tied back to vdd 5.17 dB, so the rise came from the redrawn core's
-capacitance at g and ga, not from vcas. M1's current was raised to 1.8 mA (Mp1 units
-from 80 to 90 um) and Lg lowered from 8 to 7.5 nH, which centres the match on the new
-gate capacitance: NF at ss_hot @NF_SSHOT@ dB, S11 @S11@ dB or better at every corner,
-at 7.1 mW at tt. M1 runs above the plan's 1.6 mA allocation, within the supply budget.
+With the redrawn core and the cascode bias, NF at ss_hot read 5.14 dB with M1 at
+1.6 mA, and 5.17 dB with M2's gate tied back to vdd, so the rise came from the redrawn
+core's capacitance at g and ga, not from vcas. The split of the noise at ss_hot (from
+ngspice's per-device noise at 2.44 GHz) put M1 at 36%, the loss of Lg at 19%, the
+cascode M2 at 18%, the loss of Ld at 9%, the follower at 5% and M3 at 4%; M2's share
+was the same in the third revision (19%), and neither a smaller nor a larger M2 (40
+or 90 fingers) lowered it. M1's current was raised, first to 1.8 mA and then to 2.0 mA
+(Mp1 units from 80 to 99 um), and Lg lowered from 8 to 7.25 nH, which centres the match
+on the new gate capacitance. NF at ss_hot is now @NF_SSHOT@ dB on the sign-off netlist
+and S11 @S11@ dB or better at every corner, at 7.5 mW at tt. The current costs linearity: IIP3 at tt at the best code read
++5.4 dBm at 1.6 mA (code 10, first redraw), +3.1 dBm at 1.8 mA (code 11) and +1.9 dBm
+at 2.0 mA (code 11), because M1's own third-order term and the gain ahead of the
+follower both grow with it. The noise figure with resistance extracted (below) set
+the current.
 
-### NF with resistance extracted stays above 5 dB at ss_hot
+### Raux's end contacts added poly that the sign-off cannot see
 
-@NF_RC@
+The generator drew Raux's end contacts 1.985 um from its body. That unsilicided poly
+adds about 4.6 ohm at each end to Raux's 2.5 ohm, and the capacitance-only netlist
+never sees it. The contacts now sit 0.2 um from the body (`res_to_endcont 0.2`) and
+Raux is drawn 60 um wide and 3 um long, the same 2.5 ohm, so that the single row of
+end contacts adds about 1.2 ohm at each end.
+
+### NF with resistance extracted stays near 5 dB at ss_hot
+
+`make review-rc` runs noise, gain and match with alolin_rfcore extracted with
+resistance. The third revision read 7.59 dB at ss_hot there. The attempts on the way
+down, each at ss_hot:
+
+| Attempt | NF with resistance | NF, capacitance only |
+|---|---|---|
+| first redraw, fingers contacted at both ends (M1 at 1.6 mA, M2's gate at vdd, Lg 8 nH) | 5.98 dB | 5.03 dB |
+| the same with four cuts a contact and 1.6 um straps | 6.08 dB | 5.24 dB |
+| the same with one cut and 0.3 um straps | 6.05 dB | 4.99 dB |
+| second redraw with the cascode bias, at 2.44 GHz | 5.71 dB | 4.77 dB |
+| Raux's end contacts moved in, guard rings strapped on both sides, Raux 60 by 3 um | 5.31 dB | 4.79 dB |
+| M1 at 2.0 mA and Lg 7.25 nH, worst over the band | @NF_RC_FINAL@ | @NF_SSHOT@ dB |
+
+The per-net share came from shorting the extracted resistors of one net at a time
+(`make review-rc-nets`). Before the second redraw ga was worth 0.29 dB, s 0.27 dB,
+sa 0.13 dB and vss 0.10 dB; after it ga is worth 0.31 dB, s 0.17 dB and the others under
+0.05 dB. Most of what is left sits in the device terminals: Magic gives each gate and
+each source of a finger one resistor (about 159, 280 and 381 ohm for a finger of M1, M2
+and M3, against 67, 107 and 142 ohm from the distributed formula), so 2.7 of the 2.9
+ohm between M1's sources and the s port are in the terminals, and the drawing cannot
+move them without changing the devices. Drawing M3 as 22 fingers of 2.275 um a unit
+halved its formula resistance but added about 30 fF at ga and made NF worse on both
+netlists (4.90 and 5.29 dB), so it was dropped.
 
 ### A mirror written with nf reads low on mismatch
 

@@ -157,12 +157,18 @@ agree within 5 % of the `power` value.
 ## Trim, yield and model records
 
 These targets have files of their own (`review/trim.mk`, `review/yield.mk`,
-`review/records.mk`) and run more cores.
+`review/corners.mk`, `review/records.mk`) and run more cores. `review-mismatch`
+tabulates the resolved intercept (`iip3_resolved_dbm`), so a sample left under the
+measurement floor stops it with an error.
 
 | Target | Runs | Writes | Time here |
 | --- | --- | --- | --- |
 | `review-trim` | `trim_all` (every code) at tt, ss_cold and ff_cold | `build/review/trim.txt`, IIP3 against every code and the table code's deficit | about 20 minutes on 3 cores |
-| `review-yield` | `yield_two_tone` on the first ten mismatch samples at ss_cold and ss_hot | `build/review/yield.txt`, the model's prediction against the transistors' two-tone per sample, with the mean, sigma and worst difference | 6 minutes on 6 cores |
+| `review-yield` | `yield_two_tone` on the first 20 mismatch samples at ss_cold and ss_hot (`YIELD_SAMPLES`) | `build/review/yield.txt`, the model's prediction against the transistors' two-tone per sample, with the mean, sigma and worst difference, and the slope and correlation of prediction against transistors | about 15 minutes on 6 cores |
+| `review-mismatch` | the sign-off `iip3` bench on 100 fixed-seed mismatch samples at ss_hot (`MISMATCH_SAMPLES`, `MISMATCH_CORNER`) | `build/review/mismatch.txt`, minimum, 5th percentile, median, mean, sigma, mean less three sigma and the count under -8 dBm, for seeds 1 to 20 and for all, with the two-tone gain's spread and its correlation with IIP3 | about 15 minutes on 8 cores |
+| `review-supply` | the `iip3` bench at tt, ss_cold and ff_cold at 27 C and 1.62, 1.8 and 1.98 V, each at its process's table code | `build/review/supply.txt` | about 3 minutes on 8 cores |
+| `review-model-codes` | the `model` bench at tt with `--at code=7` and `--at code=13` | `build/review/model_codes.txt`, the code run, the model's and the transistors' IIP3 and their difference | about 4 minutes on 1 core |
+| `review-op` | `review/op.sp` at the locked corners with `--schematic` | `build/review/op.txt` and each run's log: Vds, Vdsat, current and gm/Id of every signal and bias device, x, vcas and d | 1 minute on 2 cores |
 | `records-code` | the model at every code, 27 C and 1.8 V, at the six sign-off corners | `build/records/iip3_code.csv` | 10 minutes on 3 cores |
 | `records-power` | the model at -40 to -10 dBm per tone in 2 dB steps at the six corners | `build/records/iip3_power.csv` | 3 minutes on 3 cores |
 | `records-temp` | the model at -20, 0, 27, 50 and 85 C at 1.8 V and each process's code | `build/records/iip3_temp.csv` | 2 minutes on 3 cores |
@@ -187,6 +193,7 @@ core alone, through copies of `signoff/alolin_rfcore.toml` that the target write
 | `review-rc-gate` | `review/gate_z.sp` at tt on both extractions: the core at its bias point (s and sa at 0, x at 0.45 V, d at vdd, vcas at 1.3 V, g at 0.6 V and ga at 0.45 V through 1 H), a 1 A ac current into one gate port at a time | `build/review/core/gate_resistance.txt`, Re(Z) at 2.44 GHz of g, ga and vcas with resistance less the same without, against 2, 3 and 5 ohm | 20 s |
 | `review-lod` | a deck that `review/lod.py` writes from the layout's context file: Mb1 as a diode fed with 1.6 mA / 8.75 mirrored into M1's 70 fingers, and M3r fed with 18 uA mirrored into one unit, each finger a device of its own, with and without its drawn SA and SB | `build/review/core/lod.txt`, both ratios against nominal | 10 s |
 | `review-rc` | `noise`, `ac` and `sp` at tt and ss_hot with `build/review/alolin_rc.toml`, the sign-off configuration with the core's resistance extracted (made from `signoff/alolin.toml` by the target) | `build/review/rc.txt` | about a minute on 2 cores |
+| `review-rc-nets` | `review/noise_nets.sp`, `ac` and `sp` at ss_hot on both extractions, then the noise deck again with the core's resistors of one net at a time scaled by 1e-3 (`review/rc_nets.py`) | `build/review/nets/nets.txt`, NF at 2.44 GHz with each net's resistance shorted | under a minute on 2 cores |
 
 The drains of the mirrored devices in `review-lod` sit at their diode's voltage, so the
 nominal ratios are exactly 8.75 and 5.5 without SA and SB. The extraction places each gate
