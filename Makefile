@@ -46,8 +46,10 @@ model-defaults: venv
 	$(PYTHON) model/defaults.py build/model/alolin_lna_tt.spice model/alolin_lna.va
 
 # the datasheet's plain deck against the model bench at tt
+# (MODEL_REF=build/signoff/alolin/spec after make, which collects the cards from the sign-off run)
+MODEL_REF ?= $(MODEL_RUN)/spec
 model-check: model venv
-	$(PYTHON) -m meas.model check model/alolin_lna_tt.sp $(MODEL_RUN)/spec/model/tt/command.log
+	$(PYTHON) -m meas.model check model/alolin_lna_tt.sp $(MODEL_REF)/model/tt/command.log
 
 # compile the Verilog-A model for ngspice
 build/model/alolin_lna.osdi: model/alolin_lna.va

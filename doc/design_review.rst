@@ -353,7 +353,7 @@ for phases 4 to 6 was then reviewed by hand and with short runs on that revision
 finding below names the fourth revision's fix and the run that covers it. Unless a row
 says otherwise, its figures come from the sign-off benches or the ``review-*`` runs of
 the fourth revision, with alolin_rfcore extracted from its layout (capacitance only),
-M1 at 2.0 mA and the trim table at @CODE@.
+M1 at 2.0 mA and the trim table at code 11 for tt and ss and 12 for ff.
 
 .. list-table::
    :header-rows: 1
@@ -372,7 +372,10 @@ M1 at 2.0 mA and the trim table at @CODE@.
        60 x 2.5 um, M3 66 x 4.55 um. The layout script prints each device's gate
        resistance (M1 1.57, M2 2.32, M3 2.38 ohm). The input network was re-derived
        for the new gate capacitance (Lg 7.25 nH), and M1 runs at 2.0 mA.
-     - ``review-rc`` (core extracted with resistance): @RC@
+     - ``review-rc`` (core extracted with resistance): NF 4.06 dB at tt and 4.94 dB at
+       ss_hot (sign-off netlist 3.61 and 4.42 dB), gain 16.88 and 17.98 dB, S11 -12.3
+       and -12.8 dB. The third revision read 7.59 dB at ss_hot there; the attempts are
+       in the design notes. The design target of 4.8 dB is missed (open items).
        ``review-rc-gate``: M1 1.98 ohm at g (budget 2), M2 4.36 ohm at vcas (budget 5), M3 6.70 ohm at ga (budget 3), as Re(Z) at 2.44 GHz at tt with resistance extracted less the capacitance-only figure. The budgets hold on the drawn geometry and are
        missed on Magic's extraction, which places each gate at one point of its finger
        (design notes); listed in the open items.
@@ -406,19 +409,23 @@ M1 at 2.0 mA and the trim table at @CODE@.
      - vcas from alolin_bias (Mc2 over Rc, 1.27 V at tt) with Ccas 3.6 pF in
        alolin_network; Mb1's feed and the code re-centred on the extraction.
      - ``bias_spread`` at code 0 over the corners: M1 from -9.5% (ff_cold) to +6.8% (ss_hot) of tt (1.96 mA). M1 and M2 saturated at
-       ss_cold and ff_cold (design notes). ``power_corners``: @POWERC@
+       ss_cold and ff_cold (design notes). ``power_corners``: 6.82 to 8.16 mW.
    * - R21
      - The model that a user loads is not the one the rows judge.
      - serious
      - The model bench writes one parameter card per corner, ``make`` collects them
        into ``build/model/``, and the Verilog-A defaults are the tt card.
-     - ``make model-check``: @MODELCHECK@
+     - ``make model-check`` against the sign-off run: the deck ``model/alolin_lna_tt.sp`` with the tt card gives the model bench's tt gain (17.62 dB) and IIP3 (+2.32 dBm) within 2e-5 dB.
    * - R22
      - Yield predictions compress the spread.
      - moderate
      - R23 first; the recorded comparison widened to 20 samples a slow corner with
        slope and error sigma.
-     - ``make review-yield``: @YIELDCMP@
+     - ``make review-yield`` (20 samples a slow corner, model less transistors):
+       mean +0.64 dB at ss_cold and +0.42 dB at ss_hot, error sigma 0.17 and 0.08
+       dB, worst +1.09 and +0.63 dB, slope 1.33 and 1.27, correlation 1.00 at both.
+       The model now follows each sample and slightly widens the spread, where the
+       third revision's slope was 0.34.
    * - R23
      - The follower's terms in each yield sample come from another mismatch draw.
      - moderate
@@ -432,7 +439,9 @@ M1 at 2.0 mA and the trim table at @CODE@.
      - moderate
      - An explicit ``code`` overrides the trim table in every deck and command bench;
        the iip3, model and yield benches print the code that they ran.
-     - ``make review-model-codes``: @MODELCODES@
+     - ``make review-model-codes``: the bench ran and printed code 7 and
+       code 13 at tt; model -0.20 and +1.71 dBm against transistors -0.25 and +1.38
+       dBm (0.05 and 0.34 dB apart).
    * - R25
      - Untested model paths.
      - minor
@@ -452,18 +461,25 @@ M1 at 2.0 mA and the trim table at @CODE@.
      - moderate
      - Settling, KLU and a coarser time step were measured and rejected (each moved
        IIP3 or saved nothing); the yield's follower law went from 4284 to 99 points.
-     - CI on a clean clone: @CI@ (README). The 150 CPU-minute budget is @CIBUDGET@.
+     - ``make signoff``: 25 minutes and 168 CPU-minutes on 8 cores for
+       ``signoff/alolin.toml``, so the 30-minute aim holds and the 150 CPU-minute
+       budget is missed (open items). The extracted core holds 217 devices (173 in
+       the third revision). CI's own time is in the README.
    * - R28
      - The one-finger bias diode sets M1's current spread (21.9%).
      - serious
      - Mb1 is 8 of M1's fingers between dummies; Mref, Mn1 and Mlad 4 um by 2 um and
        Mp0 16 um by 2 um (four times their area).
-     - Own row ``bias_spread``: @BIASSPREAD@ (limit 8%).
+     - Own row ``bias_spread``: 6.4% at tt over seeds 1 to 20 (limit 8%).
    * - R29
      - The three-sigma mismatch row is a draw.
      - serious
      - The spread narrowed (R28); seeds 1 to 20 and the row kept; a 100-sample record.
-     - ``make review-mismatch`` (100 samples at ss_hot): @MISMATCH@
+     - ``make review-mismatch`` (100 samples at ss_hot): minimum -1.98 dBm,
+       5th percentile -1.72, median -1.29, mean -1.27, sigma 0.29 dB; mean less three
+       sigma -2.21 dBm over seeds 1 to 20 and -2.13 dBm over all 100 (aim -6 dBm);
+       none under -8 dBm. The two-tone gain spans 18.04 to 19.03 dB (sigma 0.18 dB,
+       0.75 dB in the third revision) and correlates with IIP3 at -0.78.
    * - R30
      - A deep null voids a sample.
      - moderate
@@ -481,7 +497,10 @@ M1 at 2.0 mA and the trim table at @CODE@.
      - IIP3 at the held code follows the supply.
      - minor
      - Revisited with the cascode bias.
-     - ``make review-supply``: @SUPPLY@
+     - ``make review-supply`` (27 C, table code): at 1.62, 1.8 and 1.98 V,
+       tt +1.45, +1.90 and +1.94 dBm, ss -0.57, +0.74 and +1.08 dBm, ff +1.90, +1.96
+       and +1.91 dBm. The third revision moved from +5.80 to +1.75 dBm at tt; with
+       vcas only the slow process at 1.62 V still falls by 1.3 dB.
    * - B1
      - A four-finger Mb1 cannot hold M1's current within 5%.
      - serious
@@ -520,3 +539,46 @@ M1 at 2.0 mA and the trim table at @CODE@.
      - At tt the nf form and the one-finger form of M1 and Mb1 carry the same current
        under the sign-off's settings (1.6263 mA), 2.3% apart at ff_cold; a mirror
        written with nf reads its mismatch low (5.1% against 6.5%, design notes).
+
+IIP3 against code, fourth revision
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two-tone IIP3 at rfout in dBm, 27 C and 1.8 V, from the ``trim_all`` bench on the
+extracted core (``signoff sim`` of ``review/alolin_review.toml`` at tt, ss_cold and
+ff_cold), with M1 at 2.0 mA. The best code is 11 at tt and ss and 12 at ff, the codes of
+the trim table.
+
+======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+Corner  0      1      2      3      4      5      6      7      8      9      10     11     12     13     14     15
+======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+tt      -4.09  -2.72  -2.45  -2.14  -1.76  -1.33  -0.83  -0.25  0.42   1.08   1.64   1.90   1.76   1.38   0.93   0.57
+ss      -4.00  -3.08  -2.86  -2.61  -2.31  -1.96  -1.54  -1.08  -0.53  0.00   0.47   0.74   0.71   0.46   0.11   -0.20
+ff      -4.40  -2.63  -2.36  -2.04  -1.68  -1.27  -0.80  -0.28  0.31   0.89   1.43   1.82   1.96   1.85   1.59   1.29
+======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+
+The curve rises by 6 dB from code 0 to the best code at every process. Above the best
+code it falls slowly (1.33 dB four codes up at tt), because there the residual is set by
+the follower's own IM3, so the plan's 2 dB fall is met only below the best code at tt
+(design notes).
+
+Model against the transistors, fourth revision
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``model`` bench of the sign-off run (``make signoff``) at each corner's code, with
+vcas held at its bias in the block decks. Both IIP3 figures come from the same two-tone
+test and measurement.
+
+==============  ====  ===========  =================  ==========  ================  ======================  ====================================
+Corner          Code  Model (dBm)  Transistors (dBm)  Error (dB)  Gain, model (dB)  Gain, transistors (dB)  IM3 phase, model / transistors (deg)
+==============  ====  ===========  =================  ==========  ================  ======================  ====================================
+tt              11    +2.32        +1.90              0.42        17.62             17.50                   -87 / -96
+ss_cold         11    -0.01        -0.59              0.59        19.36             19.35                   -121 / -123
+ss_hot          11    -0.92        -1.33              0.42        18.59             18.60                   -116 / -118
+ff_cold         12    +1.73        +1.41              0.32        16.28             16.12                   -62 / -73
+ff_hot          12    +2.43        +1.86              0.57        15.55             15.41                   -125 / -122
+ff_rchigh_cold  12    -1.08        -1.47              0.39        20.46             20.37                   -104 / -107
+==============  ====  ===========  =================  ==========  ================  ======================  ====================================
+
+The model reads 0.32 to 0.59 dB high at every corner, within the 1.5 dB of the row, and
+its gain lies within 0.16 dB of the transistors'. The plain deck that loads the tt card
+reproduces the tt row within 2e-5 dB (``make model-check``).

@@ -22,8 +22,8 @@ BLOCKS = ("results", "rows", "trim", "misses")
 
 # Stretch rows gate nothing, so they never stand in the pending list with a reason.
 STRETCH_REASONS = {
-    "nf_stretch": "The gain ahead of the follower is held near 17 dB, because more gain there "
-                  "lowers the noise figure but costs IIP3 at rfout one for one (design notes).",
+    "nf_stretch": "M1's current and the input network are set for the noise figure at ss_hot with "
+                  "the core's resistance extracted, and more current at tt would cost IIP3 (design notes).",
 }
 
 

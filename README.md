@@ -43,40 +43,44 @@ Figures from `signoff run signoff/alolin.toml`, with alolin_rfcore simulated fro
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ff_rchigh_cold | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| gain | >= 11 | dB | 17.58 | 18.67 | 18.03 | 17.65 | 16.49 | 21.15 | met |
-| nf | <= 5 | dB | 3.535 | 3.4 | 4.684 | 2.607 | 3.773 | 2.55 | met |
-| s11 | <= -7 | dB | -13.01 | -12.91 | -12.64 | -12.65 | -13.1 | -14.89 | met |
-| iip3 | >= -8 | dBm | 2.986 | 0.2449 | 0.01287 | -1.564 | -0.06805 | -4.86 | met |
-| k | >= 1 |  | 52.83 | 76.29 | 85.03 | 35.49 | 36.35 | 36.76 | met |
-| delta | <= 1 |  | 0.3827 | 0.3927 | 0.4064 | 0.3652 | 0.3834 | 0.3675 | met |
-| iip3_over_code0 | >= 5 | dB | 7.177 |  |  |  |  |  | met |
-| power | <= 10 | mW | 6.357 |  |  |  |  |  | met |
+| gain | >= 11 | dB | 17.48 | 19.36 | 18.61 | 16.11 | 15.4 | 20.37 | met |
+| nf | <= 5 | dB | 3.606 | 3.166 | 4.419 | 2.983 | 4.196 | 2.755 | met |
+| s11 | <= -7 | dB | -11.42 | -12.27 | -11.78 | -11.13 | -11.21 | -12.72 | met |
+| iip3 | >= -8 | dBm | 1.898 | -0.5942 | -1.334 | 1.41 | 1.863 | -1.468 | met |
+| k | >= 1 |  | 51.92 | 55.13 | 59.69 | 51.35 | 51.23 | 49.28 | met |
+| delta | <= 1 |  | 0.3816 | 0.3928 | 0.4043 | 0.3656 | 0.3822 | 0.3681 | met |
+| iip3_over_code0 | >= 5 | dB | 5.992 |  |  |  |  |  | met |
+| power | <= 10 | mW | 7.5 |  |  |  |  |  | met |
 | yield | >= 0.95 |  |  | 1 | 1 |  |  |  | met |
-| model_iip3 | <= 1.5 | dB | 0.7953 | 0.8404 | 1.005 | 0.1366 | 0.007367 | 0.3897 | met |
-| iip3_stretch | >= -3 | dBm | 2.986 |  |  |  |  |  | met (stretch) |
-| nf_stretch | <= 3.5 | dB | **3.535** |  |  |  |  |  | missed (stretch) |
-| aux_degeneration | <= 0.05 |  | 0.006402 | 0.003513 | 0.005688 | 0.007784 | 0.008797 | 0.006465 | met |
+| model_iip3 | <= 1.5 | dB | 0.4235 | 0.585 | 0.4183 | 0.3166 | 0.5689 | 0.3879 | met |
+| iip3_stretch | >= -3 | dBm | 1.898 |  |  |  |  |  | met (stretch) |
+| nf_stretch | <= 3.5 | dB | **3.606** |  |  |  |  |  | missed (stretch) |
+| aux_degeneration | <= 0.05 |  | 0.006633 | 0.004916 | 0.006935 | 0.007513 | 0.008613 | 0.007694 | met |
 | trim_deficit | <= 0.2 | dB | 0 | 0 |  | 0 |  |  | met |
-| iip3_mismatch | >= -8 | dBm |  | -2.42 | -2.721 |  |  |  | met |
-| iip3_mismatch_3sigma | >= -8 | dBm |  | -5.434 | -7.342 |  |  |  | met |
-| power_corners | <= 10 | mW | 6.357 | 5.316 | 5.47 | 7.532 | 7.601 | 7.419 | met |
+| iip3_mismatch | >= -8 | dBm |  | -1.025 | -1.728 |  |  |  | met |
+| iip3_mismatch_3sigma | >= -8 | dBm |  | -1.822 | -2.211 |  |  |  | met |
+| power_corners | <= 10 | mW | 7.5 | 6.818 | 7.023 | 7.807 | 8.134 | 8.163 | met |
+| bias_spread | <= 0.08 |  | 0.06359 |  |  |  |  |  | met |
+| code_levels | <= 1 | mV | 0 | 0 | 0 | 0 | 0 | 0 | met |
 <!-- end of results table -->
 
 The rows are those of the specification and the project's own, at the five locked
 corners and at `ff_rchigh_cold`, a crossed corner found outside CI (fast transistors
 with high resistors and capacitors, -20 C, 1.98 V). The trim table (`spice/trim.spice`)
-holds code @CODE@ for every process, chosen by the `trim` bench on the extracted core;
+holds code 11 for tt and ss and code 12 for ff, chosen by the `trim` bench on the extracted core;
 the `trim` bench sweeps the codes within four of the table's. The own rows
 `bias_spread` (M1's current over 20 mismatch samples, at most 8% sigma over mean) and
 `code_levels` (the shift of the auxiliary's bias with the code pins at 0.9 and 0.1 vdd,
 at most 1 mV) hold the mirror area and the restored code bits. The plan's design
 targets that are still missed are listed with their reason in `signoff/pending`, which
-CI prints. Stretch rows gate nothing: @STRETCH@
+CI prints. Stretch rows gate nothing: the noise figure at tt
+misses its 3.5 dB stretch by 0.11 dB, because M1's current and the input network were
+set for the noise figure at ss_hot with the core's resistance extracted.
 
 The sign-off extracts capacitance only and the kit's MOS models hold neither gate
 resistance nor diffusion context, so three recorded runs show what the rows leave out
 (results in the design-review table): `make review-rc` simulates noise, gain and match
-with alolin_rfcore extracted with resistance (@RCNF@), `make review-rc-gate` reads each
+with alolin_rfcore extracted with resistance (NF at ss_hot 4.94 dB against the sign-off's 4.42 dB), `make review-rc-gate` reads each
 gate's series resistance from that extraction, and `make review-lod` gives every finger
 its drawn SA, SB and SD and reports the mirror ratios.
 

@@ -406,8 +406,8 @@ cascode M2 at 18%, the loss of Ld at 9%, the follower at 5% and M3 at 4%; M2's s
 was the same in the third revision (19%), and neither a smaller nor a larger M2 (40
 or 90 fingers) lowered it. M1's current was raised, first to 1.8 mA and then to 2.0 mA
 (Mp1 units from 80 to 99 um), and Lg lowered from 8 to 7.25 nH, which centres the match
-on the new gate capacitance. NF at ss_hot is now @NF_SSHOT@ dB on the sign-off netlist
-and S11 @S11@ dB or better at every corner, at 7.5 mW at tt. The current costs linearity: IIP3 at tt at the best code read
+on the new gate capacitance. NF at ss_hot is now 4.42 dB on the sign-off netlist
+and S11 -11.1 dB or better at every corner, at 7.5 mW at tt. The current costs linearity: IIP3 at tt at the best code read
 +5.4 dBm at 1.6 mA (code 10, first redraw), +3.1 dBm at 1.8 mA (code 11) and +1.9 dBm
 at 2.0 mA (code 11), because M1's own third-order term and the gain ahead of the
 follower both grow with it. The noise figure with resistance extracted (below) set
@@ -434,7 +434,7 @@ down, each at ss_hot:
 | the same with one cut and 0.3 um straps | 6.05 dB | 4.99 dB |
 | second redraw with the cascode bias, at 2.44 GHz | 5.71 dB | 4.77 dB |
 | Raux's end contacts moved in, guard rings strapped on both sides, Raux 60 by 3 um | 5.31 dB | 4.79 dB |
-| M1 at 2.0 mA and Lg 7.25 nH, worst over the band | @NF_RC_FINAL@ | @NF_SSHOT@ dB |
+| M1 at 2.0 mA and Lg 7.25 nH, worst over the band | 4.94 dB | 4.42 dB |
 
 The per-net share came from shorting the extracted resistors of one net at a time
 (`make review-rc-nets`). Before the second redraw ga was worth 0.29 dB, s 0.27 dB,
@@ -486,28 +486,61 @@ README and its miss in the open items.
 
 ## Trim codes
 
-The codes in `spice/trim.spice` were picked on the extracted core from two-tone IIP3 at
-rfout for every code at 27 C and 1.8 V with each process's transistor, resistor and
-capacitor models (the `trim` bench of the second revision's sign-off run). The sign-off
-`trim` bench now sweeps codes 6 to 14 only, four either side of the table's code, to
-keep CI near 30 minutes; `make review-trim` still sweeps every code.
-The same code wins at every process, because the replica and the ladder track the
-process.
+The codes in `spice/trim.spice` were picked on the fourth revision's extracted core
+from two-tone IIP3 at rfout for every code at 27 C and 1.8 V with each process's
+transistor, resistor and capacitor models (`review/alolin_review.toml`, bench
+`trim_all`, as `make review-trim` runs it). The sign-off `trim` bench sweeps the codes
+within four of the table's.
 
 | Process | Best code | IIP3 at the best code | Next best | Code 0 | Four codes below | Four codes above |
 |---|---|---|---|---|---|---|
-| tt | 10 | +2.99 dBm | 9, +2.88 dBm | -4.19 dBm | +0.34 dBm | +0.48 dBm |
-| ss | 10 | +1.33 dBm | 11, +1.31 dBm | -4.77 dBm | -1.48 dBm | -0.43 dBm |
-| ff | 10 | -0.31 dBm | 11, -0.32 dBm | -4.65 dBm | -1.07 dBm | -0.72 dBm |
+| tt | 11 | +1.90 dBm | 12, +1.76 dBm | -4.09 dBm | -0.25 dBm (code 7) | +0.57 dBm (code 15) |
+| ss | 11 | +0.74 dBm | 12, +0.71 dBm | -4.00 dBm | -1.08 dBm (code 7) | -0.20 dBm (code 15) |
+| ff | 12 | +1.96 dBm | 13, +1.85 dBm | -4.40 dBm | +0.31 dBm (code 8) | +1.30 dBm (code 15, three above) |
 
-At ss and ff the best two codes lie within 0.03 dB, so a shift of the netlist can move
-the best code by one; the trim row allows 0.2 dB for that.
+The curve rises by 6 dB from code 0 to the best code at every process and falls
+faster below the best code than above it, because M3's term grows about 25% a code
+while the residual above the optimum is set by the follower's own IM3. The plan's fall
+of 2 dB four codes either side is met below the best code at tt (2.15 dB) and missed on
+the upper side (1.33 dB at tt, 0.93 dB at ss) and below at ss and ff (1.81 and 1.65
+dB). The cascode bias brought ff's curve up to the others' (+1.96 dBm, where the third
+revision's ff stopped at -0.31 dBm), because M1's current no longer rises with the
+supply at the fast corners. At ss and ff the best two codes lie within 0.03 and 0.11
+dB, so a shift of the netlist can move the best code by one; the trim row allows
+0.2 dB for that.
+
+## What the curves show
+
+These are the records behind the fourth revision's figures, each named by its run and
+taken on the extracted core.
+
+- IIP3 against code (`trim_all`, table in the design-review table): the code moves
+  IIP3 by 6 dB from code 0 to the best code at every process, so the trim does its
+  job. Below the best code the curve falls about 0.5 dB a code, above it about 0.3 dB.
+- Stage split (`make review-r7`, tt, code 11): input-referred IIP3 is +5.41 dBm at the
+  tank node d and +1.90 dBm at rfout, so the follower costs 3.5 dB and limits the
+  cancelled core; at code 0 it costs 0.5 dB. The flat upper side of the code curve is
+  the follower's IM3 left over once the core has cancelled.
+- Supply (`make review-supply`): with vcas, IIP3 at the held code moves by under
+  0.5 dB from 1.62 to 1.98 V at tt and ff, and by 1.3 dB at ss, where the third
+  revision moved 4 dB at tt.
+- Currents (`bias_spread` at the locked corners, `make review-op`): M1 within -9.5% to
+  +6.8% of tt, M3 73 to 214 uA at the table's code over the locked corners, and the
+  follower 1.57 to 1.87 mA.
+- Mismatch (`make review-mismatch`, 100 samples at ss_hot): IIP3 from -1.98 to
+  -0.55 dBm with sigma 0.29 dB, where the third revision spread 2.88 dB with a long
+  upper tail. The two-tone gain's sigma fell from 0.75 to 0.18 dB with Mb1's eight
+  fingers, and the lowest samples are those with the most gain (correlation -0.78),
+  because more gain ahead of the follower raises its share of the IM3.
+- Model against transistors (`make review-yield`, 20 samples a slow corner): the model
+  reads 0.42 to 0.64 dB high on average with 0.08 to 0.17 dB of scatter and a slope of
+  1.27 to 1.33, so it ranks the samples as the transistors do.
 
 ## Operating points
 
 The operating points were read with `make review-op` (an `op` run of `alolin_lna` on
 the schematic netlists under the sign-off's settings, because device probes need
-them) at the table's code 11 and the locked corners. Every device that carries signal
+them) at the table's code (11 at tt and ss, 12 at ff) and the locked corners. Every device that carries signal
 or bias current is saturated; the ladder switches sit in triode with under 2 mV
 across them, as they should.
 
@@ -516,8 +549,8 @@ across them, as they should.
 | tt | 0.43 / 0.13, 8.8, 1.96 mA | 1.35 / 0.08 | 127 uA, 21.8 | 297 uA | 0.53 / 0.17 | 0.89 / 0.37 | 0.44, 1.27 |
 | ss_cold | 0.45 / 0.12, 9.2, 1.96 mA | 1.15 / 0.07 | 73 uA, 25.9 | 288 uA | 0.26 / 0.16 | 0.66 / 0.34 | 0.46, 1.36 |
 | ss_hot | 0.46 / 0.17, 7.2, 2.12 mA | 1.13 / 0.11 | 130 uA, 18.7 | 295 uA | 0.28 / 0.19 | 0.70 / 0.45 | 0.48, 1.34 |
-| ff_cold | 0.38 / 0.10, 10.7, 1.73 mA | 1.58 / 0.06 | 122 uA, 25.2 | 298 uA | 0.81 / 0.16 | 1.13 / 0.30 | 0.39, 1.17 |
-| ff_hot | 0.38 / 0.15, 8.8, 1.91 mA | 1.57 / 0.08 | 186 uA, 18.1 | 303 uA | 0.83 / 0.19 | 1.14 / 0.41 | 0.40, 1.15 |
+| ff_cold | 0.38 / 0.10, 10.7, 1.73 mA | 1.58 / 0.06 | 146 uA, 25.0 | 298 uA | 0.81 / 0.16 | 1.13 / 0.30 | 0.39, 1.17 |
+| ff_hot | 0.38 / 0.15, 8.8, 1.91 mA | 1.57 / 0.08 | 214 uA, 18.0 | 303 uA | 0.83 / 0.19 | 1.14 / 0.41 | 0.40, 1.15 |
 
 M3 stays in weak inversion (gm/Id 18 to 26) at every corner. The least margins are
 Mp4, the feed of the cascode stack, with 0.09 V at ss_hot and 0.11 V at ss_cold, and
