@@ -376,17 +376,20 @@ M1 at 2.0 mA and the trim table at code 11 for tt and ss and 12 for ff.
        ss_hot (sign-off netlist 3.61 and 4.42 dB), gain 16.88 and 17.98 dB, S11 -12.3
        and -12.8 dB. The third revision read 7.59 dB at ss_hot there; the attempts are
        in the design notes. The design target of 4.8 dB is missed (open items).
-       ``review-rc-gate``: M1 1.98 ohm at g (budget 2), M2 4.36 ohm at vcas (budget 5), M3 6.70 ohm at ga (budget 3), as Re(Z) at 2.44 GHz at tt with resistance extracted less the capacitance-only figure. The budgets hold on the drawn geometry and are
-       missed on Magic's extraction, which places each gate at one point of its finger
-       (design notes); listed in the open items.
+       ``review-rc-gate`` (Re(Z) at 2.44 GHz at tt with resistance extracted, less
+       the capacitance-only figure): M1 1.98 ohm at g (budget 2), M2 4.36 ohm at vcas
+       (budget 5), M3 6.70 ohm at ga (budget 3). M3's budget holds on the drawn
+       geometry and is missed on Magic's extraction, which places each gate at one
+       point of its finger (design notes); listed in the open items.
    * - R17
      - The replica and the bias diode sit in another diffusion context than the
        devices they mirror.
      - serious (risk)
      - Mb1 (8 fingers) and M3r (2 fingers) are inner fingers of diffusions with two
        dummy fingers at each end.
-     - ``review-lod`` (every finger's drawn SA, SB and SD): M1 to Mb1 9.09 against 8.75 (+3.8%), M3 unit to M3r 5.55 against 5.5 (+1.0%) (aim 5%). One
-       dummy at each end read +5.8% and +12.7%.
+     - ``review-lod`` (every finger's drawn SA, SB and SD): M1 to Mb1 9.09 against
+       8.75 (+3.8%), M3 unit to M3r 5.55 against 5.5 (+1.0%), aim 5%. One dummy at
+       each end read +5.8% and +12.7%.
    * - R18
      - Nothing checks the common centroid.
      - moderate
@@ -400,22 +403,27 @@ M1 at 2.0 mA and the trim table at code 11 for tt and ss and 12 for ff.
      - moderate
      - An inverter pair restores each bit inside alolin_ladder; the switches are 60 um,
        140 to 149 ohm at ss_cold against the 990 ohm step (0.14 to 0.15 of a step).
-     - Own row ``code_levels`` at every corner: 0 mV at every corner, with the pins at 0.9 and 0.1 vdd (for example 1.458 and 0.162 V at ss_cold). The third revision's
-       ladder read 45.5 mV at ss_cold in the same bench.
+     - Own row ``code_levels``: 0 mV at every corner, with the pins at 0.9 and 0.1
+       vdd (for example 1.458 and 0.162 V at ss_cold). The third revision's ladder
+       read 45.5 mV at ss_cold in the same bench.
    * - R20
      - M1's current follows the supply through M2's gate at vdd (-17.3% to +19.7% of
        tt).
      - moderate
      - vcas from alolin_bias (Mc2 over Rc, 1.27 V at tt) with Ccas 3.6 pF in
        alolin_network; Mb1's feed and the code re-centred on the extraction.
-     - ``bias_spread`` at code 0 over the corners: M1 from -9.5% (ff_cold) to +6.8% (ss_hot) of tt (1.96 mA). M1 and M2 saturated at
-       ss_cold and ff_cold (design notes). ``power_corners``: 6.82 to 8.16 mW.
+     - ``bias_spread`` at code 0 over the corners: M1 from -9.5% (ff_cold) to +6.8%
+       (ss_hot) of tt (1.96 mA). M1 and M2 saturated at every corner, M2 with more
+       than 1 V over its Vdsat (``review-op``, design notes). ``power_corners``: 6.82
+       to 8.16 mW.
    * - R21
      - The model that a user loads is not the one the rows judge.
      - serious
      - The model bench writes one parameter card per corner, ``make`` collects them
        into ``build/model/``, and the Verilog-A defaults are the tt card.
-     - ``make model-check`` against the sign-off run: the deck ``model/alolin_lna_tt.sp`` with the tt card gives the model bench's tt gain (17.62 dB) and IIP3 (+2.32 dBm) within 2e-5 dB.
+     - ``make model-check`` against the sign-off run: the deck
+       ``model/alolin_lna_tt.sp`` with the tt card gives the model bench's tt gain
+       (17.62 dB) and IIP3 (+2.32 dBm) within 2e-5 dB.
    * - R22
      - Yield predictions compress the spread.
      - moderate
@@ -432,8 +440,8 @@ M1 at 2.0 mA and the trim table at code 11 for tt and ss and 12 for ff.
      - The block deck keeps the whole circuit's instance order; the follower's
        two-tone deck takes the threshold shifts that the block deck drew.
      - The ``yield`` bench prints the follower current of the circuit, the block deck
-       and the two-tone deck: at ss_hot, samples 1 and 2, all three read 1721.78 and
-       1756.53 uA.
+       and the two-tone deck: in the sign-off run at ss_hot, samples 1 and 2, all three
+       read 1711.99 and 1758.24 uA.
    * - R24
      - An explicit code is silently ignored.
      - moderate

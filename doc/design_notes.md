@@ -472,7 +472,7 @@ devices' random numbers (R23). The block deck now places the cells in the whole
 circuit's order, and the follower's two-tone deck, which holds the buffer alone to stay
 short, takes the threshold shifts that the block deck drew for Msf and Msk. At ss_hot
 samples 1 and 2 the follower current of the whole circuit, the block deck and the
-two-tone deck agree: 1721.78 and 1756.53 uA.
+two-tone deck agree: 1711.99 and 1758.24 uA in the sign-off run.
 
 ### CI time could not be cut on the two-tone
 
