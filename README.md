@@ -93,8 +93,13 @@ M1's and M3's g1, g2 and g3, sweeps of the core and the buffer for the cascode's
 follower's laws, and a two-tone run of the buffer alone. The `model` bench compares the
 model's two-tone IIP3 with the transistors' at every corner; the `yield` bench predicts
 IIP3 for each of 100 fixed-seed mismatch samples at ss_cold and ss_hot from that
-sample's own sweeps. The third planted fault, Cc drawn a tenth of its area, moves both
-the model's and the transistors' IIP3 and is caught by `iip3_over_code0`.
+sample's own sweeps, with every block deck in the whole circuit's instance order so that
+a sample is one mismatch draw. `make` collects the model bench's parameter card of each
+corner into `build/model/alolin_lna_CORNER.spice`, the Verilog-A defaults are the tt
+card (`make model-defaults`), and `make model-check` shows that the plain deck
+`model/alolin_lna_tt.sp` reproduces the model bench at tt. The third planted fault, Cc
+drawn a tenth of its area, moves both the model's and the transistors' IIP3 and is
+caught by `iip3_over_code0`.
 
 `doc/datasheet.md` is the user guide for integrating alolin, with its curves made by
 `doc/curves.py` (`make datasheet`) and S-parameter files per corner written into
@@ -150,21 +155,24 @@ While designing, one bench at one corner runs with
 `.ci/run` checks that the tools and the PDK are there, prints the open items, runs
 `make test` and prints the open items again. `make test` builds the netlists, the
 layout and the Python environment, runs pytest, then `signoff run` on
-`signoff/alolin.toml` and `signoff/alolin_rfcore.toml`. On a clean clone with an empty HOME
-on an 8-core machine it took 26 minutes: about a minute to build the netlists, the
-layout, the model and the Python environment, 75 s of pytest, 23.5 minutes for
-`signoff/alolin.toml` (22 minutes of rows, 97 s of planted faults) and 20 s for
-`signoff/alolin_rfcore.toml`. Most of the CPU time goes to the `yield` bench (200
-mismatch samples of about 20 s each) and to the two-tone transients on the extracted
-core, which holds every finger as a device, so each takes about 70 s; the trim bench
-runs nine of them in turn at each process. The run used 166 minutes of CPU time, so on
-a 2-core machine it is estimated at well over an hour; this was not run.
+`signoff/alolin.toml` and `signoff/alolin_rfcore.toml`. On a clean clone with an empty
+HOME on an 8-core machine it took 25 minutes and 175 minutes of CPU time: about a
+minute to build the netlists, the layout, the model and the Python environment, 46 s
+of pytest (303 tests), 23.7 minutes for `signoff/alolin.toml` (21.5 minutes of rows,
+132 s of planted faults) and about 30 s for `signoff/alolin_rfcore.toml`. Most of the
+CPU time goes to the `yield` bench (200 mismatch samples of about 13 s each on an idle
+core) and to the two-tone transients on the extracted core, which holds every finger
+as a device (217 devices), so each takes about 50 s on an idle core and more with
+every core busy; the trim bench runs nine of them in turn at each process. The plan's
+budget of 150 CPU-minutes is missed and listed in `signoff/pending`. On a 2-core
+machine the run is estimated at about 90 minutes, inside CI's 120; this was not run.
 
-The design-review runs (`make review`, `make review-trim`, `make review-yield`) and the
+The design-review runs (`make review`, `make review-trim`, `make review-yield`,
+`make review-mismatch`, `make review-rc` and the other targets in `review/`) and the
 model's long records (`make records`: IIP3 against code, input power and temperature)
-are not part of CI; `review/README.md` lists them with their run times and their last
-results. With the extracted core each two-tone transient takes about 70 s, so
-`review-phasors` and `review-trim` take 10 to 20 minutes each on 8 cores.
+are not part of CI; `review/README.md` lists them with their run times, and the
+design-review table gives their last results. `review-mismatch` and `review-trim`
+take 15 to 30 minutes each on 8 cores.
 
 ## Layout of the repository
 
