@@ -24,7 +24,7 @@ build/netlist/%.spice: xschem/%.sch
 
 model: build/model/alolin_lna.osdi
 
-MODEL_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot,ff_rchigh_cold
+MODEL_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot,ff_rchigh_cold,ff_rchigh_hot
 MODEL_CORES ?= 2
 MODEL_RUN := build/model/run
 

@@ -65,8 +65,9 @@ Figures from `signoff run signoff/alolin.toml`, with alolin_rfcore simulated fro
 <!-- end of results table -->
 
 The rows are those of the specification and the project's own, at the five locked
-corners and at `ff_rchigh_cold`, a crossed corner found outside CI (fast transistors
-with high resistors and capacitors, -20 C, 1.98 V). The trim table (`spice/trim.spice`)
+corners and at two crossed corners found outside CI, fast transistors with high
+resistors and capacitors at -20 C and 1.98 V (`ff_rchigh_cold`) and at 85 C and 1.62 V
+(`ff_rchigh_hot`, the worst crossing for IIP3 of this revision). The trim table (`spice/trim.spice`)
 holds code 11 for tt and ss and code 12 for ff, chosen by the `trim` bench on the extracted core;
 the `trim` bench sweeps the codes within four of the table's. The own rows
 `bias_spread` (M1's current over 20 mismatch samples, at most 8% sigma over mean) and

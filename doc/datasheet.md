@@ -84,10 +84,11 @@ there draws crossbar current in its first inverter.
 | Reference current | 10 uA into iref |
 | Code b3..b0 | the process's code from the trim table, held over supply and temperature |
 
-The sign-off corners are listed below. `ff_rchigh_cold` is not one of the
-specification's corners. It is the worst crossing for IIP3 that was found outside the
-sign-off, where fast transistors meet high resistors and capacitors. The ladder drop
-follows the resistors, so the fast code leaves M3 short of its optimum there.
+The sign-off corners are listed below. `ff_rchigh_cold` and `ff_rchigh_hot` are not
+among the specification's corners. They are the worst crossings for IIP3 that were
+found outside the sign-off, where fast transistors meet high resistors and capacitors.
+The ladder drop follows the resistors, so the fast code leaves M3 short of its optimum
+there.
 
 | Corner | Transistors | Resistors and capacitors | vdd | Temperature | Code |
 |---|---|---|---|---|---|
@@ -97,6 +98,7 @@ follows the resistors, so the fast code leaves M3 short of its optimum there.
 | ff_cold | ff | low | 1.98 V | -20 C | ff |
 | ff_hot | ff | low | 1.98 V | 85 C | ff |
 | ff_rchigh_cold | ff | high | 1.98 V | -20 C | ff |
+| ff_rchigh_hot | ff | high | 1.62 V | 85 C | ff |
 
 ## Results
 

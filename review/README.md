@@ -59,9 +59,10 @@ crossing that moves into the sign-off configuration should leave this list, so t
 each corner is defined once. Each crossing runs at its process's code, set at 27 C
 and 1.8 V. ss with high and ff with low resistors and capacitors are crossed at one end
 only, because the other end is a locked corner (ss_hot, ff_cold). ff with high
-resistors and capacitors, cold at 1.98 V, was the worst crossing for IIP3 and is now the
-corner `ff_rchigh_cold` of the sign-off configuration, which this configuration
-includes, so it is not listed again here.
+resistors and capacitors was the worst crossing for IIP3, cold at 1.98 V in the third
+revision and hot at 1.62 V in the fourth, and both are now corners of the sign-off
+configuration (`ff_rchigh_cold`, `ff_rchigh_hot`), which this configuration includes,
+so they are not listed again here.
 
 | Crossing | Process | Resistors and capacitors | Temperature (C) | Supply (V) | trim_corner |
 | --- | --- | --- | --- | --- | --- |
@@ -72,7 +73,6 @@ includes, so it is not listed again here.
 | ss_rclow_cold | ss | low | -20 | 1.98 | 1 |
 | ss_rclow_hot | ss | low | 85 | 1.62 | 1 |
 | ss_rchigh_cold | ss | high | -20 | 1.98 | 1 |
-| ff_rchigh_hot | ff | high | 85 | 1.62 | 2 |
 | ff_rclow_hot | ff | low | 85 | 1.62 | 2 |
 
 `review-crossed` runs the sign-off benches `ac`, `noise`, `sp`, `iip3`, `power` and
