@@ -91,8 +91,8 @@ def test_configuration_splits_corners():
     signoff_corners, crossings = review.split_corners()
     names = {corner["name"] for corner in signoff_corners}
     print("sign-off corners", sorted(names), "crossings", [corner["name"] for corner in crossings])
-    assert {"tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ff_rchigh_cold"} <= names
-    assert len(crossings) == 9
+    assert {"tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ff_rchigh_cold", "ff_rchigh_hot"} <= names
+    assert len(crossings) == 8
     assert not names & {corner["name"] for corner in crossings}
     _, rows = review.load_config()
     assert review.row_limit(rows, "iip3")[1:] == (-8, None)
