@@ -591,3 +591,15 @@ ff_rchigh_cold  12    -1.08        -1.47              0.39        20.46         
 The model reads 0.32 to 0.59 dB high at every corner, within the 1.5 dB of the row, and
 its gain lies within 0.16 dB of the transistors'. The plain deck that loads the tt card
 reproduces the tt row within 2e-5 dB (``make model-check``).
+
+Crossed corners, fourth revision
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make review-crossed`` at the nine crossings of the third revision, each at its
+process's table code, with the extracted core (table in ``review/crossed.md``). No row
+is missed. The worst crossing for IIP3 moved from ff with high resistors and
+capacitors at -20 C and 1.98 V to the same pairing at 85 C and 1.62 V (-2.30 dBm), so
+that crossing became the sign-off corner ``ff_rchigh_hot`` beside ``ff_rchigh_cold``
+(R14 kept). The closest any crossing comes to a limit is ss with low resistors and
+capacitors at 85 C and 1.62 V: NF 4.79 dB and S11 -10.2 dB.
+

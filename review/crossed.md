@@ -1,26 +1,26 @@
 # Crossed corners
 
 The table holds the sign-off figures at each crossing, from one run of
-`make review-crossed` with alolin_rfcore extracted from its layout and the trim table
-at code 10 for every process. No figure is outside the specification's limit. The
-crossings are defined in the review's README.
+`make review-crossed` on the fourth revision, with alolin_rfcore extracted from its
+layout (capacitance only) and the trim table at code 11 for tt and ss and 12 for ff.
+No figure is outside the specification's limit. The crossings are defined in the
+review's README.
 
 | Crossing | Gain (dB) | NF (dB) | S11 (dB) | IIP3 (dBm) | K | Delta | Power (mW) | Aux loop gain |
 |---|---|---|---|---|---|---|---|---|
-| sf_cold | 18.78 | 2.76 | -13.51 | 1.33 | 42.8 | 0.364 | 7.47 | 0.0070 |
-| sf_hot | 16.77 | 4.29 | -12.70 | 3.17 | 55.7 | 0.393 | 5.40 | 0.0066 |
-| fs_cold | 18.37 | 2.91 | -13.42 | 2.72 | 49.4 | 0.386 | 7.42 | 0.0062 |
-| fs_hot | 16.24 | 4.60 | -12.73 | 4.45 | 65.2 | 0.413 | 5.33 | 0.0057 |
-| ss_rclow_cold | 16.18 | 3.09 | -12.45 | 1.77 | 61.3 | 0.383 | 7.64 | 0.0072 |
-| ss_rclow_hot | 14.09 | 4.87 | -11.34 | 4.89 | 80.4 | 0.406 | 5.54 | 0.0062 |
-| ss_rchigh_cold | 19.96 | 3.02 | -13.93 | 1.09 | 63.9 | 0.385 | 7.53 | 0.0060 |
-| ff_rchigh_cold | 21.15 | 2.55 | -14.89 | -4.86 | 36.8 | 0.368 | 7.42 | 0.0065 |
-| ff_rchigh_hot | 18.71 | 4.08 | -14.62 | -3.04 | 45.9 | 0.398 | 5.26 | 0.0063 |
-| ff_rclow_hot | 15.15 | 4.24 | -12.62 | 2.18 | 44.1 | 0.398 | 5.35 | 0.0068 |
+| sf_cold | 18.11 | 2.94 | -11.48 | 1.61 | 48.7 | 0.364 | 8.28 | 0.0063 |
+| sf_hot | 17.05 | 4.23 | -11.25 | 0.80 | 50.2 | 0.390 | 6.69 | 0.0073 |
+| fs_cold | 17.88 | 3.08 | -11.62 | 2.49 | 53.7 | 0.387 | 8.36 | 0.0059 |
+| fs_hot | 16.79 | 4.44 | -11.44 | 0.38 | 55.8 | 0.411 | 6.69 | 0.0068 |
+| ss_rclow_cold | 15.62 | 3.29 | -10.74 | 3.74 | 56.5 | 0.383 | 8.61 | 0.0059 |
+| ss_rclow_hot | 14.32 | 4.79 | -10.23 | 2.37 | 60.5 | 0.404 | 6.86 | 0.0067 |
+| ss_rchigh_cold | 19.83 | 3.06 | -12.28 | 1.11 | 55.5 | 0.385 | 8.83 | 0.0057 |
+| ff_rchigh_hot | 19.32 | 3.95 | -12.91 | -2.30 | 48.7 | 0.395 | 6.59 | 0.0088 |
+| ff_rclow_hot | 15.05 | 4.33 | -11.20 | 1.17 | 50.5 | 0.395 | 6.34 | 0.0081 |
 
-The worst crossing for IIP3 is ff_rchigh_cold at -4.86 dBm: a fast die with high
-resistors and capacitors, held at the fast code, whose ladder drop is about 15% larger
-than at ff_cold, so M3 runs well short of its optimum. Its hot twin, ff_rchigh_hot,
-reads -3.04 dBm. ff_rchigh_cold is now a corner of the sign-off configuration, so it
-is dropped from the review's own list. The noise figure at ss_rclow_hot, 4.87 dB, is
-the closest any crossing comes to a limit.
+The worst crossing for IIP3 is ff_rchigh_hot at -2.30 dBm: a fast die with high
+resistors and capacitors, held at the fast code at 85 C and 1.62 V. It is now a corner
+of the sign-off configuration beside ff_rchigh_cold (-1.47 dBm in the sign-off run),
+the worst crossing of the third revision, so both are dropped from the review's own
+list. The noise figure at ss_rclow_hot, 4.79 dB, and its S11, -10.2 dB, are the
+closest any crossing comes to a limit.
