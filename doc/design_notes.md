@@ -474,6 +474,13 @@ short, takes the threshold shifts that the block deck drew for Msf and Msk. At s
 samples 1 and 2 the follower current of the whole circuit, the block deck and the
 two-tone deck agree: 1711.99 and 1758.24 uA in the sign-off run.
 
+### The worst IIP3 crossing moved to the hot end
+
+With the cascode bias and M1 at 2.0 mA, `make review-crossed` found the worst IIP3
+crossing at ff with high resistors and capacitors at 85 C and 1.62 V (-2.30 dBm), no
+longer at -20 C and 1.98 V (-1.47 dBm in the sign-off run). No row missed there, but the
+crossing became the sign-off corner `ff_rchigh_hot`, so every row is held there in CI.
+
 ### CI time could not be cut on the two-tone
 
 Three ways to shorten the two-tone were measured at tt on the extracted core and
