@@ -25,7 +25,7 @@ N -20 0 -40 0 {lab=g}
 C {devices/lab_pin.sym} -40 0 0 1 {name=l13 sig_type=std_logic lab=g}
 N 20 0 40 0 {lab=vss}
 C {devices/lab_pin.sym} 40 0 0 0 {name=l14 sig_type=std_logic lab=vss}
-T {M1 main: 70 fingers of 1 um at 1.6 mA (gm/Id near 9), the width set by the noise at ss_hot; contacted at both ends, 1.6 ohm at g by the finger formula} 60 -20 0 0 0.25 0.25 {}
+T {M1 main: 70 fingers of 1 um at 2.0 mA (gm/Id near 9), the width and current set by the noise at ss_hot; contacted at both ends, 1.6 ohm at g by the finger formula} 60 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M2 L=0.15 W=150 nf=60 mult=1 ad=21.75 pd=167.4 as=22.475 ps=172.98 nrd=0.00193333 nrs=0.00193333 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 20 -230 20 -250 {lab=d}
 C {devices/lab_pin.sym} 20 -250 0 0 {name=l15 sig_type=std_logic lab=d}
@@ -45,7 +45,7 @@ N -20 200 -40 200 {lab=vbm_o}
 C {devices/lab_pin.sym} -40 200 0 1 {name=l21 sig_type=std_logic lab=vbm_o}
 N 20 200 40 200 {lab=vss}
 C {devices/lab_pin.sym} 40 200 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {Mb1: M1 bias diode, 8 of M1's fingers with two dummies at each end (1:8.75, 183 uA for 1.6 mA), so the drawn SA and SB move the M1-to-Mb1 ratio by under 4%; eight fingers bring M1's current spread from about 22% to under 9%} 60 180 0 0 0.25 0.25 {}
+T {Mb1: M1 bias diode, 8 of M1's fingers with two dummies at each end (1:8.75 drawn; about 300 uA for 2.0 mA, because M1 sits at half of Mb1's Vds), so the drawn SA and SB move the M1-to-Mb1 ratio by under 4%; eight fingers bring M1's current spread from about 22% to 6.4% (bias_spread)} 60 180 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -200 0 0 {name=M3a L=0.18 W=50.05 nf=11 mult=1 ad=7.917 pd=58.08 as=7.917 ps=58.08 nrd=0.00579421 nrs=0.00579421 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 720 -230 720 -250 {lab=x}
 C {devices/lab_pin.sym} 720 -250 0 0 {name=l23 sig_type=std_logic lab=x}
