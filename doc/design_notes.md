@@ -447,6 +447,14 @@ move them without changing the devices. Drawing M3 as 22 fingers of 2.275 um a u
 halved its formula resistance but added about 30 fF at ga and made NF worse on both
 netlists (4.90 and 5.29 dB), so it was dropped.
 
+### IIP3 with the core's resistance extracted was not recorded
+
+An `iip3` run at tt on the configuration with the core's resistance extracted (about
+10,900 resistors) did not finish within signoff's 30-minute limit, so the effect of the
+wiring on IIP3 is not recorded. The `aux` bench on the same netlist read gm*Raux 0.013 at
+tt against 0.0066 on the sign-off netlist, because the wiring of sa and s adds to Raux;
+that is still a quarter of the 0.05 that the own row allows.
+
 ### A mirror written with nf reads low on mismatch
 
 In the schematic, Mb1 written as one 8-finger device gave M1's current 5.1% sigma over
