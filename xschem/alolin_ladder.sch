@@ -21,7 +21,7 @@ N 0 -330 0 -350 {lab=vrep}
 C {devices/lab_pin.sym} 0 -350 0 0 {name=l11 sig_type=std_logic lab=vrep}
 N 0 -270 0 -250 {lab=n3}
 C {devices/lab_pin.sym} 0 -250 0 0 {name=l12 sig_type=std_logic lab=n3}
-T {R0: 2.5 kOhm, 25 mV at code 15, so the optimum sits near code 10} 60 -320 0 0 0.25 0.25 {}
+T {R0: 2.5 kOhm, 25 mV at code 15, so the optimum sits at code 11 or 12} 60 -320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=R1 W=2 L=4.25 model=res_high_po spiceprefix=X mult=1}
 N -20 300 -40 300 {lab=vss}
 C {devices/lab_pin.sym} -40 300 0 1 {name=l13 sig_type=std_logic lab=vss}
