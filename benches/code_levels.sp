@@ -17,7 +17,7 @@ vb3 b3 0 pwl(0 0 5u {vdd*(bit_low + (bit_high - bit_low)*bit3)})
 
 * bias feeds joined in the bench, so that vba is a net of its own
 rsrc rfin 0 50
-xdut rfin rfout vdd 0 iref b0 b1 b2 b3 vbm vbm vba_o vba alolin_wiring
+xdut rfin rfout vdd vdd 0 iref b0 b1 b2 b3 vbm vbm vba_o vba alolin_wiring
 vjoin vba_o vba 0
 
 * the code in use, as a voltage for the printout

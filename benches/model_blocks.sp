@@ -48,7 +48,8 @@ vlb2 lb2 0 dc @B2@
 vlb3 lb3 0 dc @B3@
 
 * buffer with its input and output held
-xbuffer bin bout bvbn vdd 0 alolin_buffer
+xbuffer bin bout bvbn bvddb 0 alolin_buffer
+vfollower vdd bvddb 0
 vbin bin 0 dc @D@ ac 0
 vbout bout 0 dc @RFOUT@ ac 0
 vbvbn bvbn 0 dc @VBN@
@@ -68,9 +69,9 @@ set num_threads=1
 
 * follower current at the bias, to compare with the whole circuit's draw, and the threshold
 * shifts that this sample drew for the buffer's transistors
-save i(vbout) @m.xbuffer.xmsf.msky130_fd_pr__nfet_01v8[id]
+save i(vbout) i(vfollower)
 op
-let follower = @m.xbuffer.xmsf.msky130_fd_pr__nfet_01v8[id]
+let follower = i(vfollower)
 let msf_delvto = @m.xbuffer.xmsf.msky130_fd_pr__nfet_01v8[delvto]
 let msk_delvto = @m.xbuffer.xmsk.msky130_fd_pr__nfet_01v8[delvto]
 write model_blocks_op.raw follower msf_delvto msk_delvto

@@ -13,7 +13,10 @@ rsrc emf rfin 50
 cload rfout 0 150f
 
 * bias feeds opened by an offset source each
-xdut rfin rfout vdd 0 iref b0 b1 b2 b3 vbm_o vbm vba_o vba alolin_wiring
+xdut rfin rfout vdd vddb 0 iref b0 b1 b2 b3 vbm_o vbm vba_o vba alolin_wiring
+
+* follower's current through the buffer's supply pin
+vfollower vdd vddb 0
 voff1 vbm vbm_o 0
 voff3 vba vba_o 0
 
@@ -32,7 +35,7 @@ save all
 op
 let core = i(l.xdut.xls.l1)
 let supply = v(vdd)
-let follower = @m.xdut.xbuffer.xmsf.msky130_fd_pr__nfet_01v8[id]
+let follower = i(vfollower)
 write model_op.raw supply core follower v(temperature) v(b0) v(b1) v(b2) v(b3) v(xdut.g_ext) v(xdut.g) v(xdut.ga) v(xdut.x) v(xdut.s) v(xdut.sa) v(xdut.d) v(rfout) v(xdut.vbn) v(vbm) v(vba) v(xdut.vrep) v(xdut.vcas) v(iref) v(xdut.ilad)
 destroy all
 

@@ -8,7 +8,8 @@ vdd vdd 0 {vdd}
 * buffer driven at the tank node's bias, its bias gate held, the mixer load kept
 vtone1 in mid dc @D@ sin(@D@ @AMPLITUDE@ 2.43e9)
 vtone2 mid 0 dc 0 sin(0 @AMPLITUDE@ 2.45e9)
-xbuffer in out vbn vdd 0 alolin_buffer
+xbuffer in out vbn vddb 0 alolin_buffer
+vfollower vdd vddb 0
 vbn vbn 0 dc @VBN@
 cload out 0 150f
 
@@ -21,9 +22,9 @@ set num_threads=1
 * the threshold shifts that the block deck drew, each transistor's only mismatch term.
 alter @m.xbuffer.xmsf.msky130_fd_pr__nfet_01v8[delvto] = @MSF_DELVTO@
 alter @m.xbuffer.xmsk.msky130_fd_pr__nfet_01v8[delvto] = @MSK_DELVTO@
-save v(out) @m.xbuffer.xmsf.msky130_fd_pr__nfet_01v8[id]
+save v(out) i(vfollower)
 op
-let follower = @m.xbuffer.xmsf.msky130_fd_pr__nfet_01v8[id]
+let follower = i(vfollower)
 write model_follower_op.raw follower
 destroy all
 save v(out)

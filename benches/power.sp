@@ -14,14 +14,17 @@ vb3 b3 0 pwl(0 0 10u {vdd*bit3})
 
 rsrc emf rfin 50
 vsrc emf 0 0
-xdut rfin rfout vdd 0 iref b0 b1 b2 b3 alolin_lna
+xdut rfin rfout vdd vddb 0 iref b0 b1 b2 b3 vbm vbm vba vba alolin_wiring
+
+* follower's current through the buffer's supply pin
+vfollower vdd vddb 0
 cload rfout 0 150f
 
 .control
-save i(vdd) v(vdd) v(rfout) @m.xdut.xwiring.xbuffer.xmsf.msky130_fd_pr__nfet_01v8[id]
+save i(vdd) v(vdd) v(rfout) i(vfollower)
 tran 10n 16u 0 10n
 meas tran supply_a avg i(vdd) from=14u to=16u
-meas tran follower_a avg @m.xdut.xwiring.xbuffer.xmsf.msky130_fd_pr__nfet_01v8[id] from=14u to=16u
+meas tran follower_a avg i(vfollower) from=14u to=16u
 meas tran rfout_v avg v(rfout) from=14u to=16u
 meas tran supply_v avg v(vdd) from=14u to=16u
 let p_mw = -supply_a * supply_v * 1000

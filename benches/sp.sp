@@ -9,7 +9,10 @@ alolin S-parameters and stability
 vport1 emf1 0 dc 0 ac 1
 rport1 emf1 p1 50
 vm1 p1 rfin 0
-xdut rfin rfout vdd 0 iref b0 b1 b2 b3 alolin_lna
+xdut rfin rfout vdd vddb 0 iref b0 b1 b2 b3 vbm vbm vba vba alolin_wiring
+
+* follower's current through the buffer's supply pin
+vfollower vdd vddb 0
 
 * port 2 through a bench DC block, the mixer load kept
 cload rfout 0 150f
@@ -19,9 +22,9 @@ rport2 emf2 p2 50
 vport2 emf2 0 dc 0 ac 0
 
 .control
-save v(p1) v(p2) i(vm1) i(vm2) @m.xdut.xwiring.xbuffer.xmsf.msky130_fd_pr__nfet_01v8[id]
+save v(p1) v(p2) i(vm1) i(vm2) i(vfollower)
 op
-let follower_ma = @m.xdut.xwiring.xbuffer.xmsf.msky130_fd_pr__nfet_01v8[id] * 1000
+let follower_ma = i(vfollower) * 1000
 print follower_ma
 
 * drive port 1, then port 2
