@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout model picture venv signoff results test pytest clean
+.PHONY: all netlists layout model picture venv signoff results test pytest profile clean
 
 all: netlists layout model venv signoff params results
 
@@ -90,9 +90,14 @@ results:
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-# every configuration, as CI runs them
+# every configuration, as CI runs them, then the time of each bench
 test: netlists layout model venv pytest
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	$(PYTHON) review/profile.py build/signoff/alolin
+
+# time of each bench and deck of the last sign-off run
+profile: venv
+	$(PYTHON) review/profile.py build/signoff/alolin
 
 include review/review.mk
 include doc/doc.mk

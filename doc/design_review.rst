@@ -565,8 +565,8 @@ ss      -4.00  -3.08  -2.86  -2.61  -2.31  -1.96  -1.54  -1.08  -0.53  0.00   0.
 ff      -4.40  -2.63  -2.36  -2.04  -1.68  -1.27  -0.80  -0.28  0.31   0.89   1.43   1.82   1.96   1.85   1.59   1.29
 ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
 
-The curve rises by 6 dB from code 0 to the best code at every process. Above the best
-code it falls slowly (1.33 dB four codes up at tt), because there the residual is set by
+From code 0 to the best code the curve rises by 6.0 dB at tt, 4.7 dB at ss and 6.4 dB
+at ff, so the slow process has the least range. Above the best code it falls slowly (1.33 dB four codes up at tt), because there the residual is set by
 the follower's own IM3, so the plan's 2 dB fall is met only below the best code at tt
 (design notes).
 
