@@ -124,6 +124,30 @@ resistance (M1 1.57, M2 2.32, M3 2.38 ohm). The design notes (`doc/design_notes.
 record each failure met on the way, and the design-review table
 (`doc/design_review.rst`) names the run that covers each finding.
 
+### Device budgets of the cells still to be drawn
+
+Magic's extraction writes every finger as a device of its own, and every simulation of
+the LNA carries each one. On the extracted core each added transistor costs about 0.4%
+of a tt two-tone and 0.3% of a yield sample, so a transistor costs about 48 CPU-seconds
+of CI on a host where the reference two-tone takes 90 s (timed as the tt two-tone with
+the schematic core, with the core split into one-finger devices without their
+capacitors, and with the extracted core; the capacitors cost next to nothing). Each
+cell that a later phase draws therefore gets a budget of extracted devices, the fewest
+fingers that its matching and gate resistance allow, and its layout script will state
+it.
+
+| Cell | Devices as today's schematic | Budget | Where the count comes from |
+|---|---|---|---|
+| alolin_buffer | 45 | 50 | Msf 24 fingers of 5 um contacted at both ends (the noise figure rises about 0.003 dB an ohm of gate resistance, and ss_hot keeps 0.06 dB to its limit with the core's resistance extracted); Msk 20 fingers of 3 um; Mbn moved in from the bias as one 3 um finger between two dummies at each end, the sink's own finger width; Cbyp |
+| alolin_bias | 15 | 15, plus 8 to 10 for power-down | single-finger reference and PMOS mirror devices (unit fingers at 10 uA would add about 34 devices for 2.8% of ratio error, which the runs already hold); Mp2 as two fingers to feed the moved Mbn; Rc |
+| alolin_ladder | 81 | 37, plus 4 to 6 for power-down | one 60 um finger for each code switch instead of 12 (127 against 141 ohm at ss_cold, 0.13 of a step); five resistor segments, since R8 exceeds R1 + R2 + R4 by one step against about 21 ohm of mismatch; minimum single fingers for the bit restorers |
+| alolin_network | 9 | 11 | Cc as three MIM units of about 27.7 um, because the generator clamps a MIM capacitor above 30 um a side; the other capacitors and resistors one device each |
+
+Drawn to these budgets the four cells hold 95 transistor devices where their
+schematics are simulated today as 48 multi-finger instances, which adds about 19
+minutes of CI on two cores (34 minutes if drawn as today's schematics, 134 devices). These counts come from hand calculation and short runs at tt
+and ss_hot; no row has yet been run with them.
+
 ## Build and test
 
 You need the tools below on PATH and the sky130A PDK under `$PDK_ROOT`. The Python
