@@ -66,25 +66,22 @@ vlc lc 0 dc 0 ac 0
 
 .control
 set num_threads=1
+* Drop the HSPICE compatibility that the kit needed to be read: under it ngspice solves
+* every DC sweep point from scratch, with about nine times the iterations.
+unset ngbehavior
+source @ROOT@/benches/model_compat.ngs
 
 * follower current at the bias, to compare with the whole circuit's draw, and the threshold
-* shifts that this sample drew for the buffer's transistors
+* shift that this sample drew for each transistor of the buffer, as the netlist names them
 save i(vbout) i(vfollower)
 op
 let follower = i(vfollower)
-let msf_delvto = @m.xbuffer.xmsf.msky130_fd_pr__nfet_01v8[delvto]
-let msk_delvto = @m.xbuffer.xmsk.msky130_fd_pr__nfet_01v8[delvto]
-write model_blocks_op.raw follower msf_delvto msk_delvto
+@BUFFER_SHIFTS@
 destroy all
 save all
 
-* admittance columns, one driven port at a time
-foreach port vcg vcga vcx vcs vcsa vcd vng_ext vng vnga vns vnd vbin vbout vla vlb vlc
-  alter @{$port}[acmag] = 1
-  ac lin 1 2.44e9 2.44e9
-  write model_y_{$port}.raw i(vcg) i(vcga) i(vcx) i(vcs) i(vcsa) i(vcd) i(vng_ext) i(vng) i(vnga) i(vns) i(vnd) i(vbin) i(vbout) i(vla) i(vlb) i(vlc)
-  alter @{$port}[acmag] = 0
-end
+* admittance columns: the blocks share only ideal sources, so one port of each is driven at once
+@ADMITTANCE_RUNS@
 
 * gate capacitance slopes: gate rows at two offsets either side of the bias
 alter @vcg[acmag] = 1

@@ -29,6 +29,10 @@ btemp temperature 0 v=temper
 .control
 set num_threads=1
 @CODE@
+* Drop the HSPICE compatibility that the kit needed to be read: under it ngspice solves
+* every DC sweep point from scratch, with about nine times the iterations.
+unset ngbehavior
+source @ROOT@/benches/model_compat.ngs
 
 * bias point of every node the blocks are held at
 save all
@@ -41,11 +45,11 @@ destroy all
 
 * sweep each gate offset alone; Ls carries the core current and Raux's drop gives M3's share
 save i(l.xdut.xls.l1) v(xdut.g) v(xdut.s) v(xdut.ga) v(xdut.sa) v(xdut.x)
-dc voff1 -0.2 0.2 4m
+dc voff1 @SWEEP_OFFSET@
 let core = i(l.xdut.xls.l1)
 write model_m1.raw core v(xdut.g) v(xdut.s) v(xdut.ga) v(xdut.sa) v(xdut.x)
 destroy all
-dc voff3 -0.2 0.2 4m
+dc voff3 @SWEEP_OFFSET@
 let core = i(l.xdut.xls.l1)
 write model_m3.raw core v(xdut.g) v(xdut.s) v(xdut.ga) v(xdut.sa) v(xdut.x)
 .endc

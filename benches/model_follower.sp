@@ -20,8 +20,7 @@ set num_threads=1
 * The buffer alone takes another mismatch draw than in the whole circuit, and holding the
 * cells ahead of it through the transient costs about 45 s of CPU, so its transistors get
 * the threshold shifts that the block deck drew, each transistor's only mismatch term.
-alter @m.xbuffer.xmsf.msky130_fd_pr__nfet_01v8[delvto] = @MSF_DELVTO@
-alter @m.xbuffer.xmsk.msky130_fd_pr__nfet_01v8[delvto] = @MSK_DELVTO@
+@SHIFTS@
 save v(out) i(vfollower)
 op
 let follower = i(vfollower)

@@ -36,6 +36,8 @@ OUTPUT_SWING = 0.2
 FOLLOWER_OUTPUTS = 9
 FOLLOWER_STEP_V = 0.01
 CV_STEP = 0.02
+OFFSET_SPAN = 0.2
+OFFSET_STEP = 0.004
 SWING_LIMITS = (0.02, 0.2)
 
 CORE_PORTS = ("vcg", "vcga", "vcx", "vcs", "vcsa", "vcd")
@@ -43,6 +45,7 @@ NETWORK_PORTS = ("vng_ext", "vng", "vnga", "vns", "vnd")
 BUFFER_PORTS = ("vbin", "vbout")
 COIL_PORTS = {"gate": "vla", "source": "vlb", "drain": "vlc"}
 PORTS = CORE_PORTS + NETWORK_PORTS + BUFFER_PORTS + tuple(COIL_PORTS.values())
+BLOCKS = (CORE_PORTS, NETWORK_PORTS, BUFFER_PORTS) + tuple((port,) for port in COIL_PORTS.values())
 
 NODES = {"g_ext": "v(xdut.g_ext)", "g": "v(xdut.g)", "ga": "v(xdut.ga)", "x": "v(xdut.x)",
          "s": "v(xdut.s)", "sa": "v(xdut.sa)", "d": "v(xdut.d)", "rfout": "v(rfout)",
@@ -93,9 +96,11 @@ def simulate(folder, deck, text):
     path = Path(folder) / deck
     path.write_text(text)
     log = path.with_suffix(".log")
+    start = time.monotonic()
     with open(log, "w") as handle:
         status = subprocess.run([program, "-b", path.name], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT).returncode
+    progress(f"{deck}: {time.monotonic() - start:.1f} s")
     if status != 0:
         raise MeasError(f"ngspice exited with {status} on {deck}, see {log}")
     failures = [line.strip() for line in log.read_text(errors="replace").splitlines() if FAILURES.search(line)]
@@ -149,17 +154,40 @@ def bias_point(folder, code=None, vdd=None, temp=None):
 
 # admittances
 
+def admittance_runs():
+    """Ports driven together in each AC run: at most one port of each block."""
+    return [tuple(ports[index] for ports in BLOCKS if index < len(ports))
+            for index in range(max(len(ports) for ports in BLOCKS))]
+
+
+def admittance_lines():
+    currents = " ".join(f"i({port})" for port in PORTS)
+    lines = []
+    for index, ports in enumerate(admittance_runs()):
+        lines += [f"alter @{port}[acmag] = 1" for port in ports]
+        lines += ["ac lin 1 2.44e9 2.44e9", f"write model_y_{index}.raw {currents}"]
+        lines += [f"alter @{port}[acmag] = 0" for port in ports]
+    return "\n".join(lines)
+
+
 def admittances(folder):
-    """Y[(i, j)]: current into the block at port i per volt at port j, at 2.44 GHz."""
+    """Y[(i, j)]: current into the block at port i per volt at port j, at 2.44 GHz.
+
+    The blocks share only ideal sources, so a port of one block sees nothing of another's
+    and those entries are zero.
+    """
     currents = [f"i({port})" for port in PORTS]
-    result = {}
-    for column in PORTS:
-        plot = load(folder, f"model_y_{column}.raw", "AC Analysis", ["frequency", *currents])
+    result = {(row, column): 0j for row in PORTS for column in PORTS}
+    for index, ports in enumerate(admittance_runs()):
+        name = f"model_y_{index}.raw"
+        plot = load(folder, name, "AC Analysis", ["frequency", *currents])
         frequency = float(np.real(plot.vector("frequency")[0]))
         if not math.isclose(frequency, F_CENTER, rel_tol=1e-9):
-            raise MeasError(f"model_y_{column}.raw is at {frequency:g} Hz, not {F_CENTER:g} Hz")
-        for row in PORTS:
-            result[(row, column)] = -complex(plot.vector(f"i({row})")[0])
+            raise MeasError(f"{name} is at {frequency:g} Hz, not {F_CENTER:g} Hz")
+        for column in ports:
+            block = next(block for block in BLOCKS if column in block)
+            for row in block:
+                result[(row, column)] = -complex(plot.vector(f"i({row})")[0])
     return result
 
 
@@ -436,11 +464,99 @@ def follower_correction(folder, p):
             "follower_im3_gap_db": 20 * math.log10(np.mean(np.abs(target)) / np.mean(np.abs(base)))}
 
 
+# buffer's transistors
+
+BUFFER = "alolin_buffer"
+KIT_TRANSISTOR = re.compile(r"sky130_fd_pr__[np]fet_\w+")
+INSTANCE = re.compile(r"x\w+")
+
+
+def netlist_cards(text):
+    """Lines of a netlist in lower case, continuations joined, comments left out."""
+    cards = []
+    for line in text.splitlines():
+        card = line.strip().lower()
+        if not card or card.startswith("*"):
+            continue
+        if card.startswith("+"):
+            if not cards:
+                raise MeasError("the netlist starts with a continuation line")
+            cards[-1] += " " + card[1:].strip()
+        else:
+            cards.append(card)
+    return cards
+
+
+def buffer_transistors(netlist):
+    """(instance, device) of every kit transistor in the netlist's alolin_buffer.
+
+    ngspice keeps the first definition of a subcircuit, so only the first one is read.
+    """
+    path = Path(netlist)
+    if not path.is_file():
+        raise MeasError(f"{path} does not exist")
+    body = None
+    for card in netlist_cards(path.read_text(errors="replace")):
+        words = card.split()
+        if body is None:
+            if words[0] == ".subckt" and len(words) > 1 and words[1] == BUFFER:
+                body = []
+        elif words[0] == ".ends":
+            break
+        else:
+            body.append(words)
+    else:
+        if body is None:
+            raise MeasError(f"{path} holds no .subckt {BUFFER}")
+        raise MeasError(f"{path}: .subckt {BUFFER} has no .ends")
+
+    transistors = []
+    for words in body:
+        name = words[0]
+        if name.startswith("."):
+            raise MeasError(f"{path}: {BUFFER} holds '{name}', which the benches cannot follow")
+        if name[0] not in "xm":
+            continue
+        positional = [word for word in words if "=" not in word]
+        model = positional[-1]
+        if name[0] == "m" or not INSTANCE.fullmatch(name):
+            raise MeasError(f"{path}: {BUFFER} holds device '{name}', not a kit device the benches can name")
+        if KIT_TRANSISTOR.fullmatch(model):
+            transistors.append((name, f"m{model}"))
+        elif not model.startswith("sky130_fd_pr__"):
+            raise MeasError(f"{path}: {BUFFER} holds {name} of subcircuit {model}, whose transistors the "
+                            f"follower deck would not reach")
+    if not transistors:
+        raise MeasError(f"{path}: {BUFFER} holds no transistor")
+    return transistors
+
+
+def threshold(instance, device):
+    return f"@m.xbuffer.{instance}.{device}[delvto]"
+
+
+def shift_lines(transistors):
+    """Control lines that write the follower current and every buffer transistor's threshold shift."""
+    names = [f"shift_{index}" for index in range(len(transistors))]
+    lines = [f"let {name} = {threshold(*transistor)}" for name, transistor in zip(names, transistors)]
+    lines.append(f"write model_blocks_op.raw follower {' '.join(names)}")
+    return "\n".join(lines)
+
+
+def shift_alters(folder, transistors):
+    shifts = [scalar(folder, "model_blocks_op.raw", f"shift_{index}") for index in range(len(transistors))]
+    return "\n".join(f"alter {threshold(*transistor)} = {shift:.12g}"
+                     for transistor, shift in zip(transistors, shifts))
+
+
 # extraction
 
-def block_values(nodes):
-    def span(center, swing, step):
-        return f"{center - swing - step:.9f} {center + swing + step:.9f} {step:g}"
+def span(center, swing, step):
+    """A DC sweep whose end points sit on the fit window, half a step of margin on the stop."""
+    return f"{center - swing:.9f} {center + swing + step / 2:.9f} {step:g}"
+
+
+def block_values(nodes, transistors):
     values = {key.upper(): f"{nodes[key]:.9f}" for key in ("g_ext", "g", "ga", "x", "s", "sa", "d", "rfout",
                                                            "vbn", "vbm", "vba", "vrep", "vcas", "iref", "ilad",
                                                            "b0", "b1", "b2", "b3")}
@@ -450,7 +566,9 @@ def block_values(nodes):
         "SWEEP_G": span(nodes["g"], GATE_SWING, GATE_SWING / 2), "SWEEP_GA": span(nodes["ga"], GATE_SWING, GATE_SWING / 2),
         "SWEEP_X": span(nodes["x"], X_SWING, 0.01), "SWEEP_X_CASCODE": span(nodes["x"], X_SWING, X_SWING / 2),
         "SWEEP_D": span(nodes["d"], D_SWING, 0.04),
-        "FOLLOWER_SWEEPS": follower_sweeps(nodes)})
+        "ADMITTANCE_RUNS": admittance_lines(),
+        "FOLLOWER_SWEEPS": follower_sweeps(nodes),
+        "BUFFER_SHIFTS": shift_lines(transistors)})
     return values
 
 
@@ -461,10 +579,8 @@ def follower_sweeps(nodes):
     outputs = np.linspace(-OUTPUT_SWING, OUTPUT_SWING, FOLLOWER_OUTPUTS)
     for index, offset in enumerate(outputs):
         output = nodes["rfout"] + offset
-        low = output + gate_source - FOLLOWER_SWING - FOLLOWER_STEP_V
-        high = output + gate_source + FOLLOWER_SWING + FOLLOWER_STEP_V
         lines += [f"alter @vbout[dc] = {output:.9f}",
-                  f"dc vbin {low:.9f} {high:.9f} {FOLLOWER_STEP_V:g}",
+                  f"dc vbin {span(output + gate_source, FOLLOWER_SWING, FOLLOWER_STEP_V)}",
                   f"write model_follower_{index}.raw i(vbout) v(bin) v(bout)"]
     lines.append(f"alter @vbout[dc] = {nodes['rfout']:.9f}")
     return "\n".join(lines)
@@ -473,15 +589,17 @@ def follower_sweeps(nodes):
 def extract(folder, header, netlist, code=None, temp=None, vdd=None):
     """Model parameters from block simulations of the netlist under test."""
     common = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "CONDITIONS": conditions(temp, vdd)}
-    simulate(folder, "model_core.sp", fill(BENCHES / "model_core.sp", {**common, "CODE": code_lines(code)}))
+    sweep = f"{-OFFSET_SPAN:g} {OFFSET_SPAN:g} {OFFSET_STEP:g}"
+    simulate(folder, "model_core.sp", fill(BENCHES / "model_core.sp", {**common, "CODE": code_lines(code),
+                                                                      "SWEEP_OFFSET": sweep}))
     nodes = bias_point(folder, code, vdd, temp)
-    values = block_values(nodes)
+    transistors = buffer_transistors(netlist)
+    values = block_values(nodes, transistors)
     simulate(folder, "model_blocks.sp", fill(BENCHES / "model_blocks.sp", {**common, **values}))
-    shifts = {f"{device.upper()}_DELVTO": f"{scalar(folder, 'model_blocks_op.raw', f'{device}_delvto'):.12g}"
-              for device in ("msf", "msk")}
     simulate(folder, "model_follower.sp", fill(BENCHES / "model_follower.sp", {
-        key: common[key] for key in ("HEADER", "NETLIST", "CONDITIONS")} | shifts | {
-        "D": values["D"], "VBN": values["VBN"], "AMPLITUDE": FOLLOWER_TONE, "STOP": f"{STOP * 1e9:g}n"}))
+        key: common[key] for key in ("HEADER", "NETLIST", "CONDITIONS")} | {
+        "SHIFTS": shift_alters(folder, transistors), "D": values["D"], "VBN": values["VBN"],
+        "AMPLITUDE": FOLLOWER_TONE, "STOP": f"{STOP * 1e9:g}n"}))
     nodes["follower_block"] = scalar(folder, "model_blocks_op.raw", "follower")
     nodes["follower_tone"] = scalar(folder, "model_follower_op.raw", "follower")
 

@@ -1,6 +1,7 @@
 """Behavioural model tests"""
 
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -472,3 +473,87 @@ def test_gate_swings_need_the_source_nodes(tmp_path):
     raw.write(tmp_path / "swing.raw", [raw.Plot("model", "Transient Analysis", False, vectors)])
     with pytest.raises(MeasError):
         model.gate_swings(tmp_path, "swing.raw")
+
+
+# threshold shifts of the buffer's transistors
+
+NFET = "msky130_fd_pr__nfet_01v8"
+
+
+def test_buffer_transistors_of_an_extraction():
+    # one-finger devices in Magic's order, a continued line kept, the MIM capacitor and
+    # the schematic's later definition left out
+    result = model.buffer_transistors(CASES / "buffer_extracted.spice")
+    print("extracted buffer", result)
+    assert result == [(f"x{index}", NFET) for index in (0, 1, 2, 3, 4, 6, 7)]
+
+
+def test_buffer_transistors_of_the_schematic():
+    result = model.buffer_transistors(CASES / "buffer_schematic.spice")
+    print("schematic buffer", result)
+    assert result == [("xmsf", NFET), ("xmsk", NFET)]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("buffer_missing.spice", "holds no .subckt alolin_buffer"),
+    ("buffer_without_transistors.spice", "holds no transistor"),
+    ("buffer_nested.spice", "subcircuit alolin_follower"),
+    ("no_such_netlist.spice", "does not exist"),
+])
+def test_buffer_transistors_refuse(case, message):
+    with pytest.raises(MeasError, match=message):
+        model.buffer_transistors(CASES / case)
+
+
+def test_shift_lines_name_every_transistor():
+    transistors = [("x0", NFET), ("x7", NFET), ("xmsk", NFET)]
+    lines = model.shift_lines(transistors).splitlines()
+    print("\n".join(lines))
+    assert lines == [f"let shift_0 = @m.xbuffer.x0.{NFET}[delvto]",
+                     f"let shift_1 = @m.xbuffer.x7.{NFET}[delvto]",
+                     f"let shift_2 = @m.xbuffer.xmsk.{NFET}[delvto]",
+                     "write model_blocks_op.raw follower shift_0 shift_1 shift_2"]
+
+
+def kit_header(mismatch, seed=7):
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+    if not root.is_dir():
+        pytest.fail(f"{root} does not exist")
+    lines = [f".param MC_MM_SWITCH={mismatch}", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    files = ["continuous/parameters_fet_tt.spice", "continuous/parameters_res_nom.spice",
+             "continuous/parameters_cap_nom.spice", "continuous/models_global.spice",
+             "continuous/models_fet.spice", "continuous/models_capacitors.spice", "corners/tt.spice"]
+    lines += [f".include {root / name}" for name in files]
+    lines.append(f".option seed={seed}")
+    return "\n".join(lines)
+
+
+def shifted_buffer(folder, mismatch, alters=""):
+    transistors = model.buffer_transistors(CASES / "buffer_extracted.spice")
+    folder.mkdir()
+    text = model.fill(CASES / "buffer_shifts.sp", {
+        "HEADER": kit_header(mismatch), "NETLIST": CASES / "buffer_extracted.spice",
+        "ALTERS": alters, "SHIFTS": model.shift_lines(transistors)})
+    model.simulate(folder, "buffer_shifts.sp", text)
+    shifts = [model.scalar(folder, "model_blocks_op.raw", f"shift_{index}") for index in range(len(transistors))]
+    return transistors, shifts, model.scalar(folder, "model_blocks_op.raw", "follower")
+
+
+def test_every_finger_takes_its_own_shift_into_the_follower_deck(tmp_path):
+    # a drawn sample, then the buffer without mismatch given that sample's shifts
+    transistors, drawn, current = shifted_buffer(tmp_path / "drawn", 1)
+    print("drawn shifts (mV)", [round(value * 1e3, 3) for value in drawn], "follower", current)
+    assert all(value != 0 for value in drawn)
+    assert len(set(drawn)) == len(drawn)
+
+    alters = model.shift_alters(tmp_path / "drawn", transistors)
+    _, carried, carried_current = shifted_buffer(tmp_path / "carried", 0, alters)
+    print("carried shifts (mV)", [round(value * 1e3, 3) for value in carried], "follower", carried_current)
+    assert carried == pytest.approx(drawn, rel=1e-9, abs=0)
+    assert carried_current == pytest.approx(current, rel=1e-6, abs=0)
+
+    # without the shifts the current moves, so the comparison above can tell
+    _, _, plain_current = shifted_buffer(tmp_path / "plain", 0)
+    print("follower without shifts", plain_current)
+    assert plain_current != pytest.approx(current, rel=1e-4, abs=0)
