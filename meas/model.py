@@ -24,6 +24,9 @@ F_CENTER = 2.44e9
 OMEGA = 2 * math.pi * F_CENTER
 STOP = 120e-9
 MODEL_STOP = 320e-9
+# The gate swing only needs the tones' amplitude, which has settled within 20 ns; the
+# bias drift that sets MODEL_STOP moves it by under 1e-4 of itself.
+SWING_STOP = 120e-9
 PARAMETER_FILE = "alolin_lna_params.spice"
 CHECK_TOLERANCE_DB = 0.1
 
@@ -36,7 +39,9 @@ OUTPUT_SWING = 0.2
 FOLLOWER_OUTPUTS = 9
 FOLLOWER_STEP_V = 0.01
 CV_STEP = 0.02
-OFFSET_SPAN = 0.2
+# The gate-source voltage follows each bias offset to within 3 %, so a 0.12 V span covers
+# GATE_SWING and the two-tone swings (about 0.05 V) with room; a wider fit window fails.
+OFFSET_SPAN = 0.12
 OFFSET_STEP = 0.004
 SWING_LIMITS = (0.02, 0.2)
 
@@ -381,7 +386,7 @@ def swing_fit(folder, p, nodes, p_in_dbm=twotone.P_IN_DBM):
     A cubic fitted over the two-tone's peak swing gives the exponential's IM3 within a few
     percent, where a wider window misses it by tens of percent in weak inversion and cold.
     """
-    run_model(folder, p, p_in_dbm, "model_swing.raw")
+    run_model(folder, p, p_in_dbm, "model_swing.raw", SWING_STOP)
     swings = [min(max(swing, SWING_LIMITS[0]), SWING_LIMITS[1])
               for swing in gate_swings(folder, "model_swing.raw")]
     fitted = dict(p)
@@ -639,12 +644,12 @@ def measure_tones(folder, name, p_in_dbm, stop=STOP):
     return result, products
 
 
-def run_model(folder, p, p_in_dbm, name):
+def run_model(folder, p, p_in_dbm, name, stop=MODEL_STOP):
     if not OSDI.is_file():
         raise MeasError(f"{OSDI} does not exist: run make")
     values = " ".join(f"{key}={value:.10g}" for key, value in p.items())
     text = fill(BENCHES / "model_lna.sp", {"OSDI": OSDI, "AMPLITUDE": f"{amplitude(p_in_dbm):.8g}",
-                                           "PARAMS": values, "RAW": name, "STOP": f"{MODEL_STOP * 1e9:g}n"})
+                                           "PARAMS": values, "RAW": name, "STOP": f"{stop * 1e9:g}n"})
     simulate(folder, Path(name).with_suffix(".sp").name, text)
 
 
