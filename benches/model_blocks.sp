@@ -66,6 +66,7 @@ vlc lc 0 dc 0 ac 0
 
 .control
 set num_threads=1
+
 * Drop the HSPICE compatibility that the kit needed to be read: under it ngspice solves
 * every DC sweep point from scratch, with about nine times the iterations.
 unset ngbehavior

@@ -29,6 +29,7 @@ btemp temperature 0 v=temper
 .control
 set num_threads=1
 @CODE@
+
 * Drop the HSPICE compatibility that the kit needed to be read: under it ngspice solves
 * every DC sweep point from scratch, with about nine times the iterations.
 unset ngbehavior
