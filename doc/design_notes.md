@@ -499,6 +499,97 @@ and moved IIP3 by +0.21 dB (8 ps +0.55 dB). The yield bench's follower law went 
 4284 points to 99, which moved the model's IIP3 at tt by -0.002 dB. CI's time is in the
 README and its miss in the open items.
 
+## Fifth revision: the yield's per-sample cost
+
+The yield bench extracts the model again for every mismatch sample, so its 200 samples
+held about 45 % of CI's time. The cuts below leave every parameter coming from the
+sample's own transistors, in the same decks, fit windows and tolerances. The "before"
+runs used the branch's previous commit in a copy beside the new code, with the same
+`signoff sim` commands (schematic cells, extracted core).
+
+### The kit's HSPICE mode restarted every DC point
+
+signoff's start-up file sets `ngbehavior=hsa`, under which ngspice runs a full
+operating-point search at each point of a DC sweep instead of stepping from the last
+solution. The vbm sweep of the whole circuit took 3264 Newton iterations for its 101
+points, against 382 with the mode off. The core and block decks now unset `ngbehavior`
+and source `benches/model_compat.ngs`, an empty command file, because ngspice takes up
+its compatibility flags again whenever it reads a file. This is done after the netlist
+and any code's `reset`, so the kit is still read in the mode that signoff chose. On one
+sample (ss_hot, seed 1) the core deck went from 11.5 s to 2.5 s and the block deck
+from 26 s to 8.9 s on an idle core, before the other cuts.
+
+### The other cuts
+
+| Cut | Saving | Effect |
+| --- | --- | --- |
+| DC sweeps stepped from the last point (above) | about 70 % of the core and block decks | all cuts together moved IIP3 by at most 0.00011 dB (below) |
+| Admittances: one port of each block driven in each AC run, 6 runs in place of 16 | 10 operating points of the block deck | none, the blocks share only ideal sources |
+| Block grids end on their fit windows: M1, M3 and M2 55 points each in place of 91, the follower 99 in place of 117 | 126 of 390 DC points | none, the points inside each window are the same |
+| vbm and vba offsets swept over +/-0.12 V in place of +/-0.2 V, still in 4 mV steps | 80 of 202 DC points | none, the points inside the fit window are the same |
+| Swing run of the model stopped at 120 ns in place of 320 ns | about 1 s a sample | gate swings moved by 2.5e-5 of themselves (ss_hot, seed 1) |
+
+The offset sweep must cover the widest fit window, which is the initial 0.07 V or the
+model's two-tone swing (42 to 50 mV at the seven corners). The gate-source voltage
+follows the offset to within 3 %, so 0.12 V leaves room. A sample whose swing exceeds
+about 0.11 V fails with a coverage error rather than a silent fit.
+
+A looser `reltol` on the block deck, coarser 2-D grids and a shorter follower transient
+were not tried.
+
+### Time and figures
+
+One sample (ss_hot, seed 1) was run by hand twice with the old and the new code, side
+by side on cores of their own, with signoff's start-up file. The mean of the two is
+given.
+
+| Deck | Before (s) | After (s) |
+| --- | --- | --- |
+| `model_core.sp` | 12.8 | 2.0 |
+| `model_blocks.sp` | 23.4 | 6.8 |
+| `model_follower.sp` | 1.0 | 1.5 |
+| `model_follower_law.sp` | 1.5 | 1.6 |
+| `model_follower_check.sp` | 0.6 | 0.7 |
+| `model_swing.sp` | 1.8 | 0.8 |
+| `model_tran.sp` | 1.8 | 2.0 |
+| Sample | 42.7 | 15.3 |
+
+The follower and model decks changed by less than the run-to-run spread. Twenty
+samples at ss_cold and twenty at ss_hot, both runs at once with `-j 3` on three shared
+cores, took 979 s and 942 s before and 259 s and 260 s after (a mean of 136 s and 35 s
+a sample). Every sample passed at both corners before and after, and `iip3_pred_dbm`
+moved by at most +0.00008 dB (ss_cold) and +0.00002 dB (ss_hot) over the same samples.
+The follower current of the two-tone deck equals that of the block deck in every
+sample.
+
+The `model` bench gave these figures before and after, at the corner's trim code. The
+time to the model's two-tone, which is the extraction, fell from between 28 and 61 s to
+between 10 and 16 s at the seven corners.
+
+| Corner | iip3_model_dbm before | after | iip3_error_db before | after |
+| --- | --- | --- | --- | --- |
+| tt | 2.32137 | 2.32141 | 0.423482 | 0.423522 |
+| ss_cold | -0.00915 | -0.00911 | 0.585030 | 0.585079 |
+| ss_hot | -0.91559 | -0.91557 | 0.418345 | 0.418363 |
+| ff_cold | 1.72692 | 1.72693 | 0.316591 | 0.316595 |
+| ff_hot | 2.43161 | 2.43165 | 0.568926 | 0.568966 |
+| ff_rchigh_cold | -1.08001 | -1.07990 | 0.387940 | 0.388049 |
+| ff_rchigh_hot | -2.10100 | -2.10096 | 0.202450 | 0.202483 |
+
+### The follower deck reads the buffer's transistors from the netlist
+
+Once alolin_buffer is drawn, Magic's extraction splits Msf (24 fingers) and Msk (20
+fingers) into one-finger devices named X0, X1, ..., each with its own mismatch draw,
+and the hand-written references to Msf and Msk would void the run. The bench now reads
+the first `.subckt alolin_buffer` of the sample's netlist (`$SIGNOFF_NETLIST`), which is
+the one ngspice uses. The block deck writes the threshold shift of every kit transistor
+in it, and the follower deck sets each of them. A buffer without transistors, a missing
+buffer, or a buffer that holds another subcircuit fails the run. The tests cover an
+extracted buffer of one-finger devices, the schematic's form, and these failures, and
+one test runs ngspice to show that an extracted buffer given its drawn shifts carries
+the same follower current. With today's schematic buffer the lines are the same as
+before, and the figures at tt above include this change.
+
 ## Trim codes
 
 The codes in `spice/trim.spice` were picked on the fourth revision's extracted core
