@@ -17,7 +17,7 @@ cload rfout 0 150f
 
 .control
 save v(rfout)
-tran 4p 120n 0 4p
+tran 4p 70n 0 4p
 write ds_code.raw v(rfout)
 
 * auxiliary off: code 0
@@ -27,7 +27,7 @@ op
 let raux_code0_uv = (v(xdut.xwiring.sa) - v(xdut.xwiring.s)) * 1e6
 print raux_code0_uv
 save v(rfout)
-tran 4p 120n 0 4p
+tran 4p 70n 0 4p
 write ds_code0.raw v(rfout)
 .endc
 .end

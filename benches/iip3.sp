@@ -20,7 +20,7 @@ bcode code 0 v=(v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3))/v(vdd)
 
 .control
 save v(rfout) v(code)
-tran 4p 120n 0 4p
+tran 4p 70n 0 4p
 meas tran code avg v(code) from=1n to=2n
 write iip3.raw v(rfout)
 .endc

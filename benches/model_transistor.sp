@@ -21,7 +21,7 @@ cload rfout 0 150f
 set num_threads=1
 @CODE@
 save v(rfout)
-tran 4p 120n 0 4p
+tran 4p 70n 0 4p
 write transistor_tran.raw v(rfout)
 .endc
 .end

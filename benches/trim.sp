@@ -23,10 +23,11 @@ btemp temperature 0 v=temper
 .options reltol=1e-5 abstol=1e-14 vntol=1e-9
 
 .control
-* write the table's own code as decoded at this trim_corner
-save v(rfout) v(vdd) v(temperature) v(b0) v(b1) v(b2) v(b3)
+* write the table's own code as decoded at this trim_corner, with v(rfout) and i(vdd)
+* to show the mismatch draw; v(rfout) is written as the scale, so it is not listed again
+save v(rfout) v(vdd) v(temperature) v(b0) v(b1) v(b2) v(b3) i(vdd)
 op
-write trim_table.raw v(vdd) v(temperature) v(b0) v(b1) v(b2) v(b3)
+write trim_table.raw i(vdd) v(vdd) v(temperature) v(b0) v(b1) v(b2) v(b3)
 destroy all
 
 * sweep the codes in one run, so that a mismatch sample stays the same draw
@@ -37,7 +38,7 @@ foreach code @CODES@
   op
   write trim_op_c{$code}.raw v(vdd) v(temperature) v(b0) v(b1) v(b2) v(b3)
   destroy all
-  tran 4p 120n 0 4p
+  tran 4p 70n 0 4p
   write trim_c{$code}.raw v(rfout)
   destroy all
 end

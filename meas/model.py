@@ -22,7 +22,7 @@ BENCHES = ROOT / "benches"
 OSDI = ROOT / "build" / "model" / "alolin_lna.osdi"
 F_CENTER = 2.44e9
 OMEGA = 2 * math.pi * F_CENTER
-STOP = 120e-9
+STOP = twotone.STOP
 MODEL_STOP = 320e-9
 PARAMETER_FILE = "alolin_lna_params.spice"
 CHECK_TOLERANCE_DB = 0.1
@@ -510,8 +510,10 @@ def measure_tones(folder, name, p_in_dbm, stop=STOP):
     if plot.complex:
         raise MeasError(f"{name}: transient plot is complex")
     time_axis = real(plot, "time")
-    if abs(time_axis[-1] - stop) > 1e-3 * stop:
-        raise MeasError(f"{name}: transient ends at {time_axis[-1] * 1e9:.4g} ns, not {stop * 1e9:g} ns")
+
+    # a longer record is fitted over its own last window
+    if time_axis[-1] < stop * (1 - 1e-3):
+        raise MeasError(f"{name}: transient ends at {time_axis[-1] * 1e9:.4g} ns, before {stop * 1e9:g} ns")
     voltage = real(plot, "v(rfout)")
     try:
         result = twotone.measure(time_axis, voltage, p_in_dbm)

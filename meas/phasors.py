@@ -4,8 +4,6 @@ import cmath
 import math
 from dataclasses import dataclass
 
-import numpy as np
-
 from meas import MeasError, twotone
 
 
@@ -28,22 +26,10 @@ def intercept_dbm(relative, p_in_dbm=twotone.P_IN_DBM):
     return p_in_dbm - 20.0 * math.log10(abs(relative)) / 2.0
 
 
-def spectrum(time, voltage, f1=twotone.F1, f2=twotone.F2, window=twotone.WINDOW, points=twotone.POINTS):
-    """Complex amplitudes at f1, f2, 2f1-f2 and 2f2-f1 over the last window of the record."""
-    if not f2 > f1 > 0:
-        raise MeasError("tones must satisfy 0 < f1 < f2")
-    bin_f1 = twotone._bin(f1, window)
-    bin_f2 = twotone._bin(f2, window)
-    bin_low = 2 * bin_f1 - bin_f2
-    bin_high = 2 * bin_f2 - bin_f1
-    if bin_low < 1 or 2 * bin_high >= points:
-        raise MeasError("intermodulation products fall outside the resampled spectrum")
-
-    uniform = twotone.resample(time, voltage, window, points, bin_high / window)
-    # scale so that cos(w t + phi) on a bin reads exp(j phi)
-    amplitudes = np.fft.rfft(uniform) * 2.0 / points
-    return {"f1": complex(amplitudes[bin_f1]), "f2": complex(amplitudes[bin_f2]),
-            "low": complex(amplitudes[bin_low]), "high": complex(amplitudes[bin_high])}
+def spectrum(time, voltage, f1=twotone.F1, f2=twotone.F2, window=twotone.WINDOW, stop=None):
+    """Complex amplitudes at f1, f2, 2f1-f2 and 2f2-f1 from the two-tone fit."""
+    fitted = twotone.fit(time, voltage, f1, f2, window, stop).phasors
+    return {name: fitted[name] for name in ("f1", "f2", "low", "high")}
 
 
 def refer(amplitudes):
@@ -64,8 +50,8 @@ def refer(amplitudes):
     return Phasors(first, second, low, high)
 
 
-def measure(time, voltage, f1=twotone.F1, f2=twotone.F2, window=twotone.WINDOW, points=twotone.POINTS):
-    return refer(spectrum(time, voltage, f1, f2, window, points))
+def measure(time, voltage, f1=twotone.F1, f2=twotone.F2, window=twotone.WINDOW, stop=None):
+    return refer(spectrum(time, voltage, f1, f2, window, stop))
 
 
 def degrees(value):

@@ -15,7 +15,7 @@ from meas.text import reporter
 
 progress = reporter("post")
 
-# longer two-tone for a product under the floor: more settling and twice the window
+# longer two-tone for a product under the floor: more settling and four times the window
 LONG_STOP = 420e-9
 LONG_WINDOW = 200e-9
 FAILURES = re.compile(r"error|timestep too small|aborted|singular matrix|fatal", re.IGNORECASE)

@@ -24,9 +24,11 @@ CODES = tuple(range(16))
 PROCESSES = {0: "tt", 1: "ss", 2: "ff"}
 TEMP = 27.0
 VDD = 1.8
-STOP = 120e-9
+STOP = twotone.STOP
 REACH = 4
 CHECKS = ["v(vdd)", "v(temperature)", "v(b0)", "v(b1)", "v(b2)", "v(b3)"]
+DRAW = ["v(rfout)", "i(vdd)"]
+DRAW_TOLERANCE = 1e-6
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 
 # ngspice keeps going after these, so its log is searched for them
@@ -156,6 +158,24 @@ def conditions(path):
     return decode([value[f"v(b{bit})"] for bit in range(4)], value["v(vdd)"])
 
 
+def draw(path):
+    """Operating point at the table code, which shows the mismatch that a run drew."""
+    plot = raw.find_plot(raw.read(path), "Operating Point", DRAW, path)
+    return {name: float(plot.vector(name)[0].real) for name in DRAW}
+
+
+def same_draw(folders):
+    """Refuse runs of one sweep whose operating points at the table code differ."""
+    points = [draw(Path(folder) / "trim_table.raw") for folder in folders]
+    for folder, point in zip(folders[1:], points[1:]):
+        for name in DRAW:
+            first, other = points[0][name], point[name]
+            if abs(other - first) > DRAW_TOLERANCE * max(abs(first), abs(other)) + 1e-15:
+                raise MeasError(f"{folder} reads {name} = {other:.9g} at the table code, {folders[0]} "
+                                f"{first:.9g}: the runs did not draw the same mismatch")
+    return points[0]
+
+
 def intercept(path):
     plot = raw.find_plot(raw.read(path), "Transient Analysis", ["time", "v(rfout)"], path)
     if plot.complex:
@@ -170,21 +190,37 @@ def intercept(path):
         raise MeasError(f"{path}: {error}") from None
 
 
-def measure(folder, codes, table):
+def measure(folders, shares, table):
     """IIP3 per code, after checking that each run had the trim conditions."""
-    folder = Path(folder)
-    decoded = conditions(folder / "trim_table.raw")
-    if decoded != table:
-        raise MeasError(f"the deck decodes table code {decoded}, the trim table reads {table}")
-
+    folders = [Path(folder) for folder in folders]
     iip3 = {}
-    for code in codes:
-        decoded = conditions(folder / f"trim_op_c{code}.raw")
-        if decoded != code:
-            raise MeasError(f"run of code {code} has code {decoded} on its pins")
-        iip3[code] = intercept(folder / f"trim_c{code}.raw")
-        progress(f"code {code}: IIP3 {iip3[code]:+.3f} dBm")
-    return iip3
+    for folder, codes in zip(folders, shares):
+        decoded = conditions(folder / "trim_table.raw")
+        if decoded != table:
+            raise MeasError(f"{folder}: the deck decodes table code {decoded}, the trim table reads {table}")
+        for code in codes:
+            decoded = conditions(folder / f"trim_op_c{code}.raw")
+            if decoded != code:
+                raise MeasError(f"run of code {code} has code {decoded} on its pins")
+            iip3[code] = intercept(folder / f"trim_c{code}.raw")
+            progress(f"code {code}: IIP3 {iip3[code]:+.3f} dBm")
+    same_draw(folders)
+    return dict(sorted(iip3.items()))
+
+
+def split(codes, runs):
+    """Codes dealt into runs of consecutive codes, the earlier runs taking any extra."""
+    if runs < 1:
+        raise MeasError(f"{runs} runs cannot sweep the codes")
+    runs = min(runs, len(codes))
+    size, extra = divmod(len(codes), runs)
+    shares = []
+    first = 0
+    for index in range(runs):
+        last = first + size + (1 if index < extra else 0)
+        shares.append(list(codes[first:last]))
+        first = last
+    return shares
 
 
 # deck
@@ -220,34 +256,36 @@ def check_deck(text, header):
         raise MeasError("the deck sets .temp or .param ahead of the corner's header")
 
 
-def simulate(folder, deck, codes):
-    """Run ngspice once over every code, its output to trim.log."""
+def simulate(decks, codes):
+    """Run ngspice once in each deck's folder, all at once, each output to its trim.log."""
     program = shutil.which("ngspice")
     if not program:
         raise MeasError("ngspice is not on PATH")
-    command = [program, "-b", deck.name]
-    if shutil.which("stdbuf"):
-        command = ["stdbuf", "-oL", *command]
 
-    log = Path(folder) / "trim.log"
     start = time.monotonic()
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    written = 0
-    with open(log, "w") as handle:
-        process = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE,
-                                   stderr=subprocess.STDOUT, text=True, errors="replace")
-        for line in process.stdout:
-            handle.write(line)
-            if re.search(r'raw file "trim_c\d+\.raw"', line):
-                written += 1
-                progress(f"{written} of {len(codes)} codes simulated, {time.monotonic() - start:.0f} s")
-        status = process.wait()
-    if status != 0:
-        raise MeasError(f"ngspice exited with {status}, see {log}")
+    processes = []
+    for deck in decks:
+        with open(deck.parent / "trim.log", "w") as handle:
+            processes.append(subprocess.Popen([program, "-b", deck.name], cwd=deck.parent,
+                                              stdout=handle, stderr=subprocess.STDOUT))
 
-    failures = [line.strip() for line in log.read_text().splitlines() if FAILURES.search(line)]
-    if failures:
-        raise MeasError(f"ngspice reported '{failures[0][:120]}' ({len(failures)} such lines), see {log}")
+    # report each finished code as its raw file appears
+    written = 0
+    while any(process.poll() is None for process in processes):
+        time.sleep(2)
+        count = sum(len(list(deck.parent.glob("trim_c*.raw"))) for deck in decks)
+        if count != written:
+            written = count
+            progress(f"{written} of {len(codes)} codes simulated, {time.monotonic() - start:.0f} s")
+
+    for deck, process in zip(decks, processes):
+        log = deck.parent / "trim.log"
+        if process.returncode != 0:
+            raise MeasError(f"ngspice exited with {process.returncode}, see {log}")
+        failures = [line.strip() for line in log.read_text(errors="replace").splitlines() if FAILURES.search(line)]
+        if failures:
+            raise MeasError(f"ngspice reported '{failures[0][:120]}' ({len(failures)} such lines), see {log}")
     return time.monotonic() - start, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu
 
 
@@ -258,7 +296,7 @@ def environment(name):
     return value
 
 
-def sweep(codes):
+def sweep(codes, runs=1):
     folder = Path(environment("SIGNOFF_DIR"))
     header = Path(environment("SIGNOFF_HEADER")).resolve()
     netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
@@ -283,16 +321,22 @@ def sweep(codes):
     if table not in codes:
         raise MeasError(f"the table code {table} is not among the codes swept")
 
-    # remove raw files of an earlier run, so that none can stand in for a failed one
-    for path in folder.glob("trim_*.raw"):
-        path.unlink()
+    # Every run of one mismatch sample reads the same header, seed and netlist, so ngspice
+    # draws the same mismatch in each. same_draw compares their operating points to hold it.
+    shares = split(codes, runs)
+    decks = []
+    for index, share in enumerate(shares, start=1):
+        run = folder / f"run{index}"
+        if run.exists():
+            shutil.rmtree(run)
+        run.mkdir()
+        decks.append(write_deck(run, header, netlist, copy, share))
 
-    deck = write_deck(folder, header, netlist, copy, codes)
     progress(f"{PROCESSES[corner]} process, {'explicit' if given is not None else 'table'} code {table}, {len(codes)} codes at "
-             f"{TEMP:g} C and {VDD:g} V, deck {deck}")
-    seconds, cpu = simulate(folder, deck, codes)
+             f"{TEMP:g} C and {VDD:g} V in {len(decks)} runs, decks {', '.join(str(deck) for deck in decks)}")
+    seconds, cpu = simulate(decks, codes)
     progress(f"simulated in {seconds:.0f} s, {cpu:.0f} s of CPU")
-    return figures(measure(folder, codes, table), table)
+    return figures(measure([deck.parent for deck in decks], shares, table), table)
 
 
 # review table
@@ -397,6 +441,8 @@ def parser():
                     "or tabulate such sweeps.")
     top.add_argument("--codes", type=code_list, default=list(CODES),
                      help="codes to sweep, such as 0-15 or 5,7,9 (default: every code)")
+    top.add_argument("--runs", type=int, default=1,
+                     help="parallel ngspice runs that share the codes, one thread each (default %(default)s)")
     top.add_argument("--review", metavar="SPEC",
                      help="tabulate the sweeps under SPEC/trim/CORNER/command.log instead")
     top.add_argument("--corners", default="tt,ss_cold,ff_cold", help="corners of --review")
@@ -408,7 +454,7 @@ def parser():
 def main(argv=None):
     options = parser().parse_args(argv)
     if not options.review:
-        return report("trim", lambda: sweep(options.codes))
+        return report("trim", lambda: sweep(options.codes, options.runs))
 
     corners = [corner.strip() for corner in options.corners.split(",")]
     return table("trim", lambda: review(options.review, corners, options.bench), options.out)

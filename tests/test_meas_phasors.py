@@ -130,9 +130,22 @@ def test_best_code_both_orders():
 
 
 def test_short_record_is_refused():
-    time, voltage = record(-400.0, stop=90e-9)
-    with pytest.raises(MeasError, match="window needs"):
+    time, voltage = record(-400.0, stop=60e-9)
+    with pytest.raises(MeasError, match="settling"):
         phasors.measure(time, voltage)
+
+
+@pytest.mark.parametrize("stop", [70e-9, 120e-9])
+def test_phase_is_counted_from_the_record_start(stop):
+    # phases that followed the window would turn the follower's products between decks
+    time = np.linspace(0, stop, int(stop / 4e-12) + 1)
+    voltage = 0.3 * np.cos(2 * np.pi * F1 * time + 0.9) + 0.2 * np.cos(2 * np.pi * F2 * time - 2.2) \
+        + 1e-3 * np.cos(2 * np.pi * (2 * F1 - F2) * time + 0.4)
+    result = phasors.spectrum(time, voltage)
+    assert result["f1"] == pytest.approx(0.3 * cmath.exp(0.9j), abs=1e-7)
+    assert result["f2"] == pytest.approx(0.2 * cmath.exp(-2.2j), abs=1e-7)
+    assert result["low"] == pytest.approx(1e-3 * cmath.exp(0.4j), abs=1e-7)
+    assert abs(result["high"]) < 1e-8
 
 
 def test_missing_tone_is_refused():

@@ -26,14 +26,14 @@ def write_table(folder, text):
     return path
 
 
-def write_conditions(path, vdd=1.8, temperature=27.0, code=7):
-    vectors = {"v(vdd)": [vdd], "v(temperature)": [temperature]}
+def write_conditions(path, vdd=1.8, temperature=27.0, code=7, rfout=0.9, supply=-4.2e-3):
+    vectors = {"v(rfout)": [rfout], "i(vdd)": [supply], "v(vdd)": [vdd], "v(temperature)": [temperature]}
     for bit in range(4):
         vectors[f"v(b{bit})"] = [vdd * ((code >> bit) & 1)]
     raw.write(path, [raw.Plot("trim", "Operating Point", False, vectors)])
 
 
-def write_twotone(path, iip3_dbm, stop=120e-9):
+def write_twotone(path, iip3_dbm, stop=trim.STOP):
     # cubic stage driven by two -30 dBm tones in 50 ohm
     amplitude = math.sqrt(2 * 50 * 1e-3 * 10 ** (-30 / 10))
     intercept = math.sqrt(2 * 50 * 1e-3 * 10 ** (iip3_dbm / 10))
@@ -192,8 +192,11 @@ def test_intercept_known_answer(tmp_path, iip3_dbm):
 
 def test_intercept_refuses_short_run(tmp_path):
     path = tmp_path / "trim_c3.raw"
-    write_twotone(path, 0.0, stop=110e-9)
+    write_twotone(path, 0.0, stop=60e-9)
     with pytest.raises(MeasError):
+        trim.intercept(path)
+    write_twotone(path, 0.0, stop=120e-9)
+    with pytest.raises(MeasError, match="not 70 ns"):
         trim.intercept(path)
 
 
@@ -211,34 +214,70 @@ def test_intercept_refuses_missing_or_garbled(tmp_path):
         trim.intercept(path)
 
 
-def sweep_folder(folder, table=7, codes=(6, 7, 8)):
-    write_conditions(folder / "trim_table.raw", code=table)
-    for code in codes:
-        write_conditions(folder / f"trim_op_c{code}.raw", code=code)
-        write_twotone(folder / f"trim_c{code}.raw", -abs(code - 8) - 2.0)
+def sweep_folder(folder, table=7, shares=((6, 7, 8),), rfout=0.9):
+    folders = []
+    for index, codes in enumerate(shares, start=1):
+        run = folder / f"run{index}"
+        run.mkdir()
+        write_conditions(run / "trim_table.raw", code=table, rfout=rfout if index == 1 else 0.9)
+        for code in codes:
+            write_conditions(run / f"trim_op_c{code}.raw", code=code)
+            write_twotone(run / f"trim_c{code}.raw", -abs(code - 8) - 2.0)
+        folders.append(run)
+    return folders, [list(codes) for codes in shares]
 
 
 def test_measure_folder(tmp_path):
-    sweep_folder(tmp_path)
-    iip3 = trim.measure(tmp_path, [6, 7, 8], 7)
+    folders, shares = sweep_folder(tmp_path)
+    iip3 = trim.measure(folders, shares, 7)
     assert trim.best_code(iip3) == 8
     assert trim.deficit(iip3, 7) == pytest.approx(1.0, abs=0.1)
 
 
+def test_measure_split_runs(tmp_path):
+    folders, shares = sweep_folder(tmp_path, shares=((6, 7), (8, 9), (10,)))
+    iip3 = trim.measure(folders, shares, 7)
+    assert list(iip3) == [6, 7, 8, 9, 10]
+    assert trim.best_code(iip3) == 8
+    assert iip3[10] == pytest.approx(-4.0, abs=0.1)
+
+
+def test_measure_refuses_runs_of_another_draw(tmp_path):
+    folders, shares = sweep_folder(tmp_path, shares=((6, 7), (8,)), rfout=0.9001)
+    with pytest.raises(MeasError, match="same mismatch") as error:
+        trim.measure(folders, shares, 7)
+    print("refused:", error.value)
+
+
 def test_measure_refuses_a_missing_run(tmp_path):
-    sweep_folder(tmp_path)
-    (tmp_path / "trim_c8.raw").unlink()
+    folders, shares = sweep_folder(tmp_path)
+    (folders[0] / "trim_c8.raw").unlink()
     with pytest.raises(MeasError):
-        trim.measure(tmp_path, [6, 7, 8], 7)
+        trim.measure(folders, shares, 7)
 
 
 def test_measure_refuses_wrong_codes(tmp_path):
-    sweep_folder(tmp_path)
+    folders, shares = sweep_folder(tmp_path)
     with pytest.raises(MeasError):
-        trim.measure(tmp_path, [6, 7, 8], 8)
-    write_conditions(tmp_path / "trim_op_c6.raw", code=7)
+        trim.measure(folders, shares, 8)
+    write_conditions(folders[0] / "trim_op_c6.raw", code=7)
     with pytest.raises(MeasError):
-        trim.measure(tmp_path, [6, 7, 8], 7)
+        trim.measure(folders, shares, 7)
+
+
+@pytest.mark.parametrize("codes, runs, shares", [
+    ([6, 7, 8, 9, 10, 11, 12, 13, 14], 3, [[6, 7, 8], [9, 10, 11], [12, 13, 14]]),
+    ([6, 7, 8, 9, 10], 3, [[6, 7], [8, 9], [10]]),
+    ([4, 5], 3, [[4], [5]]),
+    ([1, 2, 3], 1, [[1, 2, 3]]),
+])
+def test_split(codes, runs, shares):
+    assert trim.split(codes, runs) == shares
+
+
+def test_split_refuses_no_runs():
+    with pytest.raises(MeasError):
+        trim.split([1, 2], 0)
 
 
 # deck
@@ -308,8 +347,28 @@ def test_sweep_known_answer(tmp_path, cases, figures):
     assert values["table_code"] == table
     assert values["table_iip3_dbm"] == values[f"iip3_c{table}"]
     assert values["deficit_db"] == pytest.approx(values["iip3_c5"] - expected(table), abs=0.05)
-    for name in ("trim_table.spice", "trim_table.raw", "trim_op_c15.raw", "trim_c15.raw"):
-        assert (tmp_path / name).is_file()
+    assert (tmp_path / "trim_table.spice").is_file()
+    for name in ("trim_table.raw", "trim_op_c15.raw", "trim_c15.raw"):
+        assert (tmp_path / "run1" / name).is_file()
+
+
+def test_split_sweep_matches_one_run(tmp_path, cases, figures):
+    one = tmp_path / "one"
+    split = tmp_path / "split"
+    one.mkdir()
+    split.mkdir()
+    codes = "8-13"
+    serial = figures(run_trim(one, "--codes", codes, cases=cases).stdout)
+    result = run_trim(split, "--codes", codes, "--runs", "3", cases=cases)
+    assert result.returncode == 0
+    assert "in 3 runs" in result.stderr
+    parallel = figures(result.stdout)
+    assert set(parallel) == set(serial)
+    for name, value in serial.items():
+        assert parallel[name] == pytest.approx(value, abs=1e-9), name
+    for index, share in enumerate(([8, 9], [10, 11], [12, 13]), start=1):
+        for code in share:
+            assert (split / f"run{index}" / f"trim_c{code}.raw").is_file()
 
 
 def test_sweep_refuses_late_temperature(tmp_path, cases):

@@ -131,10 +131,18 @@ def test_noise_floor_reported():
     assert result.floor_db == pytest.approx(-100.0, abs=0.05)
 
 
-def test_short_record_is_refused():
-    time = uneven_time(0, 99e-9)
+@pytest.mark.parametrize("stop", [40e-9, 69e-9])
+def test_short_record_is_refused(stop):
+    time = uneven_time(0, stop)
     voltage = cubic_output(time, 0.01, 10.0, -400.0)
-    with pytest.raises(MeasError, match="window needs"):
+    with pytest.raises(MeasError, match="settling"):
+        twotone.measure(time, voltage, -30.0)
+
+
+def test_record_late_start_is_refused():
+    time = uneven_time(30e-9, 70e-9)
+    voltage = cubic_output(time, 0.01, 10.0, -400.0)
+    with pytest.raises(MeasError, match="time record covers"):
         twotone.measure(time, voltage, -30.0)
 
 
@@ -145,11 +153,11 @@ def test_coarse_steps_are_refused():
         twotone.measure(time, voltage, -30.0)
 
 
-def test_tone_off_bin_is_refused():
+def test_window_under_one_beat_is_refused():
     time = uneven_time(0, 110e-9)
     voltage = cubic_output(time, 0.01, 10.0, -400.0)
-    with pytest.raises(MeasError, match="not on a bin"):
-        twotone.measure(time, voltage, -30.0, f1=2.435e9)
+    with pytest.raises(MeasError, match="one period"):
+        twotone.measure(time, voltage, -30.0, window=40e-9)
 
 
 def test_nan_is_refused():
