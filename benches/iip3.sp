@@ -19,6 +19,11 @@ bcode code 0 v=(v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3))/v(vdd)
 .options reltol=1e-5 abstol=1e-14 vntol=1e-9
 
 .control
+* Drop the HSPICE compatibility that the kit needed to be read: under it each time step
+* costs about a tenth more, for the same waveform.
+unset ngbehavior
+source benches/compat.ngs
+
 save v(rfout) v(code)
 tran 4p 70n 0 4p
 meas tran code avg v(code) from=1n to=2n

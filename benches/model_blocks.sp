@@ -70,7 +70,7 @@ set num_threads=1
 * Drop the HSPICE compatibility that the kit needed to be read: under it ngspice solves
 * every DC sweep point from scratch, with about nine times the iterations.
 unset ngbehavior
-source @ROOT@/benches/model_compat.ngs
+source @ROOT@/benches/compat.ngs
 
 * follower current at the bias, to compare with the whole circuit's draw, and the threshold
 * shift that this sample drew for each transistor of the buffer, as the netlist names them

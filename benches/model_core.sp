@@ -33,7 +33,7 @@ set num_threads=1
 * Drop the HSPICE compatibility that the kit needed to be read: under it ngspice solves
 * every DC sweep point from scratch, with about nine times the iterations.
 unset ngbehavior
-source @ROOT@/benches/model_compat.ngs
+source @ROOT@/benches/compat.ngs
 
 * bias point of every node the blocks are held at
 save all

@@ -603,3 +603,99 @@ that crossing became the sign-off corner ``ff_rchigh_hot`` beside ``ff_rchigh_co
 (R14 kept). The closest any crossing comes to a limit is ss with low resistors and
 capacitors at 85 C and 1.62 V: NF 4.79 dB and S11 -10.2 dB.
 
+
+Review of the fourth revision and of the fifth plan
+---------------------------------------------------
+
+The fourth revision was measured on a clean clone, and the plan for phases 5 to 7 was
+reviewed by reading and with short decks on that revision. Phase 5 answers the findings
+on CI's cost and on benches that name devices inside cells that will be drawn; the
+others name the phase that will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 37
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - R33
+     - CI took 130 minutes on 2 cores (54.7 minutes on 8 busy cores), past its
+       120-minute limit: the yield bench 45%, two-tones 46%.
+     - serious
+     - Profile first (``make profile``, printed after every ``make test``); the yield's
+       per-sample decks cut (DC sweeps stepped from the last point, one port of each
+       block driven at once, grids ending on their fit windows); every two-tone
+       measured by a least-squares fit over 20 to 70 ns; the trim's codes split over
+       parallel runs. No sample, corner or code was dropped and the 4 ps step stays.
+     - @CI_RECORD@
+   * - R34
+     - IIP3 with the core's resistance extracted is not recorded in the project.
+     - moderate
+     - A recorded run on a resistance network reduced to the RF nets (C5).
+     - Phase 7. The review's own run read +2.32, -0.67 and -1.78 dBm at tt, ss_hot
+       and ff_rchigh_hot, 0.4 to 0.7 dB above the capacitance-only figures.
+   * - R35
+     - NF at ss_hot with resistance keeps 0.06 dB to its limit.
+     - moderate
+     - The 5 dB bar stays on the rc netlist and no current is added; ``review-rc``
+       after every change to the core or network.
+     - Phase 5 changed neither the core nor the network, so ``review-rc`` was not
+       rerun; its last result is 4.94 dB at ss_hot (R16).
+   * - R36
+     - The specification's current guide is exceeded (M1 2.0 mA, follower 1.7 mA).
+     - minor
+     - The open item ``target_current_budget`` and the datasheet's misses table
+       give the split against the guide; phase 6 keeps the follower's current.
+     - Rows ``power`` and ``power_corners`` (7.50 mW at tt, 8.16 mW at most).
+   * - R37
+     - An integrator cannot place the IP: only alolin_rfcore is drawn.
+     - serious for the product
+     - Ladder, network and buffer drawn, alolin_ip assembled with whole-IP LVS.
+     - Phases 6 and 7 (``target_drawn_cells`` in the open items). Each cell's budget
+       of extracted devices is stated in the README.
+   * - R38
+     - The tank and the input match sit above the band, so the gain follows the
+       capacitor corner (15.4 to 20.4 dB).
+     - minor
+     - Centre the tank, give in-band flatness per corner and a finer .s2p grid.
+     - Phase 6 (``target_large_signal`` in the open items).
+   * - C1
+     - Drawing the buffer breaks five benches that name ``@m...xbuffer.xmsf...``.
+     - serious
+     - The buffer's supply is the pin ``vddb`` of alolin_wiring, joined to vdd in
+       alolin_lna, and the power, sp and model decks read the follower's current
+       through a bench source there. The yield's block deck writes, and its follower
+       deck alters, the threshold shift of every transistor that the sample's own
+       netlist holds in alolin_buffer.
+     - ``tests/test_meas_model.py`` on an extracted buffer of one-finger devices, on
+       the schematic's form and on netlists that must fail, and an ngspice test that
+       the shifts carry over. The power and sp rows at tt read as before (7.500 mW,
+       1.7216 mA). No bench of a row names a device inside a cell that is or will be
+       drawn. Phase 6's sign-off with the buffer drawn will show it whole.
+   * - C2
+     - 75 minutes on 2 cores cannot hold with the plan's own rules.
+     - serious
+     - As R33, to at most 90 minutes on 2 cores, and a budget of extracted devices
+       for each cell still to be drawn.
+     - @CI_RECORD_SHORT@ The budgets are in the README (95 transistor devices for the
+       four cells, about 19 minutes of CI on 2 cores).
+   * - C3
+     - P1dB of -10 dBm is out of reach at the high-gain corners.
+     - serious
+     - Centre the tank and set the gain by its loading, near 16 to 17 dB.
+     - Phase 6.
+   * - C4
+     - The IP's configuration cannot compare with the models configuration.
+     - moderate
+     - A command bench runs the two-tone on the assembled and on the leaf extractions
+       at the same corner and code.
+     - Phase 7.
+   * - C5
+     - IIP3 with the core's resistance extracted did not finish in 30 minutes.
+     - moderate
+     - A longer limit on the recorded bench and a network reduced to the RF nets,
+       checked against the full extraction's NF.
+     - Phase 7.

@@ -513,7 +513,7 @@ signoff's start-up file sets `ngbehavior=hsa`, under which ngspice runs a full
 operating-point search at each point of a DC sweep instead of stepping from the last
 solution. The vbm sweep of the whole circuit took 3264 Newton iterations for its 101
 points, against 382 with the mode off. The core and block decks now unset `ngbehavior`
-and source `benches/model_compat.ngs`, an empty command file, because ngspice takes up
+and source `benches/compat.ngs`, an empty command file, because ngspice takes up
 its compatibility flags again whenever it reads a file. This is done after the netlist
 and any code's `reset`, so the kit is still read in the mode that signoff chose. On one
 sample (ss_hot, seed 1) the core deck went from 11.5 s to 2.5 s and the block deck
