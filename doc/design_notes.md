@@ -499,6 +499,137 @@ and moved IIP3 by +0.21 dB (8 ps +0.55 dB). The yield bench's follower law went 
 4284 points to 99, which moved the model's IIP3 at tt by -0.002 dB. CI's time is in the
 README and its miss in the open items.
 
+## Fifth revision: the two-tone's length
+
+CI must finish in 90 minutes on a 2-core machine, and the two-tone transients took
+about 46% of it. Every two-tone (the `iip3`, `ds` and `trim` benches and the
+transistor run of the `model` bench) now stops at 70 ns instead of 120 ns and is
+measured by a least-squares fit instead of an FFT. The runs below are `signoff sim` of
+the sign-off configuration on three cores of a shared 8-core machine with other work
+beside them, so a saving is given as the CPU time of two runs started together.
+
+### The fit in place of the FFT
+
+An FFT needs whole periods, and -30 dBm tones at 2.43 and 2.45 GHz repeat every 100 ns,
+so every two-tone ran to 120 ns to keep 20 ns of settling. The two-tone measurement now
+resamples the last 50 ns of the record (20 to 70 ns in the benches) onto a 10 ps grid
+and fits a DC level, a linear drift, and a cosine and a sine at each of these
+frequencies:
+
+| Group | Frequencies |
+|---|---|
+| Tones | f1, f2 |
+| Third-order intermodulation | 2f1-f2, 2f2-f1 |
+| Difference products | f2-f1, 2(f2-f1), 3(f2-f1) |
+| Harmonics and sums | 2f1, 2f2, f1+f2, 3f1, 3f2, 2f1+f2, f1+2f2 |
+| Floor | (f1+f2)/2 |
+
+No product of any order falls at (f1+f2)/2, so the amplitude fitted there is the floor,
+as the empty FFT bin between the tones was. The rule is unchanged: each IM3 product must
+stand 10 dB clear of the floor, or its side is refused (a bound in the `iip3` bench).
+The floor frequency is fitted rather than left out because, over 50 ns, a component at
+2.44 GHz is only half a beat from each tone and would otherwise leak into them.
+
+The fit refuses a window shorter than one period of f2-f1 (50 ns), a window that starts
+inside the first 20 ns, a record that does not cover its window, and a record with
+non-finite values, time running backwards or steps too coarse for 3f2. The IM3 phasors
+come from the same fit, with phases counted from the record's time zero, so two decks
+compared by phase (the follower and its laws) agree whatever their lengths. Records
+longer than 70 ns (the model's own 320 ns run, the follower's law deck, the review
+runs) are fitted over their last 50 ns, and the longer run of a sample under the floor
+still runs to 420 ns and is fitted over its last 200 ns.
+
+### The fit against the FFT on the same waveforms
+
+Before the benches were switched, the FFT over 20 to 120 ns and the fit over 20 to
+70 ns were compared on the same 120 ns waveforms: the `iip3` bench at all seven corners
+with the 20 mismatch samples at ss_cold and ss_hot, and the `ds` and transistor
+two-tones at tt. The largest difference in worse-side IIP3 or in either side is listed
+below. The fit over 20 to 120 ns read within 0.0004 dB of the FFT (worse side) on every
+waveform, so the differences come from the shorter window, not from the estimator.
+
+| Run | FFT, 20 to 120 ns (dBm) | Fit, 20 to 70 ns (dBm) | Largest difference (dB) | Where |
+|---|---|---|---|---|
+| `iip3` tt | +1.898 | +1.924 | +0.026 | high side |
+| `iip3` ss_cold | -0.594 | -0.574 | +0.020 | high side |
+| `iip3` ss_hot | -1.334 | -1.317 | +0.017 | high side |
+| `iip3` ff_cold | +1.410 | +1.423 | -0.047 | low side (+1.982 against +1.936 dBm) |
+| `iip3` ff_hot | +1.863 | +1.902 | +0.040 | high side |
+| `iip3` ff_rchigh_cold | -1.468 | -1.453 | +0.015 | high side |
+| `iip3` ff_rchigh_hot | -2.303 | -2.292 | +0.011 | high side |
+| `iip3` ss_cold, 20 samples | worst -1.025 | worst -1.008 | +0.030 | sample 10, high side |
+| `iip3` ss_hot, 20 samples | worst -1.728 | worst -1.711 | +0.021 | sample 18, high side |
+| `ds` tt, table code | +1.898 | +1.924 | +0.026 | high side |
+| `ds` tt, code 0 | -4.094 | -4.089 | +0.005 | high side |
+| `model` tt, transistors | +1.898 | +1.924 | +0.026 | high side |
+
+The largest difference is 0.047 dB, on the low side at ff_cold, inside the 0.05 dB that
+the switch required. No waveform had a product under the floor with either estimator.
+
+The follower's IM3 products in the `model` bench at tt (its own two-tone and the law
+deck) moved by at most 0.001 dB and 0.01 degrees.
+
+### Cuts measured
+
+| Cut | CPU time of the tt two-tone | Effect | Kept |
+|---|---|---|---|
+| Stop at 70 ns with the fit over 20 to 70 ns | 137 s against 235 s at 120 ns (42% less) | at most 0.047 dB against the FFT | yes |
+| `abstol` and `vntol` at their defaults, reltol kept at 1e-5 | 94 s against 104 s at 70 ns (9% less) | worse side -0.030 dB, low side -0.38 dB, floor 11 dB higher | no |
+| Saving only v(rfout) | nothing to cut | the decks save only v(rfout), and the `iip3` deck also v(code) | already so |
+| Trim codes in three parallel runs | no CPU saving | figures of one run | yes |
+
+The option runs were the tt deck of the sign-off run, run by hand with the sign-off's
+start-up file. Without that file (`ngbehavior=hsa` is missing) the same deck settles
+11 mV higher at rfout and reads 0.035 dB away, so a hand run must use it.
+
+### The trim bench in parallel runs
+
+The `trim` bench splits its nine codes over three ngspice runs (`--runs 3`), each in its
+own folder (`run1` to `run3`) with one thread. At tt the sweep took 9.1 minutes for 12.5
+minutes of CPU time beside the other runs above, and code 11 read +1.9243 dBm, the
+`iip3` bench's own figure at tt. The serial sweep was not rerun for comparison. Every
+run of one mismatch sample reads the same header, seed and netlist, so ngspice draws the
+same mismatch in each. The bench compares the operating point at the table code
+(v(rfout) and i(vdd)) across its runs and fails if they differ by more than 1 ppm. A
+hand check at tt with mismatch on gave identical operating points for runs of codes 6 to
+8 and 12 to 14 of one seed, while the next seed moved i(vdd) by 6% and was refused. The
+review's `trim_all` bench sweeps every code in one run per sample.
+
+### Figures before and after
+
+Before is the README's results table (the fourth revision, FFT over 20 to 120 ns), which
+the sign-off's 120 ns waveforms reproduce. After is `signoff sim` with the 70 ns benches.
+
+| Row | Corner | Before | After | Change |
+|---|---|---|---|---|
+| iip3 (dBm) | tt | 1.898 | 1.924 | +0.026 |
+| iip3 (dBm) | ss_cold | -0.594 | -0.574 | +0.020 |
+| iip3 (dBm) | ss_hot | -1.334 | -1.317 | +0.017 |
+| iip3 (dBm) | ff_cold | 1.410 | 1.423 | +0.013 |
+| iip3 (dBm) | ff_hot | 1.863 | 1.902 | +0.040 |
+| iip3 (dBm) | ff_rchigh_cold | -1.468 | -1.453 | +0.015 |
+| iip3 (dBm) | ff_rchigh_hot | -2.303 | -2.292 | +0.011 |
+| iip3_mismatch (dBm) | ss_cold | -1.025 | -1.008 | +0.017 |
+| iip3_mismatch (dBm) | ss_hot | -1.728 | -1.711 | +0.017 |
+| iip3_mismatch_3sigma (dBm) | ss_cold | -1.822 | -1.810 | +0.013 |
+| iip3_mismatch_3sigma (dBm) | ss_hot | -2.211 | -2.197 | +0.014 |
+| iip3_over_code0 (dB) | tt | 5.992 | 6.014 | +0.022 |
+| trim_deficit (dB) | tt | 0 | 0 | 0 |
+
+Every figure moved by less than 0.05 dB. Every IIP3 figure rose, because the 20 to 70 ns
+window reads the high side about 0.02 dB above the 100 ns window. The `trim` bench at tt
+kept code 11 as its best code, at +1.92 dBm (+1.90 in the table under Trim codes
+below), with code 12 at +1.78 (+1.76) and code 7 at -0.23 (-0.25). The `model` bench was
+not rerun after the switch, so `model_iip3` has no after figure. In its comparison run
+at tt the fit read the model's own 320 ns two-tone at +2.330 dBm (over 270 to 320 ns).
+With the transistors at +1.924 dBm that would give 0.406 dB, against 0.4235 before.
+
+The `iip3` bench at every corner with its 40 samples took 23.7 minutes and 60 minutes of
+CPU time after the switch, against 61.4 minutes and 127 minutes before. The before run
+shared its three cores with the option runs and the `ds` and `model` runs, so this ratio
+overstates the saving. The paired tt runs above give the fair figure, 42% of every
+two-tone.
+
 ## Trim codes
 
 The codes in `spice/trim.spice` were picked on the fourth revision's extracted core
