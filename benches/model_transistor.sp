@@ -20,6 +20,12 @@ cload rfout 0 150f
 .control
 set num_threads=1
 @CODE@
+
+* Drop the HSPICE compatibility that the kit needed to be read: under it each time step
+* costs about a tenth more, for the same waveform.
+unset ngbehavior
+source @ROOT@/benches/compat.ngs
+
 save v(rfout)
 tran 4p 70n 0 4p
 write transistor_tran.raw v(rfout)

@@ -31,9 +31,15 @@ write trim_table.raw i(vdd) v(vdd) v(temperature) v(b0) v(b1) v(b2) v(b3)
 destroy all
 
 * sweep the codes in one run, so that a mismatch sample stays the same draw
+* Each code's netlist is read again in the kit's mode, then that mode is dropped for the
+* runs, because under it each time step costs about a tenth more for the same waveform.
 foreach code @CODES@
+  set ngbehavior=hsa
+  source @ROOT@/benches/compat.ngs
   alterparam code = $code
   reset
+  unset ngbehavior
+  source @ROOT@/benches/compat.ngs
   save v(rfout) v(vdd) v(temperature) v(b0) v(b1) v(b2) v(b3)
   op
   write trim_op_c{$code}.raw v(vdd) v(temperature) v(b0) v(b1) v(b2) v(b3)
