@@ -315,7 +315,7 @@ def circuit(path):
         line = line.strip()
         if not line or line.startswith("*") or re.match(r"^\.(include|param|temp|end)\b", line):
             continue
-        if re.match(r"^(\.control|\.endc|save|write|op|destroy|foreach|end|alterparam|reset)\b", line):
+        if re.match(r"^(\.control|\.endc|save|write|op|destroy|foreach|end|alterparam|reset|set|unset|source)\b", line):
             continue
         # read-backs of temperature and code, which each deck writes its own way
         if line.startswith(("btemp ", "bcode ", "meas tran code ")):
