@@ -31,17 +31,20 @@ Every raw file must hold exactly one plot of the kind the post reads with the ve
 
 ## Two-tone intercept
 
-The post takes the last 100 ns of `v(rfout)`, so the record must cover at least that. The waveform is resampled onto 8192 uniform points by a cubic spline and transformed with a rectangular window, which places the tones on bins 243 and 245 and the IM3 products on bins 241 and 247. The intercept on each side is computed against the fundamental on the same side, and `iip3_dbm` is the lower of the two. The empty bin 244 gives `floor_db` relative to the weaker fundamental.
+The post fits the last 50 ns of `v(rfout)` by least squares, so the record must run at least 70 ns: the first 20 ns are settling, and a window from 10 ns moves IIP3 by about 0.1 dB. The waveform is resampled onto a 10 ps grid by a cubic spline, and DC, a linear drift and a cosine and sine at every product frequency up to the third order are fitted together: the tones, 2f1-f2 and 2f2-f1, the second and third harmonics and sums, and f2-f1 with its second and third multiples. The fit needs no whole periods, so the window is set by settling and by one period of f2-f1 (50 ns), where the FFT that it replaces needed the 100 ns common period of the tones. The intercept on each side is computed against the fundamental on the same side, and `iip3_dbm` is the lower of the two. A sinusoid at (f1+f2)/2, where no product falls, is fitted beside them, and its amplitude gives `floor_db` relative to the weaker fundamental. Phases count from the record's time zero.
+
+On the fourth revision's waveforms, the fit over 20 to 70 ns read within 0.05 dB of the FFT over 20 to 120 ns at every sign-off corner and mismatch sample (largest 0.047 dB, ff_cold low side), and the fit over 20 to 120 ns within 0.0004 dB of the FFT.
 
 The post refuses the measurement in these cases:
 
-* either IM3 product is less than 10 dB above the floor bin,
-* the largest time step in the window is longer than one eighth of the period of 2f2-f1 (about 50 ps), because the spline can no longer follow the products,
-* a tone is not on a bin of the window, or the tone spacing is not an even number of bins.
+* either IM3 product is less than 10 dB above the floor,
+* the largest time step in the window is longer than one eighth of the period of the highest product, because the spline can no longer follow it,
+* the window starts inside the 20 ns of settling, is shorter than one period of f2-f1, or the fit cannot separate the frequencies (a condition number above 1000),
+* a tone is missing, or the record is garbled or too short.
 
-The `iip3` post does not refuse a product under the floor, because a deep null of one mismatch sample would then void the row of all 20. It takes that product at 10 dB above the floor, which makes `iip3_dbm` a lower bound on the intercept, and prints `iip3_bounded = 1`. A row on the worst sample can use the bound, since the true value is higher. A mean less three sigma would rise with the bound, so the post also reruns the sample's own deck (`run.sp`, same seed and netlist) to 420 ns and measures the last 200 ns, where the floor sits near -115 to -120 dBc against about -91 dBc at 120 ns. `iip3_resolved_dbm` is the value of the normal run when nothing was bounded, else that of the longer run; it is left out, and the row `iip3_mismatch_3sigma` then fails, when the longer run is still under its floor or fails. The longer run takes about 3.5 times the CPU time of the normal one.
+The `iip3` post does not refuse a product under the floor, because a deep null of one mismatch sample would then void the row of all 20. It takes that product at 10 dB above the floor, which makes `iip3_dbm` a lower bound on the intercept, and prints `iip3_bounded = 1`. A row on the worst sample can use the bound, since the true value is higher. A mean less three sigma would rise with the bound, so the post also reruns the sample's own deck (`run.sp`, same seed and netlist) to 420 ns and fits the last 200 ns, where the floor sits far lower than in the normal 50 ns window. `iip3_resolved_dbm` is the value of the normal run when nothing was bounded, else that of the longer run; it is left out, and the row `iip3_mismatch_3sigma` then fails, when the longer run is still under its floor or fails. The longer run takes about 3.5 times the CPU time of the normal one.
 
-Set the transient maximum step (for example `tran 5p 110n 0 5p`) and tight tolerances in the bench deck. With the default `reltol` an ideal cubic in ngspice reads about 0.05 dB off.
+Set the transient maximum step (for example `tran 4p 70n 0 4p`) and tight tolerances in the bench deck. With the default `reltol` an ideal cubic in ngspice reads about 0.05 dB off. The two-tone decks drop ngspice's HSPICE compatibility once the kit has been read (below), which takes about a tenth off each run and gave the same waveform at tt to the last digit; a deck that reads its netlist again (`alterparam` and `reset`) sets the mode back first.
 
 ## S-parameters
 
@@ -68,7 +71,7 @@ The `cubic` post fits y = a0 + g1 x + g2 x^2 + g3 x^3 by least squares over |x| 
 
 ## Trim sweep
 
-The trim bench finds the best auxiliary code of each process and compares it with the trim table. It is a command bench, `python -m meas.trim`, listed in `signoff/alolin.toml` with the five leaf cells. At a sign-off corner it writes `trim.sp` into `$SIGNOFF_DIR` from the template `benches/trim.sp`. The deck includes the corner's header (process, resistor and capacitor models) and then sets `.temp 27` and `vdd = 1.8` in place of the corner's own temperature and supply, because every code is chosen at 27 C and 1.8 V and then held. The netlist under test (`$SIGNOFF_NETLIST`, so the extracted core once it is drawn), the top level, the trim table and the fixture follow. One ngspice run then repeats the two-tone test of the iip3 bench (sources, load, tolerances and 4 ps maximum step) for codes 0 to 15 in turn, through `alterparam code` and `reset`, so that a mismatch sample keeps its draw over the sweep.
+The trim bench finds the best auxiliary code of each process and compares it with the trim table. It is a command bench, `python -m meas.trim`, listed in `signoff/alolin.toml` with the five leaf cells. At a sign-off corner it writes `trim.sp` into `$SIGNOFF_DIR` from the template `benches/trim.sp`. The deck includes the corner's header (process, resistor and capacitor models) and then sets `.temp 27` and `vdd = 1.8` in place of the corner's own temperature and supply, because every code is chosen at 27 C and 1.8 V and then held. The netlist under test (`$SIGNOFF_NETLIST`, so the extracted core once it is drawn), the top level, the trim table and the fixture follow. The codes are dealt into a number of ngspice runs given by `--runs` (three in the sign-off), each in its own folder and on one thread, which repeat the two-tone test of the iip3 bench (sources, load, tolerances, 4 ps maximum step and 70 ns) for their codes in turn through `alterparam code` and `reset`. Every run of one mismatch sample reads the same header, seed and netlist, so it draws the same mismatch; the bench writes each run's operating point at the table code (`v(rfout)` and `i(vdd)`) and refuses runs that differ by more than 1 ppm.
 
 | Figure | Meaning |
 | --- | --- |
@@ -78,7 +81,7 @@ The trim bench finds the best auxiliary code of each process and compares it wit
 | `best_iip3_dbm`, `table_iip3_dbm` | IIP3 at those two codes |
 | `deficit_db` | `best_iip3_dbm` less `table_iip3_dbm`, never negative |
 
-The row `trim_deficit` holds the deficit to 0.2 dB at tt, ss_cold and ff_cold, one corner of each process. With the extracted core a run of the bench takes about 70 s of CPU per code, about 10 minutes for the nine codes 6 to 14 of a corner. You can sweep fewer codes by hand with `--codes 5-9` or `--codes 1,7`, as long as the table code is among them.
+The row `trim_deficit` holds the deficit to 0.2 dB at tt, ss_cold and ff_cold, one corner of each process. With the extracted core a code takes about a minute of CPU, and the three runs of the sign-off sweep the nine codes 6 to 14 of a corner in about a third of the serial time. You can sweep fewer codes by hand with `--codes 5-9` or `--codes 1,7`, as long as the table code is among them.
 
 An explicit code (`signoff sim signoff/alolin.toml trim --corner tt --at code=7`) takes the place of the table's code: it is written after the table in the copy that the deck includes, and the deficit is taken against it.
 
@@ -92,11 +95,13 @@ The `model` and `yield` command benches (`python -m meas.model agree` and `yield
 | `benches/model_blocks.sp` | core, network, bias, ladder and buffer in the circuit's instance order, every port held at its bias | admittances at 2.44 GHz, capacitance slopes, drain terms, M2's law, the follower's DC law and its current |
 | `benches/model_follower.sp` | the buffer alone under two 90 mV tones | the follower's dynamic IM3 correction |
 
-Because the block deck keeps the whole circuit's instance order, a mismatch sample draws the same devices there as in the whole circuit. The follower's two-tone deck holds the buffer alone, since holding the extracted core through a transient costs about 45 s of CPU a run, so the block deck writes the threshold shifts (`delvto`) that the sample drew for Msf and Msk, and the two-tone deck sets them on its own buffer before it runs; the threshold shift is the only mismatch term of the kit's transistors. The yield bench prints the follower current of all three runs (`follower_circuit_ua`, `follower_block_ua`, `follower_tone_ua`), which must agree.
+Because the block deck keeps the whole circuit's instance order, a mismatch sample draws the same devices there as in the whole circuit. The follower's two-tone deck holds the buffer alone, since holding the extracted core through a transient costs about 45 s of CPU a run, so the block deck writes the threshold shift (`delvto`) that the sample drew for every transistor of alolin_buffer, and the two-tone deck sets each of them on its own buffer before it runs; the threshold shift is the only mismatch term of the kit's transistors. The instance names come from the first `.subckt alolin_buffer` of the sample's own netlist, the schematic's XMsf and XMsk today and Magic's one-finger devices X0, X1, ... once the buffer is drawn, and a buffer with no transistor, a nested subcircuit or a bare M device fails the run. No deck names a device inside the buffer, and the follower's current is read through a bench source on the buffer's own supply pin `vddb` of alolin_wiring.
+
+The core and block decks drop ngspice's HSPICE compatibility (`ngbehavior=hsa`, which signoff sets so that the kit can be read) once the netlist has been read, by unsetting it and reading the empty command file `benches/compat.ngs`. Under that mode ngspice solves every DC sweep point from scratch, with about nine times the Newton iterations. Each deck prints its time in the bench's progress output. The yield bench prints the follower current of all three runs (`follower_circuit_ua`, `follower_block_ua`, `follower_tone_ua`), which must agree.
 
 The `model` bench writes its parameters as a model card, `alolin_lna_params.spice`, into its run folder. `make model-params` runs it at the six corners and copies the cards to `build/model/alolin_lna_CORNER.spice`, `make model-defaults` writes the tt card into the Verilog-A defaults through `model/defaults.py`, and `make model-check` runs the plain deck `model/alolin_lna_tt.sp` and compares its gain and IIP3 with the model bench's at tt (within 0.1 dB). `python -m meas.model compare SPEC` tabulates a `yield_two_tone` run: prediction against transistors per sample, and per corner the error's mean, sigma and worst, with the slope and correlation of prediction against transistors.
 
-The bench copies `spice/trim.spice` into the run folder as `trim_table.spice` and both the deck and the check read that copy, so an edit of the table during a run cannot split it. Before it prints, the bench checks that the written deck sets the temperature and supply exactly once, after the header. An operating point ahead of every transient is written to `trim_op_cN.raw` with the supply, the circuit temperature (a node driven by `temper`) and the code pins b0 to b3, and each must read 1.8 V, 27 C and code N. The code that ngspice decodes from the table at the corner's `trim_corner` (`trim_table.raw`) must equal the code that the bench reads from the copy. The bench prints no figure and exits 1 when any of these checks fails, when a setting from signoff is missing, when ngspice is missing, exits non-zero or writes an error to `trim.log`, when a raw file is missing or garbled, when a transient ends before 120 ns, or when the two-tone measurement refuses a code.
+The bench copies `spice/trim.spice` into the run folder as `trim_table.spice` and both the deck and the check read that copy, so an edit of the table during a run cannot split it. Before it prints, the bench checks that the written deck sets the temperature and supply exactly once, after the header. An operating point ahead of every transient is written to `trim_op_cN.raw` with the supply, the circuit temperature (a node driven by `temper`) and the code pins b0 to b3, and each must read 1.8 V, 27 C and code N. The code that ngspice decodes from the table at the corner's `trim_corner` (`trim_table.raw`) must equal the code that the bench reads from the copy. The bench prints no figure and exits 1 when any of these checks fails, when a setting from signoff is missing, when ngspice is missing, exits non-zero or writes an error to `trim.log`, when a raw file is missing or garbled, when a transient ends before 70 ns, or when the two-tone measurement refuses a code.
 
 Note that the step is part of the measurement. At tt (codes 7 and 15), a 2 ps maximum step read within 0.01 dB of 4 ps, while 6 ps read 0.23 to 0.29 dB high and 10 ps 1.0 to 1.7 dB high.
 
