@@ -721,6 +721,53 @@ shared its three cores with the option runs and the `ds` and `model` runs, so th
 overstates the saving. The paired tt runs above give the fair figure, 42% of every
 two-tone.
 
+## Fifth revision: the two-tones' mode, the profile and the cells still to be drawn
+
+### The kit's HSPICE mode also slowed every two-tone
+
+The same `ngbehavior=hsa` that restarted the DC points costs time in a transient. The
+two-tone decks (`iip3`, `ds`, `trim` and the model bench's transistor run) now drop it
+once the netlist has been read, and a deck that reads its netlist again for another
+code (`ds`, `trim`) sets it back before `reset`. Run side by side on two idle cores at
+tt, the 70 ns `iip3` bench took 88 s against 98 s and printed the same figures to the
+last digit, and a 40 ns run of the deck gave the same waveform to the last bit (50 s
+against 55 s, then 41 s against 50 s with the cores swapped). The mode must stay on
+while the kit is read: a hand run of the deck without signoff's start-up file, which
+reads the kit in ngspice's own mode, sits 11 mV higher at rfout and reads 0.035 dB off.
+
+### KLU, measured again
+
+With the mode dropped, `.options klu` gave the same waveform within 6e-11 V and ran
+21 s against 27 s over 20 ns and 70 and 78 s against 79 and 82 s over 70 ns. The fourth
+revision had measured no saving from it under the kit's mode. It is not used in this
+revision, because two pairs of runs on a shared host do not separate an 8% saving from
+the host's own spread; it is the next cut to time on an idle host.
+
+### The profile
+
+`make profile` (run by `make test` after the sign-off) reads the times of the files
+that every run wrote into `build/signoff/alolin` and prints each bench's run-minutes
+and share, and the time of each deck inside the command benches. The bench's own
+progress lines give the same deck times. The split of this revision's CI runs is in
+the README.
+
+### Found while pricing the cells still to be drawn
+
+The budgets of extracted devices in the README were set by hand calculation and short
+runs at tt and ss_hot. Four faults of today's schematics will show once the cells are
+drawn, and each is for the phase that draws the cell:
+
+- The sink Msk (3 um fingers) mirrors Mbn (one 0.6 um finger) at 1:100 by width, and
+  the kit's narrow-width terms put it at 113:1 at tt. Mbn moves into alolin_buffer as a
+  3 um finger between dummies.
+- Rb, Rba and Rc are written as `res_high_po` at W 0.35 um, which Magic draws and
+  extracts as `res_high_po_0p35`, so LVS would fail until the schematics use that
+  device.
+- Cc (48 um square) is clamped to 30 um by the MIM generator, so it is drawn as three
+  units of about 27.7 um.
+- The 2 um resistors (R0 to R8, Rsh) are widened to 2.85 um unless the generator's
+  minimum width is lowered.
+
 ## Trim codes
 
 The codes in `spice/trim.spice` were picked on the fourth revision's extracted core
@@ -735,8 +782,8 @@ within four of the table's.
 | ss | 11 | +0.74 dBm | 12, +0.71 dBm | -4.00 dBm | -1.08 dBm (code 7) | -0.20 dBm (code 15) |
 | ff | 12 | +1.96 dBm | 13, +1.85 dBm | -4.40 dBm | +0.31 dBm (code 8) | +1.30 dBm (code 15, three above) |
 
-The curve rises by 6 dB from code 0 to the best code at every process and falls
-faster below the best code than above it, because M3's term grows about 25% a code
+The curve rises from code 0 to the best code by 6.0 dB at tt, 4.7 dB at ss and 6.4 dB
+at ff, and falls faster below the best code than above it, because M3's term grows about 25% a code
 while the residual above the optimum is set by the follower's own IM3. The plan's fall
 of 2 dB four codes either side is met below the best code at tt (2.15 dB) and missed on
 the upper side (1.33 dB at tt, 0.93 dB at ss) and below at ss and ff (1.81 and 1.65
@@ -752,8 +799,8 @@ These are the records behind the fourth revision's figures, each named by its ru
 taken on the extracted core.
 
 - IIP3 against code (`trim_all`, table in the design-review table): the code moves
-  IIP3 by 6 dB from code 0 to the best code at every process, so the trim does its
-  job. Below the best code the curve falls about 0.5 dB a code, above it about 0.3 dB.
+  IIP3 from code 0 to the best code by 6.0 dB at tt, 4.7 dB at ss and 6.4 dB at ff,
+  so the trim does its job, with the least range at the slow process. Below the best code the curve falls about 0.5 dB a code, above it about 0.3 dB.
 - Stage split (`make review-r7`, tt, code 11): input-referred IIP3 is +5.41 dBm at the
   tank node d and +1.90 dBm at rfout, so the follower costs 3.5 dB and limits the
   cancelled core; at code 0 it costs 0.5 dB. The flat upper side of the code curve is
