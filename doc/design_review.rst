@@ -630,7 +630,16 @@ others name the phase that will cover them.
        block driven at once, grids ending on their fit windows); every two-tone
        measured by a least-squares fit over 20 to 70 ns; the trim's codes split over
        parallel runs. No sample, corner or code was dropped and the 4 ps step stays.
-     - @CI_RECORD@
+     - README's CI record, two clean clones with an empty HOME started together:
+       84.4 minutes on 2 cores and 35.2 minutes on 6, with the reference two-tone at
+       133.8 s (37.8 and 15.8 times it, against the plan's 60 and 20; the fourth
+       revision 87 and 36 times). Both SIGNOFF PASS with the same figures. Every
+       figure is within 0.04 dB of the fourth revision's: IIP3 rose by 0.011 to 0.039
+       dB at the corners and the mismatch rows by 0.013 to 0.017 dB, ``model_iip3``
+       fell by 0.007 to 0.037 dB and the yield stays 1. ``make review-yield``: mean
+       error +0.63 and +0.41 dB, sigma 0.16 and 0.08 dB, slope 1.33 and 1.26 at
+       ss_cold and ss_hot (fourth revision +0.64 and +0.42, 0.17 and 0.08, 1.33 and
+       1.27).
    * - R34
      - IIP3 with the core's resistance extracted is not recorded in the project.
      - moderate
@@ -674,13 +683,15 @@ others name the phase that will cover them.
        the schematic's form and on netlists that must fail, and an ngspice test that
        the shifts carry over. The power and sp rows at tt read as before (7.500 mW,
        1.7216 mA). No bench of a row names a device inside a cell that is or will be
-       drawn. Phase 6's sign-off with the buffer drawn will show it whole.
+       drawn; only ``review-op``, which reads every device's operating point by name,
+       does so, and it runs on the schematic netlists. Phase 6's sign-off with the
+       buffer drawn will show it whole.
    * - C2
      - 75 minutes on 2 cores cannot hold with the plan's own rules.
      - serious
      - As R33, to at most 90 minutes on 2 cores, and a budget of extracted devices
        for each cell still to be drawn.
-     - @CI_RECORD_SHORT@ The budgets are in the README (95 transistor devices for the
+     - 84.4 minutes on 2 cores and 35.2 on 6 (R33). The budgets are in the README (95 transistor devices for the
        four cells, about 19 minutes of CI on 2 cores).
    * - C3
      - P1dB of -10 dBm is out of reach at the high-gain corners.

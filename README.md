@@ -46,19 +46,19 @@ Figures from `signoff run signoff/alolin.toml`, with alolin_rfcore simulated fro
 | gain | >= 11 | dB | 17.48 | 19.36 | 18.61 | 16.11 | 15.4 | 20.37 | 19.32 | met |
 | nf | <= 5 | dB | 3.606 | 3.166 | 4.419 | 2.983 | 4.196 | 2.755 | 3.953 | met |
 | s11 | <= -7 | dB | -11.42 | -12.27 | -11.78 | -11.13 | -11.21 | -12.72 | -12.91 | met |
-| iip3 | >= -8 | dBm | 1.898 | -0.5942 | -1.334 | 1.41 | 1.863 | -1.468 | -2.303 | met |
+| iip3 | >= -8 | dBm | 1.924 | -0.5744 | -1.316 | 1.423 | 1.902 | -1.453 | -2.292 | met |
 | k | >= 1 |  | 51.92 | 55.13 | 59.69 | 51.35 | 51.23 | 49.28 | 48.71 | met |
 | delta | <= 1 |  | 0.3816 | 0.3928 | 0.4043 | 0.3656 | 0.3822 | 0.3681 | 0.3946 | met |
-| iip3_over_code0 | >= 5 | dB | 5.992 |  |  |  |  |  |  | met |
+| iip3_over_code0 | >= 5 | dB | 6.014 |  |  |  |  |  |  | met |
 | power | <= 10 | mW | 7.5 |  |  |  |  |  |  | met |
 | yield | >= 0.95 |  |  | 1 | 1 |  |  |  |  | met |
-| model_iip3 | <= 1.5 | dB | 0.4235 | 0.585 | 0.4183 | 0.3166 | 0.5689 | 0.3879 | 0.2024 | met |
-| iip3_stretch | >= -3 | dBm | 1.898 |  |  |  |  |  |  | met (stretch) |
+| model_iip3 | <= 1.5 | dB | 0.4054 | 0.5677 | 0.4043 | 0.3097 | 0.532 | 0.3804 | 0.1929 | met |
+| iip3_stretch | >= -3 | dBm | 1.924 |  |  |  |  |  |  | met (stretch) |
 | nf_stretch | <= 3.5 | dB | **3.606** |  |  |  |  |  |  | missed (stretch) |
 | aux_degeneration | <= 0.05 |  | 0.006633 | 0.004916 | 0.006935 | 0.007513 | 0.008613 | 0.007694 | 0.008817 | met |
 | trim_deficit | <= 0.2 | dB | 0 | 0 |  | 0 |  |  |  | met |
-| iip3_mismatch | >= -8 | dBm |  | -1.025 | -1.728 |  |  |  |  | met |
-| iip3_mismatch_3sigma | >= -8 | dBm |  | -1.822 | -2.211 |  |  |  |  | met |
+| iip3_mismatch | >= -8 | dBm |  | -1.008 | -1.711 |  |  |  |  | met |
+| iip3_mismatch_3sigma | >= -8 | dBm |  | -1.809 | -2.197 |  |  |  |  | met |
 | power_corners | <= 10 | mW | 7.5 | 6.818 | 7.023 | 7.807 | 8.134 | 8.163 | 6.595 | met |
 | bias_spread | <= 0.08 |  | 0.06359 |  |  |  |  |  |  | met |
 | code_levels | <= 1 | mV | 0 | 0 | 0 | 0 | 0 | 0 | 0 | met |
@@ -77,6 +77,21 @@ targets that are still missed are listed with their reason in `signoff/pending`,
 CI prints. Stretch rows gate nothing: the noise figure at tt
 misses its 3.5 dB stretch by 0.11 dB, because M1's current and the input network were
 set for the noise figure at ss_hot with the core's resistance extracted.
+
+Every two-tone (the `iip3`, `ds` and `trim` benches and the `model` bench's transistor
+run) keeps its 4 ps step and runs for 70 ns; IIP3 is read by a least-squares fit of DC,
+a drift and every product frequency up to the third order over 20 to 70 ns
+(`meas/twotone.py`). On the fourth revision's waveforms the fit read within 0.05 dB of
+the FFT over 20 to 120 ns that it replaces at every corner and mismatch sample, and the
+figures of this revision moved from the fourth's by +0.011 to +0.039 dB.
+
+No bench of a row names a device or an inner net of a cell that is drawn or will be:
+Magic's extraction renames every device and splits it into fingers. The benches read
+the nets of `alolin_wiring` (the SPICE level that joins the cells), and the follower's
+current through a bench source on the buffer's own supply pin `vddb` of
+`alolin_wiring`, which `alolin_lna` joins to vdd. The yield's follower deck takes the
+threshold shift of every transistor that the sample's own netlist holds in
+alolin_buffer, by the names that netlist gives.
 
 The sign-off extracts capacitance only and the kit's MOS models hold neither gate
 resistance nor diffusion context, so three recorded runs show what the rows leave out
@@ -179,19 +194,57 @@ While designing, one bench at one corner runs with
 
 `.ci/run` checks that the tools and the PDK are there, prints the open items, runs
 `make test` and prints the open items again. `make test` builds the netlists, the
-layout and the Python environment, runs pytest, then `signoff run` on
-`signoff/alolin.toml` and `signoff/alolin_rfcore.toml`. On a clean clone with an empty
-HOME on an 8-core machine it took 29.5 minutes and 206 minutes of CPU time: about a
-minute to build the netlists, the layout, the model and the Python environment, 50 s
-of pytest (303 tests), 28 minutes for `signoff/alolin.toml` (25.7 minutes of rows at
-seven corners, 134 s of planted faults) and about 30 s for `signoff/alolin_rfcore.toml`. Most of the
-CPU time goes to the `yield` bench (200 mismatch samples of about 13 s each on an idle
-core) and to the two-tone transients on the extracted core, which holds every finger
-as a device (217 devices), so each takes about 50 s on an idle core and more with
-every core busy; the trim bench runs nine of them in turn at each process. The plan's
-budget of 150 CPU-minutes is missed and listed in `signoff/pending`, and the 30-minute
-aim is met with no margin. On a 2-core machine the run is estimated at about 100
-minutes, inside CI's 120 but close to it; this was not run.
+layout, the model and the Python environment, runs pytest, then `signoff run` on
+`signoff/alolin.toml` and `signoff/alolin_rfcore.toml`, and last prints the time of
+each bench and deck of the sign-off run (`make profile`, read from the times of the
+files that each run wrote).
+
+The host's speed varies about twofold from day to day, so every CI time below stands
+beside a reference: the fourth revision's tt two-tone (`signoff sim signoff/alolin.toml
+iip3 --corner tt --samples 0` in a clean clone of commit 85937fb) on an idle core. The
+plan asks for CI within 60 times that reference on 2 cores and aims at 20 times on 8.
+
+| Run (clean clones with an empty HOME, started together) | Wall time | Reference | Wall / reference |
+|---|---|---|---|
+| 2 cores (`taskset -c 0,1 bash .ci/run`) | 84.4 minutes | 133.8 s | 37.8 |
+| 6 cores (`taskset -c 2-7`, beside the 2-core run) | 35.2 minutes | 133.8 s | 15.8 |
+
+Both exited 0 and ended in SIGNOFF PASS for both configurations (17 of 17 rows and 2
+of 2 planted faults for `signoff/alolin.toml`), with 351 pytest tests passed and the
+same figures to the last digit. The
+fourth revision took 130 minutes on 2 cores and 54.7 minutes on 8 on a day when the
+reference took 90 s (87 and 36 times). The split of both runs, in run-minutes (the time each run took, which is its CPU
+time where no core runs two jobs):
+
+| Bench | Runs | 2 cores | 6 cores | Mean run on 2 and 6 cores, s |
+|---|---|---|---|---|
+| iip3 (7 corners and 40 mismatch samples) | 47 | 56.9 (27%) | 81.1 (36%) | 73, 104 |
+| trim (tt, ss_cold, ff_cold, three runs of three codes each) | 9 | 83.0 (39%) | 73.0 (32%) | 553, 487 |
+| yield (100 samples at ss_cold and at ss_hot) | 200 | 53.0 (25%) | 50.6 (22%) | 16, 15 |
+| model (7 corners) | 7 | 11.9 (6%) | 14.4 (6%) | 102, 123 |
+| ds and the planted fault that reruns it | 2 | 4.6 (2%) | 4.5 (2%) | 137, 134 |
+| bias_spread, code_levels, power, sp, noise, ac, aux and the tank fault | 76 | 4.3 (2%) | 4.3 (2%) | 3, 3 |
+| all | 341 | 213.6 | 228.0 | |
+
+The trim bench's three runs of each process share the core that signoff gives the
+bench, so its runs and those beside them read longer than on an idle core, and on 2
+cores the run-minutes add up to more than the cores' time. On an idle
+core the benches of one corner take:
+
+| Run, idle core | Fourth revision | This revision |
+|---|---|---|
+| tt two-tone of the iip3 bench | 133.8 s | 76 s |
+| ds at tt (two two-tones) | not timed | 132 s |
+| model bench at tt | not timed | 87 s, of which 74 s the transistor two-tone |
+| one yield sample at ss_hot | 42.7 s | 14 to 15 s |
+| in that sample: model_blocks, model_core, the model's two-tone | 23.4, 12.8 and about 3 s | 5.0, 2.0 and 2.0 s |
+| in that sample: the follower's laws, its two-tone, its check and the swing run | not timed | 1.6, 0.9, 0.8 and 0.8 s |
+| trim at tt, nine codes | one run, not timed | three runs of 172 s, 514 s of CPU |
+
+The cuts that made this (the yield's decks, the two-tone's 70 ns with its least-squares
+fit, the kit's compatibility mode dropped once the netlist is read, and the trim's
+parallel runs) are in the design notes with their savings and their effect on the
+figures. No sample, corner or code was dropped and the two-tone keeps its 4 ps step.
 
 The design-review runs (`make review`, `make review-trim`, `make review-yield`,
 `make review-mismatch`, `make review-rc` and the other targets in `review/`) and the

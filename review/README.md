@@ -37,8 +37,9 @@ which is never drawn.
 
 ## IM3 phasors
 
-The two-tone records of `d` and `rfout` are resampled and transformed as in the
-sign-off IIP3 post (100 ns window, tones on bins 243 and 245). Each IM3 product is
+The two-tone records of `d` and `rfout` are fitted as in the sign-off IIP3 post (a
+least-squares fit of every product frequency over the last 50 ns of the record, phases
+counted from the record's time zero). Each IM3 product is
 divided by its fundamental's amplitude and turned back by the phase of the tones that
 make it, 2 phi1 - phi2 for 2f1-f2 (low) and 2 phi2 - phi1 for 2f2-f1 (high), where phi
 is the phase of each fundamental at that node. A memoryless cubic then reads a real
