@@ -711,9 +711,12 @@ Every figure moved by less than 0.05 dB. Every IIP3 figure rose, because the 20 
 window reads the high side about 0.02 dB above the 100 ns window. The `trim` bench at tt
 kept code 11 as its best code, at +1.92 dBm (+1.90 in the table under Trim codes
 below), with code 12 at +1.78 (+1.76) and code 7 at -0.23 (-0.25). The `model` bench was
-not rerun after the switch, so `model_iip3` has no after figure. In its comparison run
-at tt the fit read the model's own 320 ns two-tone at +2.330 dBm (over 270 to 320 ns).
-With the transistors at +1.924 dBm that would give 0.406 dB, against 0.4235 before.
+not rerun in this comparison. In its comparison run at tt the fit read the model's own
+320 ns two-tone at +2.330 dBm (over 270 to 320 ns), which with the transistors at
++1.924 dBm gives 0.406 dB, against 0.4235 before. The CI runs of this revision (README)
+read `model_iip3` 0.405 dB at tt, and 0.007 to 0.037 dB below the fourth revision's at
+every corner, because the transistors' IIP3 rose while the model's stayed within
+0.002 dB.
 
 The `iip3` bench at every corner with its 40 samples took 23.7 minutes and 60 minutes of
 CPU time after the switch, against 61.4 minutes and 127 minutes before. The before run
