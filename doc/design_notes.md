@@ -715,8 +715,8 @@ not rerun in this comparison. In its comparison run at tt the fit read the model
 320 ns two-tone at +2.330 dBm (over 270 to 320 ns), which with the transistors at
 +1.924 dBm gives 0.406 dB, against 0.4235 before. The CI runs of this revision (README)
 read `model_iip3` 0.405 dB at tt, and 0.007 to 0.037 dB below the fourth revision's at
-every corner, because the transistors' IIP3 rose while the model's stayed within
-0.002 dB.
+every corner, because the transistors' IIP3 rose while the model's moved by +0.002 to
++0.008 dB.
 
 The `iip3` bench at every corner with its 40 samples took 23.7 minutes and 60 minutes of
 CPU time after the switch, against 61.4 minutes and 127 minutes before. The before run
