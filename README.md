@@ -211,8 +211,8 @@ plan asks for CI within 60 times that reference on 2 cores and aims at 20 times 
 
 Both exited 0 and ended in SIGNOFF PASS for both configurations (17 of 17 rows and 2
 of 2 planted faults for `signoff/alolin.toml`), with 351 pytest tests passed and the
-same figures to the last digit. The
-fourth revision took 130 minutes on 2 cores and 54.7 minutes on 8 on a day when the
+same figures to the last digit. They ran commit 0823533, and the commits after it change
+only documents and the wording of the open items. The fourth revision took 130 minutes on 2 cores and 54.7 minutes on 8 on a day when the
 reference took 90 s (87 and 36 times). The split of both runs, in run-minutes (the time each run took, which is its CPU
 time where no core runs two jobs):
 
