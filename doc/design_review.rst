@@ -471,9 +471,10 @@ M1 at 2.0 mA and the trim table at code 11 for tt and ss and 12 for ff.
        IIP3 or saved nothing); the yield's follower law went from 4284 to 99 points.
      - ``make signoff``: 25 minutes and 168 CPU-minutes on 8 cores for
        ``signoff/alolin.toml``, so the 30-minute aim holds and the 150 CPU-minute
-       budget is missed (open items). The extracted core holds 217 devices (173 in
-       the third revision). CI on a clean clone with an empty HOME, with the seventh
-       corner: 29.5 minutes and 206 CPU-minutes on 8 cores (README).
+       budget was missed (an open item until the fifth revision, see R33). The
+       extracted core holds 217 devices (173 in the third revision). CI on a clean
+       clone with an empty HOME, with the seventh corner: 29.5 minutes and 206
+       CPU-minutes on 8 cores (the fourth revision's record; R33 gives the fifth's).
    * - R28
      - The one-finger bias diode sets M1's current spread (21.9%).
      - serious
