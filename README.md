@@ -82,8 +82,9 @@ Every two-tone (the `iip3`, `ds` and `trim` benches and the `model` bench's tran
 run) keeps its 4 ps step and runs for 70 ns; IIP3 is read by a least-squares fit of DC,
 a drift and every product frequency up to the third order over 20 to 70 ns
 (`meas/twotone.py`). On the fourth revision's waveforms the fit read within 0.05 dB of
-the FFT over 20 to 120 ns that it replaces at every corner and mismatch sample, and the
-figures of this revision moved from the fourth's by +0.011 to +0.039 dB.
+the FFT over 20 to 120 ns that it replaces at every corner and mismatch sample. Against
+the fourth revision's figures, IIP3 rose by 0.011 to 0.039 dB at the corners and
+model_iip3 fell by 0.007 to 0.037 dB.
 
 No bench of a row names a device or an inner net of a cell that is drawn or will be:
 Magic's extraction renames every device and splits it into fingers. The benches read
