@@ -230,7 +230,8 @@ time where no core runs two jobs):
 The trim bench's three runs of each process share the core that signoff gives the
 bench, so its runs and those beside them read longer than on an idle core, and on 2
 cores the run-minutes add up to more than the cores' time. On an idle
-core the benches of one corner take:
+core, with the sign-off's netlist (alolin_rfcore extracted, the other cells from their
+schematics), the benches of one corner take:
 
 | Run, idle core | Fourth revision | This revision |
 |---|---|---|

@@ -732,7 +732,7 @@ The same `ngbehavior=hsa` that restarted the DC points costs time in a transient
 two-tone decks (`iip3`, `ds`, `trim` and the model bench's transistor run) now drop it
 once the netlist has been read, and a deck that reads its netlist again for another
 code (`ds`, `trim`) sets it back before `reset`. Run side by side on two idle cores at
-tt, the 70 ns `iip3` bench took 88 s against 98 s and printed the same figures to the
+tt with `signoff sim` (extracted core), the 70 ns `iip3` bench took 88 s against 98 s and printed the same figures to the
 last digit, and a 40 ns run of the deck gave the same waveform to the last bit (50 s
 against 55 s, then 41 s against 50 s with the cores swapped). The mode must stay on
 while the kit is read: a hand run of the deck without signoff's start-up file, which
