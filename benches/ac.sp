@@ -4,9 +4,10 @@ alolin ac gain
 .include spice/trim.spice
 .param vdd = 1.8 trim_corner = 0
 
-* supply, reference and code
+* supply, reference, enable and code
 vdd vdd 0 {vdd}
 iref vdd iref 10u
+ven en 0 {vdd}
 vb0 b0 0 {vdd*bit0}
 vb1 b1 0 {vdd*bit1}
 vb2 b2 0 {vdd*bit2}
@@ -15,7 +16,7 @@ vb3 b3 0 {vdd*bit3}
 * source, DUT and mixer load
 vsrc emf 0 dc 0 ac 1
 rsrc emf rfin 50
-xdut rfin rfout vdd 0 iref b0 b1 b2 b3 alolin_lna
+xdut rfin rfout vdd 0 iref en b0 b1 b2 b3 alolin_lna
 cload rfout 0 150f
 
 .control

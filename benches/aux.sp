@@ -7,7 +7,7 @@ alolin auxiliary degeneration
 
 * bias feeds joined through an offset source on vba
 rsrc rfin 0 50
-xdut rfin rfout vdd vdd 0 iref b0 b1 b2 b3 vbm vbm vba_o vba alolin_wiring
+xdut rfin rfout vdd vdd 0 iref en b0 b1 b2 b3 vbm vbm vba_o vba alolin_wiring
 voff3 vba vba_o dc 0 ac 1
 cload rfout 0 150f
 

@@ -7,6 +7,7 @@ alolin M1 bias current
 * supply ramps from 0 in 5 us, code pins held at 0 so that M3 is off
 vdd vdd 0 pwl(0 0 5u {vdd})
 iref vdd iref 10u
+ven en 0 pwl(0 0 5u {vdd})
 vb0 b0 0 0
 vb1 b1 0 0
 vb2 b2 0 0
@@ -20,8 +21,8 @@ vls ls_return 0 0
 xld vdd d alolin_coil l={ldrain}
 xrfcore g ga x s sa d vbm vrep vcas vdd 0 alolin_rfcore
 xnetwork g_ext g ga s d vbm vba vcas vdd 0 alolin_network
-xbias iref vbm vbn vrep ilad vcas vdd 0 alolin_bias
-xladder vrep ilad vba b0 b1 b2 b3 vdd 0 alolin_ladder
+xbias iref en vbm vbn vrep ilad vcas vdd 0 alolin_bias
+xladder vrep ilad vba en b0 b1 b2 b3 vdd 0 alolin_ladder
 xbuffer d rfout vbn vdd 0 alolin_buffer
 cload rfout 0 150f
 

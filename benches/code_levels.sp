@@ -10,6 +10,7 @@ alolin code pin levels
 * supply ramps from 0 in 5 us, the code pins with it
 vdd vdd 0 pwl(0 0 5u {vdd})
 iref vdd iref 10u
+ven en 0 pwl(0 0 5u {vdd})
 vb0 b0 0 pwl(0 0 5u {vdd*(bit_low + (bit_high - bit_low)*bit0)})
 vb1 b1 0 pwl(0 0 5u {vdd*(bit_low + (bit_high - bit_low)*bit1)})
 vb2 b2 0 pwl(0 0 5u {vdd*(bit_low + (bit_high - bit_low)*bit2)})
@@ -17,7 +18,7 @@ vb3 b3 0 pwl(0 0 5u {vdd*(bit_low + (bit_high - bit_low)*bit3)})
 
 * bias feeds joined in the bench, so that vba is a net of its own
 rsrc rfin 0 50
-xdut rfin rfout vdd vdd 0 iref b0 b1 b2 b3 vbm vbm vba_o vba alolin_wiring
+xdut rfin rfout vdd vdd 0 iref en b0 b1 b2 b3 vbm vbm vba_o vba alolin_wiring
 vjoin vba_o vba 0
 
 * the code in use, as a voltage for the printout

@@ -9,7 +9,7 @@ alolin two-tone IIP3
 vtone1 emf mid dc 0 sin(0 20m 2.43e9)
 vtone2 mid 0 dc 0 sin(0 20m 2.45e9)
 rsrc emf rfin 50
-xdut rfin rfout vdd 0 iref b0 b1 b2 b3 alolin_lna
+xdut rfin rfout vdd 0 iref en b0 b1 b2 b3 alolin_lna
 cload rfout 0 150f
 
 * code on the pins, printed so that an explicit code shows

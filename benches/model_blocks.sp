@@ -31,14 +31,14 @@ vnvcas nvcas 0 dc @VCAS@
 
 * bias and ladder held at their bias; they only keep the whole circuit's instance order, so
 * that each device below takes its own mismatch draw of the sample
-xbias biref bvbm_o bvbn_o bvrep bilad bvcas vdd 0 alolin_bias
+xbias biref vdd bvbm_o bvbn_o bvrep bilad bvcas vdd 0 alolin_bias
 vbiref biref 0 dc @IREF@
 vbvbm_o bvbm_o 0 dc @VBM@
 vbvbn_o bvbn_o 0 dc @VBN@
 vbvrep bvrep 0 dc @VREP@
 vbilad bilad 0 dc @ILAD@
 vbvcas bvcas 0 dc @VCAS@
-xladder lvrep lilad lvba_o lb0 lb1 lb2 lb3 vdd 0 alolin_ladder
+xladder lvrep lilad lvba_o vdd lb0 lb1 lb2 lb3 vdd 0 alolin_ladder
 vlvrep lvrep 0 dc @VREP@
 vlilad lilad 0 dc @ILAD@
 vlvba_o lvba_o 0 dc @VBA@

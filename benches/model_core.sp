@@ -13,7 +13,7 @@ rsrc emf rfin 50
 cload rfout 0 150f
 
 * bias feeds opened by an offset source each
-xdut rfin rfout vdd vddb 0 iref b0 b1 b2 b3 vbm_o vbm vba_o vba alolin_wiring
+xdut rfin rfout vdd vddb 0 iref en b0 b1 b2 b3 vbm_o vbm vba_o vba alolin_wiring
 
 * follower's current through the buffer's supply pin
 vfollower vdd vddb 0

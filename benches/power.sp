@@ -7,6 +7,7 @@ alolin supply power
 * supply ramps from 0 in 10 us, the code pins with it
 vdd vdd 0 pwl(0 0 10u {vdd})
 iref vdd iref 10u
+ven en 0 pwl(0 0 10u {vdd})
 vb0 b0 0 pwl(0 0 10u {vdd*bit0})
 vb1 b1 0 pwl(0 0 10u {vdd*bit1})
 vb2 b2 0 pwl(0 0 10u {vdd*bit2})
@@ -14,7 +15,7 @@ vb3 b3 0 pwl(0 0 10u {vdd*bit3})
 
 rsrc emf rfin 50
 vsrc emf 0 0
-xdut rfin rfout vdd vddb 0 iref b0 b1 b2 b3 vbm vbm vba vba alolin_wiring
+xdut rfin rfout vdd vddb 0 iref en b0 b1 b2 b3 vbm vbm vba vba alolin_wiring
 
 * follower's current through the buffer's supply pin
 vfollower vdd vddb 0

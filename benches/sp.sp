@@ -9,7 +9,7 @@ alolin S-parameters and stability
 vport1 emf1 0 dc 0 ac 1
 rport1 emf1 p1 50
 vm1 p1 rfin 0
-xdut rfin rfout vdd vddb 0 iref b0 b1 b2 b3 vbm vbm vba vba alolin_wiring
+xdut rfin rfout vdd vddb 0 iref en b0 b1 b2 b3 vbm vbm vba vba alolin_wiring
 
 * follower's current through the buffer's supply pin
 vfollower vdd vddb 0

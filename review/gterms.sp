@@ -12,7 +12,7 @@ rsrc emf rfin 50
 cload rfout 0 150f
 
 * bias feeds opened by an offset source each
-xdut rfin rfout vdd vdd 0 iref b0 b1 b2 b3 vbm_o vbm vba_o vba alolin_wiring
+xdut rfin rfout vdd vdd 0 iref en b0 b1 b2 b3 vbm_o vbm vba_o vba alolin_wiring
 voff1 vbm vbm_o 0
 voff3 vba vba_o 0
 

@@ -8,7 +8,7 @@ alolin noise figure at 2.44 GHz
 * noiseless source resistor: the source noise is taken at 290 K below
 vsrc emf 0 dc 0 ac 1
 rsrc emf rfin 50 noisy=0
-xdut rfin rfout vdd 0 iref b0 b1 b2 b3 alolin_lna
+xdut rfin rfout vdd 0 iref en b0 b1 b2 b3 alolin_lna
 cload rfout 0 150f
 
 .control

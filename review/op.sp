@@ -8,7 +8,7 @@ alolin operating points
 * source and load as in the sign-off benches
 vsrc emf 0 dc 0
 rsrc emf rfin 50
-xdut rfin rfout vdd 0 iref b0 b1 b2 b3 alolin_lna
+xdut rfin rfout vdd 0 iref en b0 b1 b2 b3 alolin_lna
 cload rfout 0 150f
 
 .control

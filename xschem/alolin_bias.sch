@@ -4,46 +4,47 @@ K {}
 V {}
 S {}
 E {}
-T {alolin_bias: reference, mirrors and cascode bias} -40 -420 0 0 0.6 0.6 {}
+T {alolin_bias: reference, mirrors, cascode bias and power-down} -40 -420 0 0 0.6 0.6 {}
 C {devices/iopin.sym} -500 -300 0 0 {name=p1 lab=iref}
-C {devices/iopin.sym} -500 -270 0 0 {name=p2 lab=vbm_o}
-C {devices/iopin.sym} -500 -240 0 0 {name=p3 lab=vbn}
-C {devices/iopin.sym} -500 -210 0 0 {name=p4 lab=vrep}
-C {devices/iopin.sym} -500 -180 0 0 {name=p5 lab=ilad}
-C {devices/iopin.sym} -500 -150 0 0 {name=p6 lab=vcas}
-C {devices/iopin.sym} -500 -120 0 0 {name=p7 lab=vdd}
-C {devices/iopin.sym} -500 -90 0 0 {name=p8 lab=vss}
+C {devices/iopin.sym} -500 -270 0 0 {name=p2 lab=en}
+C {devices/iopin.sym} -500 -240 0 0 {name=p3 lab=vbm_o}
+C {devices/iopin.sym} -500 -210 0 0 {name=p4 lab=vbn}
+C {devices/iopin.sym} -500 -180 0 0 {name=p5 lab=vrep}
+C {devices/iopin.sym} -500 -150 0 0 {name=p6 lab=ilad}
+C {devices/iopin.sym} -500 -120 0 0 {name=p7 lab=vcas}
+C {devices/iopin.sym} -500 -90 0 0 {name=p8 lab=vdd}
+C {devices/iopin.sym} -500 -60 0 0 {name=p9 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -200 200 0 0 {name=Mref L=2 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -180 170 -180 150 {lab=iref}
 C {devices/lab_pin.sym} -180 150 0 0 {name=l8 sig_type=std_logic lab=iref}
 N -180 230 -180 250 {lab=vss}
 C {devices/lab_pin.sym} -180 250 0 0 {name=l9 sig_type=std_logic lab=vss}
-N -220 200 -240 200 {lab=iref}
-C {devices/lab_pin.sym} -240 200 0 1 {name=l10 sig_type=std_logic lab=iref}
+N -220 200 -240 200 {lab=ng}
+C {devices/lab_pin.sym} -240 200 0 1 {name=l10 sig_type=std_logic lab=ng}
 N -180 200 -160 200 {lab=vss}
 C {devices/lab_pin.sym} -160 200 0 0 {name=l11 sig_type=std_logic lab=vss}
-T {Mref: 10 uA reference diode, 4 um by 2 um for matching} -140 180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=Mn1 L=2 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {Mref: 10 uA reference diode, 4 um by 2 um for matching, its gate closed onto iref through Msw} -140 180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=Mn1a L=2 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 120 170 120 150 {lab=pd0}
 C {devices/lab_pin.sym} 120 150 0 0 {name=l12 sig_type=std_logic lab=pd0}
 N 120 230 120 250 {lab=vss}
 C {devices/lab_pin.sym} 120 250 0 0 {name=l13 sig_type=std_logic lab=vss}
-N 80 200 60 200 {lab=iref}
-C {devices/lab_pin.sym} 60 200 0 1 {name=l14 sig_type=std_logic lab=iref}
+N 80 200 60 200 {lab=ng}
+C {devices/lab_pin.sym} 60 200 0 1 {name=l14 sig_type=std_logic lab=ng}
 N 120 200 140 200 {lab=vss}
 C {devices/lab_pin.sym} 140 200 0 0 {name=l15 sig_type=std_logic lab=vss}
-T {Mn1: 1:1 of Mref, feeds the PMOS diode} 160 180 0 0 0.25 0.25 {}
+T {Mn1a, Mn1b: two units of Mref, feed the PMOS diodes 20 uA. At wake-up they pull the PMOS mirror gates down from vdd twice as fast as 10 uA would} 160 180 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=Mlad L=2 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 420 170 420 150 {lab=ilad}
 C {devices/lab_pin.sym} 420 150 0 0 {name=l16 sig_type=std_logic lab=ilad}
 N 420 230 420 250 {lab=vss}
 C {devices/lab_pin.sym} 420 250 0 0 {name=l17 sig_type=std_logic lab=vss}
-N 380 200 360 200 {lab=iref}
-C {devices/lab_pin.sym} 360 200 0 1 {name=l18 sig_type=std_logic lab=iref}
+N 380 200 360 200 {lab=ng}
+C {devices/lab_pin.sym} 360 200 0 1 {name=l18 sig_type=std_logic lab=ng}
 N 420 200 440 200 {lab=vss}
 C {devices/lab_pin.sym} 440 200 0 0 {name=l19 sig_type=std_logic lab=vss}
 T {Mlad: 1:1 of Mref, 10 uA ladder current} 460 180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -200 0 0 {name=Mp0 L=2 W=16 nf=1 mult=1 ad=4.64 pd=32.58 as=4.64 ps=32.58 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -200 0 0 {name=Mp0a L=2 W=16 nf=1 mult=1 ad=4.64 pd=32.58 as=4.64 ps=32.58 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N -180 -230 -180 -250 {lab=vdd}
 C {devices/lab_pin.sym} -180 -250 0 0 {name=l20 sig_type=std_logic lab=vdd}
 N -180 -170 -180 -150 {lab=pd0}
@@ -52,7 +53,7 @@ N -220 -200 -240 -200 {lab=pd0}
 C {devices/lab_pin.sym} -240 -200 0 1 {name=l22 sig_type=std_logic lab=pd0}
 N -180 -200 -160 -200 {lab=vdd}
 C {devices/lab_pin.sym} -160 -200 0 0 {name=l23 sig_type=std_logic lab=vdd}
-T {Mp0: PMOS diode at 10 uA, 16 um by 2 um for matching. Single fingers, as the PMOS bins break with nf} -140 -220 0 0 0.25 0.25 {}
+T {Mp0a, Mp0b: PMOS diode units at 10 uA each, 16 um by 2 um for matching. Single fingers, as the PMOS bins break with nf, and separate units so that the mirrors keep their ratios} -140 -220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -200 0 0 {name=Mp1a L=2 W=99 nf=1 mult=1 ad=28.71 pd=198.58 as=28.71 ps=198.58 nrd=0.002929 nrs=0.002929 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 120 -230 120 -250 {lab=vdd}
 C {devices/lab_pin.sym} 120 -250 0 0 {name=l24 sig_type=std_logic lab=vdd}
@@ -132,7 +133,7 @@ N 980 -200 960 -200 {lab=pd0}
 C {devices/lab_pin.sym} 960 -200 0 1 {name=l54 sig_type=std_logic lab=pd0}
 N 1020 -200 1040 -200 {lab=vdd}
 C {devices/lab_pin.sym} 1040 -200 0 0 {name=l55 sig_type=std_logic lab=vdd}
-T {Mp4: 10 uA into the cascode stack, as Mp0} 1060 -220 0 0 0.25 0.25 {}
+T {Mp4: 10 uA into the cascode stack, as Mp0a} 1060 -220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=Mc2 L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1020 -30 1020 -50 {lab=vcas}
 C {devices/lab_pin.sym} 1020 -50 0 0 {name=l56 sig_type=std_logic lab=vcas}
@@ -185,3 +186,138 @@ C {devices/lab_pin.sym} -80 370 0 0 {name=l73 sig_type=std_logic lab=vcas}
 C {devices/parax_cap.sym} -10 400 0 0 {name=Cw7 gnd=vss value=2f m=1}
 N -10 390 -10 370 {lab=cm}
 C {devices/lab_pin.sym} -10 370 0 0 {name=l74 sig_type=std_logic lab=cm}
+C {sky130_fd_pr/pfet_01v8.sym} -200 700 0 0 {name=Mep0 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N -180 670 -180 650 {lab=vdd}
+C {devices/lab_pin.sym} -180 650 0 0 {name=l300 sig_type=std_logic lab=vdd}
+N -180 730 -180 750 {lab=enb}
+C {devices/lab_pin.sym} -180 750 0 0 {name=l301 sig_type=std_logic lab=enb}
+N -220 700 -240 700 {lab=en}
+C {devices/lab_pin.sym} -240 700 0 1 {name=l302 sig_type=std_logic lab=en}
+N -180 700 -160 700 {lab=vdd}
+C {devices/lab_pin.sym} -160 700 0 0 {name=l303 sig_type=std_logic lab=vdd}
+T {Mep0, Men0: first inverter of en, minimum size, so that a slow or weak en still gives the second a full rail} -140 680 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 850 0 0 {name=Men0 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N -180 820 -180 800 {lab=enb}
+C {devices/lab_pin.sym} -180 800 0 0 {name=l304 sig_type=std_logic lab=enb}
+N -180 880 -180 900 {lab=vss}
+C {devices/lab_pin.sym} -180 900 0 0 {name=l305 sig_type=std_logic lab=vss}
+N -220 850 -240 850 {lab=en}
+C {devices/lab_pin.sym} -240 850 0 1 {name=l306 sig_type=std_logic lab=en}
+N -180 850 -160 850 {lab=vss}
+C {devices/lab_pin.sym} -160 850 0 0 {name=l307 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 100 700 0 0 {name=Mep1 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 120 670 120 650 {lab=vdd}
+C {devices/lab_pin.sym} 120 650 0 0 {name=l308 sig_type=std_logic lab=vdd}
+N 120 730 120 750 {lab=enr}
+C {devices/lab_pin.sym} 120 750 0 0 {name=l309 sig_type=std_logic lab=enr}
+N 80 700 60 700 {lab=enb}
+C {devices/lab_pin.sym} 60 700 0 1 {name=l310 sig_type=std_logic lab=enb}
+N 120 700 140 700 {lab=vdd}
+C {devices/lab_pin.sym} 140 700 0 0 {name=l311 sig_type=std_logic lab=vdd}
+T {Mep1, Men1: second inverter of en, minimum size, drives Msw and Mpu} 160 680 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 850 0 0 {name=Men1 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 120 820 120 800 {lab=enr}
+C {devices/lab_pin.sym} 120 800 0 0 {name=l312 sig_type=std_logic lab=enr}
+N 120 880 120 900 {lab=vss}
+C {devices/lab_pin.sym} 120 900 0 0 {name=l313 sig_type=std_logic lab=vss}
+N 80 850 60 850 {lab=enb}
+C {devices/lab_pin.sym} 60 850 0 1 {name=l314 sig_type=std_logic lab=enb}
+N 120 850 140 850 {lab=vss}
+C {devices/lab_pin.sym} 140 850 0 0 {name=l315 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 400 700 0 0 {name=Msw L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 420 670 420 650 {lab=iref}
+C {devices/lab_pin.sym} 420 650 0 0 {name=l316 sig_type=std_logic lab=iref}
+N 420 730 420 750 {lab=ng}
+C {devices/lab_pin.sym} 420 750 0 0 {name=l317 sig_type=std_logic lab=ng}
+N 380 700 360 700 {lab=enr}
+C {devices/lab_pin.sym} 360 700 0 1 {name=l318 sig_type=std_logic lab=enr}
+N 420 700 440 700 {lab=vss}
+C {devices/lab_pin.sym} 440 700 0 0 {name=l319 sig_type=std_logic lab=vss}
+T {Msw: closes Mref's diode while en is high. It carries no DC, so the mirror gates keep Mref's voltage. Open with en low, so iref draws nothing} 460 680 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 850 0 0 {name=Mng L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 420 820 420 800 {lab=ng}
+C {devices/lab_pin.sym} 420 800 0 0 {name=l320 sig_type=std_logic lab=ng}
+N 420 880 420 900 {lab=vss}
+C {devices/lab_pin.sym} 420 900 0 0 {name=l321 sig_type=std_logic lab=vss}
+N 380 850 360 850 {lab=enb}
+C {devices/lab_pin.sym} 360 850 0 1 {name=l322 sig_type=std_logic lab=enb}
+N 420 850 440 850 {lab=vss}
+C {devices/lab_pin.sym} 440 850 0 0 {name=l323 sig_type=std_logic lab=vss}
+T {Mng: holds the NMOS mirror gates at vss with en low, minimum size} 460 830 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 700 0 0 {name=Mpu L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 720 670 720 650 {lab=vdd}
+C {devices/lab_pin.sym} 720 650 0 0 {name=l324 sig_type=std_logic lab=vdd}
+N 720 730 720 750 {lab=pd0}
+C {devices/lab_pin.sym} 720 750 0 0 {name=l325 sig_type=std_logic lab=pd0}
+N 680 700 660 700 {lab=enr}
+C {devices/lab_pin.sym} 660 700 0 1 {name=l326 sig_type=std_logic lab=enr}
+N 720 700 740 700 {lab=vdd}
+C {devices/lab_pin.sym} 740 700 0 0 {name=l327 sig_type=std_logic lab=vdd}
+T {Mpu: holds the PMOS mirror gates at vdd with en low, minimum size} 760 680 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 850 0 0 {name=Mdbm L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 720 820 720 800 {lab=vbm_o}
+C {devices/lab_pin.sym} 720 800 0 0 {name=l328 sig_type=std_logic lab=vbm_o}
+N 720 880 720 900 {lab=vss}
+C {devices/lab_pin.sym} 720 900 0 0 {name=l329 sig_type=std_logic lab=vss}
+N 680 850 660 850 {lab=enb}
+C {devices/lab_pin.sym} 660 850 0 1 {name=l330 sig_type=std_logic lab=enb}
+N 720 850 740 850 {lab=vss}
+C {devices/lab_pin.sym} 740 850 0 0 {name=l331 sig_type=std_logic lab=vss}
+T {Mdbm: pulls vbm_o and so M1's gate through Rb to vss with en low. Off with en high, it leaks about a nanoampere against Mb1's 300 uA} 760 830 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 700 0 0 {name=Mdbn L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1020 670 1020 650 {lab=vbn}
+C {devices/lab_pin.sym} 1020 650 0 0 {name=l332 sig_type=std_logic lab=vbn}
+N 1020 730 1020 750 {lab=vss}
+C {devices/lab_pin.sym} 1020 750 0 0 {name=l333 sig_type=std_logic lab=vss}
+N 980 700 960 700 {lab=enb}
+C {devices/lab_pin.sym} 960 700 0 1 {name=l334 sig_type=std_logic lab=enb}
+N 1020 700 1040 700 {lab=vss}
+C {devices/lab_pin.sym} 1040 700 0 0 {name=l335 sig_type=std_logic lab=vss}
+T {Mdbn: pulls vbn to vss with en low, turning the follower's sink off} 1060 680 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 850 0 0 {name=Mdrep L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1020 820 1020 800 {lab=vrep}
+C {devices/lab_pin.sym} 1020 800 0 0 {name=l336 sig_type=std_logic lab=vrep}
+N 1020 880 1020 900 {lab=vss}
+C {devices/lab_pin.sym} 1020 900 0 0 {name=l337 sig_type=std_logic lab=vss}
+N 980 850 960 850 {lab=enb}
+C {devices/lab_pin.sym} 960 850 0 1 {name=l338 sig_type=std_logic lab=enb}
+N 1020 850 1040 850 {lab=vss}
+C {devices/lab_pin.sym} 1040 850 0 0 {name=l339 sig_type=std_logic lab=vss}
+T {Mdrep: pulls vrep and the ladder below it to vss with en low} 1060 830 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 700 0 0 {name=Mdcas L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1320 670 1320 650 {lab=vcas}
+C {devices/lab_pin.sym} 1320 650 0 0 {name=l340 sig_type=std_logic lab=vcas}
+N 1320 730 1320 750 {lab=vss}
+C {devices/lab_pin.sym} 1320 750 0 0 {name=l341 sig_type=std_logic lab=vss}
+N 1280 700 1260 700 {lab=enb}
+C {devices/lab_pin.sym} 1260 700 0 1 {name=l342 sig_type=std_logic lab=enb}
+N 1320 700 1340 700 {lab=vss}
+C {devices/lab_pin.sym} 1340 700 0 0 {name=l343 sig_type=std_logic lab=vss}
+T {Mdcas: pulls vcas to vss with en low, so that M1 and M2 leak as a stack. 1 um discharges Ccas (3.6 pF) in well under a microsecond} 1360 680 0 0 0.25 0.25 {}
+C {devices/parax_cap.sym} 60 400 0 0 {name=Cw8 gnd=vss value=2f m=1}
+N 60 390 60 370 {lab=ng}
+C {devices/lab_pin.sym} 60 370 0 0 {name=l344 sig_type=std_logic lab=ng}
+C {devices/parax_cap.sym} 130 400 0 0 {name=Cw9 gnd=vss value=2f m=1}
+N 130 390 130 370 {lab=enb}
+C {devices/lab_pin.sym} 130 370 0 0 {name=l345 sig_type=std_logic lab=enb}
+C {devices/parax_cap.sym} 200 400 0 0 {name=Cw10 gnd=vss value=2f m=1}
+N 200 390 200 370 {lab=enr}
+C {devices/lab_pin.sym} 200 370 0 0 {name=l346 sig_type=std_logic lab=enr}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1000 0 0 {name=Mn1b L=2 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 120 970 120 950 {lab=pd0}
+C {devices/lab_pin.sym} 120 950 0 0 {name=l360 sig_type=std_logic lab=pd0}
+N 120 1030 120 1050 {lab=vss}
+C {devices/lab_pin.sym} 120 1050 0 0 {name=l361 sig_type=std_logic lab=vss}
+N 80 1000 60 1000 {lab=ng}
+C {devices/lab_pin.sym} 60 1000 0 1 {name=l362 sig_type=std_logic lab=ng}
+N 120 1000 140 1000 {lab=vss}
+C {devices/lab_pin.sym} 140 1000 0 0 {name=l363 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=Mp0b L=2 W=16 nf=1 mult=1 ad=4.64 pd=32.58 as=4.64 ps=32.58 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 420 970 420 950 {lab=vdd}
+C {devices/lab_pin.sym} 420 950 0 0 {name=l364 sig_type=std_logic lab=vdd}
+N 420 1030 420 1050 {lab=pd0}
+C {devices/lab_pin.sym} 420 1050 0 0 {name=l365 sig_type=std_logic lab=pd0}
+N 380 1000 360 1000 {lab=pd0}
+C {devices/lab_pin.sym} 360 1000 0 1 {name=l366 sig_type=std_logic lab=pd0}
+N 420 1000 440 1000 {lab=vdd}
+C {devices/lab_pin.sym} 440 1000 0 0 {name=l367 sig_type=std_logic lab=vdd}

@@ -8,12 +8,13 @@ T {alolin_ladder: auxiliary bias code} -40 -420 0 0 0.6 0.6 {}
 C {devices/iopin.sym} -500 -300 0 0 {name=p1 lab=vrep}
 C {devices/iopin.sym} -500 -270 0 0 {name=p2 lab=ilad}
 C {devices/iopin.sym} -500 -240 0 0 {name=p3 lab=vba_o}
-C {devices/iopin.sym} -500 -210 0 0 {name=p4 lab=b0}
-C {devices/iopin.sym} -500 -180 0 0 {name=p5 lab=b1}
-C {devices/iopin.sym} -500 -150 0 0 {name=p6 lab=b2}
-C {devices/iopin.sym} -500 -120 0 0 {name=p7 lab=b3}
-C {devices/iopin.sym} -500 -90 0 0 {name=p8 lab=vdd}
-C {devices/iopin.sym} -500 -60 0 0 {name=p9 lab=vss}
+C {devices/iopin.sym} -500 -210 0 0 {name=p4 lab=en}
+C {devices/iopin.sym} -500 -180 0 0 {name=p5 lab=b0}
+C {devices/iopin.sym} -500 -150 0 0 {name=p6 lab=b1}
+C {devices/iopin.sym} -500 -120 0 0 {name=p7 lab=b2}
+C {devices/iopin.sym} -500 -90 0 0 {name=p8 lab=b3}
+C {devices/iopin.sym} -500 -60 0 0 {name=p9 lab=vdd}
+C {devices/iopin.sym} -500 -30 0 0 {name=p10 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 0 -300 0 0 {name=R0 W=2 L=16.88 model=res_high_po spiceprefix=X mult=1}
 N -20 -300 -40 -300 {lab=vss}
 C {devices/lab_pin.sym} -40 -300 0 1 {name=l10 sig_type=std_logic lab=vss}
@@ -107,13 +108,13 @@ T {NOR pull-up in series, 1 um: static, so speed does not matter} 860 -320 0 0 0
 C {sky130_fd_pr/nfet_01v8.sym} 1100 250 0 0 {name=Mnn0 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1120 220 1120 200 {lab=z}
 C {devices/lab_pin.sym} 1120 200 0 0 {name=l45 sig_type=std_logic lab=z}
-N 1120 280 1120 300 {lab=vss}
-C {devices/lab_pin.sym} 1120 300 0 0 {name=l46 sig_type=std_logic lab=vss}
+N 1120 280 1120 300 {lab=zs}
+C {devices/lab_pin.sym} 1120 300 0 0 {name=l46 sig_type=std_logic lab=zs}
 N 1080 250 1060 250 {lab=br0}
 C {devices/lab_pin.sym} 1060 250 0 1 {name=l47 sig_type=std_logic lab=br0}
 N 1120 250 1140 250 {lab=vss}
 C {devices/lab_pin.sym} 1140 250 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {NOR pull-down, minimum width} 1160 230 0 0 0.25 0.25 {}
+T {NOR pull-down, minimum width, returned through Mzen} 1160 230 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -180 0 0 {name=Mnp1 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 820 -150 820 -130 {lab=t1}
 C {devices/lab_pin.sym} 820 -130 0 0 {name=l49 sig_type=std_logic lab=t1}
@@ -127,13 +128,13 @@ T {NOR pull-up in series, 1 um: static, so speed does not matter} 860 -200 0 0 0
 C {sky130_fd_pr/nfet_01v8.sym} 1300 250 0 0 {name=Mnn1 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1320 220 1320 200 {lab=z}
 C {devices/lab_pin.sym} 1320 200 0 0 {name=l53 sig_type=std_logic lab=z}
-N 1320 280 1320 300 {lab=vss}
-C {devices/lab_pin.sym} 1320 300 0 0 {name=l54 sig_type=std_logic lab=vss}
+N 1320 280 1320 300 {lab=zs}
+C {devices/lab_pin.sym} 1320 300 0 0 {name=l54 sig_type=std_logic lab=zs}
 N 1280 250 1260 250 {lab=br1}
 C {devices/lab_pin.sym} 1260 250 0 1 {name=l55 sig_type=std_logic lab=br1}
 N 1320 250 1340 250 {lab=vss}
 C {devices/lab_pin.sym} 1340 250 0 0 {name=l56 sig_type=std_logic lab=vss}
-T {NOR pull-down, minimum width} 1360 230 0 0 0.25 0.25 {}
+T {NOR pull-down, minimum width, returned through Mzen} 1360 230 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -60 0 0 {name=Mnp2 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 820 -30 820 -10 {lab=t2}
 C {devices/lab_pin.sym} 820 -10 0 0 {name=l57 sig_type=std_logic lab=t2}
@@ -147,13 +148,13 @@ T {NOR pull-up in series, 1 um: static, so speed does not matter} 860 -80 0 0 0.
 C {sky130_fd_pr/nfet_01v8.sym} 1500 250 0 0 {name=Mnn2 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1520 220 1520 200 {lab=z}
 C {devices/lab_pin.sym} 1520 200 0 0 {name=l61 sig_type=std_logic lab=z}
-N 1520 280 1520 300 {lab=vss}
-C {devices/lab_pin.sym} 1520 300 0 0 {name=l62 sig_type=std_logic lab=vss}
+N 1520 280 1520 300 {lab=zs}
+C {devices/lab_pin.sym} 1520 300 0 0 {name=l62 sig_type=std_logic lab=zs}
 N 1480 250 1460 250 {lab=br2}
 C {devices/lab_pin.sym} 1460 250 0 1 {name=l63 sig_type=std_logic lab=br2}
 N 1520 250 1540 250 {lab=vss}
 C {devices/lab_pin.sym} 1540 250 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {NOR pull-down, minimum width} 1560 230 0 0 0.25 0.25 {}
+T {NOR pull-down, minimum width, returned through Mzen} 1560 230 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 60 0 0 {name=Mnp3 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 820 90 820 110 {lab=z}
 C {devices/lab_pin.sym} 820 110 0 0 {name=l65 sig_type=std_logic lab=z}
@@ -167,13 +168,13 @@ T {NOR pull-up in series, 1 um: static, so speed does not matter} 860 40 0 0 0.2
 C {sky130_fd_pr/nfet_01v8.sym} 1700 250 0 0 {name=Mnn3 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1720 220 1720 200 {lab=z}
 C {devices/lab_pin.sym} 1720 200 0 0 {name=l69 sig_type=std_logic lab=z}
-N 1720 280 1720 300 {lab=vss}
-C {devices/lab_pin.sym} 1720 300 0 0 {name=l70 sig_type=std_logic lab=vss}
+N 1720 280 1720 300 {lab=zs}
+C {devices/lab_pin.sym} 1720 300 0 0 {name=l70 sig_type=std_logic lab=zs}
 N 1680 250 1660 250 {lab=br3}
 C {devices/lab_pin.sym} 1660 250 0 1 {name=l71 sig_type=std_logic lab=br3}
 N 1720 250 1740 250 {lab=vss}
 C {devices/lab_pin.sym} 1740 250 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {NOR pull-down, minimum width} 1760 230 0 0 0.25 0.25 {}
+T {NOR pull-down, minimum width, returned through Mzen} 1760 230 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -100 0 0 {name=Minvp L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 1120 -70 1120 -50 {lab=zb}
 C {devices/lab_pin.sym} 1120 -50 0 0 {name=l73 sig_type=std_logic lab=zb}
@@ -213,7 +214,7 @@ N 1480 -50 1460 -50 {lab=z}
 C {devices/lab_pin.sym} 1460 -50 0 1 {name=l87 sig_type=std_logic lab=z}
 N 1520 -50 1540 -50 {lab=vss}
 C {devices/lab_pin.sym} 1540 -50 0 0 {name=l88 sig_type=std_logic lab=vss}
-T {Mpd: code 0 pulls vba to vss, M3 off} 1560 -70 0 0 0.25 0.25 {}
+T {Mpd: code 0 or en low pulls vba to vss, M3 off} 1560 -70 0 0 0.25 0.25 {}
 C {devices/parax_cap.sym} -500 500 0 0 {name=Cw0 gnd=vss value=2f m=1}
 N -500 490 -500 470 {lab=n0}
 C {devices/lab_pin.sym} -500 470 0 0 {name=l89 sig_type=std_logic lab=n0}
@@ -411,3 +412,84 @@ C {devices/lab_pin.sym} 410 470 0 0 {name=l271 sig_type=std_logic lab=bb3}
 C {devices/parax_cap.sym} 480 500 0 0 {name=Cw14 gnd=vss value=2f m=1}
 N 480 490 480 470 {lab=br3}
 C {devices/lab_pin.sym} 480 470 0 0 {name=l272 sig_type=std_logic lab=br3}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 -300 0 0 {name=Mep0 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 3220 -330 3220 -350 {lab=vdd}
+C {devices/lab_pin.sym} 3220 -350 0 0 {name=l400 sig_type=std_logic lab=vdd}
+N 3220 -270 3220 -250 {lab=enb}
+C {devices/lab_pin.sym} 3220 -250 0 0 {name=l401 sig_type=std_logic lab=enb}
+N 3180 -300 3160 -300 {lab=en}
+C {devices/lab_pin.sym} 3160 -300 0 1 {name=l402 sig_type=std_logic lab=en}
+N 3220 -300 3240 -300 {lab=vdd}
+C {devices/lab_pin.sym} 3240 -300 0 0 {name=l403 sig_type=std_logic lab=vdd}
+T {Mep0, Men0: first inverter of en, minimum size, so that a slow or weak en still gives the second a full rail} 3260 -320 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 -150 0 0 {name=Men0 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 3220 -180 3220 -200 {lab=enb}
+C {devices/lab_pin.sym} 3220 -200 0 0 {name=l404 sig_type=std_logic lab=enb}
+N 3220 -120 3220 -100 {lab=vss}
+C {devices/lab_pin.sym} 3220 -100 0 0 {name=l405 sig_type=std_logic lab=vss}
+N 3180 -150 3160 -150 {lab=en}
+C {devices/lab_pin.sym} 3160 -150 0 1 {name=l406 sig_type=std_logic lab=en}
+N 3220 -150 3240 -150 {lab=vss}
+C {devices/lab_pin.sym} 3240 -150 0 0 {name=l407 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 50 0 0 {name=Mep1 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 3220 20 3220 0 {lab=vdd}
+C {devices/lab_pin.sym} 3220 0 0 0 {name=l408 sig_type=std_logic lab=vdd}
+N 3220 80 3220 100 {lab=enr}
+C {devices/lab_pin.sym} 3220 100 0 0 {name=l409 sig_type=std_logic lab=enr}
+N 3180 50 3160 50 {lab=enlate}
+C {devices/lab_pin.sym} 3160 50 0 1 {name=l410 sig_type=std_logic lab=enlate}
+N 3220 50 3240 50 {lab=vdd}
+C {devices/lab_pin.sym} 3240 50 0 0 {name=l411 sig_type=std_logic lab=vdd}
+T {Mep1, Men1: second inverter of en after the Rd and Cd delay, minimum size, drives the NOR's en inputs} 3260 30 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 200 0 0 {name=Men1 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 3220 170 3220 150 {lab=enr}
+C {devices/lab_pin.sym} 3220 150 0 0 {name=l412 sig_type=std_logic lab=enr}
+N 3220 230 3220 250 {lab=vss}
+C {devices/lab_pin.sym} 3220 250 0 0 {name=l413 sig_type=std_logic lab=vss}
+N 3180 200 3160 200 {lab=enlate}
+C {devices/lab_pin.sym} 3160 200 0 1 {name=l414 sig_type=std_logic lab=enlate}
+N 3220 200 3240 200 {lab=vss}
+C {devices/lab_pin.sym} 3240 200 0 0 {name=l415 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 250 0 0 {name=Mzen L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1920 220 1920 200 {lab=zs}
+C {devices/lab_pin.sym} 1920 200 0 0 {name=l416 sig_type=std_logic lab=zs}
+N 1920 280 1920 300 {lab=vss}
+C {devices/lab_pin.sym} 1920 300 0 0 {name=l417 sig_type=std_logic lab=vss}
+N 1880 250 1860 250 {lab=enr}
+C {devices/lab_pin.sym} 1860 250 0 1 {name=l418 sig_type=std_logic lab=enr}
+N 1920 250 1940 250 {lab=vss}
+C {devices/lab_pin.sym} 1940 250 0 0 {name=l419 sig_type=std_logic lab=vss}
+T {Mzen: opens the NOR's pull-downs with en low, so that z rises and Mpd pulls vba_o to vss. 1 um, twice a bit's width, since it sits in series with each of them} 1960 230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=Mzp L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 820 170 820 150 {lab=vdd}
+C {devices/lab_pin.sym} 820 150 0 0 {name=l420 sig_type=std_logic lab=vdd}
+N 820 230 820 250 {lab=z}
+C {devices/lab_pin.sym} 820 250 0 0 {name=l421 sig_type=std_logic lab=z}
+N 780 200 760 200 {lab=enr}
+C {devices/lab_pin.sym} 760 200 0 1 {name=l422 sig_type=std_logic lab=enr}
+N 820 200 840 200 {lab=vdd}
+C {devices/lab_pin.sym} 840 200 0 0 {name=l423 sig_type=std_logic lab=vdd}
+T {Mzp: raises z with en low, minimum size} 860 180 0 0 0.25 0.25 {}
+C {devices/parax_cap.sym} 550 500 0 0 {name=Cw15 gnd=vss value=2f m=1}
+N 550 490 550 470 {lab=enb}
+C {devices/lab_pin.sym} 550 470 0 0 {name=l424 sig_type=std_logic lab=enb}
+C {devices/parax_cap.sym} 620 500 0 0 {name=Cw16 gnd=vss value=2f m=1}
+N 620 490 620 470 {lab=enr}
+C {devices/lab_pin.sym} 620 470 0 0 {name=l425 sig_type=std_logic lab=enr}
+C {devices/parax_cap.sym} 690 500 0 0 {name=Cw17 gnd=vss value=2f m=1}
+N 690 490 690 470 {lab=zs}
+C {devices/lab_pin.sym} 690 470 0 0 {name=l426 sig_type=std_logic lab=zs}
+C {sky130_fd_pr/res_high_po.sym} 3600 -300 0 0 {name=Rd W=0.35 L=290 model=res_high_po mult=1 spiceprefix=X}
+N 3580 -300 3560 -300 {lab=vss}
+C {devices/lab_pin.sym} 3560 -300 0 1 {name=l440 sig_type=std_logic lab=vss}
+N 3600 -330 3600 -350 {lab=enb}
+C {devices/lab_pin.sym} 3600 -350 0 0 {name=l441 sig_type=std_logic lab=enb}
+N 3600 -270 3600 -250 {lab=enlate}
+C {devices/lab_pin.sym} 3600 -250 0 0 {name=l442 sig_type=std_logic lab=enlate}
+T {Rd: about 290 kOhm with Cd delays the release of vba by about 0.4 us after en. Meanwhile g rises and Cc charges through Rba towards its settled voltage, so ga does not overshoot. Drawn in res_high_po as Rb and Rba are, so that the delay follows their resistance} 3660 -320 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 -100 0 0 {name=Cd model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+N 3600 -130 3600 -150 {lab=enlate}
+C {devices/lab_pin.sym} 3600 -150 0 0 {name=l443 sig_type=std_logic lab=enlate}
+N 3600 -70 3600 -50 {lab=vss}
+C {devices/lab_pin.sym} 3600 -50 0 0 {name=l444 sig_type=std_logic lab=vss}
+T {Cd: 1.8 pF MIM as Cc is, 30 um a side, the most the generator draws in one piece} 3660 -120 0 0 0.25 0.25 {}

@@ -19,7 +19,7 @@ rvbm vbm_o vss 1meg
 rvrep vrep vss 1meg
 .ends alolin_rfcore
 
-.subckt alolin_bias iref vbm_o vbn vrep ilad vcas vdd vss
+.subckt alolin_bias iref en vbm_o vbn vrep ilad vcas vdd vss
 rref iref vss 1k
 rvbn vbn vss 1meg
 rilad ilad vss 1meg
@@ -27,7 +27,7 @@ rvcas vcas vss 1meg
 .ends alolin_bias
 
 * code as a voltage, one volt a step
-.subckt alolin_ladder vrep ilad vba_o b0 b1 b2 b3 vdd vss
+.subckt alolin_ladder vrep ilad vba_o en b0 b1 b2 b3 vdd vss
 bcode vba_o vss v = (v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3))/v(vdd)
 .ends alolin_ladder
 
