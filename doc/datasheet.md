@@ -62,7 +62,8 @@ see the diffusion context of the fingers they mirror.
 | rfout | output | follower output, about one gate-source voltage below vdd | RF output into the 150 fF mixer input; AC-couple the mixer or bias its input to this level |
 | vdd | supply | 1.62 to 1.98 V | supply of every block |
 | vss | ground | 0 V | ground and substrate |
-| iref | input | one diode voltage of Mref above vss | reference current, 10 uA flowing into the pin from a current source tied to vdd |
+| iref | input | one diode voltage of Mref above vss; open while en is low | reference current, 10 uA flowing into the pin from a current source tied to vdd |
+| en | input | CMOS at full levels, vss or vdd | enable, high for on; low powers the LNA down (see Power-down) |
 | b3, b2, b1, b0 | input | static CMOS, low at most 0.1 vdd, high at least 0.9 vdd | auxiliary bias code, b3 the most significant bit; code 0 turns the auxiliary off |
 
 Each code pin drives a pair of minimum-size inverters inside alolin_ladder, so the
@@ -193,6 +194,57 @@ of them; `make review-trim` sweeps every code.
 
 The IIP3 against code is plotted under Curves. A search of the code at start-up, which
 would find the code on the die itself, is not part of this release.
+
+## Power-down
+
+While en is high, alolin runs as described above. When you pull en low, alolin_bias
+stops drawing from iref and turns every mirror off, the biases of M1, M2, the replica
+and the follower's sink are pulled to vss, and alolin_ladder pulls the auxiliary's gate
+to vss. No node is left floating, and the supply draws at most 0.37 uA (at ff_hot)
+with the reference off. rfout then rests about a threshold below vdd, because the
+follower's gate stays at vdd through Ld and its sink is off. While en is low, iref is
+open and draws nothing, so a reference left on rises to its own compliance. The
+wake-up below was simulated with the reference switched on together with en. The code
+pins may stay at their code.
+
+| Corner | Supply current with en low (uA) | rfout at rest (V) | Wake-up (us) |
+|---|---|---|---|
+| tt | 0.0025 | 1.57 | 1.55 |
+| ss_cold | 0.0002 | 1.29 | 0.96 |
+| ss_hot | 0.0068 | 1.40 | 1.84 |
+| ff_cold | 0.0023 | 1.71 | 1.40 |
+| ff_hot | 0.37 | 1.79 | 1.46 |
+| ff_rchigh_cold | 0.0023 | 1.71 | 1.94 |
+| ff_rchigh_hot | 0.18 | 1.45 | 1.22 |
+
+The wake-up time runs from the start of en's and the reference's rise (100 ns edges
+together) until the auxiliary's bias vba and gate ga stay within 2 mV of their settled
+values. A -40 dBm tone at 2.44 GHz, switched on for the last 70 ns before 2 us, is
+then within 0.02 dB of its settled amplitude at rfout at every corner. Allow 2 us
+after en rises before you rely on the LNA's linearity. The wake-up time has little
+margin at ss_hot and ff_rchigh_cold, and it has not been simulated over mismatch. The
+nets settle in the order below, each within 2 mV of its settled value, timed from the
+start of the edges.
+
+| Net | tt (us) | ff_rchigh_cold, the slowest corner (us) |
+|---|---|---|
+| iref (the reference) | 0.10 | 0.10 |
+| vbm (M1's bias) | 0.48 | 0.56 |
+| vrep (the replica) | 0.51 | 0.74 |
+| vba (the auxiliary's bias) | 0.93 | 1.10 |
+| g (M1's gate) | 1.20 | 1.68 |
+| ga (M3's gate) | 1.55 | 1.94 |
+| vcas (the cascode's gate) | 1.91 | 5.6 mV low at 2 us |
+
+vba is held at vss for about 0.35 us after en rises, so that Cc charges towards its
+settled voltage before M3's gate is released. A late vcas shifts neither the gain nor
+the tone's amplitude measurably.
+
+With en low the input is no longer matched. The table gives S11 at tt with en low.
+
+| Frequency (GHz) | 2.40 | 2.42 | 2.44 | 2.46 | 2.48 |
+|---|---|---|---|---|---|
+| S11 with en low (dB) | -2.31 | -2.42 | -2.53 | -2.65 | -2.77 |
 
 ## Open items and misses
 

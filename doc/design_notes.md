@@ -844,3 +844,104 @@ Mp4, the feed of the cascode stack, with 0.09 V at ss_hot and 0.11 V at ss_cold,
 the sink Msk with 0.25 V at ss_hot. M2 keeps more than 1 V over its Vdsat at every
 corner, which leaves room for the tank swing at d. The replica carries 18 to 20 uA and
 the follower 1.57 to 1.87 mA.
+
+## Sixth revision: power-down
+
+The pin `en` (high for on) reaches alolin_bias and alolin_ladder, and each cell
+restores it with its own pair of minimum inverters (enb and enr). With en low the bias
+opens the diode connection of Mref (Msw), so iref draws nothing and the pin floats up
+to the reference's compliance, and it holds the NMOS mirror gates at vss (Mng) and the
+PMOS mirror gates at vdd (Mpu). Four minimum switches pull vbm_o, vbn, vrep and vcas
+to vss. In the ladder, en enters the code-0 gate, which becomes an AND-OR-invert (Mzen
+in series with the bit pull-downs, Mzp across the series PMOS), so z rises and Mpd
+pulls vba_o to vss. XMbn is left as it was for the move of the sink's diode into the
+buffer. The rows read as below on the sign-off's netlist (alolin_rfcore extracted, the
+other cells from their schematics).
+
+| Corner | power_down (uA) | wake_up (us) | rfout at rest (V) |
+|---|---|---|---|
+| tt | 0.0025 | 1.55 | 1.57 |
+| ss_cold | 0.0002 | 0.96 | 1.29 |
+| ss_hot | 0.0068 | 1.84 | 1.40 |
+| ff_cold | 0.0023 | 1.40 | 1.71 |
+| ff_hot | 0.37 | 1.46 | 1.79 |
+| ff_rchigh_cold | 0.0023 | 1.94 | 1.71 |
+| ff_rchigh_hot | 0.18 | 1.22 | 1.45 |
+
+The power-down current is the whole supply current from the operating point, switches
+included. It was not split by device.
+
+### The ideal reference drove the open iref pin to 25 V
+
+The first wake-up deck switched on the fixture's ideal 10 uA source together with en.
+While en was still below the inverters' threshold, Msw was open and the source charged
+the pin's few femtofarads to 25 V. The wake-up deck now feeds iref from a source with a
+compliance to vdd, as a mirror's output has. With en low, the pin draws nothing and
+rises to wherever the integrator's reference stops.
+
+### Wake-up took more than 2 us at tt
+
+With the switches alone, ga was still 3.5 mV above its settled value at 2 us at tt,
+and vcas 3.2 mV below. Two delays added up. The PMOS mirror gates (about 9 pF of
+gate) were pulled down from vdd by Mn1's 10 uA, so no mirror conducted for about
+330 ns. Then g rose through Rb and pushed ga up through Cc, and the difference
+g - ga had to charge through Rb and Rba to its settled 0.28 V, with a time constant of
+about 330 ns. That slow mode is what B4 of the design review predicted.
+
+Two changes brought every corner within 2 us (tt 1.55 us):
+
+- Mn1 and Mp0 are doubled, as separate units (Mn1a, Mn1b, Mp0a, Mp0b), so that 20 uA
+  pulls the mirror gates down. This costs 10 uA of supply (7.518 against 7.500 mW at
+  tt) and moves no mirror ratio. One 64 um Mp0 fed by a 16 um Mn1 was tried first. It
+  changed the supply to 8.56 mW and the follower to 1.91 mA, because the wider PMOS
+  falls in another model bin.
+- The ladder holds vba_o at vss after en rises (Rd and Cd before the second en
+  inverter), for 0.35 us at tt and up to 0.48 us at ff_rchigh_cold. Meanwhile Cc
+  charges through Rba towards the settled g - ga, so that ga starts near its own value
+  when vba is released. In runs with a separate en for the ladder, released 0.3 us
+  after en, tt woke in 1.89 us, and released 0.4 us after en in 1.19 us.
+
+### The hold has no margin at the corners
+
+The best hold is not the same at every corner, and the wake-up time changes steeply
+with it. Rd of 290 um gave 0.99 us at tt and 0.86 us at ss_hot, but ga was 3.2 mV low
+at 2 us at ff_rchigh_cold. 250 um gave 1.25 us there but 1.75 us at tt. At 270 um, the
+length now drawn, every corner passes, with ss_hot at 1.84 us and ff_rchigh_cold
+at 1.94 us. The hold follows Rd's resistance, while the best hold follows the
+process and the temperature more than the resistors, so a delay of res_high_po cannot
+track it. A delay made from a transistor's current tracks the process, but over about
+a threefold range, which is too much. Mismatch samples were not run and can be expected
+to scatter across the 2 us limit.
+
+The robust fix is in alolin_network, which this revision does not touch: the slow
+mode's time constant is about (Rb + Rba) Cc. A switch across Rba (or Rb), closed by
+the ladder's hold signal, would charge Cc within tens of nanoseconds, and the hold's
+timing would then matter little. A smaller Cc with M3's gate capacitance kept in
+mind, or smaller Rb and Rba, would shorten the mode as well, at a cost in noise and
+in the coupling of g to ga.
+
+### vcas settles last
+
+Ccas (3.6 pF) is charged by Mp4's 10 uA and then settles through Rc with about
+240 ns. vcas is within 2 mV after 1.5 to 1.9 us at tt, ff_cold and ff_hot, and at the
+other four corners it is still 4.6 to 6.3 mV low at 2 us. The tone at rfout is within
+0.015 dB of its settled amplitude at 2 us at every corner, so the gain does not see
+it. vcas is not judged by the row.
+
+### Steps of the wake-up deck
+
+ngspice has no maximum step per interval. A pulse source and a repeated PWL source,
+each meant to force 5 ps steps only while the tone is on, did not work: the pulse's
+corners were not all taken as breakpoints, and the PWL's were, but ngspice then took
+steps of about 1 ps after each. The deck sets `reltol=1e-4` instead. The coarse part
+then takes 5 ns steps and the 70 ns of tone steps of at most 31 ps, which the fit of
+the tone alone accepts (its limit is 51 ps at 2.44 GHz). The deck costs 51 s on an idle
+core at tt, of which about 10 s are the settled reference run.
+
+### Device counts
+
+The power-down adds 13 devices to alolin_bias (two inverters, Msw, Mng, Mpu, four
+pull-downs and the second units of Mn1 and Mp0) against a budget of 8 to 10, and 8 to
+alolin_ladder (two inverters, Mzen, Mzp, Rd and Cd) against 4 to 6. The mismatch
+draws of every device after the first new one in the netlist's order move, so the
+sampled rows read new samples.
