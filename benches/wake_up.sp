@@ -21,14 +21,14 @@ vb1 b1 0 {vdd*bit1}
 vb2 b2 0 {vdd*bit2}
 vb3 b3 0 {vdd*bit3}
 
-* -40 dBm at 2.44 GHz, 6.325 mV EMF peak, from t_on
+* drive -40 dBm at 2.44 GHz, 6.325 mV EMF peak, from t_on
 vtone emf 0 dc 0 sin(0 6.325m 2.44e9 {t_on})
 rsrc emf rfin 50
 xdut rfin rfout vdd vddb 0 iref en b0 b1 b2 b3 vbm vbm vba vba alolin_wiring
 vfollower vdd vddb 0
 cload rfout 0 150f
 
-* tolerances that resolve the tone where it is on
+* tighten the tolerance so that the steps resolve the tone
 .options reltol=1e-4
 
 .control
@@ -36,7 +36,7 @@ unset ngbehavior
 source benches/compat.ngs
 save v(rfout) v(iref) v(vbm) v(vba) v(xdut.ga) v(xdut.g) v(xdut.vcas) v(xdut.vrep) v(en)
 
-* settled state: operating point with en high, then the tone alone
+* take the settled state with en high, then run the tone alone from it
 alterparam wake = 0
 reset
 op
@@ -44,7 +44,7 @@ write wake_up_op.raw v(iref) v(vbm) v(vba) v(xdut.ga) v(xdut.g) v(xdut.vcas) v(x
 tran 5p 75n 0 5n
 write wake_up_ref.raw v(rfout) v(vba) v(xdut.ga)
 
-* wake-up from power-down
+* wake up from power-down, the tone on for the last 70 ns
 alterparam wake = 1
 reset
 tran 1n 2u 0 5n

@@ -479,14 +479,14 @@ C {devices/lab_pin.sym} 620 470 0 0 {name=l425 sig_type=std_logic lab=enr}
 C {devices/parax_cap.sym} 690 500 0 0 {name=Cw17 gnd=vss value=2f m=1}
 N 690 490 690 470 {lab=zs}
 C {devices/lab_pin.sym} 690 470 0 0 {name=l426 sig_type=std_logic lab=zs}
-C {sky130_fd_pr/res_high_po.sym} 3600 -300 0 0 {name=Rd W=0.35 L=290 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 3600 -300 0 0 {name=Rd W=0.35 L=270 model=res_high_po mult=1 spiceprefix=X}
 N 3580 -300 3560 -300 {lab=vss}
 C {devices/lab_pin.sym} 3560 -300 0 1 {name=l440 sig_type=std_logic lab=vss}
 N 3600 -330 3600 -350 {lab=enb}
 C {devices/lab_pin.sym} 3600 -350 0 0 {name=l441 sig_type=std_logic lab=enb}
 N 3600 -270 3600 -250 {lab=enlate}
 C {devices/lab_pin.sym} 3600 -250 0 0 {name=l442 sig_type=std_logic lab=enlate}
-T {Rd: about 290 kOhm with Cd delays the release of vba by about 0.4 us after en. Meanwhile g rises and Cc charges through Rba towards its settled voltage, so ga does not overshoot. Drawn in res_high_po as Rb and Rba are, so that the delay follows their resistance} 3660 -320 0 0 0.25 0.25 {}
+T {Rd: about 290 kOhm with Cd holds vba at vss for about 0.35 us after en rises, while g rises and Cc charges through Rba towards its settled voltage, so that ga starts near its settled value. The length is set within 10 um: 20 um either way fails wake_up at ss_hot or ff_rchigh_cold} 3660 -320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 -100 0 0 {name=Cd model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 N 3600 -130 3600 -150 {lab=enlate}
 C {devices/lab_pin.sym} 3600 -150 0 0 {name=l443 sig_type=std_logic lab=enlate}
