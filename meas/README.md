@@ -85,6 +85,19 @@ The row `trim_deficit` holds the deficit to 0.2 dB at tt, ss_cold and ff_cold, o
 
 An explicit code (`signoff sim signoff/alolin.toml trim --corner tt --at code=7`) takes the place of the table's code: it is written after the table in the copy that the deck includes, and the deficit is taken against it.
 
+## Wake-up
+
+The wake-up post, `python -m meas.wakeup`, reads three files that `benches/wake_up.sp` writes: `wake_up_op.raw`, the operating point with en high, which gives each net's settled value; `wake_up_ref.raw`, a transient from that point with the tone switched on at 5 ns; and `wake_up.raw`, the wake-up from power-down with en and the reference rising from 10 ns and the tone switched on at 1.93 us. A net's settling time is the time, counted from the start of the edges, after which the net stays within 2 mV of its settled value. While the tone is on, each net is read as the DC of a least-squares fit (DC, a drift and the tone) over 10 ns windows, so that the tone's ripple on ga does not count. The tone's amplitude at rfout is fitted the same way in each window and compared with the reference run's window at the same time after the tone's start, so that the tone's own start-up cancels. The resampling refuses steps coarser than an eighth of the tone's period.
+
+| Figure | Meaning |
+| --- | --- |
+| `iref_settle_us`, `vbm_settle_us`, `g_settle_us`, `vcas_settle_us`, `vrep_settle_us`, `vba_settle_us`, `ga_settle_us` | settling time of each net; left out, with a progress line giving its error, when the net is outside the band at the run's end |
+| `ga_overshoot_mv` | the most ga rises above its settled value (negative when it settles from below) |
+| `tone_error_db`, `tone_error_max_db` | the tone's amplitude against the reference in the last window, and the largest difference of any window |
+| `wake_up_us` | the later of `vba_settle_us` and `ga_settle_us`, given only when both nets settle and the last window's tone is within 0.5 dB, so that the row `wake_up` fails otherwise |
+
+`--edge`, `--tone-start` and `--reference-start` must follow the deck's `t_edge`, `t_tone` and `t_lead`.
+
 ## Model extraction
 
 The `model` and `yield` command benches (`python -m meas.model agree` and `yield`) extract the Verilog-A model's parameters from block simulations of the netlist under test and run the model's two-tone. Every deck of a run takes the code of the trim table, or the code given with `--at code=N`, and checks it on the code pins; both benches print the `code` they ran.
