@@ -222,7 +222,8 @@ together) until the auxiliary's bias vba and gate ga stay within 2 mV of their s
 values. A -40 dBm tone at 2.44 GHz, switched on for the last 70 ns before 2 us, is
 then within 0.02 dB of its settled amplitude at rfout at every corner. Allow 2 us
 after en rises before you rely on the LNA's linearity. The wake-up time has little
-margin at ss_hot and ff_rchigh_cold, and it has not been simulated over mismatch. The
+margin at ss_hot and ff_rchigh_cold, and two of four mismatch samples at ff_rchigh_cold
+did not settle within 2 us (ga 2.3 and 2.8 mV low). The
 nets settle in the order below, each within 2 mV of its settled value, timed from the
 start of the edges.
 

@@ -910,8 +910,10 @@ length now drawn, every corner passes, with ss_hot at 1.84 us and ff_rchigh_cold
 at 1.94 us. The hold follows Rd's resistance, while the best hold follows the
 process and the temperature more than the resistors, so a delay of res_high_po cannot
 track it. A delay made from a transistor's current tracks the process, but over about
-a threefold range, which is too much. Mismatch samples were not run and can be expected
-to scatter across the 2 us limit.
+a threefold range, which is too much. Over four mismatch samples (`signoff sim signoff/alolin.toml wake_up --corner
+ff_rchigh_cold,ss_hot --samples 4`), ff_rchigh_cold woke in 1.89 and 1.94 us in two
+and left ga 2.3 and 2.8 mV low at 2 us in the other two, and ss_hot woke in 1.19 to
+1.90 us.
 
 The robust fix is in alolin_network, which this revision does not touch: the slow
 mode's time constant is about (Rb + Rba) Cc. A switch across Rba (or Rb), closed by
