@@ -486,7 +486,7 @@ N 3600 -330 3600 -350 {lab=enb}
 C {devices/lab_pin.sym} 3600 -350 0 0 {name=l441 sig_type=std_logic lab=enb}
 N 3600 -270 3600 -250 {lab=enlate}
 C {devices/lab_pin.sym} 3600 -250 0 0 {name=l442 sig_type=std_logic lab=enlate}
-T {Rd: about 290 kOhm with Cd holds vba at vss for about 0.35 us after en rises, while g rises and Cc charges through Rba towards its settled voltage, so that ga starts near its settled value. The length is set within 10 um: 20 um either way fails wake_up at ss_hot or ff_rchigh_cold} 3660 -320 0 0 0.25 0.25 {}
+T {Rd: about 290 kOhm with Cd holds vba at vss for about 0.35 us after en rises, while g rises and Cc charges through Rba towards its settled voltage, so that ga starts near its settled value. The length matters to a few um: 290 um failed wake_up at ff_rchigh_cold, and 250 um slowed tt to 1.75 us} 3660 -320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 -100 0 0 {name=Cd model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 N 3600 -130 3600 -150 {lab=enlate}
 C {devices/lab_pin.sym} 3600 -150 0 0 {name=l443 sig_type=std_logic lab=enlate}

@@ -906,11 +906,12 @@ Two changes brought every corner within 2 us (tt 1.55 us):
 The best hold is not the same at every corner, and the wake-up time changes steeply
 with it. Rd of 290 um gave 0.99 us at tt and 0.86 us at ss_hot, but ga was 3.2 mV low
 at 2 us at ff_rchigh_cold. 250 um gave 1.25 us there but 1.75 us at tt. At 270 um, the
-length now drawn, every corner passes, with ss_hot at 1.84 us and ff_rchigh_cold
+length now in the schematic, every corner passes, with ss_hot at 1.84 us and ff_rchigh_cold
 at 1.94 us. The hold follows Rd's resistance, while the best hold follows the
 process and the temperature more than the resistors, so a delay of res_high_po cannot
-track it. A delay made from a transistor's current tracks the process, but over about
-a threefold range, which is too much. Over four mismatch samples (`signoff sim signoff/alolin.toml wake_up --corner
+track it. A delay set by a transistor's current would follow the process, but a
+square-law estimate spreads it about threefold over the corners, and it was not tried.
+Over four mismatch samples (`signoff sim signoff/alolin.toml wake_up --corner
 ff_rchigh_cold,ss_hot --samples 4`), ff_rchigh_cold woke in 1.89 and 1.94 us in two
 and left ga 2.3 and 2.8 mV low at 2 us in the other two, and ss_hot woke in 1.19 to
 1.90 us.
