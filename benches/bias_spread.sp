@@ -20,9 +20,9 @@ xls s ls_return alolin_coil l={lsource}
 vls ls_return 0 0
 xld vdd d alolin_coil l={ldrain}
 xrfcore g ga x s sa d vbm vrep vcas vdd 0 alolin_rfcore
-xnetwork g_ext g ga s d vbm vba vcas vdd 0 alolin_network
+xnetwork g_ext g ga s d vbm vba wake wakeb vcas vdd 0 alolin_network
 xbias iref en vbm vbn vrep ilad vcas vdd 0 alolin_bias
-xladder vrep ilad vba en b0 b1 b2 b3 vdd 0 alolin_ladder
+xladder vrep ilad vba wake wakeb en b0 b1 b2 b3 vdd 0 alolin_ladder
 xbuffer d rfout vbn vdd 0 alolin_buffer
 cload rfout 0 150f
 

@@ -19,7 +19,7 @@ vcvrep cvrep 0 dc @VREP@
 vcvcas cvcas 0 dc @VCAS@
 
 * network with every port held at its bias
-xnetwork ng_ext ng nga ns nd nvbm nvba nvcas vdd 0 alolin_network
+xnetwork ng_ext ng nga ns nd nvbm nvba 0 vdd nvcas vdd 0 alolin_network
 vng_ext ng_ext 0 dc @G_EXT@ ac 0
 vng ng 0 dc @G@ ac 0
 vnga nga 0 dc @GA@ ac 0
@@ -38,7 +38,7 @@ vbvbn_o bvbn_o 0 dc @VBN@
 vbvrep bvrep 0 dc @VREP@
 vbilad bilad 0 dc @ILAD@
 vbvcas bvcas 0 dc @VCAS@
-xladder lvrep lilad lvba_o vdd lb0 lb1 lb2 lb3 vdd 0 alolin_ladder
+xladder lvrep lilad lvba_o lwake lwakeb vdd lb0 lb1 lb2 lb3 vdd 0 alolin_ladder
 vlvrep lvrep 0 dc @VREP@
 vlilad lilad 0 dc @ILAD@
 vlvba_o lvba_o 0 dc @VBA@

@@ -16,9 +16,9 @@ xlg rfin g_ext alolin_coil l={lgate}
 xls s vss alolin_coil l={lsource}
 xld vdd d alolin_coil l={ldrain}
 xrfcore g ga x s sa d vbm_o vrep vcas vdd vss alolin_rfcore
-xnetwork g_ext g ga s d vbm vba vcas vdd vss alolin_network
+xnetwork g_ext g ga s d vbm vba wake wakeb vcas vdd vss alolin_network
 xbias iref en vbm_o vbn vrep ilad vcas vdd vss alolin_bias
-xladder vrep ilad vba_o en b0 b1 b2 b3 vdd vss alolin_ladder
+xladder vrep ilad vba_o wake wakeb en b0 b1 b2 b3 vdd vss alolin_ladder
 xbuffer d rfout vbn vddb vss alolin_buffer
 .ends alolin_wiring
 

@@ -8,6 +8,8 @@ T {alolin_ladder: auxiliary bias code} -40 -420 0 0 0.6 0.6 {}
 C {devices/iopin.sym} -500 -300 0 0 {name=p1 lab=vrep}
 C {devices/iopin.sym} -500 -270 0 0 {name=p2 lab=ilad}
 C {devices/iopin.sym} -500 -240 0 0 {name=p3 lab=vba_o}
+C {devices/iopin.sym} -500 -225 0 0 {name=p11 lab=wake}
+C {devices/iopin.sym} -500 -220 0 0 {name=p12 lab=wakeb}
 C {devices/iopin.sym} -500 -210 0 0 {name=p4 lab=en}
 C {devices/iopin.sym} -500 -180 0 0 {name=p5 lab=b0}
 C {devices/iopin.sym} -500 -150 0 0 {name=p6 lab=b1}
@@ -440,7 +442,7 @@ N 3180 50 3160 50 {lab=enlate}
 C {devices/lab_pin.sym} 3160 50 0 1 {name=l410 sig_type=std_logic lab=enlate}
 N 3220 50 3240 50 {lab=vdd}
 C {devices/lab_pin.sym} 3240 50 0 0 {name=l411 sig_type=std_logic lab=vdd}
-T {Mep1, Men1: second inverter of en after the Rd and Cd delay, minimum size, drives the NOR's en inputs} 3260 30 0 0 0.25 0.25 {}
+T {Mep1, Men1: second inverter of en after the Rd and Cd delay, minimum size, ends the wake window} 3260 30 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 200 0 0 {name=Men1 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 3220 170 3220 150 {lab=enr}
 C {devices/lab_pin.sym} 3220 150 0 0 {name=l412 sig_type=std_logic lab=enr}
@@ -455,8 +457,8 @@ N 1920 220 1920 200 {lab=zs}
 C {devices/lab_pin.sym} 1920 200 0 0 {name=l416 sig_type=std_logic lab=zs}
 N 1920 280 1920 300 {lab=vss}
 C {devices/lab_pin.sym} 1920 300 0 0 {name=l417 sig_type=std_logic lab=vss}
-N 1880 250 1860 250 {lab=enr}
-C {devices/lab_pin.sym} 1860 250 0 1 {name=l418 sig_type=std_logic lab=enr}
+N 1880 250 1860 250 {lab=enf}
+C {devices/lab_pin.sym} 1860 250 0 1 {name=l418 sig_type=std_logic lab=enf}
 N 1920 250 1940 250 {lab=vss}
 C {devices/lab_pin.sym} 1940 250 0 0 {name=l419 sig_type=std_logic lab=vss}
 T {Mzen: opens the NOR's pull-downs with en low, so that z rises and Mpd pulls vba_o to vss. 1 um, twice a bit's width, since it sits in series with each of them} 1960 230 0 0 0.25 0.25 {}
@@ -465,8 +467,8 @@ N 820 170 820 150 {lab=vdd}
 C {devices/lab_pin.sym} 820 150 0 0 {name=l420 sig_type=std_logic lab=vdd}
 N 820 230 820 250 {lab=z}
 C {devices/lab_pin.sym} 820 250 0 0 {name=l421 sig_type=std_logic lab=z}
-N 780 200 760 200 {lab=enr}
-C {devices/lab_pin.sym} 760 200 0 1 {name=l422 sig_type=std_logic lab=enr}
+N 780 200 760 200 {lab=enf}
+C {devices/lab_pin.sym} 760 200 0 1 {name=l422 sig_type=std_logic lab=enf}
 N 820 200 840 200 {lab=vdd}
 C {devices/lab_pin.sym} 840 200 0 0 {name=l423 sig_type=std_logic lab=vdd}
 T {Mzp: raises z with en low, minimum size} 860 180 0 0 0.25 0.25 {}
@@ -479,17 +481,106 @@ C {devices/lab_pin.sym} 620 470 0 0 {name=l425 sig_type=std_logic lab=enr}
 C {devices/parax_cap.sym} 690 500 0 0 {name=Cw17 gnd=vss value=2f m=1}
 N 690 490 690 470 {lab=zs}
 C {devices/lab_pin.sym} 690 470 0 0 {name=l426 sig_type=std_logic lab=zs}
-C {sky130_fd_pr/res_high_po.sym} 3600 -300 0 0 {name=Rd W=0.35 L=270 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 3600 -300 0 0 {name=Rd W=0.35 L=600 model=res_high_po mult=1 spiceprefix=X}
 N 3580 -300 3560 -300 {lab=vss}
 C {devices/lab_pin.sym} 3560 -300 0 1 {name=l440 sig_type=std_logic lab=vss}
 N 3600 -330 3600 -350 {lab=enb}
 C {devices/lab_pin.sym} 3600 -350 0 0 {name=l441 sig_type=std_logic lab=enb}
 N 3600 -270 3600 -250 {lab=enlate}
 C {devices/lab_pin.sym} 3600 -250 0 0 {name=l442 sig_type=std_logic lab=enlate}
-T {Rd: about 290 kOhm with Cd holds vba at vss for about 0.35 us after en rises, while g rises and Cc charges through Rba towards its settled voltage, so that ga starts near its settled value. The length matters to a few um: 290 um failed wake_up at ff_rchigh_cold, and 250 um slowed tt to 1.75 us} 3660 -320 0 0 0.25 0.25 {}
+T {Rd: about 640 kOhm with Cd keeps wake high for about 1 us after en rises, past the settling of vbm and vba at ss_cold, so that g and ga follow their feeds while Cc charges and are released near their settled values} 3660 -320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 -100 0 0 {name=Cd model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 N 3600 -130 3600 -150 {lab=enlate}
 C {devices/lab_pin.sym} 3600 -150 0 0 {name=l443 sig_type=std_logic lab=enlate}
 N 3600 -70 3600 -50 {lab=vss}
 C {devices/lab_pin.sym} 3600 -50 0 0 {name=l444 sig_type=std_logic lab=vss}
 T {Cd: 1.8 pF MIM as Cc is, 30 um a side, the most the generator draws in one piece} 3660 -120 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 -300 0 0 {name=Mep2 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 4220 -330 4220 -350 {lab=vdd}
+C {devices/lab_pin.sym} 4220 -350 0 0 {name=l900 sig_type=std_logic lab=vdd}
+N 4220 -270 4220 -250 {lab=enf}
+C {devices/lab_pin.sym} 4220 -250 0 0 {name=l901 sig_type=std_logic lab=enf}
+N 4180 -300 4160 -300 {lab=enb}
+C {devices/lab_pin.sym} 4160 -300 0 1 {name=l902 sig_type=std_logic lab=enb}
+N 4220 -300 4240 -300 {lab=vdd}
+C {devices/lab_pin.sym} 4240 -300 0 0 {name=l903 sig_type=std_logic lab=vdd}
+T {Mep2, Men2: second inverter of en without delay, minimum size, drives the NOR's en inputs so that vba is released as en rises} 4260 -320 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 -150 0 0 {name=Men2 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 4220 -180 4220 -200 {lab=enf}
+C {devices/lab_pin.sym} 4220 -200 0 0 {name=l904 sig_type=std_logic lab=enf}
+N 4220 -120 4220 -100 {lab=vss}
+C {devices/lab_pin.sym} 4220 -100 0 0 {name=l905 sig_type=std_logic lab=vss}
+N 4180 -150 4160 -150 {lab=enb}
+C {devices/lab_pin.sym} 4160 -150 0 1 {name=l906 sig_type=std_logic lab=enb}
+N 4220 -150 4240 -150 {lab=vss}
+C {devices/lab_pin.sym} 4240 -150 0 0 {name=l907 sig_type=std_logic lab=vss}
+T {Men2: minimum size} 4260 -170 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 50 0 0 {name=Mwp1 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 4220 20 4220 0 {lab=vdd}
+C {devices/lab_pin.sym} 4220 0 0 0 {name=l908 sig_type=std_logic lab=vdd}
+N 4220 80 4220 100 {lab=wp}
+C {devices/lab_pin.sym} 4220 100 0 0 {name=l909 sig_type=std_logic lab=wp}
+N 4180 50 4160 50 {lab=enb}
+C {devices/lab_pin.sym} 4160 50 0 1 {name=l910 sig_type=std_logic lab=enb}
+N 4220 50 4240 50 {lab=vdd}
+C {devices/lab_pin.sym} 4240 50 0 0 {name=l911 sig_type=std_logic lab=vdd}
+T {Mwp1, Mwp2, Mwn1, Mwn2: NOR of enb and the delayed en, high from en rising until the Rd and Cd delay ends, minimum size} 4260 30 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 200 0 0 {name=Mwp2 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 4220 170 4220 150 {lab=wp}
+C {devices/lab_pin.sym} 4220 150 0 0 {name=l912 sig_type=std_logic lab=wp}
+N 4220 230 4220 250 {lab=wake}
+C {devices/lab_pin.sym} 4220 250 0 0 {name=l913 sig_type=std_logic lab=wake}
+N 4180 200 4160 200 {lab=enr}
+C {devices/lab_pin.sym} 4160 200 0 1 {name=l914 sig_type=std_logic lab=enr}
+N 4220 200 4240 200 {lab=vdd}
+C {devices/lab_pin.sym} 4240 200 0 0 {name=l915 sig_type=std_logic lab=vdd}
+T {Mwp2: minimum size} 4260 180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 50 0 0 {name=Mwn1 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 4620 20 4620 0 {lab=wake}
+C {devices/lab_pin.sym} 4620 0 0 0 {name=l916 sig_type=std_logic lab=wake}
+N 4620 80 4620 100 {lab=vss}
+C {devices/lab_pin.sym} 4620 100 0 0 {name=l917 sig_type=std_logic lab=vss}
+N 4580 50 4560 50 {lab=enb}
+C {devices/lab_pin.sym} 4560 50 0 1 {name=l918 sig_type=std_logic lab=enb}
+N 4620 50 4640 50 {lab=vss}
+C {devices/lab_pin.sym} 4640 50 0 0 {name=l919 sig_type=std_logic lab=vss}
+T {Mwn1: minimum size} 4660 30 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 200 0 0 {name=Mwn2 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 4620 170 4620 150 {lab=wake}
+C {devices/lab_pin.sym} 4620 150 0 0 {name=l920 sig_type=std_logic lab=wake}
+N 4620 230 4620 250 {lab=vss}
+C {devices/lab_pin.sym} 4620 250 0 0 {name=l921 sig_type=std_logic lab=vss}
+N 4580 200 4560 200 {lab=enr}
+C {devices/lab_pin.sym} 4560 200 0 1 {name=l922 sig_type=std_logic lab=enr}
+N 4620 200 4640 200 {lab=vss}
+C {devices/lab_pin.sym} 4640 200 0 0 {name=l923 sig_type=std_logic lab=vss}
+T {Mwn2: minimum size} 4660 180 0 0 0.25 0.25 {}
+C {devices/parax_cap.sym} 900 500 0 0 {name=Cw18 gnd=vss value=2f m=1}
+N 900 490 900 470 {lab=enf}
+C {devices/lab_pin.sym} 900 470 0 0 {name=l930 sig_type=std_logic lab=enf}
+C {devices/parax_cap.sym} 970 500 0 0 {name=Cw19 gnd=vss value=2f m=1}
+N 970 490 970 470 {lab=wake}
+C {devices/lab_pin.sym} 970 470 0 0 {name=l931 sig_type=std_logic lab=wake}
+C {sky130_fd_pr/pfet_01v8.sym} 5000 50 0 0 {name=Mwip L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 5020 20 5020 0 {lab=vdd}
+C {devices/lab_pin.sym} 5020 0 0 0 {name=l940 sig_type=std_logic lab=vdd}
+N 5020 80 5020 100 {lab=wakeb}
+C {devices/lab_pin.sym} 5020 100 0 0 {name=l941 sig_type=std_logic lab=wakeb}
+N 4980 50 4960 50 {lab=wake}
+C {devices/lab_pin.sym} 4960 50 0 1 {name=l942 sig_type=std_logic lab=wake}
+N 5020 50 5040 50 {lab=vdd}
+C {devices/lab_pin.sym} 5040 50 0 0 {name=l943 sig_type=std_logic lab=vdd}
+T {Mwip, Mwin: inverter for the PMOS half of the gate across Rb, minimum size} 5060 30 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5000 200 0 0 {name=Mwin L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 5020 170 5020 150 {lab=wakeb}
+C {devices/lab_pin.sym} 5020 150 0 0 {name=l944 sig_type=std_logic lab=wakeb}
+N 5020 230 5020 250 {lab=vss}
+C {devices/lab_pin.sym} 5020 250 0 0 {name=l945 sig_type=std_logic lab=vss}
+N 4980 200 4960 200 {lab=wake}
+C {devices/lab_pin.sym} 4960 200 0 1 {name=l946 sig_type=std_logic lab=wake}
+N 5020 200 5040 200 {lab=vss}
+C {devices/lab_pin.sym} 5040 200 0 0 {name=l947 sig_type=std_logic lab=vss}
+T {Mwin: minimum size} 5060 180 0 0 0.25 0.25 {}
+C {devices/parax_cap.sym} 1040 500 0 0 {name=Cw20 gnd=vss value=2f m=1}
+N 1040 490 1040 470 {lab=wakeb}
+C {devices/lab_pin.sym} 1040 470 0 0 {name=l950 sig_type=std_logic lab=wakeb}

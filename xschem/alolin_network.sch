@@ -12,6 +12,8 @@ C {devices/iopin.sym} -500 -210 0 0 {name=p4 lab=s}
 C {devices/iopin.sym} -500 -180 0 0 {name=p5 lab=d}
 C {devices/iopin.sym} -500 -150 0 0 {name=p6 lab=vbm}
 C {devices/iopin.sym} -500 -120 0 0 {name=p7 lab=vba}
+C {devices/iopin.sym} -500 -105 0 0 {name=p11 lab=wake}
+C {devices/iopin.sym} -500 -100 0 0 {name=p12 lab=wakeb}
 C {devices/iopin.sym} -500 -90 0 0 {name=p8 lab=vcas}
 C {devices/iopin.sym} -500 -60 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} -500 -30 0 0 {name=p10 lab=vss}
@@ -84,3 +86,33 @@ T {Ccas: 3.6 pF holds M2's gate at RF, 18 Ohm at 2.44 GHz against M2's 1/gm near
 C {devices/parax_cap.sym} 20 600 0 0 {name=Cw6 gnd=vss value=5f m=1}
 N 20 590 20 570 {lab=vcas}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l35 sig_type=std_logic lab=vcas}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=Mwk L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1820 170 1820 150 {lab=vba}
+C {devices/lab_pin.sym} 1820 150 0 0 {name=l900 sig_type=std_logic lab=vba}
+N 1820 230 1820 250 {lab=ga}
+C {devices/lab_pin.sym} 1820 250 0 0 {name=l901 sig_type=std_logic lab=ga}
+N 1780 200 1760 200 {lab=wake}
+C {devices/lab_pin.sym} 1760 200 0 1 {name=l902 sig_type=std_logic lab=wake}
+N 1820 200 1840 200 {lab=vss}
+C {devices/lab_pin.sym} 1840 200 0 0 {name=l903 sig_type=std_logic lab=vss}
+T {Mwk: shorts Rba while wake is high after en rises, so that ga follows vba; 2 um, about 1 kOhm on at ss_cold, 2 fF on ga when off} 1860 180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=Mwb L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1820 -30 1820 -50 {lab=vbm}
+C {devices/lab_pin.sym} 1820 -50 0 0 {name=l910 sig_type=std_logic lab=vbm}
+N 1820 30 1820 50 {lab=g}
+C {devices/lab_pin.sym} 1820 50 0 0 {name=l911 sig_type=std_logic lab=g}
+N 1780 0 1760 0 {lab=wake}
+C {devices/lab_pin.sym} 1760 0 0 1 {name=l912 sig_type=std_logic lab=wake}
+N 1820 0 1840 0 {lab=vss}
+C {devices/lab_pin.sym} 1840 0 0 0 {name=l913 sig_type=std_logic lab=vss}
+T {Mwb, Mwbp: transmission gate that shorts Rb while wake is high, so that g follows vbm and Cc charges from both bias feeds, not through Rb and Rba; at ss_cold and 1.62 V the NMOS alone barely conducts at vbm near 0.97 V, so the PMOS carries it there} 1860 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 0 0 0 {name=Mwbp L=0.35 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 2220 -30 2220 -50 {lab=g}
+C {devices/lab_pin.sym} 2220 -50 0 0 {name=l920 sig_type=std_logic lab=g}
+N 2220 30 2220 50 {lab=vbm}
+C {devices/lab_pin.sym} 2220 50 0 0 {name=l921 sig_type=std_logic lab=vbm}
+N 2180 0 2160 0 {lab=wakeb}
+C {devices/lab_pin.sym} 2160 0 0 1 {name=l922 sig_type=std_logic lab=wakeb}
+N 2220 0 2240 0 {lab=vdd}
+C {devices/lab_pin.sym} 2240 0 0 0 {name=l923 sig_type=std_logic lab=vdd}
+T {Mwbp: low-threshold, 8 um at its least length of 0.35 um, so that it still conducts well at vbm near 0.97 V at ss_cold and 1.62 V; about 8 fF on g when off} 2260 -20 0 0 0.25 0.25 {}

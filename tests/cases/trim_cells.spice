@@ -1,7 +1,7 @@
 * stand-in alolin cells with a known third-order term per code
 
 * gate divider, code voltage onto ga
-.subckt alolin_network g_ext g ga s d vbm vba vcas vdd vss
+.subckt alolin_network g_ext g ga s d vbm vba wake wakeb vcas vdd vss
 rin g_ext g 1
 rgate g vss 50
 rba vba ga 1k
@@ -27,7 +27,7 @@ rvcas vcas vss 1meg
 .ends alolin_bias
 
 * code as a voltage, one volt a step
-.subckt alolin_ladder vrep ilad vba_o en b0 b1 b2 b3 vdd vss
+.subckt alolin_ladder vrep ilad vba_o wake wakeb en b0 b1 b2 b3 vdd vss
 bcode vba_o vss v = (v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3))/v(vdd)
 .ends alolin_ladder
 

@@ -209,37 +209,36 @@ pins may stay at their code.
 
 | Corner | Supply current with en low (uA) | rfout at rest (V) | Wake-up (us) |
 |---|---|---|---|
-| tt | 0.0025 | 1.57 | 1.55 |
-| ss_cold | 0.0002 | 1.29 | 0.96 |
-| ss_hot | 0.0068 | 1.40 | 1.84 |
-| ff_cold | 0.0023 | 1.71 | 1.40 |
-| ff_hot | 0.37 | 1.79 | 1.46 |
-| ff_rchigh_cold | 0.0023 | 1.71 | 1.94 |
-| ff_rchigh_hot | 0.18 | 1.45 | 1.22 |
+| tt | 0.0029 | 1.57 | 0.64 |
+| ss_cold | 0.0002 | 1.29 | 1.00 |
+| ss_hot | 0.0081 | 1.40 | 0.84 |
+| ff_cold | 0.0027 | 1.71 | 0.45 |
+| ff_hot | 0.44 | 1.79 | 0.51 |
+| ff_rchigh_cold | 0.0027 | 1.71 | 0.56 |
+| ff_rchigh_hot | 0.22 | 1.45 | 0.70 |
 
 The wake-up time runs from the start of en's and the reference's rise (100 ns edges
 together) until the auxiliary's bias vba and gate ga stay within 2 mV of their settled
 values. A -40 dBm tone at 2.44 GHz, switched on for the last 70 ns before 2 us, is
 then within 0.02 dB of its settled amplitude at rfout at every corner. Allow 2 us
-after en rises before you rely on the LNA's linearity. The wake-up time has little
-margin at ss_hot and ff_rchigh_cold, and two of four mismatch samples at ff_rchigh_cold
-did not settle within 2 us (ga 2.3 and 2.8 mV low). The
-nets settle in the order below, each within 2 mV of its settled value, timed from the
-start of the edges.
+after en rises before you rely on the LNA's linearity; the slowest corner (ss_cold)
+wakes in 1.00 us, and four mismatch samples there in 1.07 to 1.20 us. The nets settle
+in the order below, each within 2 mV of its settled value, timed from the start of the
+edges.
 
-| Net | tt (us) | ff_rchigh_cold, the slowest corner (us) |
+| Net | tt (us) | ss_cold, the slowest corner (us) |
 |---|---|---|
 | iref (the reference) | 0.10 | 0.10 |
-| vbm (M1's bias) | 0.48 | 0.56 |
-| vrep (the replica) | 0.51 | 0.74 |
-| vba (the auxiliary's bias) | 0.93 | 1.10 |
-| g (M1's gate) | 1.20 | 1.68 |
-| ga (M3's gate) | 1.55 | 1.94 |
-| vcas (the cascode's gate) | 1.91 | 5.6 mV low at 2 us |
+| vbm (M1's bias) | 0.41 | 0.43 |
+| g (M1's gate) | 0.46 | 0.63 |
+| vrep (the replica) | 0.47 | 0.67 |
+| vba (the auxiliary's bias) | 0.62 | 0.95 |
+| ga (M3's gate) | 0.64 | 1.00 |
+| vcas (the cascode's gate) | 1.91 | 4.6 mV low at 2 us |
 
-vba is held at vss for about 0.35 us after en rises, so that Cc charges towards its
-settled voltage before M3's gate is released. A late vcas shifts neither the gain nor
-the tone's amplitude measurably.
+For about 1 us after en rises, switches inside alolin_network short the bias resistors
+Rb and Rba, so that M1's and M3's gates follow their bias feeds while Cc charges. A
+late vcas shifts neither the gain nor the tone's amplitude measurably.
 
 With en low the input is no longer matched. The table gives S11 at tt with en low.
 

@@ -855,18 +855,21 @@ PMOS mirror gates at vdd (Mpu). Four minimum switches pull vbm_o, vbn, vrep and 
 to vss. In the ladder, en enters the code-0 gate, which becomes an AND-OR-invert (Mzen
 in series with the bit pull-downs, Mzp across the series PMOS), so z rises and Mpd
 pulls vba_o to vss. XMbn is left as it was for the move of the sink's diode into the
-buffer. The rows read as below on the sign-off's netlist (alolin_rfcore extracted, the
-other cells from their schematics).
+buffer. For the first microsecond after en rises, the ladder's wake signal shorts Rb
+and Rba in alolin_network (see the wake window below). The rows read as below on the
+sign-off's netlist (alolin_rfcore extracted, the other cells from their schematics),
+from `signoff sim signoff/alolin.toml power_down wake_up --samples 0` with the wake
+window in place.
 
 | Corner | power_down (uA) | wake_up (us) | rfout at rest (V) |
 |---|---|---|---|
-| tt | 0.0025 | 1.55 | 1.57 |
-| ss_cold | 0.0002 | 0.96 | 1.29 |
-| ss_hot | 0.0068 | 1.84 | 1.40 |
-| ff_cold | 0.0023 | 1.40 | 1.71 |
-| ff_hot | 0.37 | 1.46 | 1.79 |
-| ff_rchigh_cold | 0.0023 | 1.94 | 1.71 |
-| ff_rchigh_hot | 0.18 | 1.22 | 1.45 |
+| tt | 0.0029 | 0.64 | 1.57 |
+| ss_cold | 0.0002 | 1.00 | 1.29 |
+| ss_hot | 0.0081 | 0.84 | 1.40 |
+| ff_cold | 0.0027 | 0.45 | 1.71 |
+| ff_hot | 0.44 | 0.51 | 1.79 |
+| ff_rchigh_cold | 0.0027 | 0.56 | 1.71 |
+| ff_rchigh_hot | 0.22 | 0.70 | 1.45 |
 
 The power-down current is the whole supply current from the operating point, switches
 included. It was not split by device.
@@ -899,14 +902,15 @@ Two changes brought every corner within 2 us (tt 1.55 us):
   inverter), for 0.35 us at tt and up to 0.48 us at ff_rchigh_cold. Meanwhile Cc
   charges through Rba towards the settled g - ga, so that ga starts near its own value
   when vba is released. In runs with a separate en for the ladder, released 0.3 us
-  after en, tt woke in 1.89 us, and released 0.4 us after en in 1.19 us.
+  after en, tt woke in 1.89 us, and released 0.4 us after en in 1.19 us. The wake
+  window below replaced this hold.
 
 ### The hold has no margin at the corners
 
 The best hold is not the same at every corner, and the wake-up time changes steeply
 with it. Rd of 290 um gave 0.99 us at tt and 0.86 us at ss_hot, but ga was 3.2 mV low
 at 2 us at ff_rchigh_cold. 250 um gave 1.25 us there but 1.75 us at tt. At 270 um, the
-length now in the schematic, every corner passes, with ss_hot at 1.84 us and ff_rchigh_cold
+length then in the schematic, every corner passed, with ss_hot at 1.84 us and ff_rchigh_cold
 at 1.94 us. The hold follows Rd's resistance, while the best hold follows the
 process and the temperature more than the resistors, so a delay of res_high_po cannot
 track it. A delay set by a transistor's current would follow the process, but a
@@ -916,12 +920,36 @@ ff_rchigh_cold,ss_hot --samples 4`), ff_rchigh_cold woke in 1.89 and 1.94 us in 
 and left ga 2.3 and 2.8 mV low at 2 us in the other two, and ss_hot woke in 1.19 to
 1.90 us.
 
-The robust fix is in alolin_network, which this revision does not touch: the slow
-mode's time constant is about (Rb + Rba) Cc. A switch across Rba (or Rb), closed by
-the ladder's hold signal, would charge Cc within tens of nanoseconds, and the hold's
-timing would then matter little. A smaller Cc with M3's gate capacitance kept in
-mind, or smaller Rb and Rba, would shorten the mode as well, at a cost in noise and
-in the coupling of g to ga.
+The slow mode's time constant is about (Rb + Rba) Cc, so a smaller Cc or smaller Rb
+and Rba would shorten it only at a cost in noise and in the coupling of g to ga. The
+fix went into alolin_network instead, as switches that carry Cc's charge past both
+resistors while the bias starts.
+
+### The wake window
+
+The hold was replaced by switches across the two bias resistors. The ladder makes
+`wake`, high from en rising until the Rd and Cd delay ends (about 1 us, Rd now 600 um),
+and its complement `wakeb`; both are new ports of alolin_ladder and alolin_network.
+While wake is high, Mwk (NMOS, 2 um) shorts Rba, so ga follows vba, and a transmission
+gate (Mwb, NMOS 2 um, with Mwbp, a low-threshold PMOS of 8 um at L = 0.35 um) shorts
+Rb, so g follows vbm. Cc then charges from both feeds, not through Rb and Rba. vba is
+no longer held; the code-0 gate takes en without the delay.
+
+The first try had an NMOS switch across Rb. At ss_cold and 1.62 V it barely conducted
+with vbm near 0.97 V, so g lagged vbm by 70 mV at 0.5 us and the wake-up took 1.85 us
+there (tt 0.68 us). A normal-threshold PMOS beside it did not help, because its
+overdrive at ss_cold is also near zero; the low-threshold PMOS brought ss_cold to
+1.00 us. With the window in place the wake-up reads 0.45 to 1.00 us over the corners,
+and over four mismatch samples 1.07 to 1.20 us at ss_cold and 0.55 to 0.59 us at
+ff_rchigh_cold (`signoff sim signoff/alolin.toml wake_up --corner ss_cold --samples
+4`, and the same at ff_rchigh_cold). The tone is within 0.02 dB of its settled
+amplitude at 2 us at every corner.
+
+The switches' off capacitance (about 10 fF on g and 2 fF on ga) costs 0.013 dB of NF,
+0.03 dB of gain and moves S11 by 0.05 dB at tt (3.619 dB, 17.447 dB, -11.47 dB). The
+off-current at ff_hot rose from 0.37 to 0.44 uA. The window's length is not critical:
+it only has to outlast the settling of vbm and vba, about 0.45 us at ss_cold, and the
+charge that the switches inject at release leaves ga within 2 mV at every corner.
 
 ### vcas settles last
 
@@ -945,6 +973,8 @@ core at tt, of which about 10 s are the settled reference run.
 
 The power-down adds 13 devices to alolin_bias (two inverters, Msw, Mng, Mpu, four
 pull-downs and the second units of Mn1 and Mp0) against a budget of 8 to 10, and 8 to
-alolin_ladder (two inverters, Mzen, Mzp, Rd and Cd) against 4 to 6. The mismatch
+alolin_ladder (two inverters, Mzen, Mzp, Rd and Cd) against 4 to 6. The wake window
+adds 8 more to the ladder (a third inverter of en, the NOR that makes wake, and wake's
+inverter) and 3 to alolin_network (Mwk, Mwb, Mwbp). The mismatch
 draws of every device after the first new one in the netlist's order move, so the
 sampled rows read new samples.
