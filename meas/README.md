@@ -46,6 +46,19 @@ The `iip3` post does not refuse a product under the floor, because a deep null o
 
 Set the transient maximum step (for example `tran 4p 70n 0 4p`) and tight tolerances in the bench deck. With the default `reltol` an ideal cubic in ngspice reads about 0.05 dB off. The two-tone decks drop ngspice's HSPICE compatibility once the kit has been read (below), which takes about a tenth off each run and gave the same waveform at tt to the last digit; a deck that reads its netlist again (`alterparam` and `reset`) sets the mode back first.
 
+## Large signal
+
+`python -m meas.large` holds the posts of the large-signal benches `p1db` (`benches/p1db.sp`) and `desense` (`benches/desense.sp`). Both benches write an AC run beside their transient, and the small-signal gain of the AC run at 2.44 GHz is the reference. Each post fits the source EMF `v(emf)` as well as `v(rfout)`, so the input level comes from the waveform and not from a parameter. The fit is the least squares of the two-tone post (DC, a drift and every listed frequency over the window after 20 ns of settling), with the gain taken from EMF/2 to rfout.
+
+| Post | Files read | Figures |
+| --- | --- | --- |
+| `p1db` | `p1db.raw` (one tone at 2.44 GHz, 40 ns), `p1db_ac.raw` | `pin_dbm`, `gain_ss_db`, `gain_db`, `compression_db` (small-signal gain less the tone's gain), `harmonic2_dbc` |
+| `desense` | `desense.raw` (a -60 dBm tone at 2.44 GHz and blockers at 2.35 and 2.55 GHz, 70 ns), `desense_ac.raw` | `weak_dbm`, `blocker_dbm`, `gain_ss_db`, `gain_db`, `desense_db` (small-signal gain less the weak tone's gain), `floor_db`, `gain_low_blocker_db`, `gain_high_blocker_db` |
+
+The `p1db` fit holds the tone and its harmonics up to the fifth over 20 to 40 ns. The `desense` fit holds the weak tone once and the blockers to the fifth order, in every combination, over 20 to 70 ns. The cross-modulation product at 2.46 GHz lies 20 MHz from the weak tone, so the window must hold at least 50 ns. Set the level with `--at pin=DBM` (default -10) or `--at pblock=DBM` (default -20). P1dB is found by running `p1db` at several levels and interpolating where `compression_db` reaches 1 dB (`large.p1db_from_levels`).
+
+At tt the transient reads the gain 0.013 dB above the AC run at small signal (`p1db` at -40 dBm and `desense` with -100 dBm blockers), so both figures read that much low. A post refuses a weak tone less than 10 dB above the floor of the fit (at (f + 10 MHz) for `desense`, 1.5 f for `p1db`), a missing AC point at a tone, and a short, garbled or missing record.
+
 ## S-parameters
 
 Run A drives port 1 with port 2 terminated in 50 ohm, and run B drives port 2. The sense sources `vm1` and `vm2` are 0 V sources placed so that `i(vm1)` and `i(vm2)` are the currents into the device. The post forms the incident and reflected waves of both runs and solves S = B A^-1 at every frequency. `s11_db` and `s22_db` are the worst values from 2.40 GHz to 2.48 GHz with the band edges taken by linear interpolation, and `s21_db` is read at 2.44 GHz. `k_min` (Rollett K) and `delta_max` cover the whole sweep. The sweep must cover the band and have at least one point inside it.
