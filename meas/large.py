@@ -162,6 +162,30 @@ def post_desense(options):
     return figures
 
 
+def intercept(time, emf, rfout, f1=twotone.F1, f2=twotone.F2):
+    """Two-tone IIP3 at the level that the source's own waveform holds; a product under the floor gives a bound."""
+    source = twotone.fit(time, emf, f1, f2)
+    level = float(dbm_of(min(abs(source.phasors["f1"]), abs(source.phasors["f2"]))))
+    result = twotone.measure(time, rfout, level, f1, f2, bound=True)
+    gain = _db(result.amplitudes["f1"] / (0.5 * abs(source.phasors["f1"])))
+    return {
+        "pin_dbm": level,
+        "iip3_dbm": result.iip3_dbm,
+        "iip3_low_dbm": result.iip3_low_dbm,
+        "iip3_high_dbm": result.iip3_high_dbm,
+        "iip3_bounded": 1.0 if result.bounded else 0.0,
+        "gain_db": float(gain),
+        "floor_db": result.floor_db,
+    }
+
+
+def post_iip3(options):
+    try:
+        return intercept(*transient("large_iip3.raw"))
+    except MeasError as error:
+        raise MeasError(f"large_iip3.raw: {error}") from None
+
+
 def p1db_from_levels(levels, compressions, limit=1.0):
     """Input level at which the compression first reaches the limit, by linear interpolation."""
     levels = np.asarray(levels, dtype=float)
@@ -183,7 +207,7 @@ def p1db_from_levels(levels, compressions, limit=1.0):
     return float(levels[lower] + share * (levels[upper] - levels[lower]))
 
 
-POSTS = {"p1db": post_p1db, "desense": post_desense}
+POSTS = {"p1db": post_p1db, "desense": post_desense, "iip3": post_iip3}
 
 
 def main(argv=None):

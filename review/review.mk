@@ -16,3 +16,4 @@ review: $(REVIEWS:%=review-%)
 -include review/yield.mk
 -include review/layout.mk
 -include review/corners.mk
+-include review/large.mk

@@ -115,6 +115,35 @@ def test_short_desense_window_is_refused():
         large.desensitisation(*three_tones(-60, -20, 7.0, -40.0, stop=60e-9), 17.0)
 
 
+# two-tone intercept at the source's own level
+
+def two_tones(dbm, g1, g3, stop=70e-9):
+    time = uneven_time(stop)
+    emf = emf_of(dbm) * (np.cos(2 * np.pi * 2.43e9 * time) + np.cos(2 * np.pi * 2.45e9 * time + 0.5))
+    return time, emf, cubic(0.5 * emf, g1, g3)
+
+
+@pytest.mark.parametrize("level_dbm", [-30.0, -20.0])
+def test_intercept_at_the_source_level(level_dbm):
+    g1 = 7.0
+    # the intercept amplitude at EMF/2 is sqrt(4/3 g1/|g3|)
+    g3 = -4.0 / 3.0 * g1 / (0.5 * emf_of(0.0)) ** 2
+    amplitude = 0.5 * emf_of(level_dbm)
+    # the fundamental compresses by 9/4 g3 a^3 against the IM3 product's 3/4 g3 a^3
+    fundamental = g1 * amplitude + 2.25 * g3 * amplitude**3
+    expected = level_dbm + 10 * np.log10(fundamental / (0.75 * abs(g3) * amplitude**3))
+    figures = large.intercept(*two_tones(level_dbm, g1, g3))
+    print(f"at {level_dbm} dBm: IIP3 {figures['iip3_dbm']:.4f} dBm, expected {expected:.4f}")
+    assert figures["pin_dbm"] == pytest.approx(level_dbm, abs=1e-3)
+    assert figures["iip3_dbm"] == pytest.approx(expected, abs=0.02)
+    assert figures["iip3_bounded"] == 0
+
+
+def test_intercept_of_a_linear_stage_is_a_bound():
+    figures = large.intercept(*two_tones(-30.0, 7.0, 0.0))
+    assert figures["iip3_bounded"] == 1
+
+
 # P1dB from a level sweep
 
 def test_p1db_interpolates():

@@ -183,6 +183,25 @@ points, between -22 and -10 dBm per tone, where the model's cubic laws are used 
 the swing that they were fitted over (design notes).
 
 
+## Large-signal record
+
+`make review-large` runs `review/large.py`, which simulates three benches at tt and ss_hot
+at the trim table's code and writes `review/large.md`. It takes about 28 minutes on two
+cores.
+
+| Bench | Deck | Levels | Figures in the record |
+| --- | --- | --- | --- |
+| `large_iip3` | `review/large_iip3.sp` | -40, -30, -25, -20, -17 and -14 dBm per tone (`--at pin=`) | IIP3, gain at 2.43 GHz and the IM3 slope between levels |
+| `p1db` | `benches/p1db.sp` | -20, -14, -12, -10, -8 and -6 dBm (`--at pin=`) | compression and second harmonic at each level, P1dB by interpolation |
+| `desense` | `benches/desense.sp` | blockers of -25, -20, -15 and -10 dBm each (`--at pblock=`) | desensitisation of the -60 dBm tone, the fit's floor, the gain at the blockers' frequencies |
+
+`large_iip3` is the iip3 bench with the level as a parameter. Its post reads the level from
+the source's waveform and bounds an IM3 product under the floor, as the iip3 post does.
+The target fails when a run or post fails, a figure is missing, or the compression does
+not bracket 1 dB at a corner. You can write the record again from the last runs, without
+simulating, with `build/venv/bin/python -m review.large --reuse`.
+
+
 ## Drawn core
 
 These targets are in `review/layout.mk`. `review-rc-gate` and `review-lod` run on the
