@@ -27,12 +27,17 @@ op
 let follower_ma = i(vfollower) * 1000
 print follower_ma
 
-* drive port 1, then port 2
+* drive port 1, then port 2, each over the wide sweep and then over the band
+* at 5 MHz steps with its edges, which the datasheet's .s2p files need
 ac dec 200 10e6 10e9
 write sp1.raw v(p1) v(p2) i(vm1) i(vm2)
+ac lin 17 2.40e9 2.48e9
+write sp1_band.raw v(p1) v(p2) i(vm1) i(vm2)
 alter @vport1[acmag] = 0
 alter @vport2[acmag] = 1
 ac dec 200 10e6 10e9
 write sp2.raw v(p1) v(p2) i(vm1) i(vm2)
+ac lin 17 2.40e9 2.48e9
+write sp2_band.raw v(p1) v(p2) i(vm1) i(vm2)
 .endc
 .end

@@ -38,6 +38,7 @@ RECORDS = {
 TEXT_COLUMNS = {"corner", "process"}
 PLOT_SPAN = (1.0e9, 4.0e9)
 FIT_SPAN_DB = 10.0
+BAND_STEP = 5e6
 SIZE = (8.0, 5.0)
 DPI = 100
 PARASITICS = {"c": "capacitance only", "r": "resistance only", "rc": "resistance and capacitance"}
@@ -143,9 +144,9 @@ def bench_folder(spec, bench, corner):
 
 # figures
 
-def read_network(folder):
+def read_runs(folder, names):
     runs = []
-    for name in ("sp1.raw", "sp2.raw"):
+    for name in names:
         path = Path(folder) / name
         if not path.is_file():
             raise MeasError(f"{path} is missing")
@@ -153,7 +154,29 @@ def read_network(folder):
         if not plot.complex:
             raise MeasError(f"{path}: AC plot is not complex")
         runs.append(sparams.Run(*[plot.vector(vector) for vector in SP_VECTORS]))
-    return sparams.network(*runs)
+    return runs
+
+
+def read_network(folder):
+    """The wide sweep with its points in band replaced by the band sweep's."""
+    wide = sparams.network(*read_runs(folder, ("sp1.raw", "sp2.raw")))
+    band = sparams.network(*read_runs(folder, ("sp1_band.raw", "sp2_band.raw")))
+    check_band_grid(band.f)
+    outside = (wide.f < BAND_LOW * (1 - 1e-9)) | (wide.f > BAND_HIGH * (1 + 1e-9))
+    frequency = np.concatenate((wide.f[outside], band.f))
+    s = np.concatenate((wide.s[outside], band.s))
+    order = np.argsort(frequency)
+    return skrf.Network(frequency=skrf.Frequency.from_f(frequency[order], unit="hz"), s=s[order], z0=sparams.Z0)
+
+
+def check_band_grid(frequency, step=BAND_STEP):
+    """The band's edges and every step of at most 5 MHz between them must be points of the sweep."""
+    frequency = np.asarray(frequency, dtype=float)
+    inside = frequency[(frequency >= BAND_LOW * (1 - 1e-9)) & (frequency <= BAND_HIGH * (1 + 1e-9))]
+    if inside.size < 2 or abs(inside[0] - BAND_LOW) > 1e3 or abs(inside[-1] - BAND_HIGH) > 1e3:
+        raise MeasError(f"the sweep does not hold both band edges, {BAND_LOW / 1e9:g} and {BAND_HIGH / 1e9:g} GHz")
+    if np.max(np.diff(inside)) > step * (1 + 1e-6):
+        raise MeasError(f"the sweep steps {np.max(np.diff(inside)) / 1e6:.3g} MHz in band, at most {step / 1e6:g} MHz allowed")
 
 
 def voltage_gain(net):
@@ -366,10 +389,11 @@ def write_s2p(net, corner, settings, run, netlist, folder):
     for key in ("res", "cap"):
         if key in settings:
             conditions += f", {key} {settings[key]}"
+    check_band_grid(net.f)
     out = skrf.Network(frequency=net.frequency, s=net.s, z0=sparams.Z0, name=f"alolin_{corner}")
     out.comments = "\n".join([
         f" alolin at {corner} ({conditions}), trim table's code",
-        f" {run}, sp bench (sp1.raw and sp2.raw)",
+        f" {run}, sp bench (sp1.raw and sp2.raw, in band sp1_band.raw and sp2_band.raw at 5 MHz steps)",
         f" netlist: {netlist}",
         " port 1 rfin; port 2 rfout through the bench's 100 nF DC block, 150 fF mixer load in place",
     ])

@@ -37,9 +37,10 @@ def attenuator(series, shunt):
     return skrf.network.z2s(z[np.newaxis], z0=Z0)[0]
 
 
-def sweep(corner):
+def sweep(corner, frequency=None):
     """A made-up two-port per corner, each with its own S11."""
-    frequency = np.linspace(1e9, 4e9, 31)
+    if frequency is None:
+        frequency = np.linspace(1e9, 4e9, 31)
     s = np.empty((frequency.size, 2, 2), dtype=complex)
     s11 = 0.1 + 0.05 * CORNERS.index(corner)
     s[:, 0, 0] = s11 * np.exp(-1j * frequency / 1e9)
@@ -49,8 +50,20 @@ def sweep(corner):
     return frequency, s
 
 
-def write_sp(folder, frequency, s, drop=None):
-    for port, name in enumerate(("sp1.raw", "sp2.raw")):
+def band_sweep(corner, points=17):
+    return sweep(corner, np.linspace(2.40e9, 2.48e9, points))
+
+
+def merged_sweep(corner):
+    """The wide sweep's points outside the band and the band sweep's points."""
+    wide, _ = sweep(corner)
+    band, _ = band_sweep(corner)
+    frequency = np.sort(np.concatenate((wide[(wide < 2.40e9) | (wide > 2.48e9)], band)))
+    return sweep(corner, frequency)
+
+
+def write_sp(folder, frequency, s, drop=None, names=("sp1.raw", "sp2.raw")):
+    for port, name in enumerate(names):
         incident = np.zeros(2)
         incident[port] = 1.0
         reflected = s[:, :, port]
@@ -61,6 +74,10 @@ def write_sp(folder, frequency, s, drop=None):
         if drop:
             vectors.pop(drop)
         raw.write(folder / name, [raw.Plot("sp", "AC Analysis", True, vectors)])
+
+
+def write_band(folder, frequency, s):
+    write_sp(folder, frequency, s, names=("sp1_band.raw", "sp2_band.raw"))
 
 
 def write_noise(folder):
@@ -81,6 +98,7 @@ def run(tmp_path):
             place.mkdir(parents=True)
             shutil.copy(CASES / "cells_extracted.spice", place / "cells.spice")
         write_sp(folder / "spec/sp" / corner, *sweep(corner))
+        write_band(folder / "spec/sp" / corner, *band_sweep(corner))
         write_noise(folder / "spec/noise" / corner)
         shutil.copy(CASES / "trim_command.log", folder / "spec/trim" / corner / "command.log")
     (folder / "report.json").write_text(json.dumps({"name": "doc_case", "version": "test"}))
@@ -130,7 +148,7 @@ def test_s2p_reads_back(run, capsys):
     for corner in CORNERS:
         path = run / "s2p" / f"alolin_{corner}.s2p"
         net = skrf.Network(str(path))
-        frequency, s = sweep(corner)
+        frequency, s = merged_sweep(corner)
         print(corner, "S11 read back", net.s[0, 0, 0], "given", s[0, 0, 0])
         assert np.allclose(net.f, frequency, rtol=1e-12)
         assert np.allclose(net.s, s, rtol=1e-9, atol=1e-12)
@@ -166,6 +184,35 @@ def test_missing_raw_fails(run, capsys):
     (run / "run/spec/sp/ss_cold/sp2.raw").unlink()
     assert make(run, "--only", "s2p") == 1
     assert "ss_cold/sp2.raw is missing" in capsys.readouterr().err
+
+
+def test_s2p_holds_the_band_at_5_mhz(run):
+    assert make(run, "--only", "s2p") == 0
+    net = skrf.Network(str(run / "s2p" / "alolin_tt.s2p"))
+    inside = net.f[(net.f >= 2.40e9 - 1) & (net.f <= 2.48e9 + 1)]
+    print("in-band points", inside / 1e9)
+    assert inside[0] == pytest.approx(2.40e9, abs=1) and inside[-1] == pytest.approx(2.48e9, abs=1)
+    assert np.max(np.diff(inside)) == pytest.approx(5e6, rel=1e-9)
+    assert inside.size == 17
+
+
+def test_missing_band_run_fails(run, capsys):
+    (run / "run/spec/sp/tt/sp1_band.raw").unlink()
+    assert make(run, "--only", "s2p") == 1
+    assert "tt/sp1_band.raw is missing" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("points", [9, 2])
+def test_coarse_band_run_fails(run, capsys, points):
+    write_band(run / "run/spec/sp/ff_cold", *band_sweep("ff_cold", points))
+    assert make(run, "--only", "s2p") == 1
+    assert "at most 5 MHz" in capsys.readouterr().err
+
+
+def test_band_run_without_edges_fails(run, capsys):
+    write_band(run / "run/spec/sp/tt", *sweep("tt", np.linspace(2.405e9, 2.475e9, 15)))
+    assert make(run, "--only", "s2p") == 1
+    assert "band edges" in capsys.readouterr().err
 
 
 def test_missing_vector_fails(run, capsys):
