@@ -23,5 +23,12 @@ ac lin 81 2.0e9 2.8e9
 let gain = db(v(rfout)/0.5)
 meas ac gain_db find gain at=2.44e9
 meas ac peak_db max gain
+meas ac peak_hz max_at gain
+
+* in-band flatness, max less min over 2.40 to 2.48 GHz (both points of the sweep)
+meas ac band_max_db max gain from=2.40e9 to=2.48e9
+meas ac band_min_db min gain from=2.40e9 to=2.48e9
+let flatness_db = band_max_db - band_min_db
+print flatness_db
 .endc
 .end
