@@ -194,6 +194,66 @@ of them; `make review-trim` sweeps every code.
 The IIP3 against code is plotted under Curves. A search of the code at start-up, which
 would find the code on the die itself, is not part of this release.
 
+## Gain flatness
+
+The drain tank of this release peaks above the band, at 2.52 to 2.79 GHz over the
+corners, so the gain rises with frequency across the band at every corner. The table
+gives the gain from EMF/2 to rfout at 2.44 GHz, its least and greatest value from 2.40
+to 2.48 GHz and their difference (the flatness), from the `ac` bench (10 MHz steps,
+`flatness_db`) with alolin_rfcore extracted (capacitance only) at the trim table's code.
+
+| Corner | Gain at 2.44 GHz (dB) | Least in band (dB) | Greatest in band (dB) | Flatness (dB) | Tank peak (GHz) |
+|---|---|---|---|---|---|
+| tt | 17.48 | 16.81 | 18.13 | 1.32 | 2.65 |
+| ss_cold | 19.36 | 18.80 | 19.75 | 0.94 | 2.52 |
+| ss_hot | 18.61 | 18.02 | 19.02 | 0.99 | 2.52 |
+| ff_cold | 16.11 | 15.53 | 16.68 | 1.15 | 2.79 |
+| ff_hot | 15.40 | 14.82 | 15.99 | 1.17 | 2.79 |
+| ff_rchigh_cold | 20.37 | 19.81 | 20.78 | 0.97 | 2.53 |
+| ff_rchigh_hot | 19.32 | 18.78 | 19.69 | 0.91 | 2.52 |
+
+A tank centred on the band and loaded for less gain held the flatness to at most 0.9 dB
+and the gain within 15.9 to 18.0 dB at every corner, but it raised the noise figure at
+ss_hot from 4.42 to 4.80 dB, so it is not used (design notes).
+
+## Large signal
+
+The large-signal figures below are taken with the 50 ohm source and the 150 fF load.
+Each input level is the available power of one tone at the source. Compression is the
+small-signal gain less the gain of one tone at 2.44 GHz (`benches/p1db.sp`), and
+desensitisation is the fall in gain of a -60 dBm tone at 2.44 GHz when two blockers at
+2.35 and 2.55 GHz are added (`benches/desense.sp`). The design aims at P1dB of at least
+-10 dBm, which is a compression of at most 1 dB at -10 dBm, and at most 1 dB of
+desensitisation by two -20 dBm blockers.
+
+| Corner | Gain (dB) | Compression at -10 dBm (dB) | Desensitisation, two -20 dBm blockers (dB) |
+|---|---|---|---|
+| tt | 17.48 | 0.57 | 0.08 |
+| ss_cold | 19.36 | 1.96 | 0.44 |
+| ss_hot | 18.61 | 1.90 | 0.45 |
+| ff_cold | 16.11 | 0.02 | -0.03 |
+| ff_hot | 15.40 | 0.37 | 0.14 |
+| ff_rchigh_cold | 20.37 | 2.35 | 0.34 |
+| ff_rchigh_hot | 19.32 | 2.62 | 0.63 |
+
+Desensitisation by two -20 dBm blockers stays under 1 dB at every corner. P1dB reaches
+-10 dBm at tt, ff_cold and ff_hot only, and the four corners with more than 18.5 dB of
+gain compress by 1.9 to 2.6 dB at -10 dBm. Their second harmonic at rfout reaches -15
+to -16.5 dBc, so the swing there is clipped on one side. At tt and ss_hot the large-signal record (`review/large.md`, made by
+`make review-large`) gives P1dB and IIP3 against level:
+
+| Figure | tt | ss_hot |
+|---|---|---|
+| P1dB (dBm) | -9.3 | -11.9 |
+| IIP3 at -30, -20 and -14 dBm per tone (dBm) | 1.92, 1.93, -3.32 | -1.32, -3.60, -5.18 |
+| Desensitisation by two blockers of -15 and -10 dBm each (dB) | 1.69, 4.69 | 2.24, 6.41 |
+
+Above -20 dBm per tone the IM3 product rises faster than 3 dB/dB (4.5 dB/dB at tt from
+-20 to -17 dBm), so an IIP3 taken at a high level reads low. With -10 dBm blockers a
+200 ns run at ss_hot read 5.9 dB of desensitisation where the 70 ns bench reads 6.4 dB,
+so figures at that level can read about 0.5 dB high. For blockers of
+-15 dBm and more, you need the low-gain mode of a later release.
+
 ## Open items and misses
 
 Each row that is missed and each item that is not yet built is listed below with its
@@ -321,8 +381,8 @@ curve and listed in `build/records/failures.csv`.
 
 One Touchstone file is written for each corner, in `build/s2p/alolin_CORNER.s2p` (for
 example `build/s2p/alolin_tt.s2p`). Each holds the two-port S-parameters in 50 ohm
-from 10 MHz to 10 GHz on the frequency grid of the sp bench, as real and imaginary
-parts. Port 1 is rfin. Port 2 is rfout through the bench's 100 nF DC block, with the
+from 10 MHz to 10 GHz on the frequency grid of the sp bench, with the band from 2.40 to
+2.48 GHz in 5 MHz steps that include both edges, as real and imaginary parts. Port 1 is rfin. Port 2 is rfout through the bench's 100 nF DC block, with the
 150 fF mixer load left in place, so the load is part of the two-port. The comment lines
 at the top of each file name the corner, the run and the netlist.
 

@@ -844,3 +844,92 @@ Mp4, the feed of the cascode stack, with 0.09 V at ss_hot and 0.11 V at ss_cold,
 the sink Msk with 0.25 V at ss_hot. M2 keeps more than 1 V over its Vdsat at every
 corner, which leaves room for the tank swing at d. The replica carries 18 to 20 uA and
 the follower 1.57 to 1.87 mA.
+
+## Sixth revision: large signal and the drain tank
+
+### The large-signal benches
+
+`benches/p1db.sp` drives one tone at 2.44 GHz for 40 ns and `benches/desense.sp` a -60
+dBm tone at 2.44 GHz with blockers at 2.35 and 2.55 GHz for 70 ns. Both posts
+(`meas/large.py`) fit the source EMF and rfout with the two-tone post's least squares
+after 20 ns of settling, and take the small-signal gain from an AC run in the same deck.
+At tt the transient reads 0.013 dB more gain than the AC run at small signal (`p1db` at
+-40 dBm, `desense` with -100 dBm blockers), so compression and desensitisation read
+that much low. A fit over 10 to 40 ns moved the compression at -10 dBm by 0.002 dB.
+
+The desensitisation fit must part the weak tone from the cross-modulation product at
+2.46 GHz, which needs 50 ns, and it cannot part it from spurs 10 MHz away. The record
+therefore prints the fit's residual at 2.45 GHz. It stays at -40 to -45 dB against the
+weak tone with -20 dBm blockers, but rises to -25 dB at -15 dBm and -13 dB at -10 dBm.
+Runs of 220 ns at ss_hot show what that costs:
+
+| Blockers | 70 ns bench | Fit over 20 to 220 ns | Fits over each 50 ns from 20 ns on |
+|---|---|---|---|
+| -15 dBm | 2.24 dB | 2.28 dB | 2.05 to 2.24 dB |
+| -10 dBm | 6.41 dB | 5.92 dB | 6.35 to 6.47 dB |
+
+### The present design
+
+The large-signal record on the present tank (`review/large.md`, tt and ss_hot) and the
+two benches at every corner gave:
+
+| Corner | Gain (dB) | Compression at -10 dBm (dB) | Second harmonic at -10 dBm (dBc) | Desensitisation, -20 dBm blockers (dB) |
+|---|---|---|---|---|
+| tt | 17.48 | 0.57 | -18.6 | 0.08 |
+| ss_cold | 19.36 | 1.96 | -16.2 | 0.44 |
+| ss_hot | 18.61 | 1.90 | -16.5 | 0.45 |
+| ff_cold | 16.11 | 0.02 | -24.0 | -0.03 |
+| ff_hot | 15.40 | 0.37 | -24.4 | 0.14 |
+| ff_rchigh_cold | 20.37 | 2.35 | -15.0 | 0.34 |
+| ff_rchigh_hot | 19.32 | 2.62 | -16.0 | 0.63 |
+
+Desensitisation by two -20 dBm blockers is met at every corner. Compression at -10 dBm
+misses 1 dB at the four corners with more than 18.5 dB of gain. At -10 dBm these
+corners deliver 0.68 to 0.80 V peak at rfout whether their supply is 1.62 or 1.98 V, so
+the miss follows the gain more than the supply. The third revision's figures (R31) compare as follows.
+
+| Figure | Third revision | This record |
+|---|---|---|
+| P1dB at tt, ss_hot | -9.1, -10.9 dBm | -9.3, -11.9 dBm |
+| IIP3 at ss_hot, -30, -20 and -14 dBm per tone | 0.0, -1.2, -5.5 dBm | -1.32, -3.60, -5.18 dBm |
+| Desensitisation by -20, -15 and -10 dBm blockers | 0.00 to 0.27, 1.35 to 1.80, 4.8 to 5.4 dB | 0.08 to 0.45, 1.69 to 2.24, 4.69 to 6.41 dB |
+
+### Centring the tank costs the noise figure at ss_hot
+
+The aim was to centre the drain tank on the band and set the gain near 16 to 17 dB at
+every corner by loading it, so that P1dB reaches -10 dBm. The tank's peak moves with
+the MIM corner: with Ct at 22 um it is at 2.65 GHz at tt, 2.52 GHz at ss and 2.79 GHz
+at ff. The candidates were run with `ac`, `noise` and `sp` (alolin_rfcore extracted,
+capacitance only) on a copy of the worktree.
+
+| Ct side, Rsh W x L (um) | Gain at tt, least, greatest (dB) | Worst flatness (dB) | NF at ss_hot (dB) | Worst S11 (dB) |
+|---|---|---|---|---|
+| 22, 2 x 3 (present) | 17.48, 15.40, 20.37 | 1.32 | 4.42 | -11.13 |
+| 24.3, 2 x 3 (centred at tt) | 19.50, -, - | - | 4.60 | - |
+| 24.3, 2 x 1 (centred, loaded) | 17.14, 15.90, 17.97 | 0.90 | 4.80 | -11.68 |
+| 23, 2 x 3 (centred at ss) | 18.75, 16.62, 20.86 | 1.25 | 4.46 | - |
+| 20, 2 x 8 (above the band, light load) | 15.38, 13.70, 18.32 | 1.61 | 4.41 | -10.96 |
+
+Centred and loaded, the tank met the gain and flatness aims and compressed by 1.00 dB
+at ss_cold and 1.05 dB at ff_rchigh_cold at -10 dBm, against 1.96 and 2.35 dB today.
+It raised NF at ss_hot to 4.80 dB on the capacitance extraction, and with the 0.52 dB
+that the resistance extraction adds there, it would pass the 5 dB limit. Lg of 6.5, 7.0
+and 8.0 nH left NF at ss_hot at 4.79, 4.78 and 4.91 dB. Centring alone, without the
+load, already costs 0.18 dB, and the noise figure at ss_hot is least with the tank
+above the band, even where its gain at 2.44 GHz is lower (4.41 dB at 16.5 dB of gain).
+These runs do not separate the cause.
+
+The tank is therefore kept as it is. P1dB is stated per corner, and the high-gain
+corners are left to the follower's repair and the low-gain mode. A tank above the band
+with a light load (Ct 20 um, Rsh 2 x 8 um) lowers the greatest gain by 2 dB with NF
+unchanged, at the cost of flatness and of 1.7 dB of gain at ff_hot. It is listed here
+as an option, not taken.
+
+### The .s2p files' band
+
+The sp bench's logarithmic sweep had two points in the band (2.427 and 2.455 GHz), so
+the .s2p file at tt read its worst S11 at -12.02 dB where the row reads -11.42 dB at
+2.40 GHz. The bench now adds a sweep of the band in 5 MHz steps with both edges, and
+`doc/curves.py` writes those points in place of the wide sweep's points in the band and
+refuses a band sweep that lacks an edge or steps more than 5 MHz. The .s2p file at tt
+now reads -11.42 dB at 2.40 GHz.
