@@ -912,8 +912,9 @@ capacitance only) on a copy of the worktree.
 
 Centred and loaded, the tank met the gain and flatness aims and compressed by 1.00 dB
 at ss_cold and 1.05 dB at ff_rchigh_cold at -10 dBm, against 1.96 and 2.35 dB today.
-It raised NF at ss_hot to 4.80 dB on the capacitance extraction, and with the 0.52 dB
-that the resistance extraction adds there, it would pass the 5 dB limit. Lg of 6.5, 7.0
+It raised NF at ss_hot to 4.80 dB on the capacitance extraction, and `make review-rc`
+on a copy with that tank read 5.33 dB at ss_hot with the core's resistance extracted
+(4.26 dB at tt), over the 5 dB limit. Lg of 6.5, 7.0
 and 8.0 nH left NF at ss_hot at 4.79, 4.78 and 4.91 dB. Centring alone, without the
 load, already costs 0.18 dB, and the noise figure at ss_hot is least with the tank
 above the band, even where its gain at 2.44 GHz is lower (4.41 dB at 16.5 dB of gain).
