@@ -921,10 +921,31 @@ above the band, even where its gain at 2.44 GHz is lower (4.41 dB at 16.5 dB of 
 These runs do not separate the cause.
 
 The tank is therefore kept as it is. P1dB is stated per corner, and the high-gain
-corners are left to the follower's repair and the low-gain mode. A tank above the band
-with a light load (Ct 20 um, Rsh 2 x 8 um) lowers the greatest gain by 2 dB with NF
-unchanged, at the cost of flatness and of 1.7 dB of gain at ff_hot. It is listed here
-as an option, not taken.
+corners are left to the follower's repair and the low-gain mode.
+
+A tank above the band with a light load (Ct 20 um, Rsh 2 x 8 um) was run further on the
+copy, at the table's codes:
+
+| Corner | Gain (dB) | Flatness (dB) | NF (dB) | Compression at -10 dBm (dB) | Desensitisation, -20 dBm blockers (dB) |
+|---|---|---|---|---|---|
+| tt | 15.38 | 1.27 | 3.64 | -0.01 | -0.02 |
+| ss_cold | 17.37 | 1.58 | 3.14 | 0.69 | 0.17 |
+| ss_hot | 16.49 | 1.61 | 4.41 | 0.70 | 0.20 |
+| ff_cold | 14.46 | 1.01 | 3.00 | -0.18 | -0.09 |
+| ff_hot | 13.70 | 1.01 | 4.27 | 0.21 | 0.09 |
+| ff_rchigh_cold | 18.32 | 1.50 | 2.73 | 0.86 | 0.08 |
+| ff_rchigh_hot | 17.29 | 1.52 | 3.94 | 1.18 | 0.32 |
+
+IIP3 at -30 dBm per tone read 3.37, 1.89 and 0.06 dBm at tt, ss_hot and ff_rchigh_hot,
+against 1.92, -1.32 and -2.29 dBm today, and the trim bench at tt kept code 11 as the
+best (deficit 0 dB, 3.37 dBm). This tank meets the compression aim at every corner but
+ff_rchigh_hot and raises IIP3 by 1.4 to 3.2 dB with NF at ss_hot unchanged. It costs
+flatness (up to 1.6 dB), 1.7 dB of gain at ff_hot, and a gain that follows the MIM
+corner and the coil's value more steeply, because 2.44 GHz then sits on the tank's
+lower skirt. It was not taken, because it moves the tank away from the band where the
+design review asked for it to be centred, and that choice belongs with the buffer's
+repair. Its resistance extraction, the trim at ss and ff, the mismatch rows and a
+large-signal record were not run.
 
 ### The .s2p files' band
 
