@@ -944,8 +944,10 @@ flatness (up to 1.6 dB), 1.7 dB of gain at ff_hot, and a gain that follows the M
 corner and the coil's value more steeply, because 2.44 GHz then sits on the tank's
 lower skirt. It was not taken, because it moves the tank away from the band where the
 design review asked for it to be centred, and that choice belongs with the buffer's
-repair. Its resistance extraction, the trim at ss and ff, the mismatch rows and a
-large-signal record were not run.
+repair. With the core's resistance extracted (`make review-rc` on the copy) it read NF
+4.91 dB at ss_hot and 4.09 dB at tt, against 4.94 and 4.06 dB today, and a gain of
+14.76 dB at tt, under the 15 dB that the plan gives for tt. The trim at ss and ff, the
+mismatch rows and a large-signal record were not run on it.
 
 ### The .s2p files' band
 
