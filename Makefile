@@ -56,8 +56,9 @@ build/model/alolin_lna.osdi: model/alolin_lna.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
 
-# the drawn core, and the netlist that its extraction is matched against
-layout: build/layout/alolin_rfcore.gds build/netlist/alolin_rfcore.spice
+# the drawn cells, and the netlists that their extractions are matched against
+layout: build/layout/alolin_rfcore.gds build/netlist/alolin_rfcore.spice \
+  build/layout/alolin_buffer.gds build/netlist/alolin_buffer.spice
 
 # draw the core with the kit's device generators, giving Magic a writable HOME
 build/layout/alolin_rfcore.gds: layout/alolin_rfcore.tcl
@@ -67,11 +68,22 @@ build/layout/alolin_rfcore.gds: layout/alolin_rfcore.tcl
 	@grep -q '^alolin_rfcore: ' $(@D)/magic.log && test -s $@ || { tail -20 $(@D)/magic.log; echo "layout of alolin_rfcore not written"; exit 1; }
 	@grep '^alolin_rfcore: ' $(@D)/magic.log
 
+# draw the buffer in a folder of its own; the core's rule empties build/layout, so the buffer follows it
+build/layout/alolin_buffer.gds: layout/alolin_buffer.tcl build/layout/alolin_rfcore.gds
+	@rm -rf build/layout/alolin_buffer && mkdir -p build/layout/alolin_buffer/home
+	HOME=$(abspath build/layout/alolin_buffer/home) magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  $< </dev/null >build/layout/alolin_buffer/magic.log 2>&1 || { tail -20 build/layout/alolin_buffer/magic.log; exit 1; }
+	@grep -q '^alolin_buffer: ' build/layout/alolin_buffer/magic.log && test -s build/layout/alolin_buffer/alolin_buffer.gds \
+	  || { tail -20 build/layout/alolin_buffer/magic.log; echo "layout of alolin_buffer not written"; exit 1; }
+	cp build/layout/alolin_buffer/alolin_buffer.gds $@
+	@grep '^alolin_buffer: ' build/layout/alolin_buffer/magic.log
+
 # layout picture for the documents, with KLayout's Python module
 PYTHON_EXE ?= python3
-picture: build/layout/alolin_rfcore.gds
+picture: build/layout/alolin_rfcore.gds build/layout/alolin_buffer.gds
 	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || { echo "$(PYTHON_EXE) has no klayout module: set PYTHON_EXE"; exit 1; }
-	$(PYTHON_EXE) layout/picture.py $< doc/alolin_rfcore.png --width 1000
+	$(PYTHON_EXE) layout/picture.py build/layout/alolin_rfcore.gds doc/alolin_rfcore.png --width 1000
+	$(PYTHON_EXE) layout/picture.py build/layout/alolin_buffer.gds doc/alolin_buffer.png --width 600
 
 venv: $(VENV)/.done
 

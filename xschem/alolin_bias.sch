@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 960 -650 0 1 {name=l42 sig_type=std_logic lab=pd0}
 N 1020 -650 1040 -650 {lab=vdd}
 C {devices/lab_pin.sym} 1040 -650 0 0 {name=l43 sig_type=std_logic lab=vdd}
 T {Mp1e: unit of Mp1, as Mp1a} 1060 -670 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=Mp2 L=2 W=25 nf=1 mult=1 ad=7.25 pd=50.58 as=7.25 ps=50.58 nrd=0.0116 nrs=0.0116 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=Mp2 L=2 W=130 nf=2 mult=1 ad=18.85 pd=130.58 as=37.7 ps=261.16 nrd=0.002231 nrs=0.002231 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 420 -230 420 -250 {lab=vdd}
 C {devices/lab_pin.sym} 420 -250 0 0 {name=l44 sig_type=std_logic lab=vdd}
 N 420 -170 420 -150 {lab=vbn}
@@ -112,7 +112,7 @@ N 380 -200 360 -200 {lab=pd0}
 C {devices/lab_pin.sym} 360 -200 0 1 {name=l46 sig_type=std_logic lab=pd0}
 N 420 -200 440 -200 {lab=vdd}
 C {devices/lab_pin.sym} 440 -200 0 0 {name=l47 sig_type=std_logic lab=vdd}
-T {Mp2: about 15 uA to the follower-sink diode} 460 -220 0 0 0.25 0.25 {}
+T {Mp2: about 80 uA into the sink diode Mbn of alolin_buffer, two fingers} 460 -220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -200 0 0 {name=Mp3 L=2 W=48 nf=1 mult=1 ad=13.92 pd=96.58 as=13.92 ps=96.58 nrd=0.006042 nrs=0.006042 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 720 -230 720 -250 {lab=vdd}
 C {devices/lab_pin.sym} 720 -250 0 0 {name=l48 sig_type=std_logic lab=vdd}
@@ -151,16 +151,6 @@ C {devices/lab_pin.sym} 1000 150 0 0 {name=l61 sig_type=std_logic lab=cm}
 N 1000 230 1000 250 {lab=vss}
 C {devices/lab_pin.sym} 1000 250 0 0 {name=l62 sig_type=std_logic lab=vss}
 T {Rc: 53 kOhm, 0.52 V at 10 uA puts x near 0.46 V, 0.33 V over M1's Vdsat, and keeps vcas at 1.36 V at ss_cold so that Mp4 stays saturated} 1060 180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=Mbn L=1 W=0.6 nf=1 mult=1 ad=0.174 pd=1.78 as=0.174 ps=1.78 nrd=0.483333 nrs=0.483333 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 420 -30 420 -50 {lab=vbn}
-C {devices/lab_pin.sym} 420 -50 0 0 {name=l63 sig_type=std_logic lab=vbn}
-N 420 30 420 50 {lab=vss}
-C {devices/lab_pin.sym} 420 50 0 0 {name=l64 sig_type=std_logic lab=vss}
-N 380 0 360 0 {lab=vbn}
-C {devices/lab_pin.sym} 360 0 0 1 {name=l65 sig_type=std_logic lab=vbn}
-N 420 0 440 0 {lab=vss}
-C {devices/lab_pin.sym} 440 0 0 0 {name=l66 sig_type=std_logic lab=vss}
-T {Mbn: follower-sink diode, 1:100 of the sink} 460 -20 0 0 0.25 0.25 {}
 C {devices/parax_cap.sym} -500 400 0 0 {name=Cw0 gnd=vss value=2f m=1}
 N -500 390 -500 370 {lab=iref}
 C {devices/lab_pin.sym} -500 370 0 0 {name=l67 sig_type=std_logic lab=iref}
