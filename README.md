@@ -154,7 +154,7 @@ it.
 
 | Cell | Devices as today's schematic | Budget | Where the count comes from |
 |---|---|---|---|
-| alolin_buffer | 45 | 50 | Msf 24 fingers of 5 um contacted at both ends (the noise figure rises about 0.003 dB an ohm of gate resistance, and ss_hot keeps 0.06 dB to its limit with the core's resistance extracted); Msk 20 fingers of 3 um; Mbn moved in from the bias as one 3 um finger between two dummies at each end, the sink's own finger width; Cbyp |
+| alolin_buffer (drawn) | 45 | 50 | drawn with 52: Msf 24 fingers of 5 um contacted at both ends (7.5 ohm of gate resistance); Msk 20 fingers of 1.5 um at L 0.5; Mbn one finger of the sink's size between two dummies at each end, the dummy beside its drain kept as a device (Mbd) because it joins vbn to vss; Cs, Rs and Rb, which cost next to nothing |
 | alolin_bias | 15 | 15, plus 8 to 10 for power-down | single-finger reference and PMOS mirror devices (unit fingers at 10 uA would add about 34 devices for 2.8% of ratio error, which the runs already hold); Mp2 as two fingers to feed the moved Mbn; Rc |
 | alolin_ladder | 81 | 37, plus 4 to 6 for power-down | one 60 um finger for each code switch instead of 12 (127 against 141 ohm at ss_cold, 0.13 of a step); five resistor segments, since R8 exceeds R1 + R2 + R4 by one step against about 21 ohm of mismatch; minimum single fingers for the bit restorers |
 | alolin_network | 9 | 11 | Cc as three MIM units of about 27.7 um, because the generator clamps a MIM capacitor above 30 um a side; the other capacitors and resistors one device each |
@@ -163,6 +163,15 @@ Drawn to these budgets the four cells hold 95 transistor devices where their
 schematics are simulated today as 48 multi-finger instances, which adds about 19
 minutes of CI on two cores (34 minutes if drawn as today's schematics, 134 devices). These counts come from hand calculation and short runs at tt
 and ss_hot; no row has yet been run with them.
+
+alolin_buffer is drawn to its budget by `layout/alolin_buffer.tcl` (49 transistors
+and Cs, Rs and Rb) and signed off alone by `signoff/alolin_buffer.toml`: zero DRC
+errors, an LVS match of its five ports, and the row `sink_ratio`, the sigma over mean
+of the sink-to-diode current ratio over 20 fixed-seed samples (at most 0.05). Its
+extraction replaces its schematic in every row of `signoff/alolin.toml`. The design
+notes give the follower's large-signal repair and the drawing's figures.
+
+![alolin_buffer layout](doc/alolin_buffer.png)
 
 ## Build and test
 

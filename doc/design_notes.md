@@ -844,3 +844,60 @@ Mp4, the feed of the cascode stack, with 0.09 V at ss_hot and 0.11 V at ss_cold,
 the sink Msk with 0.25 V at ss_hot. M2 keeps more than 1 V over its Vdsat at every
 corner, which leaves room for the tank swing at d. The replica carries 18 to 20 uA and
 the follower 1.57 to 1.87 mA.
+
+## Sixth revision: the follower for large signals, and the drawn buffer
+
+### Why the follower compressed
+
+The follower's source current is its sink's current plus the load's, C dv/dt. With a
+fixed sink the follower cuts off once the load must be discharged faster than the sink
+current allows, about 0.65 V peak into 160 fF at 1.6 mA. The ad hoc single-tone sweep
+(2.44 GHz, -30 to -7 dBm, 30 ns a level, the gain read by a least-squares fit over 12 to
+30 ns) shows it directly in the present buffer at tt: the follower's current swings
+from 1.57 to 1.97 mA at -30 dBm, reaches zero at -9 dBm, and the gain to rfout has
+dropped by 1 dB at -8.8 dBm, while the gain to d has not compressed.
+
+Feeding the sink's gate from the tank in phase, or in antiphase, does not help: the
+load's current leads rfout by 90 degrees, so an in-phase term adds to it in quadrature
+and the follower still cuts off at the steepest falling edge. The sink must pull hardest
+while rfout falls, which is a drive that lags the tank's swing by about 90 degrees.
+
+### Candidates compared
+
+Every candidate was run with the extracted core, the other cells from their schematics,
+a real 50 ohm source and the fixture's 150 fF, on the ad hoc decks (P1dB sweep, and
+two -20 dBm blockers at 2.35 and 2.55 GHz with a -60 dBm tone at 2.44 GHz, read by an
+FFT over 20 to 120 ns against the tone alone). The standing current is the follower's
+current at vddb from an operating point.
+
+| Candidate | Standing current, tt / ss_cold / ff_hot (mA) | Gain at tt (dB) | P1dB at tt (dBm) | NF at ss_hot (dB) | Verdict |
+| --- | --- | --- | --- | --- | --- |
+| Present: fixed sink, 20 x 3 um at L 1 | 1.72 / 1.87 / 1.57 | 17.39 | -8.8 | 4.42 | the reference |
+| PMOS follower in push-pull, AC-coupled from the tank, biased by a PMOS diode on rfout, no NMOS sink | 1.01 / 0.06 / 2.71 | | | | dropped on its operating point |
+| The same with pfet_01v8_lvt at L 0.35 | 1.87 / 0.68 / 2.44 | | | | dropped on its operating point |
+| Hybrid: NMOS sink of 12 fingers and the PMOS push-pull | 1.54 / 1.14 / 2.46 | 18.11 | -8.0 | | too little gain in P1dB for the spread |
+| Sink gate driven through Cs and a lagging Rs, sink at L 1 (Cs 15 um, Rs 0.85 kohm) | 1.72 / | 16.29 | above -7 | 4.57 | works, costs NF |
+| The same with the sink at L 0.5 (Cs 10 um, Rs 1.96 kohm) | | 16.63 | above -7 | 4.52 | chosen |
+
+The push-pull candidates fail on headroom. rfout rests at 0.68 to 0.82 V at ss_cold,
+so the PMOS diode that sets the push-pull device's current has its own sink in triode
+there, and the PMOS pair's drain voltages differ by 0.5 V at L 0.15, so the standing
+current spread over 0.06 to 2.71 mA. The hybrid keeps an NMOS sink for the standing
+current, but its PMOS still sees the same spread, and the follower still cuts off at
+-9 dBm because the PMOS helps only after the follower has already stopped.
+
+### The chosen follower
+
+Msk's gate (node k) is fed from the buffer's input through Cs (10 um MIM, about 0.2 pF)
+and Rs (res_high_po_0p69, 3 um, 1.93 kohm). Rs and the sink's gate capacitance make a
+low-pass whose corner is about a third of 2.44 GHz, so the sink's drive lags the tank's
+swing by about 70 degrees and the sink takes over the load's current while rfout
+falls. The sink is biased from the diode Mbn through Rb (res_high_po_0p35, 20 um,
+23 kohm), which is ten times Rs, so that the diode's node does not shunt the drive.
+The sink is 20 fingers of 1.5 um at L 0.5: at L 1 its gate capacitance made the lagging
+network load the tank enough to cost 1.1 dB of gain and 0.16 dB of NF at ss_hot, and
+at L 0.5 the same drive needs a quarter of the gate area. Cbyp is gone, because Rb
+already isolates the sink's gate from the diode.
+
+No port is added. With en low alolin_bias pulls vbn to vss, Rb pulls k to vss with it,
+and the sink and the follower carry nothing.
