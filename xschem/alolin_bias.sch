@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 960 -650 0 1 {name=l42 sig_type=std_logic lab=pd0}
 N 1020 -650 1040 -650 {lab=vdd}
 C {devices/lab_pin.sym} 1040 -650 0 0 {name=l43 sig_type=std_logic lab=vdd}
 T {Mp1e: unit of Mp1, as Mp1a} 1060 -670 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=Mp2 L=2 W=130 nf=2 mult=1 ad=18.85 pd=130.58 as=37.7 ps=261.16 nrd=0.002231 nrs=0.002231 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=Mp2 L=2 W=128 nf=2 mult=1 ad=18.56 pd=128.58 as=37.12 ps=257.16 nrd=0.002266 nrs=0.002266 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 420 -230 420 -250 {lab=vdd}
 C {devices/lab_pin.sym} 420 -250 0 0 {name=l44 sig_type=std_logic lab=vdd}
 N 420 -170 420 -150 {lab=vbn}
@@ -112,7 +112,7 @@ N 380 -200 360 -200 {lab=pd0}
 C {devices/lab_pin.sym} 360 -200 0 1 {name=l46 sig_type=std_logic lab=pd0}
 N 420 -200 440 -200 {lab=vdd}
 C {devices/lab_pin.sym} 440 -200 0 0 {name=l47 sig_type=std_logic lab=vdd}
-T {Mp2: about 80 uA into the sink diode Mbn of alolin_buffer, two fingers} 460 -220 0 0 0.25 0.25 {}
+T {Mp2: about 77 uA into the sink diode Mbn of alolin_buffer, two fingers} 460 -220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -200 0 0 {name=Mp3 L=2 W=48 nf=1 mult=1 ad=13.92 pd=96.58 as=13.92 ps=96.58 nrd=0.006042 nrs=0.006042 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 720 -230 720 -250 {lab=vdd}
 C {devices/lab_pin.sym} 720 -250 0 0 {name=l48 sig_type=std_logic lab=vdd}

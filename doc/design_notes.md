@@ -901,3 +901,70 @@ already isolates the sink's gate from the diode.
 
 No port is added. With en low alolin_bias pulls vbn to vss, Rb pulls k to vss with it,
 and the sink and the follower carry nothing.
+
+### The sink's diode
+
+Mbn moved from alolin_bias into alolin_buffer, so vbn now carries Mp2's current and the
+port keeps its name. The diode is one finger of the sink's own size (1.5 um at L 0.5),
+so the mirror ratio is the finger count, 20:1, and Mp2 was re-centred from 25 um (about
+15 uA) to 128 um in two fingers (about 76 uA at tt). The diode takes about 60 uA more
+from vdd than before, while the follower's current at vddb fell. Mp2's width was set so
+that the follower's current stays at or below the present buffer's at every corner,
+where ff_hot is the tightest (1.57 mA).
+
+| Corner | Follower current before (mA) | after, schematic buffer (mA) | Msk Vds / Vdsat after (V) | rfout (V) |
+| --- | --- | --- | --- | --- |
+| tt | 1.72 | 1.51 | 0.90 / 0.34 | 0.91 |
+| ss_cold | 1.87 | 1.46 | 0.67 / 0.29 | 0.69 |
+| ss_hot | 1.76 | 1.48 | 0.70 / 0.41 | 0.72 |
+| ff_hot | 1.57 | 1.55 | 1.13 / 0.39 | 1.15 |
+
+These are operating points with the extracted core and the other cells from their
+schematics. The sink keeps 0.29 V over its Vdsat at ss_hot, against 0.25 V before.
+
+### Drawing
+
+`layout/alolin_buffer.tcl` draws the cell with the kit's generators and the core's
+helpers, 39 by 19 um. The follower sits above the sink, and rfout is a met3 band between
+them that both devices' straps reach by legs. vdd runs along the top edge on met3 and
+vss along the bottom on met1 and met3, where every guard ring ends. Mbn lies right of
+the sink, and Cs, Rs and Rb lie to the left, with Rb turned to run under the sink from
+its gate bar to the diode.
+
+| Port | Layer | Where |
+| --- | --- | --- |
+| in | met2 | the follower's gate bar at its left |
+| out | met3 | the band between the follower and the sink |
+| vbn | met4 | over the diode's drain |
+| vdd | met3 | the top edge |
+| vss | met1 | the bottom rail |
+
+The script prints each gate's resistance from the drawn geometry:
+
+    alolin_buffer: gate resistance Msf 7.49 ohm (fingers 5.58, contacts 1.68, straps 0.23)
+    alolin_buffer: gate resistance Msk 2.92 ohm (fingers 0.60, contacts 2.02, straps 0.30)
+
+Msf's 7.5 ohm is in series with a gate whose capacitance is mostly bootstrapped by its
+source, at the tank node, where the impedance is several hundred ohms. Msk's 2.9 ohm is
+in series with Rs. Neither is in any row, because the kit's models carry no gate
+resistance and the sign-off extracts capacitance only.
+
+The extraction holds 49 transistors and three passives, against the budget of 50
+devices: 24 follower fingers, 20 sink fingers, the diode and its four dummies. The
+dummy beside the diode's drain joins vbn to vss, so it is not a shorted dummy and the
+schematic holds it as Mbd. The generator puts a gate contact at both ends of every
+finger at L 0.5, 0.05 um from the source and drain stripes, so the diode's fingers
+are drawn without the generator's contacts: the diode's gate is contacted at the top
+and joined there to its drain, and the dummies' gates at the bottom, joined to the
+outer source stripes.
+
+### Diffusion context of the diode
+
+The diode is the middle finger of a five-finger diffusion, so its SA and SB are both
+1.87 um. The sink's fingers run from 0.29 um to 15.3 um to the edge of their
+diffusion. Weighted as BSIM4 weights them, 1/(SA + L/2) + 1/(SB + L/2), the diode reads
+0.94 per um and the sink's fingers 0.54 per um on average (0.25 to 1.92), so the diode
+sees more of the diffusion-edge stress than the sink does on average. The stress terms
+act only with drawn SA and SB, which no row passes, and no recorded run with them was
+made for the buffer. If that run shows the ratio off by more than a few percent, the
+diode wants three or four dummies each side, or the sink two at each end.
