@@ -543,6 +543,8 @@ label_port vss 5 m1 $rail_x0 $rail_y0 $rail_x1 $rail_y1
 # Report each gate's resistance from the drawing, then the outline
 report_gate Msf $follower 1 [expr {[lindex [dict get $follower_rows top] 2] - $bar_x0}] $strap_height 0.0
 report_gate Msk $sink 1 [expr {[lindex [dict get $sink_rows top] 2] - [lindex $sink_bar 0]}] $strap_height 0.0
+set transistors [expr {$follower_fingers + $sink_fingers + 1 + 2 * $dummy_fingers}]
+puts "$cell: $transistors transistors and three passives, against a budget of 50 extracted devices"
 select top cell
 lassign [measured_box] x0 y0 x1 y1
 puts [format "$cell: %.2f x %.2f um, %.0f um2" [expr {$x1 - $x0}] [expr {$y1 - $y0}] [expr {($x1 - $x0) * ($y1 - $y0)}]]

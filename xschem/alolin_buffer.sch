@@ -19,7 +19,7 @@ N -20 -100 -40 -100 {lab=in}
 C {devices/lab_pin.sym} -40 -100 0 1 {name=l_Msf_in_-40_-100 sig_type=std_logic lab=in}
 N 20 -100 40 -100 {lab=vss}
 C {devices/lab_pin.sym} 40 -100 0 0 {name=l_Msf_vss_40_-100 sig_type=std_logic lab=vss}
-T {Msf follower: 24 fingers of 5 um, contacted at both ends, keep its gate-source swing and so its IM3 low} 60 -120 0 0 0.25 0.25 {}
+T {Msf follower: 120 um in 24 fingers contacted at both ends keeps its gate-source swing, and so its IM3, low} 60 -120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=Msk L=0.5 W=30 nf=20 mult=1 ad=4.35 pd=35.8 as=4.785 ps=39.38 nrd=0.009667 nrs=0.009667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 20 120 20 100 {lab=out}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l_Msk_out_20_100 sig_type=std_logic lab=out}
@@ -29,7 +29,7 @@ N -20 150 -40 150 {lab=k}
 C {devices/lab_pin.sym} -40 150 0 1 {name=l_Msk_k_-40_150 sig_type=std_logic lab=k}
 N 20 150 40 150 {lab=vss}
 C {devices/lab_pin.sym} 40 150 0 0 {name=l_Msk_vss_40_150 sig_type=std_logic lab=vss}
-T {Msk sink: 20 times Mbn; short enough that its gate takes little of the drive from Rs} 60 130 0 0 0.25 0.25 {}
+T {Msk sink: 20 fingers, 20 times Mbn. L 0.5 keeps its gate small, so the lagging drive loads the tank little} 60 130 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=Mbn L=0.5 W=1.5 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0.193333 nrs=0.193333 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 20 370 20 350 {lab=vbn}
 C {devices/lab_pin.sym} 20 350 0 0 {name=l_Mbn_vbn_20_350 sig_type=std_logic lab=vbn}
@@ -55,7 +55,7 @@ N -300 120 -300 100 {lab=m}
 C {devices/lab_pin.sym} -300 100 0 0 {name=l_-300_100 sig_type=std_logic lab=m}
 N -300 180 -300 200 {lab=in}
 C {devices/lab_pin.sym} -300 200 0 0 {name=l_-300_200 sig_type=std_logic lab=in}
-T {Cs: carries the tank's swing to the sink gate} -260 130 0 0 0.25 0.25 {}
+T {Cs: 0.2 pF carries the tank's swing to the sink gate, large against the gate} -260 130 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} -300 400 0 0 {name=Rs L=3 model=res_high_po_0p69 spiceprefix=X mult=1}
 N -300 370 -300 350 {lab=m}
 C {devices/lab_pin.sym} -300 350 0 0 {name=l_-300_350 sig_type=std_logic lab=m}
@@ -63,7 +63,7 @@ N -300 430 -300 450 {lab=k}
 C {devices/lab_pin.sym} -300 450 0 0 {name=l_-300_450 sig_type=std_logic lab=k}
 N -320 400 -340 400 {lab=vss}
 C {devices/lab_pin.sym} -340 400 0 1 {name=l_-340_400 sig_type=std_logic lab=vss}
-T {Rs: with the sink's gate capacitance, lags the drive about 70 degrees, so that the sink pulls hardest while rfout falls} -260 380 0 0 0.25 0.25 {}
+T {Rs: 1.9 kohm with the sink's gate lags the drive about 70 degrees, so that the sink pulls hardest while rfout falls} -260 380 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} -300 650 0 0 {name=Rb L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
 N -300 620 -300 600 {lab=vbn}
 C {devices/lab_pin.sym} -300 600 0 0 {name=l_-300_600 sig_type=std_logic lab=vbn}
@@ -71,4 +71,4 @@ N -300 680 -300 700 {lab=k}
 C {devices/lab_pin.sym} -300 700 0 0 {name=l_-300_700 sig_type=std_logic lab=k}
 N -320 650 -340 650 {lab=vss}
 C {devices/lab_pin.sym} -340 650 0 1 {name=l_-340_650 sig_type=std_logic lab=vss}
-T {Rb: bias of the sink gate from Mbn, high against Rs} -260 630 0 0 0.25 0.25 {}
+T {Rb: 23 kohm biases the sink gate from Mbn, ten times Rs so that the diode does not shunt the drive} -260 630 0 0 0.25 0.25 {}
