@@ -968,3 +968,31 @@ sees more of the diffusion-edge stress than the sink does on average. The stress
 act only with drawn SA and SB, which no row passes, and no recorded run with them was
 made for the buffer. If that run shows the ratio off by more than a few percent, the
 diode wants three or four dummies each side, or the sink two at each end.
+
+### Failures on the way
+
+- **The push-pull follower starved at ss_cold.** The PMOS diode on rfout needs rfout
+  above a PMOS Vgs plus its sink's Vdsat, and rfout rests at 0.69 V at ss_cold. Its
+  sink went into triode and the push-pull current fell to 0.06 mA, while the unequal
+  drain voltages of the L 0.15 PMOS pair raised it to 2.7 mA at ff_hot. The lagging
+  sink drive replaced it.
+- **The sink at L 1 loaded the tank.** Its 60 um2 of gate behind Rs cost 1.1 dB of gain
+  at tt and 0.16 dB of NF at ss_hot. At L 0.5 with 1.5 um fingers the cost fell to
+  about 0.5 dB and 0.10 dB. A shorter sink (L 0.35, Rs 4.5 um) gave the same NF, so the
+  rest is the network's own loading.
+- **Generator contacts against the stripes.** At L 0.5 the generator contacts every
+  finger at both ends with 0.46 um of met1, which leaves 0.05 um to a stripe carried out
+  to the gate row. The diode's fingers are placed without the generator's contacts and
+  contacted by the script, one end each.
+- **The first finger's contact side follows the finger count.** The core's helper took
+  the first finger's contact as below; with an odd count the generator puts it above.
+  The helper now reads the count.
+- **The capacitor's met4 is not all top plate.** A probe of all of Cs's met4 took in the
+  generator's met4 strip along its right side, which is the bottom plate's, and LVS found
+  Rs on the input. The met4 now enters the top plate 1 um inside its own edge, and the
+  fault `lag_on_bottom_plate` plants the mistake again for LVS to catch.
+- **A via area under the cut size draws no cut.** A 0.2 um high via stack on the end of
+  Rb left vbn open. That via area is now 0.4 um high.
+- **The one-finger diode has one live dummy.** The dummy beside the diode's drain joins
+  vbn to vss, so LVS counted four transistor classes against three until the schematic
+  held it as Mbd.
