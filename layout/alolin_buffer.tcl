@@ -9,7 +9,7 @@ set sink_finger_width 1.5
 set sink_fingers 20
 set dummy_fingers 2
 set cs_side 10.0
-set rs_length 3.0
+set rs_length 1.5
 set rb_length 20.0
 
 # Spacing in um. Device outlines stay 0.5 apart to clear the 0.38 um implant spacing.

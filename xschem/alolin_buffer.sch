@@ -56,14 +56,14 @@ C {devices/lab_pin.sym} -300 100 0 0 {name=l_-300_100 sig_type=std_logic lab=m}
 N -300 180 -300 200 {lab=in}
 C {devices/lab_pin.sym} -300 200 0 0 {name=l_-300_200 sig_type=std_logic lab=in}
 T {Cs: 0.2 pF carries the tank's swing to the sink gate, large against the gate} -260 130 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} -300 400 0 0 {name=Rs L=3 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} -300 400 0 0 {name=Rs L=1.5 model=res_high_po_0p69 spiceprefix=X mult=1}
 N -300 370 -300 350 {lab=m}
 C {devices/lab_pin.sym} -300 350 0 0 {name=l_-300_350 sig_type=std_logic lab=m}
 N -300 430 -300 450 {lab=k}
 C {devices/lab_pin.sym} -300 450 0 0 {name=l_-300_450 sig_type=std_logic lab=k}
 N -320 400 -340 400 {lab=vss}
 C {devices/lab_pin.sym} -340 400 0 1 {name=l_-340_400 sig_type=std_logic lab=vss}
-T {Rs: 1.9 kohm with the sink's gate lags the drive about 70 degrees, so that the sink pulls hardest while rfout falls} -260 380 0 0 0.25 0.25 {}
+T {Rs: 1.25 kohm with the sink's gate lags the drive about 65 degrees, so that the sink pulls hardest while rfout falls} -260 380 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} -300 650 0 0 {name=Rb L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
 N -300 620 -300 600 {lab=vbn}
 C {devices/lab_pin.sym} -300 600 0 0 {name=l_-300_600 sig_type=std_logic lab=vbn}
@@ -71,4 +71,4 @@ N -300 680 -300 700 {lab=k}
 C {devices/lab_pin.sym} -300 700 0 0 {name=l_-300_700 sig_type=std_logic lab=k}
 N -320 650 -340 650 {lab=vss}
 C {devices/lab_pin.sym} -340 650 0 1 {name=l_-340_650 sig_type=std_logic lab=vss}
-T {Rb: 23 kohm biases the sink gate from Mbn, ten times Rs so that the diode does not shunt the drive} -260 630 0 0 0.25 0.25 {}
+T {Rb: 23 kohm biases the sink gate from Mbn, far above Rs so that the diode does not shunt the drive} -260 630 0 0 0.25 0.25 {}
