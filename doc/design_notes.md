@@ -873,11 +873,14 @@ current at vddb from an operating point.
 | Candidate | Standing current, tt / ss_cold / ff_hot (mA) | Gain at tt (dB) | P1dB at tt (dBm) | NF at ss_hot (dB) | Verdict |
 | --- | --- | --- | --- | --- | --- |
 | Present: fixed sink, 20 x 3 um at L 1 | 1.72 / 1.87 / 1.57 | 17.39 | -8.8 | 4.42 | the reference |
-| PMOS follower in push-pull, AC-coupled from the tank, biased by a PMOS diode on rfout, no NMOS sink | 1.01 / 0.06 / 2.71 | | | | dropped on its operating point |
-| The same with pfet_01v8_lvt at L 0.35 | 1.87 / 0.68 / 2.44 | | | | dropped on its operating point |
-| Hybrid: NMOS sink of 12 fingers and the PMOS push-pull | 1.54 / 1.14 / 2.46 | 18.11 | -8.0 | | too little gain in P1dB for the spread |
-| Sink gate driven through Cs and a lagging Rs, sink at L 1 (Cs 15 um, Rs 0.85 kohm) | 1.72 / | 16.29 | above -7 | 4.57 | works, costs NF |
-| The same with the sink at L 0.5 (Cs 10 um, Rs 1.96 kohm) | | 16.63 | above -7 | 4.52 | chosen |
+| PMOS follower in push-pull, AC-coupled from the tank, biased by a PMOS diode on rfout, no NMOS sink | 1.01 / 0.06 / 2.71 | not run | not run | not run | dropped on its operating point |
+| The same with pfet_01v8_lvt at L 0.35 | 1.87 / 0.68 / 2.44 | not run | not run | not run | dropped on its operating point |
+| Hybrid: NMOS sink of 12 fingers beside the PMOS push-pull | 1.54 / 1.14 / 2.46 | 18.11 | -8.0 | not run | 0.8 dB of P1dB for a 1.1 to 2.5 mA spread |
+| Sink gate driven through Cs and a lagging Rs, sink at L 1 (Cs 15 um, Rs 0.85 kohm) | 1.72 at tt | 16.29 | above -7 (0.55 dB at -7) | 4.57 | works, costs gain and NF |
+| The same with the sink at L 0.5, its diode moved in (Cs 10 um, Rs 1.93 kohm) | 1.51 / 1.46 / 1.55 | 16.63 | above -7 (0.69 dB at -7) | 4.51 | chosen |
+
+The gains are those of the P1dB sweep at -30 dBm. The hybrid's P1dB and every lagging
+candidate's figures come from the same deck as the present buffer's.
 
 The push-pull candidates fail on headroom. rfout rests at 0.68 to 0.82 V at ss_cold,
 so the PMOS diode that sets the push-pull device's current has its own sink in triode
@@ -889,15 +892,33 @@ current, but its PMOS still sees the same spread, and the follower still cuts of
 ### The chosen follower
 
 Msk's gate (node k) is fed from the buffer's input through Cs (10 um MIM, about 0.2 pF)
-and Rs (res_high_po_0p69, 3 um, 1.93 kohm). Rs and the sink's gate capacitance make a
-low-pass whose corner is about a third of 2.44 GHz, so the sink's drive lags the tank's
-swing by about 70 degrees and the sink takes over the load's current while rfout
-falls. The sink is biased from the diode Mbn through Rb (res_high_po_0p35, 20 um,
-23 kohm), which is ten times Rs, so that the diode's node does not shunt the drive.
-The sink is 20 fingers of 1.5 um at L 0.5: at L 1 its gate capacitance made the lagging
-network load the tank enough to cost 1.1 dB of gain and 0.16 dB of NF at ss_hot, and
-at L 0.5 the same drive needs a quarter of the gate area. Cbyp is gone, because Rb
-already isolates the sink's gate from the diode.
+and Rs (res_high_po_0p69, 1.5 um, 1.25 kohm). Rs and the sink's gate capacitance make a
+low-pass whose corner lies well below 2.44 GHz, so the sink's drive lags the tank's
+swing by about 65 degrees and the sink takes over part of the load's current while
+rfout falls. The sink is biased from the diode Mbn through Rb (res_high_po_0p35, 20 um,
+23 kohm), far above Rs, so that the diode's node does not shunt the drive. The sink is
+20 fingers of 1.5 um at L 0.5: at L 1 its gate capacitance made the lagging network load
+the tank enough to cost 1.1 dB of gain and 0.16 dB of NF at ss_hot, and at L 0.5 the
+same drive needs a quarter of the gate area. Cbyp is gone, because Rb already isolates
+the sink's gate from the diode.
+
+The candidates were compared with Rs at 1.93 kohm on the schematic buffer. Drawn and
+extracted, the buffer puts about 40 fF more on rfout (25 fF of it to vdd, between the
+follower's interleaved source and drain stripes) and 18 fF on k, and P1dB at ss_hot fell
+to -10.2 dBm. A shorter Rs gives the sink more drive at a little more tank loading. The
+sweep below is the P1dB deck and the noise bench at ss_hot with the buffer extracted.
+
+| Rs | P1dB at ss_hot (dBm) | Gain at ss_hot, -30 dBm (dB) | NF at ss_hot (dB) |
+| --- | --- | --- | --- |
+| present buffer, for reference | -11.4 | 18.52 | 4.42 |
+| 3 um, 1.93 kohm | -10.2 | 17.83 | 4.52 |
+| 1.5 um, 1.25 kohm (drawn) | -9.5 | 17.46 | 4.56 |
+| 1 um, 1.02 kohm | -9.3 | 17.27 | 4.58 |
+
+Most of the gain in P1dB from a shorter Rs is its lower gain. In every case the follower
+still cuts off near -11 dBm at ss_hot, where the sink's drive cancels a little under
+half of the load's current: at -30 dBm the follower's current swings by 0.30 mA peak to
+peak, against 0.50 mA in the present buffer.
 
 No port is added. With en low alolin_bias pulls vbn to vss, Rb pulls k to vss with it,
 and the sink and the follower carry nothing.
