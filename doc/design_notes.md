@@ -921,7 +921,9 @@ half of the load's current: at -30 dBm the follower's current swings by 0.30 mA 
 peak, against 0.50 mA in the present buffer.
 
 No port is added. With en low alolin_bias pulls vbn to vss, Rb pulls k to vss with it,
-and the sink and the follower carry nothing.
+and the sink and the follower carry nothing. An operating point of the extracted buffer
+alone, with its input at vdd and vbn at vss, draws 0.11 nA at tt and 0.30 nA at ff_hot,
+and rfout rises to 1.50 and 1.78 V.
 
 ### The sink's diode
 
@@ -946,7 +948,7 @@ schematics. The sink keeps 0.29 V over its Vdsat at ss_hot, against 0.25 V befor
 ### Drawing
 
 `layout/alolin_buffer.tcl` draws the cell with the kit's generators and the core's
-helpers, 39 by 19 um. The follower sits above the sink, and rfout is a met3 band between
+helpers, 39 by 18 um. The follower sits above the sink, and rfout is a met3 band between
 them that both devices' straps reach by legs. vdd runs along the top edge on met3 and
 vss along the bottom on met1 and met3, where every guard ring ends. Mbn lies right of
 the sink, and Cs, Rs and Rb lie to the left, with Rb turned to run under the sink from
@@ -1017,3 +1019,32 @@ diode wants three or four dummies each side, or the sink two at each end.
 - **The one-finger diode has one live dummy.** The dummy beside the diode's drain joins
   vbn to vss, so LVS counted four transistor classes against three until the schematic
   held it as Mbd.
+
+### Figures with the drawn buffer
+
+These runs are `signoff sim` of single benches with alolin_rfcore and alolin_buffer
+extracted (capacitance only) and the other cells from their schematics, at the table's
+code. The P1dB and desensitisation figures come from the `p1db` and `desense` benches
+(`review/alolin_review.toml`), P1dB interpolated between the levels run (-12, -10, -8
+and -6 dBm). The tank is today's, not the re-centred one.
+
+| Figure | Corner | Before | After |
+| --- | --- | --- | --- |
+| gain (dB), `ac` | tt | 17.48 | 16.80 |
+| NF (dB), `noise` | tt | 3.61 | 3.66 |
+| NF (dB), `noise` | ss_hot | 4.42 | 4.56 |
+| IIP3 (dBm), `iip3` | tt | 1.92 | 4.37 |
+| power (mW), `power` | tt | 7.50 | 7.23 |
+| follower current at vddb (mA), `power` | tt | 1.72 | 1.51 |
+| P1dB (dBm) | tt | -8.8 (P1dB deck) | -7.2 |
+| P1dB (dBm) | ss_hot | -11.4 (P1dB deck) | -9.5 |
+| P1dB (dBm) | ff_rchigh_cold | | -9.0 |
+| desensitisation by two -20 dBm blockers (dB) | tt | | 0.08 |
+| desensitisation by two -20 dBm blockers (dB) | ss_hot | 0.33 (desensitisation deck) | 0.21 |
+| desensitisation by two -20 dBm blockers (dB) | ff_rchigh_cold | | 0.16 |
+
+ff_rchigh_cold has the highest gain (19.2 dB at 2.44 GHz), and ss_hot the least margin
+in the sink (0.29 V over its Vdsat). The "before" figures of the large-signal rows come
+from the ad hoc decks with the present buffer, which read within 0.05 dB of the benches
+where both ran (P1dB at ss_hot, -9.55 against -9.53 dBm after). The present buffer's
+P1dB and desensitisation at ff_rchigh_cold were not run.
