@@ -438,10 +438,6 @@ clockwise 90
 select clear
 set feed [outline Rb]
 set feed [put $feed [expr {[dict get $sink x0] + 0.5}] [expr {$rail_y0 - 1.0}]]
-puts "$cell: pitches [dict get $follower pitch] [dict get $sink pitch] [dict get $diode pitch]"
-foreach item [list $follower $sink $diode $capacitor $lag $feed] {
-    puts [format "$cell: %s at %.2f %.2f to %.2f %.2f" [dict get $item name] [dict get $item x0] [dict get $item y0] [dict get $item x1] [dict get $item y1]]
-}
 
 # Contact both gates at both ends and join each device's two rows by a bar on its left
 puts "$cell: wiring"
@@ -487,7 +483,6 @@ set lag_top [probe m1 [expr {[dict get $lag x0] - 0.3}] [expr {[dict get $lag y1
 set lag_bottom [probe m1 [expr {[dict get $lag x0] - 0.3}] [dict get $lag y0] [expr {[dict get $lag x1] + 0.3}] [expr {[dict get $lag y0] + 1.0}]]
 set bottom_plate [probe m3 [dict get $capacitor x0] [dict get $capacitor y0] [dict get $capacitor x1] [dict get $capacitor y1]]
 set top_plate [probe m4 [dict get $capacitor x0] [dict get $capacitor y0] [dict get $capacitor cx] [dict get $capacitor y1]]
-puts "$cell: Cs plates m3 $bottom_plate m4 $top_plate; Rs ends $lag_top $lag_bottom; Rb ends $feed_left $feed_right"
 
 # Find the centre of a box
 proc middle {area} {
