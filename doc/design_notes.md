@@ -1038,6 +1038,7 @@ and -6 dBm). The tank is today's, not the re-centred one.
 | follower current at vddb (mA), `power` | tt | 1.72 | 1.51 |
 | P1dB (dBm) | tt | -8.8 (P1dB deck) | -7.2 |
 | P1dB (dBm) | ss_hot | -11.4 (P1dB deck) | -9.5 |
+| P1dB (dBm) | ss_cold | | -9.3 |
 | P1dB (dBm) | ff_rchigh_cold | | -9.0 |
 | desensitisation by two -20 dBm blockers (dB) | tt | | 0.08 |
 | desensitisation by two -20 dBm blockers (dB) | ss_hot | 0.33 (desensitisation deck) | 0.21 |
@@ -1047,13 +1048,13 @@ ff_rchigh_cold has the highest gain (19.2 dB at 2.44 GHz), and ss_hot the least 
 in the sink (0.29 V over its Vdsat). The "before" figures of the large-signal rows come
 from the ad hoc decks with the present buffer, which read within 0.05 dB of the benches
 where both ran (P1dB at ss_hot, -9.55 against -9.53 dBm after). The present buffer's
-P1dB and desensitisation at ff_rchigh_cold were not run.
+P1dB at ss_cold and ff_rchigh_cold and its desensitisation there were not run.
 
 ### Open after this revision
 
 - The model reads the gain 1.4 dB high at tt with the new buffer (18.20 against 16.80
   dB, `model` bench), and its IM3 phase 17 degrees off, while its IIP3 still agrees
-  within 0.75 dB (0.42 dB before). The model's follower is a memoryless law behind a
+  within 0.75 dB (0.41 dB before). The model's follower is a memoryless law behind a
   fixed admittance, and the sink's lagging drive is neither. Only tt was run, so
   `model_iip3` and `yield` at the other corners are unknown.
 - P1dB with today's tank is -9.5 dBm at ss_hot, 0.5 dB inside the target, and the
@@ -1061,5 +1062,6 @@ P1dB and desensitisation at ff_rchigh_cold were not run.
   to that margin, and the two should be run together.
 - The noise figure at ss_hot rose by 0.14 dB (4.42 to 4.56 dB). With the core's
   resistance extracted it was 4.94 dB before, so `make review-rc` should be run again.
-- Only tt, ss_hot and ff_rchigh_cold were run for large signals, and only tt for
-  IIP3, gain, NF and power. The full sign-off of `signoff/alolin.toml` was not run.
+- Only tt, ss_cold, ss_hot and ff_rchigh_cold were run for P1dB, tt, ss_hot and
+  ff_rchigh_cold for desensitisation, and only tt for IIP3, NF and power (gain at every
+  corner with Mp2 at 130 um). The full sign-off of `signoff/alolin.toml` was not run.
