@@ -1044,6 +1044,23 @@ and -6 dBm). The tank is today's, not the re-centred one.
 | desensitisation by two -20 dBm blockers (dB) | ss_hot | 0.33 (desensitisation deck) | 0.21 |
 | desensitisation by two -20 dBm blockers (dB) | ff_rchigh_cold | | 0.16 |
 
+Gain, follower current and power at every locked corner (`ac` and `power`, buffer
+extracted), against the fourth revision's sign-off figures:
+
+| Corner | Gain before / after (dB) | Follower current before / after (mA) | Power before / after (mW) |
+| --- | --- | --- | --- |
+| tt | 17.48 / 16.80 | 1.72 / 1.51 | 7.50 / 7.23 |
+| ss_cold | 19.36 / 18.11 | 1.87 / 1.44 | 6.82 / 6.21 |
+| ss_hot | 18.61 / 17.45 | 1.76 / 1.46 | 7.02 / 6.64 |
+| ff_cold | 16.11 / 15.69 | | 7.81 / 7.71 |
+| ff_hot | 15.40 / 14.99 | 1.57 / 1.57 | 8.13 / 8.25 |
+| ff_rchigh_cold | 20.37 / 19.24 | 1.66 / 1.55 | 8.16 / 8.06 |
+| ff_rchigh_hot | 19.32 / 18.15 | | 6.60 / 6.68 |
+
+The follower currents before are operating points of the present buffer. Power rose at
+ff_hot and ff_rchigh_hot, because the diode now takes about 76 uA from vdd where it
+took 15 uA.
+
 ff_rchigh_cold has the highest gain (19.2 dB at 2.44 GHz), and ss_hot the least margin
 in the sink (0.29 V over its Vdsat). The "before" figures of the large-signal rows come
 from the ad hoc decks with the present buffer, which read within 0.05 dB of the benches
@@ -1063,5 +1080,4 @@ P1dB at ss_cold and ff_rchigh_cold and its desensitisation there were not run.
 - The noise figure at ss_hot rose by 0.14 dB (4.42 to 4.56 dB). With the core's
   resistance extracted it was 4.94 dB before, so `make review-rc` should be run again.
 - Only tt, ss_cold, ss_hot and ff_rchigh_cold were run for P1dB, tt, ss_hot and
-  ff_rchigh_cold for desensitisation, and only tt for IIP3, NF and power (gain at every
-  corner with Mp2 at 130 um). The full sign-off of `signoff/alolin.toml` was not run.
+  ff_rchigh_cold for desensitisation, and only tt for IIP3 and NF. The full sign-off of `signoff/alolin.toml` was not run.
