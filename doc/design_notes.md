@@ -1077,6 +1077,12 @@ P1dB at ss_cold and ff_rchigh_cold and its desensitisation there were not run.
 - P1dB with today's tank is -9.5 dBm at ss_hot, 0.5 dB inside the target, and the
   follower still cuts off near -11 dBm there. The re-centred tank's lower gain adds
   to that margin, and the two should be run together.
+- The trim table is a code low for the new buffer. The `trim` bench with the buffer
+  extracted finds the best code one step above the table's at every process: 12 at tt
+  (4.70 against 4.37 dBm, deficit 0.34 dB), 12 at ss_cold (4.22 against 3.63 dBm,
+  0.59 dB) and 13 at ff_cold (3.76 against 3.48 dBm, 0.27 dB), so `trim_deficit` fails
+  at all three. The table was left as it is, because the re-centred tank moves the
+  follower's share of IM3 again, and the codes should be chosen on the two together.
 - The noise figure at ss_hot rose by 0.14 dB (4.42 to 4.56 dB). With the core's
   resistance extracted it was 4.94 dB before, so `make review-rc` should be run again.
 - Only tt, ss_cold, ss_hot and ff_rchigh_cold were run for P1dB, tt, ss_hot and
