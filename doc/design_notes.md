@@ -855,7 +855,9 @@ current allows, about 0.65 V peak into 160 fF at 1.6 mA. The ad hoc single-tone 
 (2.44 GHz, -30 to -7 dBm, 30 ns a level, the gain read by a least-squares fit over 12 to
 30 ns) shows it directly in the present buffer at tt: the follower's current swings
 from 1.57 to 1.97 mA at -30 dBm, reaches zero at -9 dBm, and the gain to rfout has
-dropped by 1 dB at -8.8 dBm, while the gain to d has not compressed.
+dropped by 1 dB at -8.8 dBm. The same run records the gain to d beside it, which splits
+the compression between the stages: at ss_hot the gain to d stays within 0.1 dB of its
+small-signal value up to -9 dBm, while the gain to rfout has lost 1 dB at -11.4 dBm.
 
 Feeding the sink's gate from the tank in phase, or in antiphase, does not help: the
 load's current leads rfout by 90 degrees, so an in-phase term adds to it in quadrature
