@@ -1091,3 +1091,248 @@ the .s2p file at tt read its worst S11 at -12.02 dB where the row reads -11.42 d
 `doc/curves.py` writes those points in place of the wide sweep's points in the band and
 refuses a band sweep that lacks an edge or steps more than 5 MHz. The .s2p file at tt
 now reads -11.42 dB at 2.40 GHz.
+
+## Sixth revision: the follower for large signals, and the drawn buffer
+
+### Why the follower compressed
+
+The follower's source current is its sink's current plus the load's, C dv/dt. With a
+fixed sink the follower cuts off once the load must be discharged faster than the sink
+current allows, about 0.65 V peak into 160 fF at 1.6 mA. The ad hoc single-tone sweep
+(2.44 GHz, -30 to -7 dBm, 30 ns a level, the gain read by a least-squares fit over 12 to
+30 ns) shows it directly in the present buffer at tt: the follower's current swings
+from 1.57 to 1.97 mA at -30 dBm, reaches zero at -9 dBm, and the gain to rfout has
+dropped by 1 dB at -8.8 dBm. The same run records the gain to d beside it, which splits
+the compression between the stages: at ss_hot the gain to d stays within 0.1 dB of its
+small-signal value up to -9 dBm, while the gain to rfout has lost 1 dB at -11.4 dBm.
+
+Feeding the sink's gate from the tank in phase, or in antiphase, does not help: the
+load's current leads rfout by 90 degrees, so an in-phase term adds to it in quadrature
+and the follower still cuts off at the steepest falling edge. The sink must pull hardest
+while rfout falls, which is a drive that lags the tank's swing by about 90 degrees.
+
+### Candidates compared
+
+Every candidate was run with the extracted core, the other cells from their schematics,
+a real 50 ohm source and the fixture's 150 fF, on the ad hoc decks (P1dB sweep, and
+two -20 dBm blockers at 2.35 and 2.55 GHz with a -60 dBm tone at 2.44 GHz, read by an
+FFT over 20 to 120 ns against the tone alone). The standing current is the follower's
+current at vddb from an operating point.
+
+| Candidate | Standing current, tt / ss_cold / ff_hot (mA) | Gain at tt (dB) | P1dB at tt (dBm) | NF at ss_hot (dB) | Verdict |
+| --- | --- | --- | --- | --- | --- |
+| Present: fixed sink, 20 x 3 um at L 1 | 1.72 / 1.87 / 1.57 | 17.39 | -8.8 | 4.42 | the reference |
+| PMOS follower in push-pull, AC-coupled from the tank, biased by a PMOS diode on rfout, no NMOS sink | 1.01 / 0.06 / 2.71 | not run | not run | not run | dropped on its operating point |
+| The same with pfet_01v8_lvt at L 0.35 | 1.87 / 0.68 / 2.44 | not run | not run | not run | dropped on its operating point |
+| Hybrid: NMOS sink of 12 fingers beside the PMOS push-pull | 1.54 / 1.14 / 2.46 | 18.11 | -8.0 | not run | 0.8 dB of P1dB for a 1.1 to 2.5 mA spread |
+| Sink gate driven through Cs and a lagging Rs, sink at L 1 (Cs 15 um, Rs 0.85 kohm) | 1.72 at tt | 16.29 | above -7 (0.55 dB at -7) | 4.57 | works, costs gain and NF |
+| The same with the sink at L 0.5, its diode moved in (Cs 10 um, Rs 1.93 kohm) | 1.51 / 1.46 / 1.55 | 16.63 | above -7 (0.69 dB at -7) | 4.51 | chosen |
+
+The gains are those of the P1dB sweep at -30 dBm. The hybrid's P1dB and every lagging
+candidate's figures come from the same deck as the present buffer's.
+
+The push-pull candidates fail on headroom. rfout rests at 0.68 to 0.82 V at ss_cold,
+so the PMOS diode that sets the push-pull device's current has its own sink in triode
+there, and the PMOS pair's drain voltages differ by 0.5 V at L 0.15, so the standing
+current spread over 0.06 to 2.71 mA. The hybrid keeps an NMOS sink for the standing
+current, but its PMOS still sees the same spread, and the follower still cuts off at
+-9 dBm because the PMOS helps only after the follower has already stopped.
+
+### The chosen follower
+
+Msk's gate (node k) is fed from the buffer's input through Cs (10 um MIM, about 0.2 pF)
+and Rs (res_high_po_0p69, 1.5 um, 1.25 kohm). Rs and the sink's gate capacitance make a
+low-pass whose corner lies well below 2.44 GHz, so the sink's drive lags the tank's
+swing by about 65 degrees and the sink takes over part of the load's current while
+rfout falls. The sink is biased from the diode Mbn through Rb (res_high_po_0p35, 20 um,
+23 kohm), far above Rs, so that the diode's node does not shunt the drive. The sink is
+20 fingers of 1.5 um at L 0.5: at L 1 its gate capacitance made the lagging network load
+the tank enough to cost 1.1 dB of gain and 0.16 dB of NF at ss_hot, and at L 0.5 the
+same drive needs a quarter of the gate area. Cbyp is gone, because Rb already isolates
+the sink's gate from the diode.
+
+The candidates were compared with Rs at 1.93 kohm on the schematic buffer. Drawn and
+extracted, the buffer puts about 40 fF more on rfout (25 fF of it to vdd, between the
+follower's interleaved source and drain stripes) and 18 fF on k, and P1dB at ss_hot fell
+to -10.2 dBm. A shorter Rs gives the sink more drive at a little more tank loading. The
+sweep below is the P1dB deck and the noise bench at ss_hot with the buffer extracted.
+
+| Rs | P1dB at ss_hot (dBm) | Gain at ss_hot, -30 dBm (dB) | NF at ss_hot (dB) |
+| --- | --- | --- | --- |
+| present buffer, for reference | -11.4 | 18.52 | 4.42 |
+| 3 um, 1.93 kohm | -10.2 | 17.83 | 4.52 |
+| 1.5 um, 1.25 kohm (drawn) | -9.5 | 17.46 | 4.56 |
+| 1 um, 1.02 kohm | -9.3 | 17.27 | 4.58 |
+
+Most of the gain in P1dB from a shorter Rs is its lower gain. In every case the follower
+still cuts off near -11 dBm at ss_hot, where the sink's drive cancels a little under
+half of the load's current: at -30 dBm the follower's current swings by 0.30 mA peak to
+peak, against 0.50 mA in the present buffer.
+
+No port is added. With en low alolin_bias pulls vbn to vss, Rb pulls k to vss with it,
+and the sink and the follower carry nothing. An operating point of the extracted buffer
+alone, with its input at vdd and vbn at vss, draws 0.11 nA at tt and 0.30 nA at ff_hot,
+and rfout rises to 1.50 and 1.78 V.
+
+### The sink's diode
+
+Mbn moved from alolin_bias into alolin_buffer, so vbn now carries Mp2's current and the
+port keeps its name. The diode is one finger of the sink's own size (1.5 um at L 0.5),
+so the mirror ratio is the finger count, 20:1, and Mp2 was re-centred from 25 um (about
+15 uA) to 128 um in two fingers (about 76 uA at tt). The diode takes about 60 uA more
+from vdd than before, while the follower's current at vddb fell. Mp2's width was set so
+that the follower's current stays at or below the present buffer's at every corner,
+where ff_hot is the tightest (1.57 mA).
+
+| Corner | Follower current before (mA) | after, schematic buffer (mA) | Msk Vds / Vdsat after (V) | rfout (V) |
+| --- | --- | --- | --- | --- |
+| tt | 1.72 | 1.51 | 0.90 / 0.34 | 0.91 |
+| ss_cold | 1.87 | 1.46 | 0.67 / 0.29 | 0.69 |
+| ss_hot | 1.76 | 1.48 | 0.70 / 0.41 | 0.72 |
+| ff_hot | 1.57 | 1.55 | 1.13 / 0.39 | 1.15 |
+
+These are operating points with the extracted core and the other cells from their
+schematics. The sink keeps 0.29 V over its Vdsat at ss_hot, against 0.25 V before.
+
+### Drawing
+
+`layout/alolin_buffer.tcl` draws the cell with the kit's generators and the core's
+helpers, 39 by 18 um. The follower sits above the sink, and rfout is a met3 band between
+them that both devices' straps reach by legs. vdd runs along the top edge on met3 and
+vss along the bottom on met1 and met3, where every guard ring ends. Mbn lies right of
+the sink, and Cs, Rs and Rb lie to the left, with Rb turned to run under the sink from
+its gate bar to the diode.
+
+| Port | Layer | Where |
+| --- | --- | --- |
+| in | met2 | the follower's gate bar at its left |
+| out | met3 | the band between the follower and the sink |
+| vbn | met4 | over the diode's drain |
+| vdd | met3 | the top edge |
+| vss | met1 | the bottom rail |
+
+The script prints each gate's resistance from the drawn geometry:
+
+    alolin_buffer: gate resistance Msf 7.49 ohm (fingers 5.58, contacts 1.68, straps 0.23)
+    alolin_buffer: gate resistance Msk 2.92 ohm (fingers 0.60, contacts 2.02, straps 0.30)
+
+Msf's 7.5 ohm is in series with a gate whose capacitance is mostly bootstrapped by its
+source, at the tank node, where the impedance is several hundred ohms. Msk's 2.9 ohm is
+in series with Rs. Neither is in any row, because the kit's models carry no gate
+resistance and the sign-off extracts capacitance only.
+
+The extraction holds 49 transistors and three passives, against the budget of 50
+devices: 24 follower fingers, 20 sink fingers, the diode and its four dummies. The
+dummy beside the diode's drain joins vbn to vss, so it is not a shorted dummy and the
+schematic holds it as Mbd. The generator puts a gate contact at both ends of every
+finger at L 0.5, 0.05 um from the source and drain stripes, so the diode's fingers
+are drawn without the generator's contacts: the diode's gate is contacted at the top
+and joined there to its drain, and the dummies' gates at the bottom, joined to the
+outer source stripes.
+
+### Diffusion context of the diode
+
+The diode is the middle finger of a five-finger diffusion, so its SA and SB are both
+1.87 um. The sink's fingers run from 0.29 um to 15.3 um to the edge of their
+diffusion. Weighted as BSIM4 weights them, 1/(SA + L/2) + 1/(SB + L/2), the diode reads
+0.94 per um and the sink's fingers 0.54 per um on average (0.25 to 1.92), so the diode
+sees more of the diffusion-edge stress than the sink does on average. The stress terms
+act only with drawn SA and SB, which no row passes, and no recorded run with them was
+made for the buffer. If that run shows the ratio off by more than a few percent, the
+diode wants three or four dummies each side, or the sink two at each end.
+
+### Failures on the way
+
+- **The push-pull follower starved at ss_cold.** The PMOS diode on rfout needs rfout
+  above a PMOS Vgs plus its sink's Vdsat, and rfout rests at 0.69 V at ss_cold. Its
+  sink went into triode and the push-pull current fell to 0.06 mA, while the unequal
+  drain voltages of the L 0.15 PMOS pair raised it to 2.7 mA at ff_hot. The lagging
+  sink drive replaced it.
+- **The sink at L 1 loaded the tank.** Its 60 um2 of gate behind Rs cost 1.1 dB of gain
+  at tt and 0.16 dB of NF at ss_hot. At L 0.5 with 1.5 um fingers the cost fell to
+  about 0.5 dB and 0.10 dB. A shorter sink (L 0.35, Rs 4.5 um) gave the same NF, so the
+  rest is the network's own loading.
+- **Generator contacts against the stripes.** At L 0.5 the generator contacts every
+  finger at both ends with 0.46 um of met1, which leaves 0.05 um to a stripe carried out
+  to the gate row. The diode's fingers are placed without the generator's contacts and
+  contacted by the script, one end each.
+- **The first finger's contact side follows the finger count.** The core's helper took
+  the first finger's contact as below; with an odd count the generator puts it above.
+  The helper now reads the count.
+- **The capacitor's met4 is not all top plate.** A probe of all of Cs's met4 took in the
+  generator's met4 strip along its right side, which is the bottom plate's, and LVS found
+  Rs on the input. The met4 now enters the top plate 1 um inside its own edge, and the
+  fault `lag_on_bottom_plate` plants the mistake again for LVS to catch.
+- **A via area under the cut size draws no cut.** A 0.2 um high via stack on the end of
+  Rb left vbn open. That via area is now 0.4 um high.
+- **The one-finger diode has one live dummy.** The dummy beside the diode's drain joins
+  vbn to vss, so LVS counted four transistor classes against three until the schematic
+  held it as Mbd.
+
+### Figures with the drawn buffer
+
+These runs are `signoff sim` of single benches with alolin_rfcore and alolin_buffer
+extracted (capacitance only) and the other cells from their schematics, at the table's
+code. The P1dB and desensitisation figures come from the `p1db` and `desense` benches
+(`review/alolin_review.toml`), P1dB interpolated between the levels run (-12, -10, -8
+and -6 dBm). The tank is today's, not the re-centred one.
+
+| Figure | Corner | Before | After |
+| --- | --- | --- | --- |
+| gain (dB), `ac` | tt | 17.48 | 16.80 |
+| NF (dB), `noise` | tt | 3.61 | 3.66 |
+| NF (dB), `noise` | ss_hot | 4.42 | 4.56 |
+| IIP3 (dBm), `iip3` | tt | 1.92 | 4.37 |
+| power (mW), `power` | tt | 7.50 | 7.23 |
+| follower current at vddb (mA), `power` | tt | 1.72 | 1.51 |
+| P1dB (dBm) | tt | -8.8 (P1dB deck) | -7.2 |
+| P1dB (dBm) | ss_hot | -11.4 (P1dB deck) | -9.5 |
+| P1dB (dBm) | ss_cold | | -9.3 |
+| P1dB (dBm) | ff_rchigh_cold | | -9.0 |
+| desensitisation by two -20 dBm blockers (dB) | tt | | 0.08 |
+| desensitisation by two -20 dBm blockers (dB) | ss_hot | 0.33 (desensitisation deck) | 0.21 |
+| desensitisation by two -20 dBm blockers (dB) | ff_rchigh_cold | | 0.16 |
+
+Gain, follower current and power at every locked corner (`ac` and `power`, buffer
+extracted), against the fourth revision's sign-off figures:
+
+| Corner | Gain before / after (dB) | Follower current before / after (mA) | Power before / after (mW) |
+| --- | --- | --- | --- |
+| tt | 17.48 / 16.80 | 1.72 / 1.51 | 7.50 / 7.23 |
+| ss_cold | 19.36 / 18.11 | 1.87 / 1.44 | 6.82 / 6.21 |
+| ss_hot | 18.61 / 17.45 | 1.76 / 1.46 | 7.02 / 6.64 |
+| ff_cold | 16.11 / 15.69 | | 7.81 / 7.71 |
+| ff_hot | 15.40 / 14.99 | 1.57 / 1.57 | 8.13 / 8.25 |
+| ff_rchigh_cold | 20.37 / 19.24 | 1.66 / 1.55 | 8.16 / 8.06 |
+| ff_rchigh_hot | 19.32 / 18.15 | | 6.60 / 6.68 |
+
+The follower currents before are operating points of the present buffer. Power rose at
+ff_hot and ff_rchigh_hot, because the diode now takes about 76 uA from vdd where it
+took 15 uA.
+
+ff_rchigh_cold has the highest gain (19.2 dB at 2.44 GHz), and ss_hot the least margin
+in the sink (0.29 V over its Vdsat). The "before" figures of the large-signal rows come
+from the ad hoc decks with the present buffer, which read within 0.05 dB of the benches
+where both ran (P1dB at ss_hot, -9.55 against -9.53 dBm after). The present buffer's
+P1dB at ss_cold and ff_rchigh_cold and its desensitisation there were not run.
+
+### Open after this revision
+
+- The model reads the gain 1.4 dB high at tt with the new buffer (18.20 against 16.80
+  dB, `model` bench), and its IM3 phase 17 degrees off, while its IIP3 still agrees
+  within 0.75 dB (0.41 dB before). The model's follower is a memoryless law behind a
+  fixed admittance, and the sink's lagging drive is neither. Only tt was run, so
+  `model_iip3` and `yield` at the other corners are unknown.
+- P1dB with today's tank is -9.5 dBm at ss_hot, 0.5 dB inside the target, and the
+  follower still cuts off near -11 dBm there. The re-centred tank's lower gain adds
+  to that margin, and the two should be run together.
+- The trim table is a code low for the new buffer. The `trim` bench with the buffer
+  extracted finds the best code one step above the table's at every process: 12 at tt
+  (4.70 against 4.37 dBm, deficit 0.34 dB), 12 at ss_cold (4.22 against 3.63 dBm,
+  0.59 dB) and 13 at ff_cold (3.76 against 3.48 dBm, 0.27 dB), so `trim_deficit` fails
+  at all three. The table was left as it is, because the re-centred tank moves the
+  follower's share of IM3 again, and the codes should be chosen on the two together.
+- The noise figure at ss_hot rose by 0.14 dB (4.42 to 4.56 dB). With the core's
+  resistance extracted it was 4.94 dB before, so `make review-rc` should be run again.
+- Only tt, ss_cold, ss_hot and ff_rchigh_cold were run for P1dB, tt, ss_hot and
+  ff_rchigh_cold for desensitisation, and only tt for IIP3 and NF. The full sign-off of `signoff/alolin.toml` was not run.
