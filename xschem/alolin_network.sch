@@ -23,20 +23,20 @@ C {devices/lab_pin.sym} 0 -50 0 0 {name=l10 sig_type=std_logic lab=g_ext}
 N 0 30 0 50 {lab=g}
 C {devices/lab_pin.sym} 0 50 0 0 {name=l11 sig_type=std_logic lab=g}
 T {Cdc input block: 3.6 pF, 18 Ohm at 2.44 GHz, taken into the match with Lg} 60 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -200 0 0 {name=Ct model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -200 0 0 {name=Ct model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 N 0 -230 0 -250 {lab=d}
 C {devices/lab_pin.sym} 0 -250 0 0 {name=l14 sig_type=std_logic lab=d}
 N 0 -170 0 -150 {lab=vss}
 C {devices/lab_pin.sym} 0 -150 0 0 {name=l15 sig_type=std_logic lab=vss}
-T {Ctank: with Ld of 3 nH, the follower gate and M2 drain it peaks just above the band, so about 17 dB of gain reaches the follower and the high-capacitance corners keep the band} 60 -220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 600 -200 0 0 {name=Rsh W=2 L=3 model=res_high_po mult=1 spiceprefix=X}
+T {Ctank: with Ld of 3 nH, the follower and M2 drain it peaks at 2.7 to 2.8 GHz, above the band, so that detuning, which adds no noise, holds the gain at 2.44 GHz near 15 dB; a centred tank loaded to the same gain put NF at ss_hot over 5 dB with the core's resistance extracted} 60 -220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 600 -200 0 0 {name=Rsh W=2 L=8 model=res_high_po mult=1 spiceprefix=X}
 N 600 -230 600 -250 {lab=vdd}
 C {devices/lab_pin.sym} 600 -250 0 0 {name=l16 sig_type=std_logic lab=vdd}
 N 600 -170 600 -150 {lab=d}
 C {devices/lab_pin.sym} 600 -150 0 0 {name=l17 sig_type=std_logic lab=d}
 N 580 -200 560 -200 {lab=vss}
 C {devices/lab_pin.sym} 560 -200 0 1 {name=l18 sig_type=std_logic lab=vss}
-T {Rsh: 680 Ohm loads the tank to Q near 5 so that corners keep the band} 660 -220 0 0 0.25 0.25 {}
+T {Rsh: 1.5 kOhm, a light load, so that the corners keep the band and the tank's own noise stays low} 660 -220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=Rb W=0.35 L=20 model=res_high_po mult=1 spiceprefix=X}
 N 600 -30 600 -50 {lab=vbm}
 C {devices/lab_pin.sym} 600 -50 0 0 {name=l19 sig_type=std_logic lab=vbm}
