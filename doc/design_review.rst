@@ -501,8 +501,14 @@ M1 at 2.0 mA and the trim table at code 11 for tt and ss and 12 for ff.
    * - R31
      - Linearity falls above -20 dBm per tone.
      - serious for the user's case
-     - Phase 5 (buffer for large signals).
-     - Not run in this revision; listed in the open items.
+     - Sixth revision: the follower's sink is driven from the tank through a lagging
+       RC, and the tank sits above the band with a light load (15.2 dB at tt).
+     - ``make review-large`` before and after (``review/large.md``), and the own rows
+       ``p1db`` (compression at -10 dBm at most 1 dB, at the four high-gain corners)
+       and ``desense`` (two -20 dBm blockers, at most 1 dB, at ss_hot and
+       ff_rchigh_hot). Before: P1dB -9.3 and -11.9 dBm at tt and ss_hot. After: 0.36 dB
+       of compression at -10 dBm at worst (ff_rchigh_hot) and 0.17 dB of
+       desensitisation at worst, over the seven corners.
    * - R32
      - IIP3 at the held code follows the supply.
      - minor
@@ -519,8 +525,9 @@ M1 at 2.0 mA and the trim table at code 11 for tt and ss and 12 for ff.
    * - B2
      - P1dB of -6 dBm cannot be reached at the planned gain.
      - serious
-     - Phase 5 and the low-gain mode of phase 6.
-     - Not built in this revision.
+     - The normal mode aims at -10 dBm (met, as R31); -6 dBm is left to the low-gain
+       mode of phase 8.
+     - Rows ``p1db`` and ``desense``; the low-gain mode is not built.
    * - B3
      - The planned two-tone saving does not exist.
      - serious
@@ -529,8 +536,12 @@ M1 at 2.0 mA and the trim table at code 11 for tt and ss and 12 for ff.
    * - B4
      - Wake-up overshoots at ga.
      - moderate
-     - Phase 5 (power-down).
-     - Not built in this revision.
+     - For about 1 us after en rises, switches in alolin_network short Rb and Rba, so
+       that Cc charges from both bias feeds instead of through them.
+     - Own rows ``power_down`` (at most 1 uA, 0.44 uA at ff_hot) and ``wake_up`` (at
+       most 2 us, 0.45 to 1.00 us over the corners; 1.07 to 1.20 us over four
+       mismatch samples at ss_cold). ga still overshoots, by 22 to 114 mV, within
+       the window.
    * - B5
      - A lower bound flatters the three-sigma row.
      - moderate
@@ -671,7 +682,13 @@ others name the phase that will cover them.
        capacitor corner (15.4 to 20.4 dB).
      - minor
      - Centre the tank, give in-band flatness per corner and a finer .s2p grid.
-     - Phase 6 (``target_large_signal`` in the open items).
+     - Not centred: three centred tanks cost NF at ss_hot (5.33 dB with the core's
+       resistance extracted for the one loaded to 17 dB), so the tank sits further
+       above the band (peak 2.68 to 2.80 GHz) with a light load, and the gain (13.5 to
+       18.0 dB) still follows the capacitor corner (open item
+       ``target_tank_centred``). The ac bench prints the flatness (1.02 to 1.45 dB),
+       and the .s2p files hold the band edges and 5 MHz steps, tested in
+       ``tests/test_doc_curves.py``.
    * - C1
      - Drawing the buffer breaks five benches that name ``@m...xbuffer.xmsf...``.
      - serious
@@ -685,8 +702,8 @@ others name the phase that will cover them.
        the shifts carry over. The power and sp rows at tt read as before (7.500 mW,
        1.7216 mA). No bench of a row names a device inside a cell that is or will be
        drawn; only ``review-op``, which reads every device's operating point by name,
-       does so, and it runs on the schematic netlists. Phase 6's sign-off with the
-       buffer drawn will show it whole.
+       does so, and it runs on the schematic netlists. The sixth revision's sign-off
+       runs every row with alolin_buffer extracted.
    * - C2
      - 75 minutes on 2 cores cannot hold with the plan's own rules.
      - serious
@@ -698,7 +715,10 @@ others name the phase that will cover them.
      - P1dB of -10 dBm is out of reach at the high-gain corners.
      - serious
      - Centre the tank and set the gain by its loading, near 16 to 17 dB.
-     - Phase 6.
+     - Met another way: the lagged sink lets the follower pull the load down while
+       rfout falls, and the tank above the band lowers the gain at the high-gain
+       corners to 17.0 and 18.0 dB; compression at -10 dBm reads 0.36 dB at worst
+       (row ``p1db``).
    * - C4
      - The IP's configuration cannot compare with the models configuration.
      - moderate

@@ -13,10 +13,12 @@ at every corner.
 ```
  vdd --+-----------------+----------------+-------------------------+
        |                 |                |                         |
-    Ld 3 nH         Rsh 680 ohm        Ct 22 um                Msf follower 1.7 mA
+    Ld 3 nH         Rsh 1.5 kohm       Ct 20 um                Msf follower 1.5 mA
        |                 |                |                    gate |
        +-----------------+----------------+-- d --------------------+  source -- rfout -- 150 fF
-                                          |                            Msk sink (gate vbn)
+                                          |     \                      Msk sink, gate k
+                                          |      Cs 0.2 pF -- Rs 1.25 kohm -- k (lags d by about 65 deg)
+                                          |                                  k -- Rb 23 kohm -- vbn (Mbn diode)
                                  M2 cascode, 60 x 2.5 um, gate vcas (Ccas 3.6 pF to vss)
                                           |
        +--------------------------------- x -----------------+
@@ -25,15 +27,18 @@ at every corner.
                                                     (gate ga, source sa, Raux 2.5 ohm from sa to s)
 
  rfin -- Lg 7.25 nH -- Cdc 3.6 pF -- g       g -- Cc 4.6 pF -- ga          s -- Ls 0.8 nH -- vss
- vbm -- Rb 22 kohm -- g                      vba -- Rba 43 kohm -- ga
+ vbm -- Rb 22 kohm -- g                      vba -- Rba 43 kohm -- ga      (each shorted while wake is high)
 
  alolin_rfcore (drawn): M1, M2, M3a..M3f, Raux, M3r (replica diode, 2 fingers, vrep),
                         Mb1 (M1's bias diode, 8 fingers, vbm_o), dummy fingers
- alolin_network: Cdc, Ct, Rsh, Rb, Cc, Rba, Ccas        coils Lg, Ls, Ld: alolin_wiring
- iref 10 uA -> alolin_bias: Mref, PMOS mirrors into vbm_o, vrep, vbn, the ladder current (ilad)
-               and the cascode stack (Mc2 over Rc, vcas), Mbn
- b3..b0 ----> alolin_ladder: each bit restored by an inverter pair; R0 and binary segments below
-              vrep, shorted by the code bits (higher code, more M3 current); code 0 pulls vba to vss
+ alolin_buffer (drawn): Msf, Msk, Mbn with dummies, Cs, Rs, Rb
+ alolin_network: Cdc, Ct, Rsh, Rb, Cc, Rba, Ccas, wake switches    coils Lg, Ls, Ld: alolin_wiring
+ iref 10 uA -> alolin_bias: Mref, PMOS mirrors into vbm_o, vrep, vbn (current into Mbn), the ladder
+               current (ilad) and the cascode stack (Mc2 over Rc, vcas); en low turns every mirror
+               off and pulls the biases to vss
+ b3..b0, en -> alolin_ladder: each bit and en restored by inverter pairs; R0 and binary segments below
+              vrep, shorted by the code bits (higher code, more M3 current); code 0 or en low pulls vba
+              to vss; wake and wakeb, high for about 1 us after en rises
 ```
 
 ## Results
@@ -140,7 +145,7 @@ resistance (M1 1.57, M2 2.32, M3 2.38 ohm). The design notes (`doc/design_notes.
 record each failure met on the way, and the design-review table
 (`doc/design_review.rst`) names the run that covers each finding.
 
-### Device budgets of the cells still to be drawn
+### Device budgets of the drawn cells and of those still to be drawn
 
 Magic's extraction writes every finger as a device of its own, and every simulation of
 the LNA carries each one. On the extracted core each added transistor costs about 0.4%
@@ -155,14 +160,19 @@ it.
 | Cell | Devices as today's schematic | Budget | Where the count comes from |
 |---|---|---|---|
 | alolin_buffer (drawn) | 45 | 50 | drawn with 52: Msf 24 fingers of 5 um contacted at both ends (7.5 ohm of gate resistance); Msk 20 fingers of 1.5 um at L 0.5; Mbn one finger of the sink's size between two dummies at each end, the dummy beside its drain kept as a device (Mbd) because it joins vbn to vss; Cs, Rs and Rb, which cost next to nothing |
-| alolin_bias | 15 | 15, plus 8 to 10 for power-down | single-finger reference and PMOS mirror devices (unit fingers at 10 uA would add about 34 devices for 2.8% of ratio error, which the runs already hold); Mp2 as two fingers to feed the moved Mbn; Rc |
-| alolin_ladder | 81 | 37, plus 4 to 6 for power-down | one 60 um finger for each code switch instead of 12 (127 against 141 ohm at ss_cold, 0.13 of a step); five resistor segments, since R8 exceeds R1 + R2 + R4 by one step against about 21 ohm of mismatch; minimum single fingers for the bit restorers |
-| alolin_network | 9 | 11 | Cc as three MIM units of about 27.7 um, because the generator clamps a MIM capacitor above 30 um a side; the other capacitors and resistors one device each |
+| alolin_bias | 27 (15 before power-down; Mbn moved to the buffer) | 15, plus 8 to 10 for power-down | single-finger reference and PMOS mirror devices (unit fingers at 10 uA would add about 34 devices for 2.8% of ratio error, which the runs already hold); Mp2 as two fingers to feed the moved Mbn; Rc |
+| alolin_ladder | 97 (81 before power-down and the wake window) | 37, plus 4 to 6 for power-down | one 60 um finger for each code switch instead of 12 (127 against 141 ohm at ss_cold, 0.13 of a step); five resistor segments, since R8 exceeds R1 + R2 + R4 by one step against about 21 ohm of mismatch; minimum single fingers for the bit restorers |
+| alolin_network | 12 (9 before the wake switches) | 14 | Cc as three MIM units of about 27.7 um, because the generator clamps a MIM capacitor above 30 um a side; the other capacitors and resistors one device each |
 
 Drawn to these budgets the four cells hold 95 transistor devices where their
-schematics are simulated today as 48 multi-finger instances, which adds about 19
-minutes of CI on two cores (34 minutes if drawn as today's schematics, 134 devices). These counts come from hand calculation and short runs at tt
-and ss_hot; no row has yet been run with them.
+schematics were simulated as 48 multi-finger instances, which adds about 19
+minutes of CI on two cores (34 minutes if drawn as the schematics, 134 devices). These
+counts come from hand calculation and short runs at tt and ss_hot. The power-down and
+the wake window added 13 transistors to alolin_bias (and Mp2 a finger), 16 to alolin_ladder and 3 to
+alolin_network, past their power-down budgets, so the bias and ladder drawings of the
+next phase must win them back. With the drawn buffer, a tt two-tone took 120 s against
+97 s with the buffer's schematic, side by side on a busy host (24% more); no budget was
+set for the buffer's share of the two-tone beyond its device count.
 
 alolin_buffer is drawn to its budget by `layout/alolin_buffer.tcl` (49 transistors
 and Cs, Rs and Rb) and signed off alone by `signoff/alolin_buffer.toml`: zero DRC

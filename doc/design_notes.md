@@ -1083,6 +1083,34 @@ repair. With the core's resistance extracted (`make review-rc` on the copy) it r
 14.76 dB at tt, under the 15 dB that the plan gives for tt. The trim at ss and ff, the
 mismatch rows and a large-signal record were not run on it.
 
+### The tank above the band, taken with the repaired follower
+
+The tank above the band was taken together with the lagged sink (next section), because
+together they meet the large-signal aims at every corner and keep NF at ss_hot where
+the present tank with the new follower could not (4.56 dB on the capacitance
+extraction, against 4.47 dB with the tank above the band). The runs below are
+`signoff sim` of the sign-off configuration with alolin_rfcore and alolin_buffer
+extracted, the wake window in place, at the table's codes.
+
+| Corner | Gain (dB) | Flatness (dB) | Peak (GHz) | NF (dB) | Compression at -10 dBm (dB) | Desensitisation, -20 dBm blockers (dB) |
+|---|---|---|---|---|---|---|
+| tt | 15.15 | 1.23 | 2.80 | 3.67 | -0.14 | -0.01 |
+| ss_cold | 16.98 | 1.41 | 2.68 | 3.20 | 0.11 | 0.10 |
+| ss_hot | 16.18 | 1.45 | 2.68 | 4.47 | 0.25 | 0.10 |
+| ff_cold | 14.28 | 1.02 | 2.80 | 3.01 | -0.24 | -0.06 |
+| ff_hot | 13.52 | 1.03 | 2.80 | 4.26 | 0.17 | 0.10 |
+| ff_rchigh_cold | 17.98 | 1.35 | 2.69 | 2.76 | -0.02 | 0.05 |
+| ff_rchigh_hot | 16.92 | 1.36 | 2.68 | 3.97 | 0.36 | 0.17 |
+
+IIP3 at -30 dBm per tone reads 5.93, 3.61, 4.78 and 2.01 dBm at tt, ss_cold, ss_hot
+and ff_rchigh_hot, and the trim bench keeps codes 11 and 11 at tt and ss. The design
+review's aim of a centred tank is therefore not met: three centred candidates (centred
+at tt, centred at ss, centred and loaded) and three input coils were run, and each cost
+NF at ss_hot, the loaded one past 5 dB with the core's resistance extracted. Loading
+a tank to lower its gain adds the shunt resistor's noise, while detuning lowers the
+gain without it. The gain at 2.44 GHz now sits on the tank's lower skirt, so it
+follows the MIM corner (13.5 to 18.0 dB) and tilts by up to 1.45 dB across the band.
+
 ### The .s2p files' band
 
 The sp bench's logarithmic sweep had two points in the band (2.427 and 2.455 GHz), so
