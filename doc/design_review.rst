@@ -539,9 +539,9 @@ M1 at 2.0 mA and the trim table at code 11 for tt and ss and 12 for ff.
      - For about 1 us after en rises, switches in alolin_network short Rb and Rba, so
        that Cc charges from both bias feeds instead of through them.
      - Own rows ``power_down`` (at most 1 uA, 0.44 uA at ff_hot) and ``wake_up`` (at
-       most 2 us, 0.45 to 1.00 us over the corners; 1.07 to 1.20 us over four
-       mismatch samples at ss_cold). ga still overshoots, by 22 to 114 mV, within
-       the window.
+       most 2 us, 0.58 to 1.17 us over the corners; 1.01 to 1.27 us over four
+       mismatch samples at ss_cold). ga still overshoots within the window, by 22 to
+       114 mV.
    * - B5
      - A lower bound flatters the three-sigma row.
      - moderate

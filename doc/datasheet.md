@@ -200,7 +200,7 @@ would find the code on the die itself, is not part of this release.
 While en is high, alolin runs as described above. When you pull en low, alolin_bias
 stops drawing from iref and turns every mirror off, the biases of M1, M2, the replica
 and the follower's sink are pulled to vss, and alolin_ladder pulls the auxiliary's gate
-to vss. No node is left floating, and the supply draws at most 0.37 uA (at ff_hot)
+to vss. No node is left floating, and the supply draws at most 0.44 uA (at ff_hot)
 with the reference off. rfout then rests about a threshold below vdd, because the
 follower's gate stays at vdd through Ld and its sink is off. While en is low, iref is
 open and draws nothing, so a reference left on rises to its own compliance. The
@@ -209,32 +209,32 @@ pins may stay at their code.
 
 | Corner | Supply current with en low (uA) | rfout at rest (V) | Wake-up (us) |
 |---|---|---|---|
-| tt | 0.0029 | 1.57 | 0.64 |
-| ss_cold | 0.0002 | 1.29 | 1.00 |
-| ss_hot | 0.0081 | 1.40 | 0.84 |
-| ff_cold | 0.0027 | 1.71 | 0.45 |
-| ff_hot | 0.44 | 1.79 | 0.51 |
-| ff_rchigh_cold | 0.0027 | 1.71 | 0.56 |
-| ff_rchigh_hot | 0.22 | 1.45 | 0.70 |
+| tt | 0.0030 | 1.50 | 0.67 |
+| ss_cold | 0.0003 | 1.21 | 1.17 |
+| ss_hot | 0.0082 | 1.38 | 0.87 |
+| ff_cold | 0.0028 | 1.64 | 0.85 |
+| ff_hot | 0.44 | 1.78 | 0.82 |
+| ff_rchigh_cold | 0.0028 | 1.64 | 0.58 |
+| ff_rchigh_hot | 0.22 | 1.44 | 0.73 |
 
 The wake-up time runs from the start of en's and the reference's rise (100 ns edges
 together) until the auxiliary's bias vba and gate ga stay within 2 mV of their settled
 values. A -40 dBm tone at 2.44 GHz, switched on for the last 70 ns before 2 us, is
 then within 0.02 dB of its settled amplitude at rfout at every corner. Allow 2 us
 after en rises before you rely on the LNA's linearity; the slowest corner (ss_cold)
-wakes in 1.00 us, and four mismatch samples there in 1.07 to 1.20 us. The nets settle
+wakes in 1.17 us, and four mismatch samples there in 1.01 to 1.27 us. The nets settle
 in the order below, each within 2 mV of its settled value, timed from the start of the
 edges.
 
 | Net | tt (us) | ss_cold, the slowest corner (us) |
 |---|---|---|
-| iref (the reference) | 0.10 | 0.10 |
-| vbm (M1's bias) | 0.41 | 0.43 |
-| g (M1's gate) | 0.46 | 0.63 |
-| vrep (the replica) | 0.47 | 0.67 |
-| vba (the auxiliary's bias) | 0.62 | 0.95 |
-| ga (M3's gate) | 0.64 | 1.00 |
-| vcas (the cascode's gate) | 1.91 | 4.6 mV low at 2 us |
+| iref (the reference) | 0.10 | 0.31 |
+| vbm (M1's bias) | 0.46 | 0.49 |
+| g (M1's gate) | 0.50 | 0.66 |
+| vrep (the replica) | 0.48 | 0.69 |
+| vba (the auxiliary's bias) | 0.65 | 0.97 |
+| ga (M3's gate) | 0.67 | 1.17 |
+| vcas (the cascode's gate) | 1.95 | 4.6 mV low at 2 us |
 
 For about 1 us after en rises, switches inside alolin_network short the bias resistors
 Rb and Rba, so that M1's and M3's gates follow their bias feeds while Cc charges. A
@@ -244,29 +244,31 @@ With en low the input is no longer matched. The table gives S11 at tt with en lo
 
 | Frequency (GHz) | 2.40 | 2.42 | 2.44 | 2.46 | 2.48 |
 |---|---|---|---|---|---|
-| S11 with en low (dB) | -2.31 | -2.42 | -2.53 | -2.65 | -2.77 |
+| S11 with en low (dB) | -2.40 | -2.51 | -2.63 | -2.75 | -2.87 |
 
 ## Gain flatness
 
-The drain tank of this release peaks above the band, at 2.52 to 2.79 GHz over the
-corners, so the gain rises with frequency across the band at every corner. The table
-gives the gain from EMF/2 to rfout at 2.44 GHz, its least and greatest value from 2.40
-to 2.48 GHz and their difference (the flatness), from the `ac` bench (10 MHz steps,
-`flatness_db`) with alolin_rfcore extracted (capacitance only) at the trim table's code.
+The drain tank peaks above the band, at 2.68 to 2.80 GHz over the corners, and is
+loaded lightly, so the gain at 2.44 GHz is set by detuning and rises with frequency
+across the band at every corner. The table gives the gain from EMF/2 to rfout at 2.44
+GHz, its least and greatest value from 2.40 to 2.48 GHz and their difference (the
+flatness), from the `ac` bench (10 MHz steps, `flatness_db`) with alolin_rfcore and
+alolin_buffer extracted (capacitance only) at the trim table's code.
 
 | Corner | Gain at 2.44 GHz (dB) | Least in band (dB) | Greatest in band (dB) | Flatness (dB) | Tank peak (GHz) |
 |---|---|---|---|---|---|
-| tt | 17.48 | 16.81 | 18.13 | 1.32 | 2.65 |
-| ss_cold | 19.36 | 18.80 | 19.75 | 0.94 | 2.52 |
-| ss_hot | 18.61 | 18.02 | 19.02 | 0.99 | 2.52 |
-| ff_cold | 16.11 | 15.53 | 16.68 | 1.15 | 2.79 |
-| ff_hot | 15.40 | 14.82 | 15.99 | 1.17 | 2.79 |
-| ff_rchigh_cold | 20.37 | 19.81 | 20.78 | 0.97 | 2.53 |
-| ff_rchigh_hot | 19.32 | 18.78 | 19.69 | 0.91 | 2.52 |
+| tt | 15.15 | 14.53 | 15.77 | 1.23 | 2.80 |
+| ss_cold | 16.98 | 16.27 | 17.68 | 1.41 | 2.68 |
+| ss_hot | 16.18 | 15.45 | 16.90 | 1.45 | 2.68 |
+| ff_cold | 14.28 | 13.76 | 14.79 | 1.02 | 2.80 |
+| ff_hot | 13.52 | 13.00 | 14.03 | 1.03 | 2.80 |
+| ff_rchigh_cold | 17.98 | 17.30 | 18.65 | 1.35 | 2.69 |
+| ff_rchigh_hot | 16.92 | 16.24 | 17.60 | 1.36 | 2.68 |
 
 A tank centred on the band and loaded for less gain held the flatness to at most 0.9 dB
 and the gain within 15.9 to 18.0 dB at every corner, but it raised the noise figure at
-ss_hot from 4.42 to 4.80 dB, so it is not used (design notes).
+ss_hot past 5 dB with the core's resistance extracted, so it is not used (design
+notes). If your mixer needs a flat band, equalise after it.
 
 ## Large signal
 

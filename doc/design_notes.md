@@ -859,17 +859,17 @@ buffer. For the first microsecond after en rises, the ladder's wake signal short
 and Rba in alolin_network (see the wake window below). The rows read as below on the
 sign-off's netlist (alolin_rfcore extracted, the other cells from their schematics),
 from `signoff sim signoff/alolin.toml power_down wake_up --samples 0` with the wake
-window in place.
+window, the repaired follower and the tank above the band in place.
 
 | Corner | power_down (uA) | wake_up (us) | rfout at rest (V) |
 |---|---|---|---|
-| tt | 0.0029 | 0.64 | 1.57 |
-| ss_cold | 0.0002 | 1.00 | 1.29 |
-| ss_hot | 0.0081 | 0.84 | 1.40 |
-| ff_cold | 0.0027 | 0.45 | 1.71 |
-| ff_hot | 0.44 | 0.51 | 1.79 |
-| ff_rchigh_cold | 0.0027 | 0.56 | 1.71 |
-| ff_rchigh_hot | 0.22 | 0.70 | 1.45 |
+| tt | 0.0030 | 0.67 | 1.50 |
+| ss_cold | 0.0003 | 1.17 | 1.21 |
+| ss_hot | 0.0082 | 0.87 | 1.38 |
+| ff_cold | 0.0028 | 0.85 | 1.64 |
+| ff_hot | 0.44 | 0.82 | 1.78 |
+| ff_rchigh_cold | 0.0028 | 0.58 | 1.64 |
+| ff_rchigh_hot | 0.22 | 0.73 | 1.44 |
 
 The power-down current is the whole supply current from the operating point, switches
 included. It was not split by device.
@@ -939,11 +939,16 @@ The first try had an NMOS switch across Rb. At ss_cold and 1.62 V it barely cond
 with vbm near 0.97 V, so g lagged vbm by 70 mV at 0.5 us and the wake-up took 1.85 us
 there (tt 0.68 us). A normal-threshold PMOS beside it did not help, because its
 overdrive at ss_cold is also near zero; the low-threshold PMOS brought ss_cold to
-1.00 us. With the window in place the wake-up reads 0.45 to 1.00 us over the corners,
+1.00 us. With the window in place, and before the follower's repair and the new tank, the wake-up read 0.45 to 1.00 us over the corners,
 and over four mismatch samples 1.07 to 1.20 us at ss_cold and 0.55 to 0.59 us at
 ff_rchigh_cold (`signoff sim signoff/alolin.toml wake_up --corner ss_cold --samples
 4`, and the same at ff_rchigh_cold). The tone is within 0.02 dB of its settled
 amplitude at 2 us at every corner.
+
+With the repaired follower and the tank above the band (the table above) it reads
+0.58 to 1.17 us, and 1.01 to 1.27 us over four mismatch samples at ss_cold. At ff_cold
+and ff_hot ga is released about 2 mV off and settles by 0.85 us, which sets the figure
+there.
 
 The switches' off capacitance (about 10 fF on g and 2 fF on ga) costs 0.013 dB of NF,
 0.03 dB of gain and moves S11 by 0.05 dB at tt (3.619 dB, 17.447 dB, -11.47 dB). The
