@@ -61,7 +61,7 @@ layout: build/layout/alolin_rfcore.gds build/netlist/alolin_rfcore.spice \
   build/layout/alolin_buffer.gds build/netlist/alolin_buffer.spice
 
 # draw the core with the kit's device generators, giving Magic a writable HOME
-build/layout/alolin_rfcore.gds: layout/alolin_rfcore.tcl
+build/layout/alolin_rfcore.gds: layout/alolin_rfcore.tcl layout/generators.tcl
 	@rm -rf $(@D) && mkdir -p $(@D)/home
 	HOME=$(abspath $(@D)/home) magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	  $< </dev/null >$(@D)/magic.log 2>&1 || { tail -20 $(@D)/magic.log; exit 1; }
@@ -69,7 +69,7 @@ build/layout/alolin_rfcore.gds: layout/alolin_rfcore.tcl
 	@grep '^alolin_rfcore: ' $(@D)/magic.log
 
 # draw the buffer in a folder of its own; the core's rule empties build/layout, so the buffer follows it
-build/layout/alolin_buffer.gds: layout/alolin_buffer.tcl build/layout/alolin_rfcore.gds
+build/layout/alolin_buffer.gds: layout/alolin_buffer.tcl layout/generators.tcl build/layout/alolin_rfcore.gds
 	@rm -rf build/layout/alolin_buffer && mkdir -p build/layout/alolin_buffer/home
 	HOME=$(abspath build/layout/alolin_buffer/home) magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	  $< </dev/null >build/layout/alolin_buffer/magic.log 2>&1 || { tail -20 build/layout/alolin_buffer/magic.log; exit 1; }

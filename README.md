@@ -279,7 +279,7 @@ take 15 to 30 minutes each on 8 cores.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells: alolin_rfcore (drawn), alolin_network, alolin_bias, alolin_ladder, alolin_buffer |
-| `layout/` | Magic Tcl script that draws alolin_rfcore, and the script of its picture |
+| `layout/` | Magic Tcl scripts that draw alolin_rfcore and alolin_buffer, their shared device helpers, and the script of the pictures |
 | `spice/` | top level (`alolin_wiring`, `alolin_lna`, the coil model) and the trim table |
 | `model/` | Verilog-A model of the LNA |
 | `benches/` | ngspice testbenches, one per figure group |
