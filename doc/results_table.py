@@ -312,10 +312,11 @@ def main():
         sys.exit("results_table: README.md has no results markers")
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
-    note = ("Figures from `signoff run signoff/alolin.toml`, with alolin_rfcore simulated from "
-            "its extracted layout (capacitance only) and the other cells from their schematics. "
+    drawn = " and ".join(extracted_cells())
+    note = (f"Figures from `signoff run signoff/alolin.toml`, with {drawn} simulated from "
+            "their extracted layouts (capacitance only) and the other cells from their schematics. "
             f"signoff's own table labels them {' and '.join(sorted(sources))}, while the netlist "
-            "of every run holds the extraction of alolin_rfcore. The rows yield and model_iip3 come "
+            f"of every run holds the extraction of {drawn}. The rows yield and model_iip3 come "
             "from the Verilog-A model, whose parameters are block simulations of that netlist "
             "(model_iip3 is the model's IIP3 less the transistors'). A sampled row shows its worst "
             "sample or its statistic; bold marks a miss.")

@@ -193,7 +193,7 @@ packages (numpy, scipy, scikit-rf, matplotlib, pytest) are installed by `make` i
 | `signoff` | the project's sign-off command; it runs every bench at every corner and judges each row. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is in `signoff/pending` |
 | ngspice 45 | all simulations |
 | xschem | netlists of the leaf cells |
-| Magic, Netgen, KLayout | layout of alolin_rfcore, and the DRC, LVS and extraction that signoff runs |
+| Magic, Netgen, KLayout | layouts of alolin_rfcore and alolin_buffer, and the DRC, LVS and extraction that signoff runs |
 | OpenVAF | compiles the Verilog-A model for ngspice |
 | Python 3.11 with venv | the measurement code in `meas/` |
 
@@ -215,7 +215,8 @@ While designing, one bench at one corner runs with
 `.ci/run` checks that the tools and the PDK are there, prints the open items, runs
 `make test` and prints the open items again. `make test` builds the netlists, the
 layout, the model and the Python environment, runs pytest, then `signoff run` on
-`signoff/alolin.toml` and `signoff/alolin_rfcore.toml`, and last prints the time of
+`signoff/alolin.toml`, `signoff/alolin_buffer.toml` and `signoff/alolin_rfcore.toml`,
+and last prints the time of
 each bench and deck of the sign-off run (`make profile`, read from the times of the
 files that each run wrote).
 
