@@ -16,7 +16,7 @@ from review.review import OUT, ReviewError, Run, figures, progress, run_name, si
 
 CORNERS = ("tt", "ss_hot")
 IIP3_LEVELS = (-40, -30, -25, -20, -17, -14)
-P1DB_LEVELS = (-20, -14, -12, -10, -8, -6)
+P1DB_LEVELS = (-20, -14, -12, -10, -8, -6, -4, -2)
 BLOCKER_LEVELS = (-25, -20, -15, -10)
 RECORD = Path("review/large.md")
 STAMP = OUT / "large_commit.txt"
