@@ -276,37 +276,43 @@ The large-signal figures below are taken with the 50 ohm source and the 150 fF l
 Each input level is the available power of one tone at the source. Compression is the
 small-signal gain less the gain of one tone at 2.44 GHz (`benches/p1db.sp`), and
 desensitisation is the fall in gain of a -60 dBm tone at 2.44 GHz when two blockers at
-2.35 and 2.55 GHz are added (`benches/desense.sp`). The design aims at P1dB of at least
--10 dBm, which is a compression of at most 1 dB at -10 dBm, and at most 1 dB of
-desensitisation by two -20 dBm blockers.
+2.35 and 2.55 GHz are added (`benches/desense.sp`). P1dB is at least -10 dBm wherever
+the compression at -10 dBm is under 1 dB. The rows `p1db` and `desense` hold both at
+the corners where they bind (see Results); the table gives every corner, from
+`signoff sim` of the sign-off configuration with alolin_rfcore and alolin_buffer
+extracted.
 
-| Corner | Gain (dB) | Compression at -10 dBm (dB) | Desensitisation, two -20 dBm blockers (dB) |
+| Corner | Gain (dB) | Compression at -10 dBm (dB) | Second harmonic at -10 dBm (dBc) | Desensitisation, two -20 dBm blockers (dB) |
+|---|---|---|---|---|
+| tt | 15.15 | -0.14 | -19.8 | -0.01 |
+| ss_cold | 16.98 | 0.11 | -18.2 | 0.10 |
+| ss_hot | 16.18 | 0.25 | -19.3 | 0.10 |
+| ff_cold | 14.28 | -0.24 | -18.2 | -0.06 |
+| ff_hot | 13.52 | 0.17 | -19.2 | 0.10 |
+| ff_rchigh_cold | 17.98 | -0.02 | -23.3 | 0.05 |
+| ff_rchigh_hot | 16.92 | 0.36 | -21.5 | 0.17 |
+
+The follower's sink is driven from the tank through a lagging RC, so it pulls the load
+down hardest while rfout falls, and the tank sits above the band, which holds the gain
+at the high-gain corners under 18 dB. A negative compression is a slight expansion.
+For blockers of -15 dBm and more, you need the low-gain mode of a later release.
+
+<!-- large-signal record: filled in from review/large.md -->
+
+## Layout
+
+Two of the five cells are drawn, each by its own Magic Tcl script, and signed off
+alone (zero DRC errors and an LVS match) before every row takes their extraction.
+
+| Cell | Size | Transistor devices in the extraction | Script |
 |---|---|---|---|
-| tt | 17.48 | 0.57 | 0.08 |
-| ss_cold | 19.36 | 1.96 | 0.44 |
-| ss_hot | 18.61 | 1.90 | 0.45 |
-| ff_cold | 16.11 | 0.02 | -0.03 |
-| ff_hot | 15.40 | 0.37 | 0.14 |
-| ff_rchigh_cold | 20.37 | 2.35 | 0.34 |
-| ff_rchigh_hot | 19.32 | 2.62 | 0.63 |
+| alolin_rfcore | 106 x 23 um | 216 | `layout/alolin_rfcore.tcl` |
+| alolin_buffer | 39.2 x 17.9 um (719 um2 as signoff measures it) | 49 | `layout/alolin_buffer.tcl` |
 
-Desensitisation by two -20 dBm blockers stays under 1 dB at every corner. P1dB reaches
--10 dBm at tt, ff_cold and ff_hot only, and the four corners with more than 18.5 dB of
-gain compress by 1.9 to 2.6 dB at -10 dBm. Their second harmonic at rfout reaches -15
-to -16.5 dBc, so the swing there is clipped on one side. At tt and ss_hot the large-signal record (`review/large.md`, made by
-`make review-large`) gives P1dB and IIP3 against level:
+alolin_bias, alolin_ladder and alolin_network are not drawn in this release, and
+alolin_ip is not assembled, so the IP has no area figure yet.
 
-| Figure | tt | ss_hot |
-|---|---|---|
-| P1dB (dBm) | -9.3 | -11.9 |
-| IIP3 at -30, -20 and -14 dBm per tone (dBm) | 1.92, 1.93, -3.32 | -1.32, -3.60, -5.18 |
-| Desensitisation by two blockers of -15 and -10 dBm each (dB) | 1.69, 4.69 | 2.24, 6.41 |
-
-Above -20 dBm per tone the IM3 product rises faster than 3 dB/dB (4.5 dB/dB at tt from
--20 to -17 dBm), so an IIP3 taken at a high level reads low. With -10 dBm blockers a
-200 ns run at ss_hot read 5.9 dB of desensitisation where the 70 ns bench reads 6.4 dB,
-so figures at that level can read about 0.5 dB high. For blockers of
--15 dBm and more, you need the low-gain mode of a later release.
+![alolin_buffer layout](alolin_buffer.png)
 
 ## Open items and misses
 

@@ -1115,6 +1115,13 @@ NF at ss_hot, the loaded one past 5 dB with the core's resistance extracted. Loa
 a tank to lower its gain adds the shunt resistor's noise, while detuning lowers the
 gain without it. The gain at 2.44 GHz now sits on the tank's lower skirt, so it
 follows the MIM corner (13.5 to 18.0 dB) and tilts by up to 1.45 dB across the band.
+With the core's resistance extracted (`make review-rc`, the buffer's extraction with
+capacitance only) NF reads 4.12 dB at tt and 4.97 dB at ss_hot, and the gain 14.54 dB
+at tt, so the noise figure keeps 0.03 dB to the 5 dB bar at ss_hot.
+
+The first `make review-large` after the change stopped with an error: at tt the
+single tone compressed by only 0.65 dB at -6 dBm, the top of its sweep, so P1dB could
+not be bracketed. The sweep now runs up to -2 dBm.
 
 ### The .s2p files' band
 
