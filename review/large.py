@@ -19,6 +19,7 @@ IIP3_LEVELS = (-40, -30, -25, -20, -17, -14)
 P1DB_LEVELS = (-20, -14, -12, -10, -8, -6, -4, -2)
 BLOCKER_LEVELS = (-25, -20, -15, -10)
 RECORD = Path("review/large.md")
+PLOT = Path("doc/alolin_large.png")
 STAMP = OUT / "large_commit.txt"
 SIGNOFF = Path("signoff/alolin.toml")
 PARASITICS = {"c": "capacitance only", "rc": "resistance and capacitance", "r": "resistance only"}
@@ -170,7 +171,31 @@ def codes(values):
     return ", ".join(f"{code} at {corner}" for corner, code in found.items())
 
 
-def record(reuse=False):
+def plot(iip3, p1db, caption, path):
+    """IIP3 and gain compression against the level per tone, one line per corner."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fig, (left, right) = plt.subplots(1, 2, figsize=(8.0, 3.4))
+    for corner in CORNERS:
+        left.plot(IIP3_LEVELS, [iip3[corner, level]["iip3_dbm"] for level in IIP3_LEVELS], "o-", label=corner)
+        right.plot(P1DB_LEVELS, [p1db[corner, level]["compression_db"] for level in P1DB_LEVELS], "o-", label=corner)
+    left.set_xlabel("Level per tone (dBm)")
+    left.set_ylabel("Two-tone IIP3 (dBm)")
+    right.axhline(1.0, color="grey", linewidth=0.8, linestyle="--")
+    right.set_xlabel("Level of one tone (dBm)")
+    right.set_ylabel("Gain compression (dB)")
+    for axis in (left, right):
+        axis.grid(True, linewidth=0.4)
+        axis.legend()
+    fig.text(0.01, 0.01, caption, fontsize=7)
+    fig.tight_layout(rect=(0, 0.05, 1, 1))
+    fig.savefig(path, dpi=100)
+    plt.close(fig)
+
+
+def record(reuse=False, picture=None):
     if reuse:
         if not (ROOT / STAMP).is_file():
             raise ReviewError(f"{STAMP} does not exist, so the runs to reuse are not known")
@@ -197,10 +222,15 @@ def record(reuse=False):
     if len(labels) != 1:
         raise ReviewError(f"the runs hold different netlists: {'; '.join(sorted(labels))}")
 
+    netlist_label = labels.pop()
+    if picture is not None:
+        plot(iip3, p1db, f"make review-large on commit {stamp}: transistors, {netlist_label}", picture)
+        progress(f"review large: plot in {picture}")
+
     lines = [
         "# Large-signal record",
         "",
-        f"Written by `make review-large`, simulated on commit {stamp}, with {labels.pop()}. "
+        f"Written by `make review-large`, simulated on commit {stamp}, with {netlist_label}. "
         f"Each corner ran at the trim table's code ({codes(iip3)}). Every level is the available power "
         "of one tone at the 50 ohm source, read from the source's own waveform, and every gain runs "
         "from EMF/2 to rfout with the 150 fF load.",
@@ -237,10 +267,11 @@ def main(argv=None):
     top = argparse.ArgumentParser(prog="python -m review.large", description="Run the large-signal record.")
     top.add_argument("--out", default=str(RECORD), help="record to write (default %(default)s)")
     top.add_argument("--reuse", action="store_true", help="write the record from the last runs without simulating")
+    top.add_argument("--plot", default=str(PLOT), help="plot of IIP3 and compression against level (default %(default)s)")
     options = top.parse_args(argv)
     start = time.monotonic()
     try:
-        lines = record(options.reuse)
+        lines = record(options.reuse, ROOT / options.plot)
     except (ReviewError, MeasError) as error:
         print(f"review large: error: {' '.join(str(error).split())}", file=sys.stderr)
         return 1

@@ -44,3 +44,20 @@ def test_tables_hold_every_level():
     assert len(lines) == 2 + len(large.IIP3_LEVELS)
     # a level step of 10 dB with 0.1 dB less IIP3 gives 3.02 dB/dB
     assert "| -30 | 0.90 | 17.00 | 3.0 |" in lines[3]
+
+
+def test_plot_writes_a_png(tmp_path):
+    iip3 = {(corner, level): {"iip3_dbm": 2.0 - 0.1 * index}
+            for corner in large.CORNERS for index, level in enumerate(large.IIP3_LEVELS)}
+    p1db = {(corner, level): {"compression_db": 0.1 * index}
+            for corner in large.CORNERS for index, level in enumerate(large.P1DB_LEVELS)}
+    path = tmp_path / "large.png"
+    large.plot(iip3, p1db, "test run", path)
+    print(f"plot: {path.stat().st_size} bytes")
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_plot_without_a_level_fails(tmp_path):
+    iip3 = {("tt", -40): {"iip3_dbm": 1.0}}
+    with pytest.raises(KeyError):
+        large.plot(iip3, {}, "test run", tmp_path / "large.png")
