@@ -731,3 +731,55 @@ others name the phase that will cover them.
      - A longer limit on the recorded bench and a network reduced to the RF nets,
        checked against the full extraction's NF.
      - Phase 7.
+
+The sixth revision
+------------------
+
+The sixth revision adds the en pin with its power-down switches and wake window, the
+lagged-sink follower with alolin_buffer drawn, and the tank above the band. It was not
+given a separate review; its runs below cover the rows B2, B4, R31, R38, C1 and C3
+above.
+
+IIP3 against code, sixth revision
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two-tone IIP3 at rfout in dBm, 27 C and 1.8 V, from the ``trim`` bench (codes 6 to 14)
+with alolin_rfcore and alolin_buffer extracted (``signoff sim`` of the sign-off
+configuration at tt, ss_cold and ff_cold). The best codes are 11, 11 and 12, the codes
+of the trim table.
+
+======  =====  =====  =====  =====  =====  =====  =====  =====  =====
+Corner  6      7      8      9      10     11     12     13     14
+======  =====  =====  =====  =====  =====  =====  =====  =====  =====
+tt      -0.03  0.82   1.96   3.38   5.10   5.93   4.76   3.40   2.41
+ss      -0.38  0.44   1.59   3.08   5.02   5.88   4.27   2.74   1.71
+ff      -0.30  0.37   1.19   2.13   3.21   4.24   4.81   4.62   4.02
+======  =====  =====  =====  =====  =====  =====  =====  =====  =====
+
+With the follower's IM3 smaller, the peak is sharper than in the fourth revision: four
+codes below the best code IIP3 falls by 5.1, 5.4 and 3.6 dB, and three codes above by
+3.5 and 4.2 dB at tt and ss. At ff two codes above fall by only 0.8 dB, and code 15 was
+not run (``target_trim_slope``). ``iip3_over_code0`` at tt reads 9.83 dB (``ds``).
+
+Model against the transistors, sixth revision
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``model`` bench (``signoff sim`` of the sign-off configuration at every corner's
+code).
+
+==============  ====  ===========  =================  ==========  ================  ======================
+Corner          Code  Model (dBm)  Transistors (dBm)  Error (dB)  Gain, model (dB)  Gain, transistors (dB)
+==============  ====  ===========  =================  ==========  ================  ======================
+tt              11    +5.19        +5.93              0.74        16.19             15.16
+ss_cold         11    +2.95        +3.61              0.67        18.23             16.99
+ss_hot          11    +4.14        +4.78              0.64        17.32             16.19
+ff_cold         12    +2.25        +3.22              0.97        15.25             14.29
+ff_hot          12    +4.54        +4.17              0.37        14.45             13.52
+ff_rchigh_cold  12    +2.07        +2.38              0.31        19.17             17.99
+ff_rchigh_hot   12    +1.54        +2.01              0.47        18.09             16.92
+==============  ====  ===========  =================  ==========  ================  ======================
+
+The IIP3 error stays within 0.97 dB, inside the row's 1.5 dB, but the model now reads
+the gain 0.9 to 1.2 dB high, where the fourth revision's read within 0.16 dB: its
+follower is a memoryless law from DC sweeps, and the drawn buffer's sink is driven
+through a lagging RC that the law does not hold (``target_model_follower``).
