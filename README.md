@@ -76,15 +76,20 @@ Figures from `signoff run signoff/alolin.toml`, with alolin_rfcore and alolin_bu
 The rows are those of the specification and the project's own, at the five locked
 corners and at two crossed corners found outside CI, fast transistors with high
 resistors and capacitors at -20 C and 1.98 V (`ff_rchigh_cold`) and at 85 C and 1.62 V
-(`ff_rchigh_hot`, the worst crossing for IIP3 of this revision). The trim table (`spice/trim.spice`)
+(`ff_rchigh_hot`, the worst crossing for IIP3 of the fourth revision). The trim table (`spice/trim.spice`)
 holds code 11 for tt and ss and code 12 for ff, chosen by the `trim` bench on the extracted core;
 the `trim` bench sweeps the codes within four of the table's. The own rows
 `bias_spread` (M1's current over 20 mismatch samples, at most 8% sigma over mean) and
 `code_levels` (the shift of the auxiliary's bias with the code pins at 0.9 and 0.1 vdd,
-at most 1 mV) hold the mirror area and the restored code bits. The plan's design
+at most 1 mV) hold the mirror area and the restored code bits. `power_down` (supply
+current with en low, at most 1 uA) and `wake_up` (at most 2 us from en rising until the
+auxiliary's bias and gate have settled and a -40 dBm tone has its full amplitude) hold
+the enable pin at every corner, and `p1db` (compression at -10 dBm at most 1 dB) and
+`desense` (at most 1 dB from two -20 dBm blockers) hold the large-signal repair where
+they bind. The plan's design
 targets that are still missed are listed with their reason in `signoff/pending`, which
 CI prints. Stretch rows gate nothing: the noise figure at tt
-misses its 3.5 dB stretch by 0.11 dB, because M1's current and the input network were
+misses its 3.5 dB stretch by 0.17 dB, because M1's current and the input network were
 set for the noise figure at ss_hot with the core's resistance extracted.
 
 Every two-tone (the `iip3`, `ds` and `trim` benches and the `model` bench's transistor
@@ -106,7 +111,7 @@ alolin_buffer, by the names that netlist gives.
 The sign-off extracts capacitance only and the kit's MOS models hold neither gate
 resistance nor diffusion context, so three recorded runs show what the rows leave out
 (results in the design-review table): `make review-rc` simulates noise, gain and match
-with alolin_rfcore extracted with resistance (NF at ss_hot 4.94 dB against the sign-off's 4.42 dB), `make review-rc-gate` reads each
+with alolin_rfcore extracted with resistance (NF at ss_hot 4.97 dB against the sign-off's 4.47 dB), `make review-rc-gate` reads each
 gate's series resistance from that extraction, and `make review-lod` gives every finger
 its drawn SA, SB and SD and reports the mirror ratios.
 
@@ -125,7 +130,11 @@ corner into `build/model/alolin_lna_CORNER.spice`, the Verilog-A defaults are th
 card (`make model-defaults`), and `make model-check` shows that the plain deck
 `model/alolin_lna_tt.sp` reproduces the model bench at tt. The third planted fault, Cc
 drawn a tenth of its area, moves both the model's and the transistors' IIP3 and is
-caught by `iip3_over_code0`.
+caught by `iip3_over_code0`. The model's follower is a memoryless law, so it does not
+hold the drawn buffer's lagged sink: the model reads the gain 0.9 to 1.2 dB high,
+while its IIP3 stays within 0.97 dB of the transistors' (open item
+`target_model_follower`). `make review-large` records IIP3 against level, P1dB and
+blocker desensitisation from the transistors at tt and ss_hot (`review/large.md`).
 
 `doc/datasheet.md` is the user guide for integrating alolin, with its curves made by
 `doc/curves.py` (`make datasheet`) and S-parameter files per corner written into
