@@ -189,8 +189,9 @@ def plot(iip3, p1db, caption, path):
     for axis in (left, right):
         axis.grid(True, linewidth=0.4)
         axis.legend()
-    fig.text(0.01, 0.01, caption, fontsize=7)
-    fig.tight_layout(rect=(0, 0.05, 1, 1))
+    import textwrap
+    fig.text(0.01, 0.01, textwrap.fill(caption, 150), fontsize=7)
+    fig.tight_layout(rect=(0, 0.08, 1, 1))
     fig.savefig(path, dpi=100)
     plt.close(fig)
 

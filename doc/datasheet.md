@@ -305,7 +305,21 @@ down hardest while rfout falls, and the tank sits above the band, which holds th
 at the high-gain corners under 18 dB. A negative compression is a slight expansion.
 For blockers of -15 dBm and more, you need the low-gain mode of a later release.
 
-<!-- large-signal record: filled in from review/large.md -->
+At tt and ss_hot the large-signal record (`review/large.md`, made by `make
+review-large` on the transistors) gives P1dB, IIP3 against level and desensitisation by
+stronger blockers. The fifth revision's figures are given beside it.
+
+| Figure | tt | ss_hot | Fifth revision, tt and ss_hot |
+|---|---|---|---|
+| P1dB (dBm) | -5.4 | -7.6 | -9.3, -11.9 |
+| IIP3 at -30, -20 and -14 dBm per tone (dBm) | 5.93, 7.56, 8.65 | 4.78, 6.13, 1.19 | 1.92, 1.93, -3.32 and -1.32, -3.60, -5.18 |
+| Desensitisation by two blockers of -15 and -10 dBm each (dB) | 0.17, 2.44 | 0.82, 3.82 | 1.69, 4.69 and 2.24, 6.41 |
+
+Above -20 dBm per tone the IM3 product no longer rises at 3 dB/dB (1.4 to 5.4 dB/dB
+between -17 and -14 dBm), so an IIP3 taken at a high level is not a reliable guide.
+At -40 dBm the tt product lies under the fit's floor, so that point is a lower bound.
+With -10 dBm blockers the fit's floor is only 18 dB under the weak tone, so figures at
+that level can read about 0.5 dB high.
 
 ## Layout
 
