@@ -506,9 +506,10 @@ M1 at 2.0 mA and the trim table at code 11 for tt and ss and 12 for ff.
      - ``make review-large`` before and after (``review/large.md``), and the own rows
        ``p1db`` (compression at -10 dBm at most 1 dB, at the four high-gain corners)
        and ``desense`` (two -20 dBm blockers, at most 1 dB, at ss_hot and
-       ff_rchigh_hot). Before: P1dB -9.3 and -11.9 dBm at tt and ss_hot. After: 0.36 dB
-       of compression at -10 dBm at worst (ff_rchigh_hot) and 0.17 dB of
-       desensitisation at worst, over the seven corners.
+       ff_rchigh_hot). Before: P1dB -9.3 and -11.9 dBm at tt and ss_hot. After: P1dB
+       -5.4 and -7.6 dBm there, 0.36 dB of compression at -10 dBm at worst
+       (ff_rchigh_hot) and 0.17 dB of desensitisation at worst, over the seven
+       corners; two -15 dBm blockers desensitise by 0.17 and 0.82 dB at tt and ss_hot.
    * - R32
      - IIP3 at the held code follows the supply.
      - minor
