@@ -712,9 +712,10 @@ others name the phase that will cover them.
        for each cell still to be drawn.
      - 84.4 minutes on 2 cores and 35.2 on 6 (R33). The budgets are in the README (95 transistor devices for the
        four cells, about 19 minutes of CI on 2 cores). The sixth revision, with the
-       buffer drawn, took 60.7 minutes on 6 cores (28.9 times the reference) and
-       passed 120 minutes on 2 cores, because its 49 one-finger devices slow every
-       transient (open item ``target_ci_budget``).
+       buffer drawn, took 60.7 minutes on 6 cores (28.9 times the reference), and on 2
+       cores it was stopped unfinished at 120 minutes (about 150 needed), because the
+       buffer's 49 one-finger devices slow every transient (open item
+       ``target_ci_budget``).
    * - C3
      - P1dB of -10 dBm is out of reach at the high-gain corners.
      - serious
