@@ -54,11 +54,11 @@ let mc2_vdsat = @m.xdut.xwiring.xbias.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
 let mc2_ua = @m.xdut.xwiring.xbias.xmc2.msky130_fd_pr__nfet_01v8[id]*1e6
 let mc2_gmid = @m.xdut.xwiring.xbias.xmc2.msky130_fd_pr__nfet_01v8[gm]/(@m.xdut.xwiring.xbias.xmc2.msky130_fd_pr__nfet_01v8[id])
 print mc2_vds mc2_vdsat mc2_ua mc2_gmid
-let mn1_vds = @m.xdut.xwiring.xbias.xmn1.msky130_fd_pr__nfet_01v8[vds]
-let mn1_vdsat = @m.xdut.xwiring.xbias.xmn1.msky130_fd_pr__nfet_01v8[vdsat]
-let mn1_ua = @m.xdut.xwiring.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]*1e6
-let mn1_gmid = @m.xdut.xwiring.xbias.xmn1.msky130_fd_pr__nfet_01v8[gm]/(@m.xdut.xwiring.xbias.xmn1.msky130_fd_pr__nfet_01v8[id])
-print mn1_vds mn1_vdsat mn1_ua mn1_gmid
+let mn1a_vds = @m.xdut.xwiring.xbias.xmn1a.msky130_fd_pr__nfet_01v8[vds]
+let mn1a_vdsat = @m.xdut.xwiring.xbias.xmn1a.msky130_fd_pr__nfet_01v8[vdsat]
+let mn1a_ua = @m.xdut.xwiring.xbias.xmn1a.msky130_fd_pr__nfet_01v8[id]*1e6
+let mn1a_gmid = @m.xdut.xwiring.xbias.xmn1a.msky130_fd_pr__nfet_01v8[gm]/(@m.xdut.xwiring.xbias.xmn1a.msky130_fd_pr__nfet_01v8[id])
+print mn1a_vds mn1a_vdsat mn1a_ua mn1a_gmid
 let mp3_vds = abs(@m.xdut.xwiring.xbias.xmp3.msky130_fd_pr__pfet_01v8[vds])
 let mp3_vdsat = abs(@m.xdut.xwiring.xbias.xmp3.msky130_fd_pr__pfet_01v8[vdsat])
 let mp3_ua = abs(@m.xdut.xwiring.xbias.xmp3.msky130_fd_pr__pfet_01v8[id])*1e6
@@ -83,5 +83,20 @@ let x_v = v(xdut.xwiring.x)
 let vcas_v = v(xdut.xwiring.vcas)
 let d_v = v(xdut.xwiring.d)
 print x_v vcas_v d_v
+let mbn_vds = @m.xdut.xwiring.xbuffer.xmbn.msky130_fd_pr__nfet_01v8[vds]
+let mbn_vdsat = @m.xdut.xwiring.xbuffer.xmbn.msky130_fd_pr__nfet_01v8[vdsat]
+let mbn_ua = @m.xdut.xwiring.xbuffer.xmbn.msky130_fd_pr__nfet_01v8[id]*1e6
+let mbn_gmid = @m.xdut.xwiring.xbuffer.xmbn.msky130_fd_pr__nfet_01v8[gm]/@m.xdut.xwiring.xbuffer.xmbn.msky130_fd_pr__nfet_01v8[id]
+print mbn_vds mbn_vdsat mbn_ua mbn_gmid
+let mp2_vds = abs(@m.xdut.xwiring.xbias.xmp2.msky130_fd_pr__pfet_01v8[vds])
+let mp2_vdsat = abs(@m.xdut.xwiring.xbias.xmp2.msky130_fd_pr__pfet_01v8[vdsat])
+let mp2_ua = abs(@m.xdut.xwiring.xbias.xmp2.msky130_fd_pr__pfet_01v8[id])*1e6
+let mp2_gmid = @m.xdut.xwiring.xbias.xmp2.msky130_fd_pr__pfet_01v8[gm]/abs(@m.xdut.xwiring.xbias.xmp2.msky130_fd_pr__pfet_01v8[id])
+print mp2_vds mp2_vdsat mp2_ua mp2_gmid
+* wake switches, off once the window has ended: their leakage
+let mwk_na = abs(@m.xdut.xwiring.xnetwork.xmwk.msky130_fd_pr__nfet_01v8[id])*1e9
+let mwb_na = abs(@m.xdut.xwiring.xnetwork.xmwb.msky130_fd_pr__nfet_01v8[id])*1e9
+let mwbp_na = abs(@m.xdut.xwiring.xnetwork.xmwbp.msky130_fd_pr__pfet_01v8_lvt[id])*1e9
+print mwk_na mwb_na mwbp_na
 .endc
 .end

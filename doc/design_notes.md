@@ -1376,3 +1376,33 @@ P1dB at ss_cold and ff_rchigh_cold and its desensitisation there were not run.
   resistance extracted it was 4.94 dB before, so `make review-rc` should be run again.
 - Only tt, ss_cold, ss_hot and ff_rchigh_cold were run for P1dB, tt, ss_hot and
   ff_rchigh_cold for desensitisation, and only tt for IIP3 and NF. The full sign-off of `signoff/alolin.toml` was not run.
+
+## Sixth revision: operating points and what the review found
+
+`make review-op` (schematic netlists, five locked corners) failed at first, because its
+deck still named Mn1, which the power-down split into Mn1a and Mn1b. The deck now reads
+Mn1a and also the sink's diode Mbn, its feed Mp2 and the wake switches. Every device
+that it reads is in saturation at every corner; the closest to the edge are:
+
+| Device | Corner | Vds (V) | Vdsat (V) | Current |
+|---|---|---|---|---|
+| Msk (sink) | ss_hot | 0.70 | 0.41 | 1.48 mA |
+| Mp2 (diode feed) | ss_hot | 0.45 | 0.19 | 76 uA into Mbn |
+| Mn1a (reference) | ss_cold | 0.34 | 0.16 | |
+
+Once the wake window has ended, Mwk, Mwb and Mwbp carry under 2 fA at every corner,
+because their two ends sit at the same DC voltage (vba and ga, vbm and g). Their
+leakage therefore shifts neither gate bias.
+
+The drawn buffer's diode Mbn sits between two dummies at each end (SA = SB = 1.87 um),
+while the sink's fingers see 0.29 to 15.3 um to the edge of their diffusion. No run
+with drawn SA and SB was made for the buffer, so the effect on the 20:1 ratio is
+not known (open item `target_buffer_lod`).
+
+The drawn buffer slowed CI more than its device count predicted: 49 one-finger devices
+in place of two multi-finger instances made a tt two-tone 24% slower on a loaded host,
+and the yield's follower deck, which simulates the buffer alone, 11 times slower. The
+2-core CI run was stopped at 120 minutes (README). The fix, fewer and longer follower
+and sink fingers within the noise figure's margin and the follower deck on the 70 ns
+fit, is the next phase's first step (`target_ci_budget`).
+
