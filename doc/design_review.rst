@@ -788,3 +788,22 @@ The IIP3 error stays within 0.97 dB, inside the row's 1.5 dB, but the model now 
 the gain 0.9 to 1.2 dB high, where the fourth revision's read within 0.16 dB: its
 follower is a memoryless law from DC sweeps, and the drawn buffer's sink is driven
 through a lagging RC that the law does not hold (``target_model_follower``).
+
+Datasheet findings, sixth revision
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 37
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - D1
+     - The 2 us wake-up advice needs a long enough en-low; Estimates quoted an earlier
+       revision's ``review-rc``.
+     - minor
+     - The datasheet states the condition and quotes the sixth revision's figures.
+     - Documents only; no run.

@@ -167,7 +167,7 @@ stretch rows, which are printed and gate nothing.
 | bias_spread | extracted layout | tt, 20 samples | Standard deviation over mean of M1's current, read at the source coil with code 0 so that M3 is off, over 20 fixed-seed mismatch samples |
 | code_levels | extracted layout | tt, ss_cold, ss_hot, ff_cold, ff_hot, ff_rchigh_cold, ff_rchigh_hot | Shift of the auxiliary gate bias vba at the corner's code when the code pins are driven at 0.9 vdd and 0.1 vdd instead of full levels, from a transient after power-up |
 | power_down | extracted layout | tt, ss_cold, ss_hot, ff_cold, ff_hot, ff_rchigh_cold, ff_rchigh_hot | Supply current with en low and the reference source off, from the operating point at the corner's supply and temperature |
-| wake_up | extracted layout | tt, ss_cold, ss_hot, ff_cold, ff_hot, ff_rchigh_cold, ff_rchigh_hot | Time from the start of the 100 ns edges of en and the reference until vba and ga stay within 2 mV of their settled values; the figure is given only if a -40 dBm tone at 2.44 GHz at rfout is within 0.5 dB of its settled amplitude in the last 10 ns before 2 us |
+| wake_up | extracted layout | tt, ss_cold, ss_hot, ff_cold, ff_hot, ff_rchigh_cold, ff_rchigh_hot | From the settled state with en low: time from the start of the 100 ns edges of en and the reference until vba and ga stay within 2 mV of their settled values; the figure is given only if a -40 dBm tone at 2.44 GHz at rfout is within 0.5 dB of its settled amplitude in the last 10 ns before 2 us |
 | p1db | extracted layout | ss_cold, ss_hot, ff_rchigh_cold, ff_rchigh_hot | Gain compression at 2.44 GHz with one -10 dBm tone, against the small-signal gain, so that P1dB is at least -10 dBm |
 | desense | extracted layout | ss_hot, ff_rchigh_hot | Fall of a -60 dBm tone's gain at 2.44 GHz under two -20 dBm blockers at 2.35 and 2.55 GHz, against the small-signal gain |
 <!-- end of datasheet rows -->
@@ -225,14 +225,18 @@ pins may stay at their code.
 | ff_rchigh_cold | 0.0028 | 1.64 | 0.58 |
 | ff_rchigh_hot | 0.22 | 1.44 | 0.73 |
 
-The wake-up time runs from the start of en's and the reference's rise (100 ns edges
-together) until the auxiliary's bias vba and gate ga stay within 2 mV of their settled
-values. A -40 dBm tone at 2.44 GHz, switched on for the last 70 ns before 2 us, is
-then within 0.02 dB of its settled amplitude at rfout at every corner. Allow 2 us
-after en rises before you rely on the LNA's linearity; the slowest corner (ss_cold)
-wakes in 1.17 us, and four mismatch samples there in 1.01 to 1.27 us. The nets settle
-in the order below, each within 2 mV of its settled value, timed from the start of the
-edges.
+The wake-up time is simulated from the settled state with en low. It runs from the
+start of en's and the reference's rise (100 ns edges together) until the auxiliary's
+bias vba and gate ga stay within 2 mV of their settled values. A -40 dBm tone at
+2.44 GHz, switched on for the last 70 ns before 2 us, is then within 0.02 dB of its
+settled amplitude at rfout at every corner. Allow 2 us after en rises before you rely
+on the LNA's linearity, provided that en has been low with vdd up for long enough to
+charge the wake window's timer (Rd and Cd, below); the slowest corner (ss_cold) wakes
+in 1.17 us, and four mismatch samples there in 1.01 to 1.27 us. When en is tied to vdd
+through a fast supply ramp, or raised soon after vdd comes up, the window is short or
+missing, and at ss_cold ga takes longer than 2 us after en rises to settle. The nets
+settle in the order below, each within 2 mV of its settled value, timed from the start
+of the edges.
 
 | Net | tt (us) | ss_cold, the slowest corner (us) |
 |---|---|---|
@@ -245,8 +249,9 @@ edges.
 | vcas (the cascode's gate) | 1.95 | 4.6 mV low at 2 us |
 
 For about 1 us after en rises, switches inside alolin_network short the bias resistors
-Rb and Rba, so that M1's and M3's gates follow their bias feeds while Cc charges. A
-late vcas shifts neither the gain nor the tone's amplitude measurably.
+Rb and Rba, so that M1's and M3's gates follow their bias feeds while Cc charges. Rd
+and Cd in alolin_ladder time this window, and Cd charges only while en is low with vdd
+up. A late vcas shifts neither the gain nor the tone's amplitude measurably.
 
 With en low the input is no longer matched. The table gives S11 at tt with en low.
 
@@ -411,10 +416,12 @@ circuit:
   Q of 8 at 2.44 GHz). Your own coils, their Q and their coupling to the core will move
   the gain, the match and the noise figure.
 - The extraction of alolin_rfcore holds capacitance only, so the resistance of its
-  wiring and gates is not in the rows. With the core extracted with resistance
-  (`make review-rc`) NF at ss_hot reads 4.94 dB against 4.42 dB (4.06 against 3.61 dB at tt), and the
-  gain 16.88 dB at tt and 17.98 dB at ss_hot against 17.48 and 18.61 dB. The other cells are simulated from their schematics with fixed
-  capacitors standing in for their wiring.
+  wiring and gates is not in the rows. With the core extracted with resistance and
+  alolin_buffer with capacitance only (`make review-rc`) NF at ss_hot reads 4.97 dB
+  against 4.47 dB (4.12 against 3.67 dB at tt), and the gain at tt 14.54 dB against
+  15.15 dB; the gain at ss_hot with resistance extracted is not recorded. The other
+  cells are simulated from their schematics with fixed capacitors standing in for
+  their wiring.
 - The kit's MOS models see no diffusion context in the rows. With every finger's drawn
   SA and SB (`make review-lod`), the M1-to-Mb1 ratio moves by +3.8% and the
   auxiliary-to-replica ratio by +1.0%.
