@@ -240,23 +240,25 @@ plan asks for CI within 60 times that reference on 2 cores and aims at 20 times 
 
 | Run (clean clones with an empty HOME, started together) | Wall time | Reference | Wall / reference |
 |---|---|---|---|
-| 2 cores (`taskset -c 0,1 bash .ci/run`) | stopped at 120 minutes, unfinished | 126.4 s | over 57 |
-| 6 cores (`taskset -c 2-7`, beside the 2-core run) | 60.7 minutes | 126.4 s | 28.9 |
+| 2 cores (`taskset -c 0,1 bash .ci/run`) | stopped at 120 minutes, unfinished | 82.8 s | over 86 |
+| 6 cores (`taskset -c 2-7`, beside the 2-core run) | 46.8 minutes | 82.8 s | 33.9 |
 
-They ran commit 91891aa. The 6-core run exited 0 and ended in SIGNOFF PASS for all
-three configurations (21 of 21 rows and 2 of 2 planted faults for `signoff/alolin.toml`),
-with 403 pytest tests passed. The 2-core run passed pytest (403) and was stopped at 120
-minutes, the limit at which CI stops, with 316 of the 6-core run's 380 run-minutes done
-(30 of the iip3 bench's 47 runs; the new rows, the planted faults and the other two
-configurations not reached), so it would have needed about 150 minutes. The commits
-after 91891aa change documents, the
-large-signal record's plot (`review/large.py`, with its pytest tests run) and
-`signoff/pending`. This misses the plan's budget on both machines (open item
-`target_ci_budget`). The fifth revision took 84.4 minutes on 2 cores and 35.2 on 6
-with a reference of 133.8 s (37.8 and 15.8 times).
+They ran commit 1be0e93, and the reference was timed on an idle core just before. The
+6-core run exited 0 and ended in SIGNOFF PASS for all three configurations (21 of 21
+rows and 2 of 2 planted faults for `signoff/alolin.toml`), with 405 pytest tests
+passed; its figures are those of the results table. The 2-core run passed pytest (405)
+and was stopped at 120 minutes, the limit at which CI stops, with 323 of the 354 runs
+of `signoff/alolin.toml` done: the `code_levels` row at three corners, the
+`power_down`, `wake_up`, `p1db` and `desense` rows, the planted faults and the other
+two configurations were not reached. The commit after 1be0e93 changes only this record,
+`signoff/pending` and the datasheet's list of open items. An earlier pair of clean
+clones, of commit 91891aa, took 60.7 minutes on 6 cores with a reference of 126.4 s
+(28.9 times), and on 2 cores it too was stopped at 120 minutes. This misses the plan's
+budget on both machines (open item `target_ci_budget`). The fifth revision took 84.4
+minutes on 2 cores and 35.2 on 6 with a reference of 133.8 s (37.8 and 15.8 times).
 
-The split of the 6-core run in run-minutes (the time each run took) against the fifth
-revision's:
+The split of the 6-core run of 91891aa in run-minutes (the time each run took) against
+the fifth revision's:
 
 | Bench | Runs | Sixth revision | Fifth revision | Mean run, sixth and fifth, s |
 |---|---|---|---|---|

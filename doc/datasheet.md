@@ -360,7 +360,7 @@ project's list of open items (`signoff/pending`).
 | target_drawn_cells | | | alolin_bias, alolin_ladder and alolin_network are simulated from their schematics with estimated wire loads; their layouts, alolin_ip and the whole-IP LVS are the plan's phase 7; alolin_buffer is drawn; each cell's budget of extracted devices is in the README, and the power-down and the wake window put the bias and the ladder over theirs |
 | target_tank_centred | | | the drain tank peaks at 2.68 to 2.80 GHz, above the band, so the gain at 2.44 GHz (13.5 to 18.0 dB) follows the MIM corner and tilts by up to 1.45 dB across the band, where the plan asks for a centred tank near 16 to 17 dB at every corner; three centred tanks were run, and the one loaded to 17 dB read NF 5.33 dB at ss_hot with the core's resistance extracted (design notes) |
 | target_model_follower | | | the model's follower is a memoryless law fitted from DC sweeps, while the drawn buffer's sink is driven through a lagging RC, so the model reads the gain 0.9 to 1.2 dB high and the IM3 phase about 10 degrees off at every corner; model_iip3 holds (0.31 to 0.97 dB), but the model's large-signal curves do not follow the repaired follower |
-| target_ci_budget | | | the drawn buffer's 49 one-finger devices and its lagged sink make every transient of the LNA and the yield's follower deck slower (two-tone 171 s against 104 s a run, yield sample 29 s against 15 s, follower deck 10.2 s against 0.9 s, on 6 cores), so a clean CI took 60.7 minutes on 6 cores (28.9 times the reference of 126 s, target 20) and on 2 cores was stopped unfinished at the 120-minute limit with about 83% of the work done (README); the cut, fewer follower and sink fingers and a shorter follower deck, waits for the next phase |
+| target_ci_budget | | | the drawn buffer's 49 one-finger devices and its lagged sink make every transient of the LNA and the yield's follower deck slower (two-tone 171 s against 104 s a run, yield sample 29 s against 15 s, follower deck 10.2 s against 0.9 s, on 6 cores in the CI run of 91891aa), so the last clean CI took 46.8 minutes on 6 cores (33.9 times the reference of 83 s, target 20) and on 2 cores was stopped unfinished at the 120-minute limit with 323 of the sign-off's 354 runs done (README); the cut, fewer follower and sink fingers and a shorter follower deck, waits for the next phase |
 | target_buffer_lod | | | the buffer's diode Mbn is drawn as the middle finger between two dummies at each end (SA = SB = 1.87 um) while the sink's fingers see 0.29 to 15.3 um to their diffusion edge; the sign-off passes no SA or SB and no recorded run with drawn SA and SB was made for the buffer, so the stress shift of the 20:1 sink ratio is not shown (design notes) |
 <!-- end of datasheet misses -->
 
