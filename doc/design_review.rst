@@ -806,4 +806,4 @@ Datasheet findings, sixth revision
        revision's ``review-rc``.
      - minor
      - The datasheet states the condition and quotes the sixth revision's figures.
-     - Documents only; no run.
+     - Documents only; no bench was run for the fix. CI of 1be0e93 (README).
